@@ -1,0 +1,79 @@
+* delay line fast end
+
+* supplies
+vsup vdd 0 {vdd}
+vss vss 0 0
+vctrl vctrl 0 1.4
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* 400 MHz reference through kit inverters
+vclk clk_src 0 pulse(0 {vdd} 0.5n 60p 60p 1.19n 2.5n)
+xd1 clk_src vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_2
+xd2 clk_b vss vss vdd vdd in sky130_fd_sc_hd__inv_2
+
+* bias, line and buffers
+xbias nbias pbias ibias_line vdd vss bias_reference
+xline in vctrl ibias_line trim2 trim1 trim0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
++ tap11 tap12 tap13 tap14 tap15 tap16 tap17 icp_ref vdd vss delay_line
+vicp icp_src 0 1.0
+ricp icp_src icp_ref 1
+xbuf1 tap1 ph1 sense1 vdd vdd vss phase_buffer
+cph1 ph1 vss 20f
+csense1 sense1 vss 2f
+xbuf2 tap2 ph2 sense2 vss vdd vss phase_buffer
+cph2 ph2 vss 20f
+csense2 sense2 vss 2f
+xbuf3 tap3 ph3 sense3 vdd vdd vss phase_buffer
+cph3 ph3 vss 20f
+csense3 sense3 vss 2f
+xbuf4 tap4 ph4 sense4 vss vdd vss phase_buffer
+cph4 ph4 vss 20f
+csense4 sense4 vss 2f
+xbuf5 tap5 ph5 sense5 vdd vdd vss phase_buffer
+cph5 ph5 vss 20f
+csense5 sense5 vss 2f
+xbuf6 tap6 ph6 sense6 vss vdd vss phase_buffer
+cph6 ph6 vss 20f
+csense6 sense6 vss 2f
+xbuf7 tap7 ph7 sense7 vdd vdd vss phase_buffer
+cph7 ph7 vss 20f
+csense7 sense7 vss 2f
+xbuf8 tap8 ph8 sense8 vss vdd vss phase_buffer
+cph8 ph8 vss 20f
+csense8 sense8 vss 2f
+xbuf9 tap9 ph9 sense9 vdd vdd vss phase_buffer
+cph9 ph9 vss 20f
+csense9 sense9 vss 2f
+xbuf10 tap10 ph10 sense10 vss vdd vss phase_buffer
+cph10 ph10 vss 20f
+csense10 sense10 vss 2f
+xbuf11 tap11 ph11 sense11 vdd vdd vss phase_buffer
+cph11 ph11 vss 20f
+csense11 sense11 vss 2f
+xbuf12 tap12 ph12 sense12 vss vdd vss phase_buffer
+cph12 ph12 vss 20f
+csense12 sense12 vss 2f
+xbuf13 tap13 ph13 sense13 vdd vdd vss phase_buffer
+cph13 ph13 vss 20f
+csense13 sense13 vss 2f
+xbuf14 tap14 ph14 sense14 vss vdd vss phase_buffer
+cph14 ph14 vss 20f
+csense14 sense14 vss 2f
+xbuf15 tap15 ph15 sense15 vdd vdd vss phase_buffer
+cph15 ph15 vss 20f
+csense15 sense15 vss 2f
+xbuf16 tap16 ph16 sense16 vss vdd vss phase_buffer
+cph16 ph16 vss 20f
+csense16 sense16 vss 2f
+xbuf17 tap17 ph17 sense17 vdd vdd vss phase_buffer
+cph17 ph17 vss 20f
+csense17 sense17 vss 2f
+
+.tran 5p 30n
+
+.control
+set num_threads=1
+option method=trap
+run

@@ -1,0 +1,453 @@
+#!/usr/bin/env python3
+"""Closed-loop bench"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+
+CODES = 16
+WINDOW_LOW = 8.0 / 14.0
+WINDOW_HIGH = 8.0 / 6.0
+LOCK_LIMIT = 80e-12
+HOLD_CYCLES = 16
+MAX_CYCLES = 76
+CHUNK_CYCLES = 8
+LATE_START = 1.3
+PHASE_LOAD = "20f"
+STEPS_PER_CYCLE = 200
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def progress(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def need_env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def bit(value, index):
+    return (value >> index) & 1
+
+
+# Ngspice in pipe mode
+class Ngspice:
+    def __init__(self, deck, workdir, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)], cwd=workdir, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.marker = 0
+
+    def command(self, text):
+        self.process.stdin.write(text + "\n")
+        self.process.stdin.flush()
+
+    def sync(self):
+        self.marker += 1
+        tag = f"SYNC_{self.marker}_DONE"
+        self.command(f"echo {tag}")
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError("ngspice ended unexpectedly; see its log")
+            self.log.write(line)
+            if tag in line:
+                break
+            lines.append(line)
+        self.log.flush()
+        for line in lines:
+            lowered = line.lower()
+            if ("error" in lowered and "simulation(s) aborted" in lowered) or "timestep too small" in lowered:
+                raise BenchError(f"ngspice failed: {line.strip()}")
+        return lines
+
+    def close(self):
+        try:
+            self.command("quit")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+def header_lines():
+    return [f".include {need_env('SIGNOFF_HEADER')}",
+            f".include {need_env('SIGNOFF_NETLIST')}",
+            f".include {ROOT / 'spice' / 'ovalock.spice'}"]
+
+
+# DAC levels by operating point
+def dac_levels(workdir, vdd):
+    deck = workdir / "dac_levels.sp"
+    lines = ["* DAC levels for the loop bench"] + header_lines()
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        "von on 0 {vdd}", "vdrive drive 0 {vdd}", "vcharge charge 0 0",
+        "vcode3 code3 0 0", "vcode2 code2 0 0", "vcode1 code1 0 0", "vcode0 code0 0 0",
+        "xbias nbias pbias ibias_line vdd 0 bias_reference",
+        "rline ibias_line vdd 100k",
+        "xdac code3 code2 code1 code0 on drive charge vctrl vlf nbias pbias vdd 0 coarse_dac",
+        "cline vctrl 0 150f",
+        "cfilter vlf 0 1p",
+        ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    spice = Ngspice(deck, workdir, workdir / "dac_levels.log")
+    levels = []
+    try:
+        spice.command("set num_threads=1")
+        for code in range(CODES):
+            for index in range(4):
+                spice.command(f"alter vcode{index} dc = {vdd * bit(code, index)}")
+            spice.command("op")
+            spice.command("print v(vctrl)")
+            lines = spice.sync()
+            value = None
+            for line in lines:
+                if line.strip().startswith("v(vctrl)"):
+                    value = float(line.split("=")[1])
+            if value is None:
+                raise BenchError(f"no DAC level printed for code {code}")
+            levels.append(value)
+            progress(f"code {code:2d}: vctrl {value:.4f} V")
+    finally:
+        spice.close()
+    return levels
+
+
+# Line delay at one control voltage
+def line_delays(workdir, vdd, period, voltages):
+    deck = workdir / "line_delay.sp"
+    taps = " ".join(f"tap{k}" for k in range(1, 18))
+    lines = ["* Line delay for the loop bench"] + header_lines()
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        f"vref refsrc 0 pulse(0 {{vdd}} {period / 4} 100p 100p {period / 2 - 100e-12} {period})",
+        "rref refsrc ref 50",
+        "vctl vctrl 0 0.9",
+        "vzero zero 0 0",
+        "vone one 0 {vdd}",
+        "xclock ref one zero zero ref_line ref_pd ref_prd clk_q ref_ok vdd 0 clock_input",
+        "xbias nbias pbias ibias_line vdd 0 bias_reference",
+        f"xline ref_line vctrl ibias_line zero zero zero {taps} icp_ref vdd 0 delay_line",
+        "vicp icp_ref_load icp_ref 0",
+        "xicp icp_ref_load icp_ref_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1",
+    ]
+    for k in range(1, 18):
+        inv = "vdd" if k % 2 else "0"
+        lines.append(f"xbuf{k} tap{k} out{k} sense{k} {inv} vdd 0 phase_buffer")
+        lines.append(f"cload{k} out{k} 0 {PHASE_LOAD}")
+    cycles = 12
+    lines += [f".tran {period / 100} {cycles * period}", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    spice = Ngspice(deck, workdir, workdir / "line_delay.log")
+    delays = []
+    try:
+        spice.command("set num_threads=1")
+        for voltage in voltages:
+            spice.command(f"alter vctl dc = {voltage}")
+            spice.command(f"tran {period / 100} {cycles * period}")
+            spice.command("meas tran tin when v(ref_line)=" + str(vdd / 2) + f" rise={cycles - 3}")
+            spice.command("meas tran tout when v(tap16)=" + str(vdd / 2) + f" rise={cycles - 3}")
+            spice.command("print tin tout")
+            lines = spice.sync()
+            found = {}
+            for line in lines:
+                parts = line.replace("=", " ").split()
+                if len(parts) == 2 and parts[0] in ("tin", "tout"):
+                    found[parts[0]] = float(parts[1])
+            if len(found) != 2:
+                delays.append(None)
+                progress(f"vctrl {voltage:.3f} V: no tap 16 edge (line stalled or too slow)")
+                continue
+            # The line starts empty, so tap 16's n-th rising edge comes from the input's n-th.
+            delay = found["tout"] - found["tin"]
+            if delay <= 0:
+                raise BenchError(f"tap 16 edge precedes its input edge at vctrl {voltage:.3f} V")
+            delays.append(delay)
+            progress(f"vctrl {voltage:.3f} V: line delay {delay * 1e9:.3f} ns")
+    finally:
+        spice.close()
+    return delays
+
+
+# Range verdict of a line delay
+def verdict(delay, period):
+    if delay is None or delay > WINDOW_HIGH * period:
+        return "over"
+    if delay < WINDOW_LOW * period:
+        return "under"
+    return "in"
+
+
+# Code left by the search
+def landing_code(delays_by_code, period):
+    code = CODES - 1
+    first = verdict(delays_by_code[code], period)
+    if first == "over":
+        raise BenchError("code 15 already reads over: the line cannot reach this frequency")
+    if first == "in":
+        return code
+    while code > 0:
+        code -= 1
+        state = verdict(delays_by_code[code], period)
+        if state == "in":
+            # Keep one step slower, away from the window's lower edge, unless that step reads over.
+            if code > 0 and verdict(delays_by_code[code - 1], period) == "in":
+                return code - 1
+            return code
+        if state == "over":
+            return code + 1
+    raise BenchError("the search ran off code 0 without an in verdict")
+
+
+# Control voltage for a given line delay
+def voltage_for_delay(levels, delays, target):
+    points = sorted((delay, level) for level, delay in zip(levels, delays) if delay is not None)
+    for (delay_low, level_low), (delay_high, level_high) in zip(points, points[1:]):
+        if delay_low <= target <= delay_high:
+            weight = math.log(target / delay_low) / math.log(delay_high / delay_low)
+            return level_low + weight * (level_high - level_low)
+    raise BenchError(f"no DAC level brackets a line delay of {target * 1e9:.3f} ns")
+
+
+# Closed-loop deck
+LOGIC_INPUTS = ["clk_q", "rst_n", "enable", "under", "over", "near", "valid", "ref_ok"]
+LOGIC_OUTPUTS = ["code3", "code2", "code1", "code0", "trim2", "trim1", "trim0", "detector_clear",
+                 "line_gate", "pd_mask", "line_on", "dac_on", "dac_drive", "dac_charge",
+                 "filter_connect", "pump_on", "locked", "cal_fail"]
+IP_LOGIC_PORTS = ["code3", "code2", "code1", "code0", "trim2", "trim1", "trim0", "detector_clear",
+                  "line_gate", "pd_mask", "dac_on", "dac_drive", "dac_charge", "filter_connect", "pump_on"]
+
+
+def compile_logic(workdir):
+    image = workdir / "control.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image),
+               str(ROOT / "rtl" / "ovalock_control.sv"), str(ROOT / "bench" / "loop" / "control_cosim.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed:\n" + result.stderr)
+    return image
+
+
+def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
+    phases = " ".join(f"ph{k}" for k in range(16))
+    ports = " ".join(IP_LOGIC_PORTS)
+    reset_release = 2 * period + 0.3e-9
+    lines = [f"* ovalock closed loop at {period * 1e9:.3f} ns"] + header_lines()
+    lines += [
+        "* supplies",
+        "vsupply vdd 0 {vdd}",
+        "vbench vddb 0 {vdd}",
+        "",
+        "* reference with real edges through 50 ohm",
+        f"vref refsrc 0 pulse(0 {{vdd}} {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
+        "rref refsrc ref 50",
+        "",
+        "* reset released after two reference periods",
+        f"vreset resetsrc 0 pwl(0 0 {reset_release} 0 {reset_release + 200e-12} {{vdd}})",
+        "rreset resetsrc rst_n 1k",
+        "",
+        "* ovalock analog top",
+        f"xip ref rst_n {phases} clk_q ref_ok under over near valid",
+        f"+ {ports} vdd 0 ovalock",
+    ]
+    for k in range(16):
+        lines.append(f"cload{k} ph{k} 0 {PHASE_LOAD}")
+    digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    analog_in = " ".join("rst_n" if name == "enable" else name for name in LOGIC_INPUTS)
+    analog_out = " ".join(f"b_{name}" for name in LOGIC_OUTPUTS)
+    sim_args = " ".join(f'"{arg}"' for arg in [str(image)] + plusargs)
+    lines += [
+        "",
+        "* logic through d_cosim",
+        "* Enable is raised at reset release, so it shares the reset's bridge input.",
+        f"abridge_in [{analog_in}] [{digital_in}] bridge_in",
+        f".model bridge_in adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=10p fall_delay=10p",
+        f"acontrol [{digital_in}] [{digital_out}] null control",
+        f".model control d_cosim simulation=\"ivlng\" sim_args=[{sim_args}]",
+        f"abridge_out [{digital_out}] [{analog_out}] bridge_out",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p",
+        "",
+        "* kit buffers between the bridges and the analog inputs",
+    ]
+    for name in LOGIC_OUTPUTS:
+        if name in IP_LOGIC_PORTS:
+            lines.append(f"xdrive_{name} b_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "",
+        f".ic v(xip.vlf)={start_voltage:.4f} v(xip.vctrl)={start_voltage:.4f}",
+        f".tran {period / STEPS_PER_CYCLE} {stop_time}",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def probe_names():
+    names = ["v(xip.ref_line)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "i(vsupply)"]
+    names += [f"v(ph{k})" for k in range(16)]
+    return names
+
+
+def reopen_time(edges, period):
+    gaps = [index for index in range(1, len(edges)) if edges[index] - edges[index - 1] > 1.5 * period]
+    if not gaps:
+        return edges[0]
+    return edges[gaps[-1]]
+
+
+# One start, run in chunks until it has held lock
+def run_start(name, workdir, period, vdd, image, plusargs, start_voltage):
+    preamble = 12
+    stop_time = (preamble + MAX_CYCLES) * period
+    deck = workdir / f"loop_{name}.sp"
+    loop_deck(deck, period, vdd, image, plusargs, start_voltage, stop_time)
+    data = workdir / f"loop_{name}.txt"
+    spice = Ngspice(deck, workdir, workdir / f"loop_{name}.log")
+    begun = time.monotonic()
+    result = None
+    try:
+        spice.command("set num_threads=1")
+        spice.command("set wr_singlescale")
+        spice.command("set wr_vecnames")
+        spice.command("option trtol=1")
+        horizon = (preamble + CHUNK_CYCLES) * period
+        spice.command(f"stop when time > {horizon}")
+        spice.command(f"tran {period / STEPS_PER_CYCLE} {stop_time}")
+        while True:
+            spice.sync()
+            spice.command(f"wrdata {data.name} " + " ".join(probe_names()))
+            spice.sync()
+            result = evaluate(data, period, vdd)
+            cycles = result["cycles_run"]
+            progress(f"{name}: {cycles} cycles since reopen, errors so far "
+                     f"{result['last_error_ps']:.1f} ps, settled at {result.get('settle_cycles')}")
+            if result.get("done") or horizon >= stop_time:
+                break
+            horizon = min(horizon + CHUNK_CYCLES * period, stop_time)
+            spice.command("delete all")
+            spice.command(f"stop when time > {horizon}")
+            spice.command("resume")
+    finally:
+        spice.close()
+    result["seconds"] = time.monotonic() - begun
+    if not result.get("done"):
+        raise BenchError(f"start {name} did not hold lock within {MAX_CYCLES} cycles "
+                         f"(last error {result['last_error_ps']:.1f} ps)")
+    return result
+
+
+# Figures of one start
+def evaluate(path, period, vdd):
+    table = measure.read_wrdata(path)
+    time_axis = table["time"]
+    level = vdd / 2
+    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.ref_line)"), level, "rise")
+    arrive = measure.crossings(time_axis, measure.signal(table, "v(xip.tap16)"), level, "rise")
+    if len(launch) < 2:
+        raise BenchError("the line input shows no reference edges")
+    start = reopen_time(list(launch), period)
+    launch = launch[launch >= start - 1e-15]
+    arrive = arrive[arrive > start]
+    count = min(len(launch), len(arrive))
+    result = {"cycles_run": len(launch), "last_error_ps": float("nan"), "done": False}
+    if count < 2:
+        return result
+    errors = measure.phase_errors(launch[:count], arrive[:count], period)
+    result["last_error_ps"] = errors[-1] * 1e12
+    try:
+        settle = measure.settle_cycles(errors, LOCK_LIMIT)
+    except measure.MeasureError:
+        return result
+    result["settle_cycles"] = settle
+    if count - settle < HOLD_CYCLES:
+        return result
+    held = errors[settle:]
+    result["done"] = True
+    result["static_error_ps"] = abs(measure.static_error(held, min(8, len(held)))) * 1e12
+    result["jitter_pp_ps"] = measure.jitter_pp(held, len(held)) * 1e12
+
+    # Power over whole locked cycles
+    end = arrive[count - 1]
+    begin = end - 8 * period
+    current = measure.signal(table, "i(vsupply)")
+    result["power_mw"] = measure.supply_power(time_axis, current, vdd, begin, end) * 1e3
+
+    # Spacing of the locked phases
+    phases = [measure.crossings(time_axis, measure.signal(table, f"v(ph{k})"), level, "rise")
+              for k in range(16)]
+    phases = [edges[edges > arrive[settle]] for edges in phases]
+    worst, pair = measure.worst_spacing_error(phases, period)
+    result["spacing_error_ps"] = worst * 1e12
+    result["spacing_pair"] = pair
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="ovalock closed-loop bench")
+    parser.add_argument("--cold-start", action="store_true")
+    arguments = parser.parse_args()
+
+    begun = time.monotonic()
+    workdir = Path(need_env("SIGNOFF_DIR"))
+    vdd = float(need_env("SIGNOFF_VDD"))
+    fref = float(need_env("SIGNOFF_FREF"))
+    period = 1.0 / fref
+    corner = need_env("SIGNOFF_CORNER")
+    progress(f"corner {corner}, {fref / 1e6:.0f} MHz, vdd {vdd} V")
+
+    # Characterise the coarse path
+    levels = dac_levels(workdir, vdd)
+    delays = line_delays(workdir, vdd, period, levels)
+    code = landing_code(delays, period)
+    late_voltage = voltage_for_delay(levels, delays, LATE_START * period)
+    progress(f"landing code {code} at {levels[code]:.4f} V ({delays[code] * 1e9:.3f} ns); "
+             f"{LATE_START} periods at {late_voltage:.4f} V")
+    print(f"landing_code = {code}")
+    print(f"landing_delay_periods = {delays[code] / period:.4f}")
+
+    image = compile_logic(workdir)
+    starts = [("landing", levels[code]), ("late", late_voltage)]
+    results = {}
+    for name, voltage in starts:
+        plusargs = ["+start=fine", f"+code={code}", "+trim=0"]
+        results[name] = run_start(name, workdir, period, vdd, image, plusargs, voltage)
+        figures = results[name]
+        progress(f"{name}: settled in {figures['settle_cycles']} cycles, static "
+                 f"{figures['static_error_ps']:.1f} ps, jitter {figures['jitter_pp_ps']:.1f} ps p-p, "
+                 f"{figures['seconds']:.0f} s")
+        for key in ("settle_cycles", "static_error_ps", "jitter_pp_ps", "power_mw", "spacing_error_ps"):
+            print(f"{name}_{key} = {figures[key]:.4g}")
+        print(f"{name}_spacing_pair = {figures['spacing_pair']}")
+
+    # Worse of the two starts
+    for key in ("settle_cycles", "static_error_ps", "jitter_pp_ps", "power_mw"):
+        print(f"{key} = {max(results[name][key] for name in results):.4g}")
+    print(f"locked_spacing_ps = {max(results[name]['spacing_error_ps'] for name in results):.4g}")
+    print(f"run_seconds = {time.monotonic() - begun:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)
