@@ -2,38 +2,39 @@
 .subckt delay_line in vctrl ibias_line trim2 trim1 trim0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 icp_ref vdd vss
 
 * convert vctrl to current
-xmv ibias_line vctrl sv vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so vgs stays near threshold
-xrs sv vss vss sky130_fd_pr__res_high_po w=0.69 l=8 $ degeneration sets the V-to-I slope
+xmv ibias_line vctrl sv vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so vgs stays near threshold
+xrs sv vss vss sky130_fd_pr__res_high_po w=0.35 l=7 $ degeneration sets the V-to-I slope
 cw_sv sv vss 1f $ wire estimate
 
-* sum with floor current
-xpd1 ibias_line ibias_line vdd vdd sky130_fd_pr__pfet_01v8 W=3.5 L=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode, half the mirror at trim 0
+* sum with the floor current
+xpd1 ibias_line ibias_line vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.5 L=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode, mirror gain 3 at trim 0
 cw_ibias_line ibias_line vss 2f $ wire estimate
 
-* trimmed mirror to the nmos diode
-xpm vbn ibias_line vdd vdd sky130_fd_pr__pfet_01v8 W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ fixed part, 14 trim units
+* mirror to the nmos diode through the trim
+* A set trim bit switches its leg off, which lowers the line current and lengthens the delay.
+xpm vbn ibias_line vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.25 L=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ fixed part, 7 trim units
 xpsw0 st0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, off while trim0 is set
-xpt0 vbn ibias_line st0 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 trim unit
+xpt0 vbn ibias_line st0 vdd sky130_fd_pr__pfet_01v8_lvt W=0.75 L=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 1 trim unit
 cw_st0 st0 vss 0.5f $ wire estimate
 xpsw1 st1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch, off while trim1 is set
-xpt1 vbn ibias_line st1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 trim units
+xpt1 vbn ibias_line st1 vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 trim units
 cw_st1 st1 vss 0.5f $ wire estimate
 xpsw2 st2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ switch, off while trim2 is set
-xpt2 vbn ibias_line st2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 trim units
+xpt2 vbn ibias_line st2 vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4 trim units
 cw_st2 st2 vss 0.5f $ wire estimate
 
-* line bias
+* derive the starving gate voltages
 xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the starving nfet
 cw_vbn vbn vss 4f $ wire estimate along the line
 xnm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same current for the pmos diode
 xpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the starving pfet
 cw_vbp vbp vss 4f $ wire estimate along the line
 
-* pump reference replica
-xnicp icp_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets 10 uA at the typical 300 MHz lock
+* copy the stage current for the pump
+xnicp icp_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets 10 uA at the typical 300 MHz lock
 cw_icp_ref icp_ref vss 1f $ wire estimate
 
-* starved stages
+* chain the starved stages
 xps1 vp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving, wide for the fast end
 xpi1 tap1 in vp1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, minimum length
 xni1 tap1 in vn1 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, lvt for speed
@@ -146,7 +147,7 @@ xns16 vn16 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.43
 cw_tap16 tap16 vss 2f $ wire estimate
 cw_vp16 vp16 vss 0.5f $ wire estimate
 cw_vn16 vn16 vss 0.5f $ wire estimate
-* dummy stage loading tap16
+* load tap16 with a dummy stage
 xps17 vp17 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving, wide for the fast end
 xpi17 tap17 tap16 vp17 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, minimum length
 xni17 tap17 tap16 vn17 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, lvt for speed

@@ -40,6 +40,41 @@ xpfd ref_pd sense16 pump_on up upb dn dnb vdd vss phase_detector
 xpump up upb dn dnb icp_ref code3 code2 pump_on vlf nbias pbias vdd vss charge_pump
 xfilter vlf vctrl filter_connect vdd vss loop_filter
 
+* detector input dummies
+* sense16 also drives the PFD's fb input, so every other sense carries the same pair of gates.
+xdummy_n1 vss sense1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p1 vdd sense1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n2 vss sense2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p2 vdd sense2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n3 vss sense3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p3 vdd sense3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n4 vss sense4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p4 vdd sense4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n5 vss sense5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p5 vdd sense5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n6 vss sense6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p6 vdd sense6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n7 vss sense7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p7 vdd sense7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n8 vss sense8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p8 vdd sense8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n9 vss sense9 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p9 vdd sense9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n10 vss sense10 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p10 vdd sense10 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n11 vss sense11 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p11 vdd sense11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n12 vss sense12 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p12 vdd sense12 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n13 vss sense13 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p13 vdd sense13 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n14 vss sense14 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p14 vdd sense14 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n15 vss sense15 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p15 vdd sense15 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_n17 vss sense17 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
+xdummy_p17 vdd sense17 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+
 * coarse path
 xdac code3 code2 code1 code0 dac_on dac_drive dac_charge vctrl vlf nbias pbias vdd vss coarse_dac
 xrange ref_prd sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15 sense16 sense17

@@ -1,6 +1,6 @@
 * delay line fast end
 
-* supplies
+* feed the supplies
 vsup vdd 0 {vdd}
 vss vss 0 0
 vctrl vctrl 0 1.4
@@ -8,17 +8,17 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-* 400 MHz reference through kit inverters
+* drive 400 MHz through kit inverters
 vclk clk_src 0 pulse(0 {vdd} 0.5n 60p 60p 1.19n 2.5n)
 xd1 clk_src vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_2
 xd2 clk_b vss vss vdd vdd in sky130_fd_sc_hd__inv_2
 
-* bias, line and buffers
+* place the bias, the line and a buffer on every tap
 xbias nbias pbias ibias_line vdd vss bias_reference
 xline in vctrl ibias_line trim2 trim1 trim0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 tap16 tap17 icp_ref vdd vss delay_line
-vicp icp_src 0 1.0
-ricp icp_src icp_ref 1
+vicp icp_ref 0 1.0
+vhalf half 0 {vdd/2}
 xbuf1 tap1 ph1 sense1 vdd vdd vss phase_buffer
 cph1 ph1 vss 20f
 csense1 sense1 vss 2f
@@ -71,9 +71,73 @@ xbuf17 tap17 ph17 sense17 vdd vdd vss phase_buffer
 cph17 ph17 vss 20f
 csense17 sense17 vss 2f
 
-.tran 5p 30n
+.tran 10p 30n
 
 .control
 set num_threads=1
 option method=trap
+set ok = 1
+
+* run at trim 0
+echo "line_fast: trim 0"
 run
+let h = v(half)[0]
+let full = v(vdd)[0]
+let in_r = -1
+let in_f = -1
+let t1_r = -1
+let t1_f = -1
+let t16_r = -1
+let t16_f = -1
+meas tran in_r when v(in)=$&h rise=8
+meas tran in_f when v(in)=$&h fall=8
+meas tran t1_f when v(tap1)=$&h fall=8
+meas tran t1_r when v(tap1)=$&h rise=8
+meas tran t16_r when v(tap16)=$&h rise=8
+meas tran t16_f when v(tap16)=$&h fall=8
+if (in_r < 0) | (in_f < 0) | (t1_r < 0) | (t1_f < 0) | (t16_r < 0) | (t16_f < 0)
+  set ok = 0
+end
+let stage0 = ((t16_r - t1_f) + (t16_f - t1_r)) / 30
+let line0 = ((t16_r - in_r) + (t16_f - in_f)) / 2
+let icp0 = -mean(i(vicp))
+set stage0 = "$&stage0"
+set line0 = "$&line0"
+set icp0 = "$&icp0"
+set full = "$&full"
+set h = "$&h"
+
+* run at trim 7
+echo "line_fast: trim 7"
+alter vt0 $full
+alter vt1 $full
+alter vt2 $full
+run
+let in_r = -1
+let in_f = -1
+let t16_r = -1
+let t16_f = -1
+meas tran in_r when v(in)=$h rise=8
+meas tran in_f when v(in)=$h fall=8
+meas tran t16_r when v(tap16)=$h rise=8
+meas tran t16_f when v(tap16)=$h fall=8
+if (in_r < 0) | (in_f < 0) | (t16_r < 0) | (t16_f < 0)
+  set ok = 0
+end
+let line7 = ((t16_r - in_r) + (t16_f - in_f)) / 2
+
+* report the figures
+if $ok = 0
+  echo "line_fast: a measurement failed"
+  quit 1
+end
+let fastest_stage_ps = $stage0 * 1e12
+let line_delay_ns = $line0 * 1e9
+let trim_ratio = line7 / $line0
+let icp_ref_ua = $icp0 * 1e6
+echo "fastest_stage_ps = $&fastest_stage_ps"
+echo "line_delay_ns = $&line_delay_ns"
+echo "trim_ratio = $&trim_ratio"
+echo "icp_ref_ua = $&icp_ref_ua"
+.endc
+.end

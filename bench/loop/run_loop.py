@@ -19,8 +19,10 @@ WINDOW_LOW = 8.0 / 14.0
 WINDOW_HIGH = 8.0 / 6.0
 LOCK_LIMIT = 80e-12
 HOLD_CYCLES = 16
+TAIL_CYCLES = 8
 MAX_CYCLES = 76
 CHUNK_CYCLES = 8
+COLD_CYCLES = 320
 LATE_START = 1.3
 PHASE_LOAD = "20f"
 STEPS_PER_CYCLE = 200
@@ -132,60 +134,71 @@ def dac_levels(workdir, vdd):
     return levels
 
 
-# Line delay at one control voltage
-def line_delays(workdir, vdd, period, voltages):
-    deck = workdir / "line_delay.sp"
-    taps = " ".join(f"tap{k}" for k in range(1, 18))
-    lines = ["* Line delay for the loop bench"] + header_lines()
-    lines += [
-        "vsupply vdd 0 {vdd}",
-        f"vref refsrc 0 pulse(0 {{vdd}} {period / 4} 100p 100p {period / 2 - 100e-12} {period})",
-        "rref refsrc ref 50",
-        "vctl vctrl 0 0.9",
-        "vzero zero 0 0",
-        "vone one 0 {vdd}",
-        "xclock ref one zero zero ref_line ref_pd ref_prd clk_q ref_ok vdd 0 clock_input",
-        "xbias nbias pbias ibias_line vdd 0 bias_reference",
-        f"xline ref_line vctrl ibias_line zero zero zero {taps} icp_ref vdd 0 delay_line",
-        "vicp icp_ref_load icp_ref 0",
-        "xicp icp_ref_load icp_ref_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1",
-    ]
-    for k in range(1, 18):
-        inv = "vdd" if k % 2 else "0"
-        lines.append(f"xbuf{k} tap{k} out{k} sense{k} {inv} vdd 0 phase_buffer")
-        lines.append(f"cload{k} out{k} 0 {PHASE_LOAD}")
-    cycles = 12
-    lines += [f".tran {period / 100} {cycles * period}", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    spice = Ngspice(deck, workdir, workdir / "line_delay.log")
-    delays = []
-    try:
-        spice.command("set num_threads=1")
-        for voltage in voltages:
-            spice.command(f"alter vctl dc = {voltage}")
-            spice.command(f"tran {period / 100} {cycles * period}")
-            spice.command("meas tran tin when v(ref_line)=" + str(vdd / 2) + f" rise={cycles - 3}")
-            spice.command("meas tran tout when v(tap16)=" + str(vdd / 2) + f" rise={cycles - 3}")
-            spice.command("print tin tout")
-            lines = spice.sync()
-            found = {}
-            for line in lines:
-                parts = line.replace("=", " ").split()
-                if len(parts) == 2 and parts[0] in ("tin", "tout"):
-                    found[parts[0]] = float(parts[1])
-            if len(found) != 2:
-                delays.append(None)
-                progress(f"vctrl {voltage:.3f} V: no tap 16 edge (line stalled or too slow)")
-                continue
-            # The line starts empty, so tap 16's n-th rising edge comes from the input's n-th.
-            delay = found["tout"] - found["tin"]
-            if delay <= 0:
-                raise BenchError(f"tap 16 edge precedes its input edge at vctrl {voltage:.3f} V")
-            delays.append(delay)
-            progress(f"vctrl {voltage:.3f} V: line delay {delay * 1e9:.3f} ns")
-    finally:
-        spice.close()
-    return delays
+# Line delay at a held control voltage
+class LineProbe:
+    CYCLES = 6
+    EDGE = 2
+
+    def __init__(self, workdir, vdd, period):
+        self.vdd = vdd
+        self.period = period
+        self.cache = {}
+        deck = workdir / "line_delay.sp"
+        taps = " ".join(f"tap{k}" for k in range(1, 18))
+        lines = ["* Line delay for the loop bench"] + header_lines()
+        lines += [
+            "vsupply vdd 0 {vdd}",
+            f"vref refsrc 0 pulse(0 {{vdd}} {period / 4} 100p 100p {period / 2 - 100e-12} {period})",
+            "rref refsrc ref 50",
+            "vctl vctrl 0 0.9",
+            "vzero zero 0 0",
+            "xdriver ref 0 0 vdd vdd ref_line sky130_fd_sc_hd__buf_4",
+            "xbias nbias pbias ibias_line vdd 0 bias_reference",
+            f"xline ref_line vctrl ibias_line zero zero zero {taps} icp_ref vdd 0 delay_line",
+            "vicp icp_ref_load icp_ref 0",
+            "xicp icp_ref_load icp_ref_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1",
+        ]
+        for k in range(1, 18):
+            invert = "vdd" if k % 2 else "0"
+            lines.append(f"xbuf{k} tap{k} out{k} sense{k} {invert} vdd 0 phase_buffer")
+            lines.append(f"cload{k} out{k} 0 {PHASE_LOAD}")
+        lines += [".end"]
+        deck.write_text("\n".join(lines) + "\n")
+        self.spice = Ngspice(deck, workdir, workdir / "line_delay.log")
+        self.spice.command("set num_threads=1")
+
+    def delay(self, voltage):
+        key = round(voltage, 5)
+        if key in self.cache:
+            return self.cache[key]
+        spice = self.spice
+        spice.command(f"alter vctl dc = {voltage}")
+        spice.command(f"tran {self.period / 80} {self.CYCLES * self.period}")
+        level = self.vdd / 2
+        spice.command(f"meas tran tin when v(ref_line)={level} rise={self.EDGE}")
+        spice.command(f"meas tran tout when v(tap16)={level} rise={self.EDGE}")
+        spice.command("print tin tout")
+        found = {}
+        for line in spice.sync():
+            parts = line.replace("=", " ").split()
+            if len(parts) == 2 and parts[0] in ("tin", "tout"):
+                found[parts[0]] = float(parts[1])
+        spice.command("destroy all")
+        if len(found) != 2:
+            progress(f"vctrl {voltage:.3f} V: no tap 16 edge (line stalled or slower than 4 periods)")
+            self.cache[key] = None
+            return None
+
+        # The line starts empty, so tap 16's n-th rising edge comes from the input's n-th.
+        delay = found["tout"] - found["tin"]
+        if delay <= 0:
+            raise BenchError(f"tap 16 edge precedes its input edge at vctrl {voltage:.3f} V")
+        progress(f"vctrl {voltage:.3f} V: line delay {delay * 1e9:.3f} ns")
+        self.cache[key] = delay
+        return delay
+
+    def close(self):
+        self.spice.close()
 
 
 # Range verdict of a line delay
@@ -198,19 +211,19 @@ def verdict(delay, period):
 
 
 # Code left by the search
-def landing_code(delays_by_code, period):
+def landing_code(levels, probe, period):
     code = CODES - 1
-    first = verdict(delays_by_code[code], period)
+    first = verdict(probe.delay(levels[code]), period)
     if first == "over":
         raise BenchError("code 15 already reads over: the line cannot reach this frequency")
     if first == "in":
         return code
     while code > 0:
         code -= 1
-        state = verdict(delays_by_code[code], period)
+        state = verdict(probe.delay(levels[code]), period)
         if state == "in":
             # Keep one step slower, away from the window's lower edge, unless that step reads over.
-            if code > 0 and verdict(delays_by_code[code - 1], period) == "in":
+            if code > 0 and verdict(probe.delay(levels[code - 1]), period) == "in":
                 return code - 1
             return code
         if state == "over":
@@ -219,13 +232,25 @@ def landing_code(delays_by_code, period):
 
 
 # Control voltage for a given line delay
-def voltage_for_delay(levels, delays, target):
-    points = sorted((delay, level) for level, delay in zip(levels, delays) if delay is not None)
-    for (delay_low, level_low), (delay_high, level_high) in zip(points, points[1:]):
-        if delay_low <= target <= delay_high:
-            weight = math.log(target / delay_low) / math.log(delay_high / delay_low)
-            return level_low + weight * (level_high - level_low)
-    raise BenchError(f"no DAC level brackets a line delay of {target * 1e9:.3f} ns")
+def voltage_for_delay(levels, probe, target):
+    high = max(levels)
+    low = min(levels)
+    delay_high = probe.delay(high)
+    delay_low = probe.delay(low)
+    if delay_high is None or delay_high > target:
+        raise BenchError(f"the fastest DAC level is slower than {target * 1e9:.3f} ns")
+    if delay_low is not None and delay_low < target:
+        raise BenchError(f"the slowest DAC level is faster than {target * 1e9:.3f} ns")
+
+    # Bisect, since the delay falls monotonically with vctrl
+    for _ in range(7):
+        middle = 0.5 * (low + high)
+        delay = probe.delay(middle)
+        if delay is None or delay > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 # Closed-loop deck
@@ -239,8 +264,9 @@ IP_LOGIC_PORTS = ["code3", "code2", "code1", "code0", "trim2", "trim1", "trim0",
 
 def compile_logic(workdir):
     image = workdir / "control.vvp"
+    # The wrapper comes first, because the shim takes the ports of the first top-level module.
     command = ["iverilog", "-g2012", "-o", str(image),
-               str(ROOT / "rtl" / "ovalock_control.sv"), str(ROOT / "bench" / "loop" / "control_cosim.sv")]
+               str(ROOT / "bench" / "loop" / "control_cosim.sv"), str(ROOT / "rtl" / "ovalock_control.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stderr)
@@ -281,9 +307,10 @@ def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
         "* logic through d_cosim",
         "* Enable is raised at reset release, so it shares the reset's bridge input.",
         f"abridge_in [{analog_in}] [{digital_in}] bridge_in",
-        f".model bridge_in adc_bridge in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=10p fall_delay=10p",
+        "* Equal thresholds, because Verilog takes 0 to x and x to 1 as two rising edges.",
+        f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
         f"acontrol [{digital_in}] [{digital_out}] null control",
-        f".model control d_cosim simulation=\"ivlng\" sim_args=[{sim_args}]",
+        f".model control d_cosim simulation=\"ivlng\" sim_args=[{sim_args}] delay=10p",
         f"abridge_out [{digital_out}] [{analog_out}] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p",
         "",
@@ -302,22 +329,18 @@ def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
 
 
 def probe_names():
-    names = ["v(xip.ref_line)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "i(vsupply)"]
+    names = ["v(xip.ref_line)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "v(xip.vlf)", "i(vsupply)"]
+    names += [f"v(b_code{bit})" for bit in range(4)] + [f"v(b_trim{bit})" for bit in range(3)]
+    names += ["v(b_locked)", "v(b_cal_fail)"]
     names += [f"v(ph{k})" for k in range(16)]
     return names
 
 
-def reopen_time(edges, period):
-    gaps = [index for index in range(1, len(edges)) if edges[index] - edges[index - 1] > 1.5 * period]
-    if not gaps:
-        return edges[0]
-    return edges[gaps[-1]]
 
 
 # One start, run in chunks until it has held lock
-def run_start(name, workdir, period, vdd, image, plusargs, start_voltage):
-    preamble = 12
-    stop_time = (preamble + MAX_CYCLES) * period
+def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamble=12, limit=MAX_CYCLES):
+    stop_time = (preamble + limit) * period
     deck = workdir / f"loop_{name}.sp"
     loop_deck(deck, period, vdd, image, plusargs, start_voltage, stop_time)
     data = workdir / f"loop_{name}.txt"
@@ -328,7 +351,6 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage):
         spice.command("set num_threads=1")
         spice.command("set wr_singlescale")
         spice.command("set wr_vecnames")
-        spice.command("option trtol=1")
         horizon = (preamble + CHUNK_CYCLES) * period
         spice.command(f"stop when time > {horizon}")
         spice.command(f"tran {period / STEPS_PER_CYCLE} {stop_time}")
@@ -342,7 +364,12 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage):
                      f"{result['last_error_ps']:.1f} ps, settled at {result.get('settle_cycles')}")
             if result.get("done") or horizon >= stop_time:
                 break
-            horizon = min(horizon + CHUNK_CYCLES * period, stop_time)
+            step = CHUNK_CYCLES * period
+            if "settle_cycles" in result:
+                # Run just far enough to see the hold
+                needed = result["fine_start"] + (result["settle_cycles"] + HOLD_CYCLES + 1.5) * period
+                step = max(needed - horizon, period)
+            horizon = min(horizon + step, stop_time)
             spice.command("delete all")
             spice.command(f"stop when time > {horizon}")
             spice.command("resume")
@@ -350,7 +377,7 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage):
         spice.close()
     result["seconds"] = time.monotonic() - begun
     if not result.get("done"):
-        raise BenchError(f"start {name} did not hold lock within {MAX_CYCLES} cycles "
+        raise BenchError(f"start {name} did not hold lock within {limit} cycles "
                          f"(last error {result['last_error_ps']:.1f} ps)")
     return result
 
@@ -362,13 +389,18 @@ def evaluate(path, period, vdd):
     level = vdd / 2
     launch = measure.crossings(time_axis, measure.signal(table, "v(xip.ref_line)"), level, "rise")
     arrive = measure.crossings(time_axis, measure.signal(table, "v(xip.tap16)"), level, "rise")
-    if len(launch) < 2:
-        raise BenchError("the line input shows no reference edges")
-    start = reopen_time(list(launch), period)
-    launch = launch[launch >= start - 1e-15]
+    result = {"cycles_run": 0, "last_error_ps": float("nan"), "done": False}
+
+    # Count from fine lock, which reopens the line as pump_on rises
+    pump_on = measure.crossings(time_axis, measure.signal(table, "v(b_pump_on)"), level, "rise")
+    if len(pump_on) == 0:
+        return result
+    start = pump_on[-1]
+    result["fine_start"] = start
+    launch = launch[launch > start]
     arrive = arrive[arrive > start]
     count = min(len(launch), len(arrive))
-    result = {"cycles_run": len(launch), "last_error_ps": float("nan"), "done": False}
+    result["cycles_run"] = len(launch)
     if count < 2:
         return result
     errors = measure.phase_errors(launch[:count], arrive[:count], period)
@@ -380,30 +412,49 @@ def evaluate(path, period, vdd):
     result["settle_cycles"] = settle
     if count - settle < HOLD_CYCLES:
         return result
-    held = errors[settle:]
+    # Judge the steady state over the last cycles of the hold
     result["done"] = True
-    result["static_error_ps"] = abs(measure.static_error(held, min(8, len(held)))) * 1e12
-    result["jitter_pp_ps"] = measure.jitter_pp(held, len(held)) * 1e12
+    result["static_error_ps"] = abs(measure.static_error(errors, TAIL_CYCLES)) * 1e12
+    result["jitter_pp_ps"] = measure.jitter_pp(errors, TAIL_CYCLES) * 1e12
 
     # Power over whole locked cycles
     end = arrive[count - 1]
-    begin = end - 8 * period
+    begin = end - TAIL_CYCLES * period
     current = measure.signal(table, "i(vsupply)")
     result["power_mw"] = measure.supply_power(time_axis, current, vdd, begin, end) * 1e3
 
     # Spacing of the locked phases
     phases = [measure.crossings(time_axis, measure.signal(table, f"v(ph{k})"), level, "rise")
               for k in range(16)]
-    phases = [edges[edges > arrive[settle]] for edges in phases]
+    phases = [edges[edges > begin] for edges in phases]
     worst, pair = measure.worst_spacing_error(phases, period)
     result["spacing_error_ps"] = worst * 1e12
     result["spacing_pair"] = pair
     return result
 
 
+# Cold start from reset with the capacitor empty
+def cold_start(workdir, period, vdd, image, begun):
+    reset_release = 2 * period + 0.3e-9
+    result = run_start("cold", workdir, period, vdd, image, ["+start:cold"], 0.0, preamble=0, limit=COLD_CYCLES)
+    table = measure.read_wrdata(workdir / "loop_cold.txt")
+    final = {name: measure.signal(table, f"v(b_{name})")[-1] > vdd / 2 for name in
+             [f"code{bit}" for bit in range(4)] + [f"trim{bit}" for bit in range(3)]}
+    code = sum(int(final[f"code{bit}"]) << bit for bit in range(4))
+    trim = sum(int(final[f"trim{bit}"]) << bit for bit in range(3))
+    lock_time = result["fine_start"] + result["settle_cycles"] * period
+    print(f"cold_fine_start_cycles = {(result['fine_start'] - reset_release) / period:.1f}")
+    print(f"cold_lock_cycles = {(lock_time - reset_release) / period:.1f}")
+    print(f"cold_final_code = {code}")
+    print(f"cold_final_trim = {trim}")
+    print(f"cold_static_error_ps = {result['static_error_ps']:.4g}")
+    print(f"run_seconds = {time.monotonic() - begun:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="ovalock closed-loop bench")
     parser.add_argument("--cold-start", action="store_true")
+    parser.add_argument("--coarse-only", action="store_true", help="stop after finding the landing code")
     arguments = parser.parse_args()
 
     begun = time.monotonic()
@@ -414,21 +465,32 @@ def main():
     corner = need_env("SIGNOFF_CORNER")
     progress(f"corner {corner}, {fref / 1e6:.0f} MHz, vdd {vdd} V")
 
+    if arguments.cold_start:
+        cold_start(workdir, period, vdd, compile_logic(workdir), begun)
+        return
+
     # Characterise the coarse path
     levels = dac_levels(workdir, vdd)
-    delays = line_delays(workdir, vdd, period, levels)
-    code = landing_code(delays, period)
-    late_voltage = voltage_for_delay(levels, delays, LATE_START * period)
-    progress(f"landing code {code} at {levels[code]:.4f} V ({delays[code] * 1e9:.3f} ns); "
+    probe = LineProbe(workdir, vdd, period)
+    try:
+        code = landing_code(levels, probe, period)
+        landing_delay = probe.delay(levels[code])
+        late_voltage = voltage_for_delay(levels, probe, LATE_START * period)
+    finally:
+        probe.close()
+    progress(f"landing code {code} at {levels[code]:.4f} V ({landing_delay * 1e9:.3f} ns); "
              f"{LATE_START} periods at {late_voltage:.4f} V")
     print(f"landing_code = {code}")
-    print(f"landing_delay_periods = {delays[code] / period:.4f}")
+    print(f"landing_delay_periods = {landing_delay / period:.4f}")
+
+    if arguments.coarse_only:
+        return
 
     image = compile_logic(workdir)
     starts = [("landing", levels[code]), ("late", late_voltage)]
     results = {}
     for name, voltage in starts:
-        plusargs = ["+start=fine", f"+code={code}", "+trim=0"]
+        plusargs = ["+start:loop", f"+code:{code}", "+trim:0"]
         results[name] = run_start(name, workdir, period, vdd, image, plusargs, voltage)
         figures = results[name]
         progress(f"{name}: settled in {figures['settle_cycles']} cycles, static "

@@ -1,0 +1,66 @@
+* Range detector
+
+.subckt range_detector ref_prd sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15 sense16 sense17 clear clk_q under over near valid vdd vss
+
+* Samplers
+* Each samples a sense input on the reference's rising edge. An even tap's sample reads high while the
+* tap's delay is under half a period, and an odd tap's while it lies between half and one period.
+XS2 ref_prd sense2 vss vss vdd vdd sample2 sky130_fd_sc_hd__dfxtp_1
+XS4 ref_prd sense4 vss vss vdd vdd sample4 sky130_fd_sc_hd__dfxtp_1
+XS6 ref_prd sense6 vss vss vdd vdd sample6 sky130_fd_sc_hd__dfxtp_1
+XS8 ref_prd sense8 vss vss vdd vdd sample8 sky130_fd_sc_hd__dfxtp_1
+XS14 ref_prd sense14 vss vss vdd vdd sample14 sky130_fd_sc_hd__dfxtp_1
+XS15 ref_prd sense15 vss vss vdd vdd sample15 sky130_fd_sc_hd__dfxtp_1
+XS17 ref_prd sense17 vss vss vdd vdd sample17 sky130_fd_sc_hd__dfxtp_1
+
+* Equal load on the other sense inputs
+* Each dummy has the gate sizes of a flip-flop's D input.
+XMDN1 dummy1 sense1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDP1 dummy1 sense1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDN3 dummy3 sense3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDP3 dummy3 sense3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDN5 dummy5 sense5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDP5 dummy5 sense5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDN7 dummy7 sense7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDP7 dummy7 sense7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDN9 dummy9 sense9 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDP9 dummy9 sense9 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDN10 dummy10 sense10 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDP10 dummy10 sense10 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDN11 dummy11 sense11 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDP11 dummy11 sense11 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDN12 dummy12 sense12 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDP12 dummy12 sense12 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDN13 dummy13 sense13 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMDP13 dummy13 sense13 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+
+* Fresh edge at tap 16
+XMVN tap16_copy sense16 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMVP tap16_copy sense16 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+* Clear on the rising edge only
+* clear stays high for a whole logic clock, and a level clear would hold valid low through the capture
+* that decides the dwell. A pulse of one delay cell (about 0.5 ns) resets valid instead.
+XCLD clear vss vss vdd vdd clear_late sky130_fd_sc_hd__dlygate4sd3_1
+XCLI clear_late vss vss vdd vdd clear_late_n sky130_fd_sc_hd__inv_1
+XCLP clear clear_late_n vss vss vdd vdd clear_pulse_n sky130_fd_sc_hd__nand2_1
+XVAL tap16_copy vdd clear_pulse_n vss vss vdd vdd valid_raw sky130_fd_sc_hd__dfrtp_1
+
+* Window logic
+XNOVER sample2 sample4 sample6 vss vss vdd vdd over_raw sky130_fd_sc_hd__nand3_1
+XNSLOW sample8 sample14 vss vss vdd vdd slow_n sky130_fd_sc_hd__nand2_1
+XNUNDER slow_n over_raw vss vss vdd vdd under_raw sky130_fd_sc_hd__nor2_1
+XINEAR sample15 vss vss vdd vdd sample15_n sky130_fd_sc_hd__inv_1
+XNNEAR sample15_n sample17 vss vss vdd vdd near_raw sky130_fd_sc_hd__nor2_1
+
+* Output register
+XRUNDER clk_q under_raw vss vss vdd vdd under sky130_fd_sc_hd__dfxtp_1
+XROVER clk_q over_raw vss vss vdd vdd over sky130_fd_sc_hd__dfxtp_1
+XRNEAR clk_q near_raw vss vss vdd vdd near sky130_fd_sc_hd__dfxtp_1
+XRVALID clk_q valid_raw vss vss vdd vdd valid sky130_fd_sc_hd__dfxtp_1
+
+* Wire estimates
+CWCLR clear_pulse_n vss 1f  $ wire
+CWREF ref_prd vss 3f  $ wire, clock to seven samplers
+CWCLK clk_q vss 2f  $ wire
+
+.ends range_detector
