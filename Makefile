@@ -35,14 +35,24 @@ blocks:
 
 # Cold start on transistors
 cold-start:
-	$(PYTHON) bench/loop/run_loop.py --cold-start --corner tt --fref 4e8 --out build/cold_start
+	signoff sim $(SIGNOFF_CONFIG) cold_start --corner tt
+	$(PYTHON) scripts/plots.py cold build/signoff/ovalock.sim.cold_start/spec/cold_start/tt doc/img/cold_start.png
 
 # Behavioural loop
 behavioural:
 	bash bench/behavioural/run.sh
 
+# Datasheet plots from fresh runs
+LINE_CURVE_RUN = build/signoff/ovalock.sim.line_curve/spec/line_curve
 plots:
-	$(PYTHON) scripts/plots.py
+	mkdir -p build/plots doc/img
+	@for corner in tt ss_hot ff_cold; do \
+	  signoff sim $(SIGNOFF_CONFIG) line_curve --corner $$corner || exit 1; \
+	  cp $(LINE_CURVE_RUN)/$$corner/run.log build/plots/line_curve_$$corner.log; \
+	done
+	$(PYTHON) scripts/plots.py tuning build/plots doc/img/tuning_curve.png
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at fref=4e8
+	$(PYTHON) scripts/plots.py lock build/signoff/ovalock.sim.loop/spec/loop/tt_fref_400000000.0 doc/img/lock_transient.png
 
 clean:
 	rm -rf build

@@ -30,8 +30,9 @@ First review
      - An inverted tap 16 as feedback puts the lock points on the window edges, and an unmatched sense stage adds
        30 to 100 ps of static error.
      - serious
-     - ``ref_pd`` and ``ref_prd`` pass through replicas of the line's input gate and of the sense stage. The PFD uses
-       the rising edges of ``ref_pd`` and ``fb`` (``sense16``), both from falling edges of the reference and tap 16.
+     - ``ref_pd`` and ``ref_prd`` pass through replicas of the line's input gate, and ``ref_pd`` then through a
+       phase buffer of its own, so the PFD's two inputs are sense stages with equal loads. The PFD uses their rising
+       edges, which come from falling edges of the reference and of tap 16.
      - ``loop`` (static_phase_error); ``pfd_start``
    * - R3
      - Odd phases from taps k + 8 give spacing errors of 9e/16 and 7e/16, and the reference duty adds 25 ps.

@@ -355,7 +355,9 @@ module ovalock_control (
         if (locked_next)
           expired_next = 1'b0;
 
-        if ((valid && (under || over)) || (locked_q && miss_run_next == MISS_LIMIT)) begin
+        // An out-of-window verdict ends only a held lock. Before lock the pump is still pulling a landing
+        // near a window edge through it, and the watchdog bounds that time.
+        if (locked_q && ((valid && (under || over)) || miss_run_next == MISS_LIMIT)) begin
           state_next    = STATE_WAKE;
           relock_next   = kept;
           timer_next    = 4'd0;

@@ -140,7 +140,7 @@ XMHL2 high_stage1 high_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1
 XMHOP high_out high_stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4x the load for 80 uA at no systematic offset
 XMHON high_out nbias high_ssw vss sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 8 units of nbias, 80 uA sink
 XMHOS high_ssw en_high vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sink switch
-XCHC high_stage1 high_zero sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1  $ Miller, about 0.4 pF
+XCHC high_stage1 high_zero sky130_fd_pr__cap_mim_m3_1 W=14 L=14  $ Miller, about 0.4 pF
 XRHZ high_zero high_out vss sky130_fd_pr__res_high_po_0p69 L=2  $ about 1.4 kohm, moves the zero to the left half plane
 XMHSN high_out close_high vlf vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output switch, opens the loop to vlf when idle
 XMHSP high_out close_high_n vlf vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ output switch, opens the loop to vlf when idle
@@ -155,7 +155,7 @@ XMLL2 low_stage1 low_mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as
 XMLON low_out low_stage1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2x the load for 80 uA at no systematic offset
 XMLOP low_out pbias low_ssw vdd sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 8 units of pbias, 80 uA source
 XMLOS low_ssw en_low_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ source switch
-XCLC low_stage1 low_zero sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1  $ Miller, about 0.4 pF
+XCLC low_stage1 low_zero sky130_fd_pr__cap_mim_m3_1 W=14 L=14  $ Miller, about 0.4 pF
 XRLZ low_zero low_out vss sky130_fd_pr__res_high_po_0p69 L=2  $ about 1.4 kohm, moves the zero to the left half plane
 XMLSN low_out close_low vlf vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output switch
 XMLSP low_out close_low_n vlf vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ output switch

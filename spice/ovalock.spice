@@ -36,12 +36,15 @@ xbuf16 tap16 ph0 sense16 vss vdd vss phase_buffer
 xbuf17 tap17 ph_dummy sense17 vdd vdd vss phase_buffer
 
 * fine loop
-xpfd ref_pd sense16 pump_on up upb dn dnb vdd vss phase_detector
+* The PFD's reference comes through a phase buffer's sense stage, as its fed-back input does.
+xbuf_ref ref_pd ref_pd_out ref_sense vss vdd vss phase_buffer
+xpfd ref_sense sense16 pump_on up upb dn dnb vdd vss phase_detector
 xpump up upb dn dnb icp_ref code3 code2 pump_on vlf nbias pbias vdd vss charge_pump
 xfilter vlf vctrl filter_connect vdd vss loop_filter
 
 * detector input dummies
-* sense16 also drives the PFD's fb input, so every other sense carries the same pair of gates.
+* sense16 also drives the PFD's fb input, so every other sense carries the same pair of gates. ref_sense
+* carries the range detector's input pair in the same way.
 xdummy_n1 vss sense1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
 xdummy_p1 vdd sense1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
 xdummy_n2 vss sense2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
@@ -74,6 +77,8 @@ xdummy_n15 vss sense15 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xdummy_p15 vdd sense15 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
 xdummy_n17 vss sense17 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb nfet
 xdummy_p17 vdd sense17 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the PFD's fb pfet
+xdummy_nref vss ref_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the range detector's sense input
+xdummy_pref vdd ref_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the range detector's sense input
 
 * coarse path
 xdac code3 code2 code1 code0 dac_on dac_drive dac_charge vctrl vlf nbias pbias vdd vss coarse_dac
@@ -84,6 +89,6 @@ xrange ref_prd sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 se
 cw_vctrl vctrl vss 10f
 cw_vlf vlf vss 5f
 cw_sense16 sense16 vss 3f
-cw_ref_pd ref_pd vss 3f
+cw_ref_sense ref_sense vss 3f
 cw_icp_ref icp_ref vss 3f
 .ends ovalock

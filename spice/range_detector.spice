@@ -45,6 +45,12 @@ XCLI clear_late vss vss vdd vdd clear_late_n sky130_fd_sc_hd__inv_1
 XCLP clear clear_late_n vss vss vdd vdd clear_pulse_n sky130_fd_sc_hd__nand2_1
 XVAL tap16_copy vdd clear_pulse_n vss vss vdd vdd valid_raw sky130_fd_sc_hd__dfrtp_1
 
+* Valid from the next reference edge
+* A snapshot taken before the first fresh edge has left tap 16 can show a line that is still filling,
+* which reads as under. valid is taken again on the samplers' own clock, so it rises with the first
+* snapshot of a full line.
+XVALS ref_prd valid_raw clear_pulse_n vss vss vdd vdd valid_full sky130_fd_sc_hd__dfrtp_1
+
 * Window logic
 XNOVER sample2 sample4 sample6 vss vss vdd vdd over_raw sky130_fd_sc_hd__nand3_1
 XNSLOW sample8 sample14 vss vss vdd vdd slow_n sky130_fd_sc_hd__nand2_1
@@ -56,7 +62,7 @@ XNNEAR sample15_n sample17 vss vss vdd vdd near_raw sky130_fd_sc_hd__nor2_1
 XRUNDER clk_q under_raw vss vss vdd vdd under sky130_fd_sc_hd__dfxtp_1
 XROVER clk_q over_raw vss vss vdd vdd over sky130_fd_sc_hd__dfxtp_1
 XRNEAR clk_q near_raw vss vss vdd vdd near sky130_fd_sc_hd__dfxtp_1
-XRVALID clk_q valid_raw vss vss vdd vdd valid sky130_fd_sc_hd__dfxtp_1
+XRVALID clk_q valid_full vss vss vdd vdd valid sky130_fd_sc_hd__dfxtp_1
 
 * Wire estimates
 CWCLR clear_pulse_n vss 1f  $ wire

@@ -23,15 +23,16 @@ XLP vdd ref_line vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4
 CLL ref_line 0 2f
 * seven clock pins of the range detector
 CLR ref_prd 0 12f
-* phase detector input and wire
-CLP ref_pd 0 5f
+* phase buffer on the detector replica, as in the top netlist
+XPB ref_pd ref_pd_out ref_sense 0 vdd 0 phase_buffer
+CLS ref_sense 0 5f
 CLQ clk_q 0 10f
 CLK ref_ok 0 5f
 
 .control
 set num_threads=1
 option method=trap
-tran 5p 150n 0 10p
+tran 5p 170n 0 10p
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2
 
@@ -41,25 +42,28 @@ let clk_q_period_ns = clk_q_period * 1e9
 echo "clk_q_period_ns = $&clk_q_period_ns"
 
 * Path delays around 50 ns
-meas tran ref_pd_skew trig v(ref) val=$&half fall=20 targ v(ref_pd) val=$&half rise=20
-let ref_pd_skew_ps = ref_pd_skew * 1e12
-echo "ref_pd_skew_ps = $&ref_pd_skew_ps"
 meas tran ref_line_delay trig v(ref) val=$&half rise=20 targ v(ref_line) val=$&half rise=20
 let ref_line_delay_ps = ref_line_delay * 1e12
 echo "ref_line_delay_ps = $&ref_line_delay_ps"
+meas tran ref_pd_delay trig v(ref) val=$&half rise=20 targ v(ref_pd) val=$&half rise=20
+let ref_pd_skew_ps = (ref_pd_delay - ref_line_delay) * 1e12
+echo "ref_pd_skew_ps = $&ref_pd_skew_ps"
+meas tran ref_sense_delay trig v(ref) val=$&half fall=20 targ v(ref_sense) val=$&half rise=20
+let ref_sense_delay_ps = ref_sense_delay * 1e12
+echo "ref_sense_delay_ps = $&ref_sense_delay_ps"
 meas tran ref_prd_delay trig v(ref) val=$&half rise=20 targ v(ref_prd) val=$&half rise=20
 let ref_prd_skew_ps = (ref_prd_delay - ref_line_delay) * 1e12
 echo "ref_prd_skew_ps = $&ref_prd_skew_ps"
 
-* Gating
-meas tran line_gated max v(ref_line) from=62n to=71n
-meas tran pd_gated max v(ref_pd) from=62n to=71n
+* Gating, retimed on the falling edge at 63.8 ns
+meas tran line_gated max v(ref_line) from=65n to=73n
+meas tran pd_gated max v(ref_pd) from=65n to=73n
 let gate_ok = (line_gated lt 0.1 * vdd_level) * (pd_gated lt 0.1 * vdd_level)
 echo "gate_ok = $&gate_ok"
 
-* First falling edge after the line reopens is hidden, the second passes
-meas tran first_edge max v(ref_pd) from=73.8n to=74.9n
-meas tran second_edge max v(ref_pd) from=76.3n to=77.4n
+* First pulse after the line reopens at 73.8 ns is hidden, the second ends with an edge
+meas tran first_edge max v(ref_pd) from=75.1n to=76.2n
+meas tran second_edge max v(ref_pd) from=78.2n to=78.7n
 let first_edge_ok = (first_edge lt 0.1 * vdd_level) * (second_edge gt 0.9 * vdd_level)
 echo "first_edge_ok = $&first_edge_ok"
 

@@ -98,7 +98,7 @@ foreach ratio 0.45 0.55 0.6 0.9 0.95 1.0 1.05 1.1 1.3 1.4 1.6 2.5 3.5
 end
 
 * Band of near
-foreach ratio 0.93 0.94 0.95 1.06 1.07 1.08
+foreach ratio 0.93 0.94 0.95 1.05 1.06 1.07
   alterparam ratio = $ratio
   reset
   tran 10p 64n 0 20p

@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,8 +23,11 @@ HOLD_CYCLES = 16
 TAIL_CYCLES = 8
 MAX_CYCLES = 76
 CHUNK_CYCLES = 8
+RESET_CYCLES = 1
+PREAMBLE_CYCLES = 9
 COLD_CYCLES = 320
 LATE_START = 1.3
+VCTRL_FLOOR = 0.4
 PHASE_LOAD = "20f"
 STEPS_PER_CYCLE = 200
 
@@ -96,44 +100,6 @@ def header_lines():
             f".include {ROOT / 'spice' / 'ovalock.spice'}"]
 
 
-# DAC levels by operating point
-def dac_levels(workdir, vdd):
-    deck = workdir / "dac_levels.sp"
-    lines = ["* DAC levels for the loop bench"] + header_lines()
-    lines += [
-        "vsupply vdd 0 {vdd}",
-        "von on 0 {vdd}", "vdrive drive 0 {vdd}", "vcharge charge 0 0",
-        "vcode3 code3 0 0", "vcode2 code2 0 0", "vcode1 code1 0 0", "vcode0 code0 0 0",
-        "xbias nbias pbias ibias_line vdd 0 bias_reference",
-        "rline ibias_line vdd 100k",
-        "xdac code3 code2 code1 code0 on drive charge vctrl vlf nbias pbias vdd 0 coarse_dac",
-        "cline vctrl 0 150f",
-        "cfilter vlf 0 1p",
-        ".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    spice = Ngspice(deck, workdir, workdir / "dac_levels.log")
-    levels = []
-    try:
-        spice.command("set num_threads=1")
-        for code in range(CODES):
-            for index in range(4):
-                spice.command(f"alter vcode{index} dc = {vdd * bit(code, index)}")
-            spice.command("op")
-            spice.command("print v(vctrl)")
-            lines = spice.sync()
-            value = None
-            for line in lines:
-                if line.strip().startswith("v(vctrl)"):
-                    value = float(line.split("=")[1])
-            if value is None:
-                raise BenchError(f"no DAC level printed for code {code}")
-            levels.append(value)
-            progress(f"code {code:2d}: vctrl {value:.4f} V")
-    finally:
-        spice.close()
-    return levels
-
-
 # Line delay at a held control voltage
 class LineProbe:
     CYCLES = 6
@@ -143,9 +109,9 @@ class LineProbe:
         self.vdd = vdd
         self.period = period
         self.cache = {}
-        deck = workdir / "line_delay.sp"
+        deck = workdir / "coarse_path.sp"
         taps = " ".join(f"tap{k}" for k in range(1, 18))
-        lines = ["* Line delay for the loop bench"] + header_lines()
+        lines = ["* DAC levels and line delay for the loop bench"] + header_lines()
         lines += [
             "vsupply vdd 0 {vdd}",
             f"vref refsrc 0 pulse(0 {{vdd}} {period / 4} 100p 100p {period / 2 - 100e-12} {period})",
@@ -157,6 +123,11 @@ class LineProbe:
             f"xline ref_line vctrl ibias_line zero zero zero {taps} icp_ref vdd 0 delay_line",
             "vicp icp_ref_load icp_ref 0",
             "xicp icp_ref_load icp_ref_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1",
+            "von on 0 {vdd}", "vdrive drive 0 {vdd}", "vcharge charge 0 0",
+            "vcode3 code3 0 0", "vcode2 code2 0 0", "vcode1 code1 0 0", "vcode0 code0 0 0",
+            "xdac code3 code2 code1 code0 on drive charge dac_out dac_vlf nbias pbias vdd 0 coarse_dac",
+            "cline dac_out 0 150f",
+            "cfilter dac_vlf 0 1p",
         ]
         for k in range(1, 18):
             invert = "vdd" if k % 2 else "0"
@@ -164,8 +135,26 @@ class LineProbe:
             lines.append(f"cload{k} out{k} 0 {PHASE_LOAD}")
         lines += [".end"]
         deck.write_text("\n".join(lines) + "\n")
-        self.spice = Ngspice(deck, workdir, workdir / "line_delay.log")
+        self.spice = Ngspice(deck, workdir, workdir / "coarse_path.log")
         self.spice.command("set num_threads=1")
+
+    def dac_levels(self):
+        levels = []
+        for code in range(CODES):
+            for index in range(4):
+                self.spice.command(f"alter vcode{index} dc = {self.vdd * bit(code, index)}")
+            self.spice.command("op")
+            self.spice.command("print v(dac_out)")
+            value = None
+            for line in self.spice.sync():
+                if line.strip().startswith("v(dac_out)"):
+                    value = float(line.split("=")[1])
+            if value is None:
+                raise BenchError(f"no DAC level printed for code {code}")
+            self.spice.command("destroy all")
+            levels.append(value)
+            progress(f"code {code:2d}: vctrl {value:.4f} V")
+        return levels
 
     def delay(self, voltage):
         key = round(voltage, 5)
@@ -233,14 +222,15 @@ def landing_code(levels, probe, period):
 
 # Control voltage for a given line delay
 def voltage_for_delay(levels, probe, target):
+    # The start is a preset voltage, so it may lie below the DAC's lowest level, down to vctrl's own floor.
     high = max(levels)
-    low = min(levels)
+    low = min(min(levels), VCTRL_FLOOR)
     delay_high = probe.delay(high)
     delay_low = probe.delay(low)
     if delay_high is None or delay_high > target:
         raise BenchError(f"the fastest DAC level is slower than {target * 1e9:.3f} ns")
     if delay_low is not None and delay_low < target:
-        raise BenchError(f"the slowest DAC level is faster than {target * 1e9:.3f} ns")
+        raise BenchError(f"vctrl at {low:.2f} V is faster than {target * 1e9:.3f} ns")
 
     # Bisect, since the delay falls monotonically with vctrl
     for _ in range(7):
@@ -276,7 +266,7 @@ def compile_logic(workdir):
 def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
     phases = " ".join(f"ph{k}" for k in range(16))
     ports = " ".join(IP_LOGIC_PORTS)
-    reset_release = 2 * period + 0.3e-9
+    reset_release = RESET_CYCLES * period + 0.3e-9
     lines = [f"* ovalock closed loop at {period * 1e9:.3f} ns"] + header_lines()
     lines += [
         "* supplies",
@@ -321,6 +311,9 @@ def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
             lines.append(f"xdrive_{name} b_{name} 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2")
     lines += [
         "",
+        "* Save only the measured nets, to keep memory and run time down",
+        ".save " + " ".join(probe_names()),
+        "",
         f".ic v(xip.vlf)={start_voltage:.4f} v(xip.vctrl)={start_voltage:.4f}",
         f".tran {period / STEPS_PER_CYCLE} {stop_time}",
         ".end",
@@ -331,7 +324,8 @@ def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
 def probe_names():
     names = ["v(xip.ref_line)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "v(xip.vlf)", "i(vsupply)"]
     names += [f"v(b_code{bit})" for bit in range(4)] + [f"v(b_trim{bit})" for bit in range(3)]
-    names += ["v(b_locked)", "v(b_cal_fail)"]
+    names += ["v(b_locked)", "v(b_cal_fail)", "v(under)", "v(over)", "v(near)", "v(valid)", "v(b_detector_clear)",
+              "v(xip.ref_sense)", "v(xip.sense16)", "v(xip.up)", "v(xip.dn)"]
     names += [f"v(ph{k})" for k in range(16)]
     return names
 
@@ -339,7 +333,8 @@ def probe_names():
 
 
 # One start, run in chunks until it has held lock
-def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamble=12, limit=MAX_CYCLES):
+def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamble=PREAMBLE_CYCLES,
+              limit=MAX_CYCLES):
     stop_time = (preamble + limit) * period
     deck = workdir / f"loop_{name}.sp"
     loop_deck(deck, period, vdd, image, plusargs, start_voltage, stop_time)
@@ -435,7 +430,7 @@ def evaluate(path, period, vdd):
 
 # Cold start from reset with the capacitor empty
 def cold_start(workdir, period, vdd, image, begun):
-    reset_release = 2 * period + 0.3e-9
+    reset_release = RESET_CYCLES * period + 0.3e-9
     result = run_start("cold", workdir, period, vdd, image, ["+start:cold"], 0.0, preamble=0, limit=COLD_CYCLES)
     table = measure.read_wrdata(workdir / "loop_cold.txt")
     final = {name: measure.signal(table, f"v(b_{name})")[-1] > vdd / 2 for name in
@@ -455,12 +450,14 @@ def main():
     parser = argparse.ArgumentParser(description="ovalock closed-loop bench")
     parser.add_argument("--cold-start", action="store_true")
     parser.add_argument("--coarse-only", action="store_true", help="stop after finding the landing code")
+    parser.add_argument("--fref", type=float, help="reference frequency where SIGNOFF_FREF is not set")
+    parser.add_argument("--only", choices=("landing", "late"), help="run one start alone while designing")
     arguments = parser.parse_args()
 
     begun = time.monotonic()
     workdir = Path(need_env("SIGNOFF_DIR"))
     vdd = float(need_env("SIGNOFF_VDD"))
-    fref = float(need_env("SIGNOFF_FREF"))
+    fref = float(os.environ.get("SIGNOFF_FREF") or arguments.fref or need_env("SIGNOFF_FREF"))
     period = 1.0 / fref
     corner = need_env("SIGNOFF_CORNER")
     progress(f"corner {corner}, {fref / 1e6:.0f} MHz, vdd {vdd} V")
@@ -470,9 +467,9 @@ def main():
         return
 
     # Characterise the coarse path
-    levels = dac_levels(workdir, vdd)
     probe = LineProbe(workdir, vdd, period)
     try:
+        levels = probe.dac_levels()
         code = landing_code(levels, probe, period)
         landing_delay = probe.delay(levels[code])
         late_voltage = voltage_for_delay(levels, probe, LATE_START * period)
@@ -488,10 +485,16 @@ def main():
 
     image = compile_logic(workdir)
     starts = [("landing", levels[code]), ("late", late_voltage)]
-    results = {}
-    for name, voltage in starts:
-        plusargs = ["+start:loop", f"+code:{code}", "+trim:0"]
-        results[name] = run_start(name, workdir, period, vdd, image, plusargs, voltage)
+    if arguments.only:
+        starts = [start for start in starts if start[0] == arguments.only]
+    plusargs = ["+start:loop", f"+code:{code}", "+trim:0"]
+
+    # Run both starts at once, one ngspice process each
+    with ThreadPoolExecutor(len(starts)) as pool:
+        futures = {name: pool.submit(run_start, name, workdir, period, vdd, image, plusargs, voltage)
+                   for name, voltage in starts}
+        results = {name: future.result() for name, future in futures.items()}
+    for name in results:
         figures = results[name]
         progress(f"{name}: settled in {figures['settle_cycles']} cycles, static "
                  f"{figures['static_error_ps']:.1f} ps, jitter {figures['jitter_pp_ps']:.1f} ps p-p, "

@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+FIGURE = re.compile(r"^(delay|icp)_(\d)p(\d\d) = ([-+0-9.eE]+)\s*$")
+
+
+def progress(message):
+    print(f"plots: {message}", file=sys.stderr, flush=True)
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+# Line delay against vctrl from the line_curve runs
+def read_curve(log):
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no such run log; run the line_curve bench at this corner first")
+    points = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) == "delay":
+            voltage = int(match.group(2)) + int(match.group(3)) / 100
+            points[voltage] = float(match.group(4))
+    if len(points) < 3:
+        raise measure.MeasureError(f"{log}: fewer than 3 delay points")
+    voltages = sorted(points)
+    return np.array(voltages), np.array([points[voltage] for voltage in voltages])
+
+
+def tuning(runs, output):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        log = runs / f"line_curve_{corner}.log"
+        voltages, delays = read_curve(log)
+        axis.semilogy(voltages, delays, marker="o", label=corner)
+        progress(f"{corner}: {len(voltages)} points")
+    for frequency, style in ((200e6, ":"), (400e6, "--")):
+        axis.axhline(1e9 / frequency, color="grey", linestyle=style, linewidth=0.8)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("line delay, input to tap 16 (ns)")
+    axis.set_title("Delay line tuning, trim 0 (schematic, bench line_curve)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+# Phase error and vctrl of the loop starts
+def start_trace(path, period, vdd):
+    table = measure.read_wrdata(path)
+    time_axis = table["time"]
+    level = vdd / 2
+    pump_on = measure.crossings(time_axis, measure.signal(table, "v(b_pump_on)"), level, "rise")
+    if len(pump_on) == 0:
+        raise measure.MeasureError(f"{path}: pump_on never rose")
+    start = pump_on[-1]
+    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.ref_line)"), level, "rise")
+    arrive = measure.crossings(time_axis, measure.signal(table, "v(xip.tap16)"), level, "rise")
+    launch = launch[launch > start]
+    arrive = arrive[arrive > start]
+    count = min(len(launch), len(arrive))
+    errors = measure.phase_errors(launch[:count], arrive[:count], period)
+    cycles = np.arange(count)
+    return table, time_axis, start, cycles, errors
+
+
+def lock(run, output, period, vdd):
+    plt = pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for name in ("landing", "late"):
+        path = run / f"loop_{name}.txt"
+        table, time_axis, start, cycles, errors = start_trace(path, period, vdd)
+        upper.plot(cycles, errors * 1e12, marker=".", label=f"start {name}")
+        keep = time_axis >= start
+        lower.plot((time_axis[keep] - start) / period, measure.signal(table, "v(xip.vctrl)")[keep], label=name)
+        progress(f"{name}: {len(cycles)} cycles")
+    for limit in (-80, 80):
+        upper.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("line delay - T (ps)")
+    upper.set_title(f"Fine lock at {1e-6 / period:.0f} MHz, tt (transistors, bench loop)")
+    upper.legend()
+    upper.grid(True, linewidth=0.3)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("reference cycles from fine-lock start")
+    lower.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def cold(run, output, period, vdd, reset_release):
+    plt = pyplot()
+    table = measure.read_wrdata(run / "loop_cold.txt")
+    time_axis = table["time"]
+    cycles = (time_axis - reset_release) / period
+    code = sum((measure.signal(table, f"v(b_code{bit})") > vdd / 2).astype(int) << bit for bit in range(4))
+    _, _, start, error_cycles, errors = start_trace(run / "loop_cold.txt", period, vdd)
+    offset = (start - reset_release) / period
+    figure, axes = plt.subplots(3, 1, figsize=(6, 6), sharex=True)
+    axes[0].plot(cycles, measure.signal(table, "v(xip.vctrl)"))
+    axes[0].set_ylabel("vctrl (V)")
+    axes[1].step(cycles, code, where="post")
+    axes[1].set_ylabel("code")
+    axes[2].plot(error_cycles + offset, errors * 1e12, marker=".")
+    axes[2].set_ylabel("line delay - T (ps)")
+    axes[2].set_xlabel("reference cycles from enable")
+    axes[0].set_title(f"Cold start at {1e-6 / period:.0f} MHz, tt (transistors, make cold-start)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ovalock datasheet plots")
+    parser.add_argument("kind", choices=("tuning", "lock", "cold"))
+    parser.add_argument("source", type=Path, help="folder of line_curve_CORNER.log for tuning, a loop run folder otherwise")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--fref", type=float, default=4e8)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    arguments = parser.parse_args(argv)
+    period = 1.0 / arguments.fref
+    try:
+        if arguments.kind == "tuning":
+            tuning(arguments.source, arguments.output)
+        elif arguments.kind == "lock":
+            lock(arguments.source, arguments.output, period, arguments.vdd)
+        else:
+            cold(arguments.source, arguments.output, period, arguments.vdd, period + 0.3e-9)
+    except measure.MeasureError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    progress(f"wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+# Loop bench decisions
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench" / "loop"))
+
+import run_loop  # noqa: E402
+
+PERIOD = 2.5e-9
+
+
+class TableProbe:
+    """Line delay from a table of levels, as the transistor probe would give it."""
+
+    def __init__(self, delays):
+        self.delays = delays
+
+    def delay(self, voltage):
+        return self.delays[round(voltage, 3)]
+
+
+def levels_and_probe(delays_by_code):
+    levels = [0.4 + 0.06 * code for code in range(16)]
+    table = {round(level, 3): delay for level, delay in zip(levels, delays_by_code)}
+    return levels, TableProbe(table)
+
+
+# Window edges
+def test_verdict_edges():
+    assert run_loop.verdict(0.56 * PERIOD, PERIOD) == "under"
+    assert run_loop.verdict(0.58 * PERIOD, PERIOD) == "in"
+    assert run_loop.verdict(1.32 * PERIOD, PERIOD) == "in"
+    assert run_loop.verdict(1.34 * PERIOD, PERIOD) == "over"
+    assert run_loop.verdict(None, PERIOD) == "over"
+
+
+# Search keeps one step slower than the first in
+def test_landing_keeps_next_slower_code():
+    ratio = 1.2
+    delays = [0.3 * PERIOD * ratio ** (15 - code) for code in range(16)]
+    levels, probe = levels_and_probe(delays)
+    first_in = max(code for code in range(16) if run_loop.verdict(delays[code], PERIOD) == "in")
+    assert run_loop.landing_code(levels, probe, PERIOD) == first_in - 1
+
+
+def test_landing_at_top_code():
+    delays = [PERIOD * 1.2 ** (15 - code) for code in range(16)]
+    levels, probe = levels_and_probe(delays)
+    assert run_loop.landing_code(levels, probe, PERIOD) == 15
+
+
+def test_landing_stays_when_next_is_over():
+    delays = [0.3 * PERIOD] * 16
+    delays[8] = 0.9 * PERIOD
+    delays[7] = 1.5 * PERIOD
+    delays[:7] = [2.0 * PERIOD] * 7
+    levels, probe = levels_and_probe(delays)
+    assert run_loop.landing_code(levels, probe, PERIOD) == 8
+
+
+def test_top_code_over_fails():
+    levels, probe = levels_and_probe([2.0 * PERIOD] * 16)
+    with pytest.raises(run_loop.BenchError):
+        run_loop.landing_code(levels, probe, PERIOD)
+
+
+def test_search_off_the_end_fails():
+    levels, probe = levels_and_probe([0.3 * PERIOD] * 16)
+    with pytest.raises(run_loop.BenchError):
+        run_loop.landing_code(levels, probe, PERIOD)
+
+
+# Late start voltage
+class CurveProbe:
+    def delay(self, voltage):
+        return 1e-9 * 2.0 ** ((1.4 - voltage) / 0.2)
+
+
+def test_voltage_for_delay_hits_target():
+    levels = [0.4 + 0.0667 * code for code in range(16)]
+    target = 1.3 * PERIOD
+    voltage = run_loop.voltage_for_delay(levels, CurveProbe(), target)
+    assert CurveProbe().delay(voltage) == pytest.approx(target, rel=0.01)
+
+
+def test_voltage_for_delay_out_of_range_fails():
+    levels = [1.2, 1.3, 1.4]
+    with pytest.raises(run_loop.BenchError):
+        run_loop.voltage_for_delay(levels, CurveProbe(), 100e-9)
+    with pytest.raises(run_loop.BenchError):
+        run_loop.voltage_for_delay(levels, CurveProbe(), 0.5e-9)
+
+
+def test_voltage_for_delay_reaches_below_the_dac():
+    levels = [0.6 + 0.05 * code for code in range(16)]
+    target = 20e-9
+    voltage = run_loop.voltage_for_delay(levels, CurveProbe(), target)
+    assert 0.4 <= voltage < 0.6
+    assert CurveProbe().delay(voltage) == pytest.approx(target, rel=0.01)

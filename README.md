@@ -22,7 +22,62 @@ standby, so a relock skips the search.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematic: every block as transistors with estimated wire capacitance, the kit's
+models at the corner named, and the control logic in the loop through d_cosim. The loop bench (`bench/loop/run_loop.py`)
+starts fine lock twice, from the code that the search leaves with the capacitor charged to its level, and from a line
+delay of 1.3 periods, and reports the worse start. Settling counts reference cycles from the first edge into the
+reopened line. Static error and jitter are taken over the last 8 of the 16 cycles held after settling.
+
+| Figure (tt, schematic, bench loop) | 200 MHz | 300 MHz | 400 MHz | Limit |
+|---|---|---|---|---|
+| Settling within 80 ps (cycles) | 25 | 20 | 17 | 60 |
+| Static phase error, line delay minus T (ps) | 74.7 | 58.3 | 53.7 | 80 |
+| Deterministic jitter, last tap against the line input (ps p-p) | 21.3 | 20.1 | 17.2 | 25 |
+| Supply power of the analog blocks, 16 x 20 fF loads (mW) | 1.15 | 1.70 | 2.29 | 3.0 at 400 MHz |
+| Worst adjacent spacing of the locked phases (ps) | 60.1 | 54.3 | 48.4 | 20 (line bench) |
+| Landing code and its delay (periods) | 7, 0.638 | 11, 0.638 | 13, 0.687 | |
+| Run time of the point (s) | 963 | 643 | 564 | |
+
+The static error is the line running about 55 to 75 ps short of a period while the two PFD inputs agree within 5 ps.
+The reference reaches the PFD's sense stage from a fast gate, and tap 16 from a starved stage with slow edges, so
+the same sense stage is faster on the reference path. The jitter figures include the tail of the settling from the
+1.3-period start, and the landing start alone shows 0.5 to 3.2 ps. The spacing error follows from the static error
+(the pair ph[0] to ph[1] carries 15/16 of it) and from the stage's rise and fall difference. Both are open and listed
+in `signoff/pending`.
+
+A cold start on transistors at tt and 400 MHz (`make cold-start`, schematic) locks 88 reference cycles after enable
+was raised at reset release, with code 15 and trim 0. The search stopped at code 15 because the range detector read
+in at 0.56 periods, 0.011 periods below the window's lower edge, so its window edges need trimming. The run took
+17 minutes.
+
+![Fine lock at 400 MHz](doc/img/lock_transient.png)
+![Cold start at 400 MHz](doc/img/cold_start.png)
+![Tuning curves](doc/img/tuning_curve.png)
+
+CORNER_RESULTS
+
+## How it locks
+
+After reset the bias settles for 8 logic clocks. Enable then wakes the loop, precharges vctrl to the level of
+code 15 (the fastest line) and starts the linear search. Each code dwells 8 reference cycles while the string
+drives vctrl alone, with the filter capacitor switched off, and the range detector reads the taps. The search
+steps the code down while the line is under the window and stops at the first in verdict. It keeps the next
+slower code, so the landing lies one to two DAC steps above the window's lower edge (0.63 to 0.70 of a period
+with the present grading of about 1.11 a step), and one step of drift in standby cannot leave it under. The buffer then charges the capacitor to that level, a check backs the code off on over, and a
+3-step trim search of the line current answers an under. Fine lock starts from an empty line: the line input is
+gated for one logic clock and reopened while the PFD is blind to one reference edge, so the first fed-back edge
+is paired with the next reference edge for any delay up to two periods. The pump then closes the loop, and the
+lock detector asserts `locked` after 8 consecutive near samples.
+
+A relock from standby checks the voltage held on the capacitor first and goes straight to fine lock when it
+still reads in. Otherwise the kept code is charged, checked and moved by at most one step.
+
+| Window | Line delay |
+|---|---|
+| under | below 8T/14 (0.571 T) |
+| in | 0.571 T to 1.333 T |
+| over | above 8T/6 (1.333 T), or no fresh edge at tap 16 |
+| near | 16T/17 to 16T/15 |
 
 ## Sign-off
 
@@ -41,6 +96,10 @@ On a fresh machine with the EDA tools and the SKY130 PDK under `PDK_ROOT`:
 | `make blocks` | Runs every block bench at one corner |
 | `make cold-start` | Runs a cold start on transistors at tt and 400 MHz |
 | `make behavioural` | Runs the behavioural loop with the control logic in the loop |
+| `make plots` | Reruns the benches behind the datasheet plots and redraws them in `doc/img` |
+
+The tools come from the machine: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, and the
+SKY130 PDK (sky130A). Python 3.11 needs the packages in `requirements.txt`.
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 

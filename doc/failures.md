@@ -1,0 +1,102 @@
+# Design failures
+
+Each entry gives what was seen, its cause and the fix. Figures are from schematic runs at the corner named.
+
+## Delay line and bias
+
+- **Bias reference stuck at 52 uA.** nbias sat at 1.05 V with the degenerated device in triode. res_high_po is
+  about 320 ohm per square, not 2 kohm, so the degeneration came out at 2 kohm. Fixed with a 0.35 x 8.6 um
+  resistor (about 10 uA at tt).
+- **Line curve crowded into 0.6 to 1.0 V.** The first tt curve ran from 12.8 to 1.9 ns over only 0.4 V and sat
+  on the floor current below 0.55 V. The V-to-I used a regular nfet with 3.9 kohm of degeneration, so it was
+  square-law with a 0.5 V threshold. Fixed with an lvt device and more degeneration, which spreads the curve
+  over 0.45 to 1.4 V.
+- **Trim too weak at the fast end.** With the lvt bias, trim 7 lengthened the ss_hot line by only 1.21 at
+  vctrl 1.4 V for a current ratio of 1.67, because half the stage delay is not current-limited there. The trim
+  legs now switch off half the mirror (a current ratio of 2), which gives 1.32.
+- **Phase buffer forms drift apart over corners.** The pass-gate form (even taps) and the tristate form (odd
+  taps) matched within 3 ps at tt but 31 ps at ss_hot, because one path is carried by the sense nfet and the
+  other by the sense pfet. A stronger sense nfet (0.6 um) cut the drift to 11 ps at ss_hot and ff_cold. This is
+  still open against the spacing budget.
+- **Alternating phase spacing in the loop.** The tt 400 MHz loop run showed adjacent spacings alternating by
+  about +31 and -31 ps, and the pair ph[0] to ph[1] off by 86 ps. The alternation is the difference between a
+  stage's rising and falling delay. The extra error on ph[0] came from sense16, which drove the PFD's fb input
+  that no other sense node carried. Every other sense node now carries an equal pair of gates in the top
+  netlist. The rise and fall balance of the stage is still open.
+
+## Phase detector and charge pump
+
+- **Replica amplifier could not reach vbn.** A plain complementary OTA with both pairs' outputs tied put the n
+  pair's drain below its source at vlf = 1.4 V. Both pairs now fold into diode loads, so the output level is
+  free of the input common mode.
+- **Replica loop compensation.** A capacitor to ground on vbn would have needed hundreds of pF at a loop gain
+  of about 80 dB. A 0.2 pF Miller capacitor between vbn and the replica node, with a 2.5 uA amplifier tail,
+  keeps the right-half-plane zero above the crossover.
+- **Net charge from equal pulses.** At 400 MHz and zero phase error the pump left -56 ps of charge at
+  vlf = 0.9 V (tt). The down pair broke before make, so its source node fell by 0.24 V and vlf recharged it.
+  Each idle switch is now driven from its own vlf switch gate through an inverter. Near the rails both switches
+  of a pair were then off at the gate crossing (-46 and +45 ps at 0.4 and 1.4 V), which skewed idle inverters,
+  half-size dummies and a wider up switch fixed (+0.5, -1.9 and +3.2 ps at tt). The skew does not hold at
+  ff_cold (-33 ps at 0.9 V), which stays open.
+- **Bench run time.** The first PFD start bench saved every node at a 2 ps step and ran past 10 minutes with
+  1.7 GB. It now saves only the measured nets with a 10 ps maximum step.
+
+## Coarse path
+
+- **String and mux too slow onto vctrl.** Two ranks of regular-Vt gates and S_dac reached 3.5 kohm per gate near
+  1.0 V, and the string was 6 kohm, so a code step took 7 ns to settle at tt. lvt gates, a second rank that is
+  also S_dac, and a 4 kohm string bring a single step to 2.4 ns at tt and 3.2 ns at ss_hot.
+- **Buffer stalled below its target.** The nfet-input buffer stopped at 1.15 V for a 1.4 V level because the
+  pair left saturation under a regular pfet mirror. lvt loads fixed it, and a pfet-input buffer covers codes 0
+  to 3, below the nfet pair's common-mode range.
+- **Output switch kick.** Closing the buffer's output switch onto vlf pulled the first stage below ground
+  through the Miller capacitor, so the output slewed the wrong way for 10 to 20 ns. The switch now closes about
+  5 ns after the buffer is enabled.
+- **DAC levels track the supply.** The string runs from vdd to vss, so level 15 rose from 1.40 V at tt to 1.47 V
+  at ff_cold. The top level is now 1.33 V at tt.
+- **Level clear of the range detector.** The logic holds detector_clear high for a whole logic clock, and a
+  level clear kept valid low through the capture that decides the dwell, which counts as over. The detector
+  now clears on a 0.5 ns pulse from the rising edge of detector_clear.
+- **Range verdict from a filling line.** The output register could capture a snapshot taken before the first
+  fresh edge had left tap 16, which read under at 1.3 periods. valid is now retaken on the samplers' own clock,
+  so it rises with the first snapshot of a full line.
+- **Window edges moved by the sense stage.** The samplers read the taps through the phase buffers' sense stages
+  and take their clock straight from the gate replica, so the over edge fell near 1.25 periods at tt and
+  400 MHz. ref_prd now passes a copy of the sense stage and an inverter. The cold start then read in at 0.56
+  periods, so the inverter overshoots by about 25 ps and the edges still need trimming.
+- **PFD start mask hid four edges.** pd_mask is a logic output, so it can change only every four reference
+  cycles, while the PFD must miss exactly one reference edge after the line reopens. clock_input now retimes
+  line_gate and pd_mask on the reference's falling edge and passes ref_pd edges from the second falling edge
+  after the reopening.
+
+- **Static error from the PFD's reference path.** With ref_pd through a hand-drawn copy of the sense stage, the
+  line locked 61 ps long at tt and 400 MHz, because the copy had a weaker nfet and a series mask pfet. ref_pd now
+  goes through a real phase buffer in the top netlist, and the PFD inputs agree within 5 ps. The line still runs
+  55 to 75 ps short, because the buffer on tap 16 sees the slow edge of a starved stage and the one on the
+  reference a fast gate. A replica starved stage on the reference path is the planned fix.
+
+## Control logic and co-simulation
+
+- **Every clk_q edge counted twice.** With in_low below in_high, the adc_bridge passed an unknown level while
+  the clock ramped, and Verilog takes both 0 to x and x to 1 as rising edges. The bridges now use equal
+  thresholds at half the supply.
+- **Plusargs rejected.** ngspice reads an equals sign inside a d_cosim sim_args string as a parameter, so the
+  plusargs use a colon (+code:9).
+- **Behavioural stage lost its initial condition.** The rail clamp used max(..., 0), which left no conductance
+  at a rail, so .ic was lost and the operating point failed. The clamp is now a tanh on both sides.
+- **Behavioural delay moved in steps.** Each stage turned within 2 mV of input, less than one time step, so the
+  delay snapped to time points. The stage now turns over 0.2 V of input.
+
+- **Fine lock left on its first out verdict.** The sequencer left fine lock on any under or over verdict, so a
+  start at 1.3 periods that the detector read as over at once went back to a relock and never locked. Only a held
+  lock now ends on an out verdict, and the watchdog bounds the time before lock, as the architecture's lock
+  detector does.
+
+## Loop bench
+
+- **Loop run too slow.** The first tt 400 MHz start took 11 minutes. An option of trtol=1 left over from a
+  debug run forced small steps, and every node was saved. The deck now saves only the measured nets and keeps
+  the default truncation tolerance. Loading the kit's models costs about 55 s for each ngspice process, so the
+  DAC levels and the line delays now share one process.
+- **Jitter read from the settling tail.** The first figure of 70 ps peak to peak was the tail of the settling
+  from 80 ps to zero. Static error and jitter are now taken over the last 8 of the 16 held cycles.
