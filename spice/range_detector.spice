@@ -39,9 +39,16 @@ XMVN tap16_copy sense16 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 
 XMVP tap16_copy sense16 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
 * Clear on the rising edge only
 * clear stays high for a whole logic clock, and a level clear would hold valid low through the capture
-* that decides the dwell. A pulse of one delay cell (about 0.5 ns) resets valid instead.
-XCLD clear vss vss vdd vdd clear_late sky130_fd_sc_hd__dlygate4sd3_1
-XCLI clear_late vss vss vdd vdd clear_late_n sky130_fd_sc_hd__inv_1
+* that decides the dwell. A pulse of three slow inverters (about 0.3 ns) resets valid instead. The kit's
+* delay cells are not used, because their long hvt pfet has no valid model at the slow corner.
+XMCD1N clear_d1 clear vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, sets the pulse width
+XMCD1P clear_d1 clear vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long, sets the pulse width
+XMCD2N clear_d2 clear_d1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, sets the pulse width
+XMCD2P clear_d2 clear_d1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long, sets the pulse width
+XMCD3N clear_late_n clear_d2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, sets the pulse width
+XMCD3P clear_late_n clear_d2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long, sets the pulse width
+CWCD1 clear_d1 vss 2f  $ wire and pulse widening
+CWCD2 clear_d2 vss 2f  $ wire and pulse widening
 XCLP clear clear_late_n vss vss vdd vdd clear_pulse_n sky130_fd_sc_hd__nand2_1
 XVAL tap16_copy vdd clear_pulse_n vss vss vdd vdd valid_raw sky130_fd_sc_hd__dfrtp_1
 

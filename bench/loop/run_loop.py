@@ -80,7 +80,7 @@ class Ngspice:
         self.log.flush()
         for line in lines:
             lowered = line.lower()
-            if ("error" in lowered and "simulation(s) aborted" in lowered) or "timestep too small" in lowered:
+            if any(sign in lowered for sign in ("simulation(s) aborted", "timestep too small", "fatal error")):
                 raise BenchError(f"ngspice failed: {line.strip()}")
         return lines
 
