@@ -23,6 +23,8 @@ logic-check:
 	bash scripts/logic_check.sh
 
 signoff:
+	@echo "Open items in signoff/pending:"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run $(SIGNOFF_CONFIG)
 
 # Block benches at one corner

@@ -54,7 +54,19 @@ in at 0.56 periods, 0.011 periods below the window's lower edge, so its window e
 ![Cold start at 400 MHz](doc/img/cold_start.png)
 ![Tuning curves](doc/img/tuning_curve.png)
 
-CORNER_RESULTS
+At the slow and fast corners the first-cut blocks are run and printed but not closed (loop bench, schematic, in the
+CI run of this revision):
+
+| Corner and frequency | Result |
+|---|---|
+| ff_cold, 300 MHz | settles in 10 cycles, static error 16.2 ps, jitter 7.5 ps p-p, 1.87 mW |
+| ff_cold, 200 and 400 MHz | both starts settle within 12 cycles |
+| ss_hot, 300 and 400 MHz | the line locks, but 96 to 147 ps short of a period, so it never settles within 80 ps |
+| ss_hot, 200 MHz | 332 ps short after 57 cycles, still converging |
+
+The slow corner's error has the same cause as the typical one, the reference path's fast edge into its sense stage,
+and grows as the starved stages slow down. The loop bench takes 29 to 36 minutes a point when all nine points share
+the 8 cores, and a whole CI run about 80 minutes, above the 30 minutes that the architecture aims at.
 
 ## How it locks
 
