@@ -59,14 +59,18 @@ CI run of this revision):
 
 | Corner and frequency | Result |
 |---|---|
+| ff_cold, 400 MHz | settles in 12 cycles, static error 23.5 ps, jitter 10.5 ps p-p, 2.47 mW |
 | ff_cold, 300 MHz | settles in 10 cycles, static error 16.2 ps, jitter 7.5 ps p-p, 1.87 mW |
-| ff_cold, 200 and 400 MHz | both starts settle within 12 cycles |
+| ff_cold, 200 MHz | both starts settle within 11 cycles; the run had not ended when its 45-minute limit ran out |
 | ss_hot, 300 and 400 MHz | the line locks, but 96 to 147 ps short of a period, so it never settles within 80 ps |
 | ss_hot, 200 MHz | 332 ps short after 57 cycles, still converging |
 
 The slow corner's error has the same cause as the typical one, the reference path's fast edge into its sense stage,
-and grows as the starved stages slow down. The loop bench takes 29 to 36 minutes a point when all nine points share
-the 8 cores, and a whole CI run about 80 minutes, above the 30 minutes that the architecture aims at.
+and grows as the starved stages slow down. The loop bench takes 10 to 16 minutes a point at tt on an idle machine
+(`run_seconds`, 564 s at 400 MHz and 963 s at 200 MHz), but 21 to 36 minutes when all nine points share the 8
+cores, and the points at 200 MHz and at ss_hot run longer than 45 minutes there. The bench's limit is now 90
+minutes, and a whole CI run is expected to take 80 to 95 minutes, above the 60 minutes allowed for now and the 30
+that the architecture aims at.
 
 ## How it locks
 
