@@ -101,3 +101,23 @@ def test_voltage_for_delay_reaches_below_the_dac():
     voltage = run_loop.voltage_for_delay(levels, CurveProbe(), target)
     assert 0.4 <= voltage < 0.6
     assert CurveProbe().delay(voltage) == pytest.approx(target, rel=0.01)
+
+
+# Static error outside the limit
+def test_stuck_outside_on_a_flat_tail():
+    errors = [-800e-12 + 50e-12 * index for index in range(10)] + [-146.5e-12] * 12
+    assert run_loop.stuck_outside(errors, 80e-12)
+    assert run_loop.stuck_outside([-error for error in errors], 80e-12)
+
+
+def test_not_stuck_while_converging():
+    # A drift of 1.65 ps over the tail is still moving, and twice the spread limit would call it stuck.
+    errors = [-100e-12 + 0.15e-12 * index for index in range(12)]
+    assert not run_loop.stuck_outside(errors, 80e-12)
+    assert run_loop.stuck_outside([-100e-12 + 0.05e-12 * index for index in range(12)], 80e-12)
+
+
+def test_not_stuck_inside_or_short():
+    assert not run_loop.stuck_outside([-60e-12] * 12, 80e-12)
+    assert not run_loop.stuck_outside([-146e-12] * 11, 80e-12)
+    assert not run_loop.stuck_outside([-146e-12] * 6 + [146e-12] * 6, 80e-12)

@@ -28,6 +28,8 @@ PREAMBLE_CYCLES = 9
 COLD_CYCLES = 320
 LATE_START = 1.3
 VCTRL_FLOOR = 0.4
+STUCK_CYCLES = 12
+STUCK_SPREAD = 1e-12
 PHASE_LOAD = "20f"
 STEPS_PER_CYCLE = 200
 
@@ -357,7 +359,8 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamb
             cycles = result["cycles_run"]
             progress(f"{name}: {cycles} cycles since reopen, errors so far "
                      f"{result['last_error_ps']:.1f} ps, settled at {result.get('settle_cycles')}")
-            if result.get("done") or horizon >= stop_time:
+            # A static error outside the limit will not settle, so stop there to save CI time.
+            if result.get("done") or result.get("stuck") or horizon >= stop_time:
                 break
             step = CHUNK_CYCLES * period
             if "settle_cycles" in result:
@@ -371,10 +374,23 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamb
     finally:
         spice.close()
     result["seconds"] = time.monotonic() - begun
+    if result.get("stuck"):
+        raise BenchError(f"start {name} holds {result['last_error_ps']:.1f} ps for {STUCK_CYCLES} cycles, "
+                         f"outside the {LOCK_LIMIT * 1e12:.0f} ps limit, after {result['cycles_run']} cycles")
     if not result.get("done"):
         raise BenchError(f"start {name} did not hold lock within {limit} cycles "
                          f"(last error {result['last_error_ps']:.1f} ps)")
     return result
+
+
+# A start that has stopped moving outside the limit
+def stuck_outside(errors, limit):
+    if len(errors) < STUCK_CYCLES:
+        return False
+    tail = errors[-STUCK_CYCLES:]
+    outside = all(abs(error) > limit for error in tail)
+    one_side = all(error > 0 for error in tail) or all(error < 0 for error in tail)
+    return outside and one_side and max(tail) - min(tail) <= STUCK_SPREAD
 
 
 # Figures of one start
@@ -403,6 +419,7 @@ def evaluate(path, period, vdd):
     try:
         settle = measure.settle_cycles(errors, LOCK_LIMIT)
     except measure.MeasureError:
+        result["stuck"] = stuck_outside(list(errors), LOCK_LIMIT)
         return result
     result["settle_cycles"] = settle
     if count - settle < HOLD_CYCLES:

@@ -69,8 +69,8 @@ The slow corner's error has the same cause as the typical one, the reference pat
 and grows as the starved stages slow down. The loop bench takes 10 to 16 minutes a point at tt on an idle machine
 (`run_seconds`, 564 s at 400 MHz and 963 s at 200 MHz), but 21 to 36 minutes when all nine points share the 8
 cores, and the points at 200 MHz and at ss_hot run longer than 45 minutes there. The bench's limit is now 90
-minutes, and a whole CI run is expected to take 80 to 95 minutes, above the 60 minutes allowed for now and the 30
-that the architecture aims at.
+minutes, and a start whose error has stayed outside 80 ps within 1 ps for 12 cycles ends there, since it will not
+settle. A whole CI run is expected to take 60 to 95 minutes, above the 30 that the architecture aims at.
 
 ## How it locks
 

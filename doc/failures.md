@@ -98,5 +98,9 @@ Each entry gives what was seen, its cause and the fix. Figures are from schemati
   debug run forced small steps, and every node was saved. The deck now saves only the measured nets and keeps
   the default truncation tolerance. Loading the kit's models costs about 55 s for each ngspice process, so the
   DAC levels and the line delays now share one process.
+- **Loop points ran past their time limit in CI.** With all nine points and both starts of each sharing 8 cores,
+  the tt 200 MHz point ran past the bench's 45-minute limit, so lock_typical had no value there although the same
+  point locks in 16 minutes alone. The limit is now 90 minutes, and a start whose error has stopped moving outside
+  80 ps ends early, which shortens the ss_hot points that never settle.
 - **Jitter read from the settling tail.** The first figure of 70 ps peak to peak was the tail of the settling
   from 80 ps to zero. Static error and jitter are now taken over the last 8 of the 16 held cycles.
