@@ -32,11 +32,15 @@ reopened line. Static error and jitter are taken over the last 8 of the 16 cycle
 |---|---|---|---|---|
 | Settling within 80 ps (cycles) | 25 | 20 | 17 | 60 |
 | Static phase error, line delay minus T (ps) | 74.7 | 58.3 | 53.7 | 80 |
-| Deterministic jitter, last tap against the line input (ps p-p) | 21.3 | 20.1 | 17.2 | 25 |
+| Deterministic jitter, last tap against the reference at the line input (ps p-p) | 21.3 | 21.1 | 16.3 | 25 |
 | Supply power of the analog blocks, 16 x 20 fF loads (mW) | 1.15 | 1.70 | 2.29 | 3.0 at 400 MHz |
-| Worst adjacent spacing of the locked phases (ps) | 60.1 | 54.3 | 48.4 | 20 (line bench) |
+| Worst adjacent spacing of the locked phases (ps) | 60.1 | 54.4 | 48.4 | 20 (line bench) |
 | Landing code and its delay (periods) | 7, 0.638 | 11, 0.638 | 13, 0.687 | |
-| Run time of the point (s) | 963 | 643 | 564 | |
+| Run time of the point, alone (s) | 963 | 643 | 564 | |
+
+The 300 and 400 MHz columns come from the CI run of commit c9edacb. The 200 MHz column comes from the same bench
+run by hand with the same models, on the revision before it, because that CI run stopped the 200 MHz point at its
+time limit. The 400 MHz point gave the same figures again by hand on the last revision.
 
 The static error is the line running about 55 to 75 ps short of a period while the two PFD inputs agree within 5 ps.
 The reference reaches the PFD's sense stage from a fast gate, and tap 16 from a starved stage with slow edges, so
@@ -63,7 +67,7 @@ CI run of this revision):
 | ff_cold, 300 MHz | settles in 10 cycles, static error 16.2 ps, jitter 7.5 ps p-p, 1.87 mW |
 | ff_cold, 200 MHz | both starts settle within 11 cycles; the run had not ended when its 45-minute limit ran out |
 | ss_hot, 300 and 400 MHz | the line locks, but 96 to 147 ps short of a period, so it never settles within 80 ps |
-| ss_hot, 200 MHz | 332 ps short after 57 cycles, still converging |
+| ss_hot, 200 MHz | 332 ps short, and no longer moving after 41 cycles |
 
 The slow corner's error has the same cause as the typical one, the reference path's fast edge into its sense stage,
 and grows as the starved stages slow down. The loop bench takes 10 to 16 minutes a point at tt on an idle machine
