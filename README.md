@@ -49,8 +49,9 @@ the same sense stage is faster on the reference path. The jitter figures include
 (the pair ph[0] to ph[1] carries 15/16 of it) and from the stage's rise and fall difference. Both are open and listed
 in `signoff/pending`.
 
-A cold start on transistors at tt and 400 MHz (`make cold-start`, schematic) locks 88 reference cycles after enable
-was raised at reset release, with code 15 and trim 0. The search stopped at code 15 because the range detector read
+A cold start on transistors at tt and 400 MHz (the cold-start bench behind `make cold-start`, run by hand with the
+kit's tt models, schematic, on the revision before the range detector's clear pulse moved to its own inverters)
+locks 88 reference cycles after enable was raised at reset release, with code 15 and trim 0. The search stopped at code 15 because the range detector read
 in at 0.56 periods, 0.011 periods below the window's lower edge, so its window edges need trimming. The run took
 17 minutes.
 

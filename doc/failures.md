@@ -63,7 +63,8 @@ Each entry gives what was seen, its cause and the fix. Figures are from schemati
 - **Window edges moved by the sense stage.** The samplers read the taps through the phase buffers' sense stages
   and take their clock straight from the gate replica, so the over edge fell near 1.25 periods at tt and
   400 MHz. ref_prd now passes a copy of the sense stage and an inverter. The cold start then read in at 0.56
-  periods, so the inverter overshoots by about 25 ps and the edges still need trimming.
+  periods, which points to an overshoot of about 25 ps (estimated from the tap-14 edge, not measured), so the
+  edges still need trimming.
 - **PFD start mask hid four edges.** pd_mask is a logic output, so it can change only every four reference
   cycles, while the PFD must miss exactly one reference edge after the line reopens. clock_input now retimes
   line_gate and pd_mask on the reference's falling edge and passes ref_pd edges from the second falling edge

@@ -35,8 +35,8 @@ two high bits). With icp_ref at 10 uA that gives 13.1, 16.7, 20.3 and 29.1 uA at
 schematic). The filter is one 22 x 22 um cap_mim_m3_1, about 1 pF.
 
 The loop gain per cycle is beta = K_DL * I_cp / C. At tt and 300 MHz, with icp_ref near 11 uA at the lock point
-and the landing code's scale, beta comes to about 0.3, close to the target of 0.25 (a bandwidth of about 0.04 of
-the reference). The spread over frequency and corner is for the model bench to show, and the bandwidth rows stay
+and the landing code's scale (a gain of 2.25), a hand estimate from these block figures gives beta of about 0.3,
+close to the target of 0.25 (a bandwidth of about 0.04 of the reference). No bench has measured beta yet. The spread over frequency and corner is for the model bench to show, and the bandwidth rows stay
 pending until it does.
 
 ## Behavioural loop
