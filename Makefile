@@ -3,40 +3,50 @@
 SIGNOFF_CONFIG := signoff/ovalock.toml
 CORNER ?= tt
 FREF ?= 4e8
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+# Put the project's Python first, so the command benches run with its packages too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all loop test pytest logic-check signoff blocks cold-start behavioural plots clean
 
 all: loop
 
+# Python environment
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
 # Closed loop at one corner
-loop:
+loop: $(VENV)/ready
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --at fref=$(FREF)
 
 # Everything CI runs
 test: pytest logic-check signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 logic-check:
 	bash scripts/logic_check.sh
 
-signoff:
+signoff: $(VENV)/ready
 	@echo "Open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run $(SIGNOFF_CONFIG)
 
 # Block benches at one corner
 BLOCK_BENCHES := line_fast line_curve phase_buffer bias_startup pfd_start pump_match dac_levels prd_window clock_input
-blocks:
+blocks: $(VENV)/ready
 	@for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # Cold start on transistors
-cold-start:
+cold-start: $(VENV)/ready
 	signoff sim $(SIGNOFF_CONFIG) cold_start --corner tt
 	$(PYTHON) scripts/plots.py cold build/signoff/ovalock.sim.cold_start/spec/cold_start/tt doc/img/cold_start.png
 
@@ -46,7 +56,7 @@ behavioural:
 
 # Datasheet plots from fresh runs
 LINE_CURVE_RUN = build/signoff/ovalock.sim.line_curve/spec/line_curve
-plots:
+plots: $(VENV)/ready
 	mkdir -p build/plots doc/img
 	@for corner in tt ss_hot ff_cold; do \
 	  signoff sim $(SIGNOFF_CONFIG) line_curve --corner $$corner || exit 1; \

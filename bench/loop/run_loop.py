@@ -33,6 +33,10 @@ STUCK_SPREAD = 1e-12
 PHASE_LOAD = "20f"
 STEPS_PER_CYCLE = 200
 
+# KLU and device bypass cut a loop point's CPU time by about 40 % (tt, 400 MHz, 20 cycles: 127 s of
+# transient analysis down to 75 s) and moved its figures by less than 1 ps.
+SOLVER_OPTIONS = ".options klu bypass=1"
+
 
 class BenchError(RuntimeError):
     pass
@@ -130,6 +134,7 @@ class LineProbe:
             "xdac code3 code2 code1 code0 on drive charge dac_out dac_vlf nbias pbias vdd 0 coarse_dac",
             "cline dac_out 0 150f",
             "cfilter dac_vlf 0 1p",
+            SOLVER_OPTIONS,
         ]
         for k in range(1, 18):
             invert = "vdd" if k % 2 else "0"
@@ -317,6 +322,7 @@ def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
         ".save " + " ".join(probe_names()),
         "",
         f".ic v(xip.vlf)={start_voltage:.4f} v(xip.vctrl)={start_voltage:.4f}",
+        SOLVER_OPTIONS,
         f".tran {period / STEPS_PER_CYCLE} {stop_time}",
         ".end",
     ]
