@@ -103,5 +103,12 @@ Each entry gives what was seen, its cause and the fix. Figures are from schemati
   the tt 200 MHz point ran past the bench's 45-minute limit, so lock_typical had no value there although the same
   point locks in 16 minutes alone. The limit is now 90 minutes, and a start whose error has stopped moving outside
   80 ps ends early, which shortens the ss_hot points that never settle.
+- **Loop points still too slow for CI.** A profile of 20 cycles of the tt 400 MHz deck (ngspice `rusage all`)
+  gave 41 s of subcircuit expansion, 10 s of parsing and 127 s of transient analysis, 92 s of it in device
+  evaluation. The expansion grows with the square of the kit devices in a deck (5 s for 500 nfets, 91 s for
+  2000), because every kit transistor carries its own copy of the binned models. KLU cut the transient to 97 s,
+  device bypass to 88 s, and both together to 75 s. The loop decks now use both. The tt 400 MHz point then took
+  246 s and 6.9 CPU-minutes against 365 s and 10.6 before, with every figure within 1 ps of the earlier run, and
+  the tt 200 MHz point took 381 s and 10.6 CPU-minutes.
 - **Jitter read from the settling tail.** The first figure of 70 ps peak to peak was the tail of the settling
   from 80 ps to zero. Static error and jitter are now taken over the last 8 of the 16 held cycles.
