@@ -121,3 +121,65 @@ def test_not_stuck_inside_or_short():
     assert not run_loop.stuck_outside([-60e-12] * 12, 80e-12)
     assert not run_loop.stuck_outside([-146e-12] * 11, 80e-12)
     assert not run_loop.stuck_outside([-146e-12] * 6 + [146e-12] * 6, 80e-12)
+
+
+# Settling decided past the lock rows' limit
+def test_too_late_on_an_error_past_the_limit():
+    errors = [-300e-12] * 61
+    assert run_loop.settles_too_late(errors, 80e-12, 60)
+    assert run_loop.settles_too_late([-error for error in errors], 80e-12, 60)
+
+
+def test_not_too_late_when_the_last_outside_error_is_cycle_59():
+    # Settling at 60 cycles still meets the rows, so an error outside the limit at index 59 decides nothing.
+    errors = [-300e-12] * 60 + [10e-12] * 5
+    assert not run_loop.settles_too_late(errors, 80e-12, 60)
+    errors[60] = 81e-12
+    assert run_loop.settles_too_late(errors, 80e-12, 60)
+
+
+def test_not_too_late_without_a_limit_or_before_it():
+    assert not run_loop.settles_too_late([-300e-12] * 100, 80e-12, None)
+    assert not run_loop.settles_too_late([-300e-12] * 60, 80e-12, 60)
+    assert not run_loop.settles_too_late([79e-12] * 100, 80e-12, 60)
+
+
+class CountingProbe:
+    """Line delay that is not exponential in vctrl, with no edge below a stall voltage."""
+
+    def __init__(self, stall=None):
+        self.calls = 0
+        self.stall = stall
+
+    def delay(self, voltage):
+        self.calls += 1
+        if self.stall is not None and voltage < self.stall:
+            return None
+        return 0.6e-9 / (voltage - 0.3) ** 1.5
+
+
+def test_voltage_for_delay_converges_in_few_steps():
+    levels = [0.45 + 0.06 * code for code in range(16)]
+    probe = CountingProbe()
+    target = 1.3 * PERIOD
+    voltage = run_loop.voltage_for_delay(levels, probe, target)
+    assert probe.delay(voltage) == pytest.approx(target, rel=0.01)
+    assert probe.calls <= 2 + 5 + 1
+
+
+def test_voltage_for_delay_bisects_past_a_stalled_end():
+    levels = [0.45 + 0.06 * code for code in range(16)]
+    probe = CountingProbe(stall=0.45)
+    target = 1.3 * PERIOD
+    voltage = run_loop.voltage_for_delay(levels, probe, target)
+    assert voltage > 0.45
+    assert probe.delay(voltage) == pytest.approx(target, rel=0.01)
+
+
+def test_voltage_for_delay_fails_without_convergence():
+    class StepProbe:
+        def delay(self, voltage):
+            return 10e-9 if voltage < 0.9 else 1e-9
+
+    with pytest.raises(run_loop.BenchError):
+        run_loop.voltage_for_delay([0.5, 1.3], StepProbe(), 3.25e-9)

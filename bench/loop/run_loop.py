@@ -19,23 +19,26 @@ CODES = 16
 WINDOW_LOW = 8.0 / 14.0
 WINDOW_HIGH = 8.0 / 6.0
 LOCK_LIMIT = 80e-12
+SETTLE_LIMIT = 60
 HOLD_CYCLES = 16
 TAIL_CYCLES = 8
-MAX_CYCLES = 76
+MAX_CYCLES = SETTLE_LIMIT + HOLD_CYCLES
 CHUNK_CYCLES = 8
 RESET_CYCLES = 1
 PREAMBLE_CYCLES = 9
 COLD_CYCLES = 320
 LATE_START = 1.3
+LATE_TOLERANCE = 0.01
+LATE_STEPS = 10
 VCTRL_FLOOR = 0.4
 STUCK_CYCLES = 12
 STUCK_SPREAD = 1e-12
 PHASE_LOAD = "20f"
 STEPS_PER_CYCLE = 200
 
-# KLU and device bypass cut a loop point's CPU time by about 40 % (tt, 400 MHz, 20 cycles: 127 s of
-# transient analysis down to 75 s) and moved its figures by less than 1 ps.
-SOLVER_OPTIONS = ".options klu bypass=1"
+# KLU gives the same figures to the printed digit in about two thirds of the time. Device bypass would save
+# a sixth more, but it moved a start's jitter by 4 ps, so it stays off.
+SOLVER_OPTIONS = ".options klu"
 
 
 class BenchError(RuntimeError):
@@ -108,7 +111,7 @@ def header_lines():
 
 # Line delay at a held control voltage
 class LineProbe:
-    CYCLES = 6
+    CYCLES = 4
     EDGE = 2
 
     def __init__(self, workdir, vdd, period):
@@ -181,7 +184,8 @@ class LineProbe:
                 found[parts[0]] = float(parts[1])
         spice.command("destroy all")
         if len(found) != 2:
-            progress(f"vctrl {voltage:.3f} V: no tap 16 edge (line stalled or slower than 4 periods)")
+            longest = self.CYCLES - self.EDGE + 0.75
+            progress(f"vctrl {voltage:.3f} V: no tap 16 edge (line stalled or slower than {longest} periods)")
             self.cache[key] = None
             return None
 
@@ -239,15 +243,29 @@ def voltage_for_delay(levels, probe, target):
     if delay_low is not None and delay_low < target:
         raise BenchError(f"vctrl at {low:.2f} V is faster than {target * 1e9:.3f} ns")
 
-    # Bisect, since the delay falls monotonically with vctrl
-    for _ in range(7):
-        middle = 0.5 * (low + high)
+    # Illinois false position on the log of the delay, which is nearly straight in vctrl. A slow end with no
+    # tap-16 edge has no value to interpolate, so bisect until it has one.
+    slow = None if delay_low is None else math.log(delay_low / target)
+    fast = math.log(delay_high / target)
+    kept = None
+    middle = 0.5 * (low + high)
+    for _ in range(LATE_STEPS):
+        middle = 0.5 * (low + high) if slow is None else high - fast * (low - high) / (slow - fast)
         delay = probe.delay(middle)
+        if delay is not None and abs(math.log(delay / target)) <= LATE_TOLERANCE:
+            return middle
         if delay is None or delay > target:
-            low = middle
+            low, slow = middle, None if delay is None else math.log(delay / target)
+            if kept == "slow":
+                fast /= 2
+            kept = "slow"
         else:
-            high = middle
-    return 0.5 * (low + high)
+            high, fast = middle, math.log(delay / target)
+            if kept == "fast" and slow is not None:
+                slow /= 2
+            kept = "fast"
+    raise BenchError(f"no control voltage within {LATE_TOLERANCE:.0%} of {target * 1e9:.3f} ns after "
+                     f"{LATE_STEPS} steps (last {middle:.4f} V)")
 
 
 # Closed-loop deck
@@ -342,7 +360,7 @@ def probe_names():
 
 # One start, run in chunks until it has held lock
 def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamble=PREAMBLE_CYCLES,
-              limit=MAX_CYCLES):
+              limit=MAX_CYCLES, settle_limit=SETTLE_LIMIT):
     stop_time = (preamble + limit) * period
     deck = workdir / f"loop_{name}.sp"
     loop_deck(deck, period, vdd, image, plusargs, start_voltage, stop_time)
@@ -361,12 +379,12 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamb
             spice.sync()
             spice.command(f"wrdata {data.name} " + " ".join(probe_names()))
             spice.sync()
-            result = evaluate(data, period, vdd)
+            result = evaluate(data, period, vdd, settle_limit)
             cycles = result["cycles_run"]
             progress(f"{name}: {cycles} cycles since reopen, errors so far "
                      f"{result['last_error_ps']:.1f} ps, settled at {result.get('settle_cycles')}")
             # A static error outside the limit will not settle, so stop there to save CI time.
-            if result.get("done") or result.get("stuck") or horizon >= stop_time:
+            if result.get("done") or result.get("stuck") or result.get("too_late") or horizon >= stop_time:
                 break
             step = CHUNK_CYCLES * period
             if "settle_cycles" in result:
@@ -383,6 +401,9 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamb
     if result.get("stuck"):
         raise BenchError(f"start {name} holds {result['last_error_ps']:.1f} ps for {STUCK_CYCLES} cycles, "
                          f"outside the {LOCK_LIMIT * 1e12:.0f} ps limit, after {result['cycles_run']} cycles")
+    if result.get("too_late"):
+        raise BenchError(f"start {name} is still outside the {LOCK_LIMIT * 1e12:.0f} ps limit after "
+                         f"{settle_limit} cycles (last error {result['last_error_ps']:.1f} ps)")
     if not result.get("done"):
         raise BenchError(f"start {name} did not hold lock within {limit} cycles "
                          f"(last error {result['last_error_ps']:.1f} ps)")
@@ -399,8 +420,13 @@ def stuck_outside(errors, limit):
     return outside and one_side and max(tail) - min(tail) <= STUCK_SPREAD
 
 
+# An error outside the limit after the settling limit puts the settling past it, whatever follows
+def settles_too_late(errors, limit, settle_limit):
+    return settle_limit is not None and any(abs(error) > limit for error in list(errors)[settle_limit:])
+
+
 # Figures of one start
-def evaluate(path, period, vdd):
+def evaluate(path, period, vdd, settle_limit=SETTLE_LIMIT):
     table = measure.read_wrdata(path)
     time_axis = table["time"]
     level = vdd / 2
@@ -422,6 +448,9 @@ def evaluate(path, period, vdd):
         return result
     errors = measure.phase_errors(launch[:count], arrive[:count], period)
     result["last_error_ps"] = errors[-1] * 1e12
+    if settles_too_late(errors, LOCK_LIMIT, settle_limit):
+        result["too_late"] = True
+        return result
     try:
         settle = measure.settle_cycles(errors, LOCK_LIMIT)
     except measure.MeasureError:
@@ -454,7 +483,8 @@ def evaluate(path, period, vdd):
 # Cold start from reset with the capacitor empty
 def cold_start(workdir, period, vdd, image, begun):
     reset_release = RESET_CYCLES * period + 0.3e-9
-    result = run_start("cold", workdir, period, vdd, image, ["+start:cold"], 0.0, preamble=0, limit=COLD_CYCLES)
+    result = run_start("cold", workdir, period, vdd, image, ["+start:cold"], 0.0, preamble=0, limit=COLD_CYCLES,
+                       settle_limit=None)
     table = measure.read_wrdata(workdir / "loop_cold.txt")
     final = {name: measure.signal(table, f"v(b_{name})")[-1] > vdd / 2 for name in
              [f"code{bit}" for bit in range(4)] + [f"trim{bit}" for bit in range(3)]}
@@ -469,7 +499,7 @@ def cold_start(workdir, period, vdd, image, begun):
     print(f"run_seconds = {time.monotonic() - begun:.0f}")
 
 
-def main():
+def main(begun):
     parser = argparse.ArgumentParser(description="ovalock closed-loop bench")
     parser.add_argument("--cold-start", action="store_true")
     parser.add_argument("--coarse-only", action="store_true", help="stop after finding the landing code")
@@ -477,7 +507,6 @@ def main():
     parser.add_argument("--only", choices=("landing", "late"), help="run one start alone while designing")
     arguments = parser.parse_args()
 
-    begun = time.monotonic()
     workdir = Path(need_env("SIGNOFF_DIR"))
     vdd = float(need_env("SIGNOFF_VDD"))
     fref = float(os.environ.get("SIGNOFF_FREF") or arguments.fref or need_env("SIGNOFF_FREF"))
@@ -534,8 +563,10 @@ def main():
 
 
 if __name__ == "__main__":
+    started = time.monotonic()
     try:
-        main()
+        main(started)
     except (BenchError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
+        print(f"run_seconds = {time.monotonic() - started:.0f}")
         sys.exit(1)
