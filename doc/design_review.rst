@@ -92,8 +92,10 @@ First review
      - 34 transistor loop runs of 10 minutes would take 43 minutes of CI.
      - serious
      - Rows that share a bench and its conditions share a run, and each start stops 16 cycles after it settles,
-       never past 76 cycles.
-     - run time printed by ``loop`` for every point
+       never past 76 cycles. A start still outside 80 ps after cycle 60 stops there, and the loop decks use KLU.
+     - run time printed by ``loop`` for every point and the time table of ``.ci/run``: at most 786 s a point and
+       105 CPU-minutes for the nine (CI run of commit c55eb45); the architecture's 8 CPU-minutes a point is still
+       open
    * - R14
      - A fixed trim current cannot absorb a 1.3 step at every code.
      - moderate

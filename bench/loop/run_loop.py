@@ -567,6 +567,7 @@ if __name__ == "__main__":
     try:
         main(started)
     except (BenchError, measure.MeasureError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        print(f"run_seconds = {time.monotonic() - started:.0f}")
+        # Print the run time first, so the reason stays the log's last line
+        print(f"run_seconds = {time.monotonic() - started:.0f}", flush=True)
+        print(f"loop: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
