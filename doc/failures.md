@@ -103,15 +103,16 @@ Each entry gives what was seen, its cause and the fix. Figures are from schemati
   the tt 200 MHz point ran past the bench's 45-minute limit, so lock_typical had no value there although the same
   point locks in 16 minutes alone. The limit is now 90 minutes, and a start whose error has stopped moving outside
   80 ps ends early, which shortens the ss_hot points that never settle.
-- **Loop points still too slow for CI.** A profile of 20 cycles of the tt 400 MHz deck (ngspice `rusage all`)
-  gave 41 s of subcircuit expansion, 10 s of parsing and 127 s of transient analysis, 92 s of it in device
+- **Loop points still too slow for CI.** A profile of the landing start's schematic deck at tt and 400 MHz, cut to
+  20 cycles and run alone (ngspice `rusage all`), gave 41 s of subcircuit expansion, 10 s of parsing and 127 s of transient analysis, 92 s of it in device
   evaluation. The expansion grows with the square of the kit devices in a deck (5 s for 500 nfets, 91 s for
   2000), because every kit transistor carries its own copy of the binned models, so one deck holding both starts
   would cost more than two. The interface to Icarus costs nothing measurable. KLU cut the transient to 97 s and
-  device bypass to 88 s. The loop decks now use KLU, which gives the same figures to the printed digit (late
-  start at tt and 300 MHz, 40.64 ps and 21.1 ps p-p either way) in 193 s instead of 285 s.
+  device bypass to 88 s. The loop decks now use KLU, which gives the same figures to the printed digit (the
+  bench's late start alone at tt and 300 MHz, schematic, 40.64 ps and 21.1 ps p-p either way) in 193 s instead
+  of 285 s.
 - **Device bypass moved the jitter figure.** With bypass as well as KLU, the same late start read 39.14 ps and
-  25.09 ps p-p, and 27.17 ps p-p in a whole CI run, against 21.1 ps without it. A 4 ps shift is too much against
+  25.09 ps p-p, and 27.17 ps p-p in the CI run of commit 6b37fd2, against 21.1 ps without it (schematic). A 4 ps shift is too much against
   a 25 ps limit and a static budget of 5 ps, so bypass stays off.
 - **Runs that could no longer settle in time.** The ss_hot starts ran on to 76 cycles, although an error outside
   80 ps after cycle 60 already fails the lock rows. A start now ends there. The line probe also runs 4 reference
