@@ -12,8 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "bench" / "common"))
 
 import measure  # noqa: E402
+from spicebench import BenchError, Ngspice, header_lines, need_env, reporter  # noqa: E402
 
 CODES = 16
 WINDOW_LOW = 8.0 / 14.0
@@ -40,73 +42,11 @@ STEPS_PER_CYCLE = 200
 # a sixth more, but it moved a start's jitter by 4 ps, so it stays off.
 SOLVER_OPTIONS = ".options klu"
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-def progress(message):
-    print(f"loop: {message}", file=sys.stderr, flush=True)
-
-
-def need_env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
+progress = reporter("loop")
 
 
 def bit(value, index):
     return (value >> index) & 1
-
-
-# Ngspice in pipe mode
-class Ngspice:
-    def __init__(self, deck, workdir, log):
-        self.log = open(log, "w")
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", str(deck)], cwd=workdir, stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.marker = 0
-
-    def command(self, text):
-        self.process.stdin.write(text + "\n")
-        self.process.stdin.flush()
-
-    def sync(self):
-        self.marker += 1
-        tag = f"SYNC_{self.marker}_DONE"
-        self.command(f"echo {tag}")
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise BenchError("ngspice ended unexpectedly; see its log")
-            self.log.write(line)
-            if tag in line:
-                break
-            lines.append(line)
-        self.log.flush()
-        for line in lines:
-            lowered = line.lower()
-            if any(sign in lowered for sign in ("simulation(s) aborted", "timestep too small", "fatal error")):
-                raise BenchError(f"ngspice failed: {line.strip()}")
-        return lines
-
-    def close(self):
-        try:
-            self.command("quit")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        self.process.wait()
-        self.log.close()
-
-
-def header_lines():
-    return [f".include {need_env('SIGNOFF_HEADER')}",
-            f".include {need_env('SIGNOFF_NETLIST')}",
-            f".include {ROOT / 'spice' / 'ovalock.spice'}"]
 
 
 # Line delay at a held control voltage
