@@ -1,5 +1,5 @@
 * ovalock delay line
-.subckt delay_line in vctrl ibias_line trim2 trim1 trim0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 icp_ref vdd vss
+.subckt delay_line in vctrl ibias_line trim2 trim1 trim0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 icp_ref vdd vss
 
 * convert vctrl to current
 xmv ibias_line vctrl sv vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so vgs stays near threshold
@@ -34,10 +34,33 @@ cw_vbp vbp vss 4f $ wire estimate along the line
 xnicp icp_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets 10 uA at the typical 300 MHz lock
 cw_icp_ref icp_ref vss 1f $ wire estimate
 
+* shape the input edge with a starved pre-stage
+xps_pre vp_pre vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving, wide for the fast end
+xpi_pre pre in vp_pre vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, minimum length
+xni_pre pre in vn_pre vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, lvt for speed
+xns_pre vn_pre vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ starving, wide for the fast end
+cw_pre pre vss 2f $ wire estimate
+cw_vp_pre vp_pre vss 0.5f $ wire estimate
+cw_vn_pre vn_pre vss 0.5f $ wire estimate
+
+* load the pre-stage as a tap is loaded
+xdummy_n pre_sense pre vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as a phase buffer's input nfet
+xdummy_p pre_sense pre vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as a phase buffer's input pfet
+cw_pre_sense pre_sense vss 3f $ as a sense net with its detector gates
+
+* launch tap 0
+xps0 vp0 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving, wide for the fast end
+xpi0 tap0 pre vp0 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, minimum length
+xni0 tap0 pre vn0 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, lvt for speed
+xns0 vn0 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ starving, wide for the fast end
+cw_tap0 tap0 vss 2f $ wire estimate
+cw_vp0 vp0 vss 0.5f $ wire estimate
+cw_vn0 vn0 vss 0.5f $ wire estimate
+
 * chain the starved stages
 xps1 vp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving, wide for the fast end
-xpi1 tap1 in vp1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, minimum length
-xni1 tap1 in vn1 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, lvt for speed
+xpi1 tap1 tap0 vp1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, minimum length
+xni1 tap1 tap0 vn1 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, lvt for speed
 xns1 vn1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ starving, wide for the fast end
 cw_tap1 tap1 vss 2f $ wire estimate
 cw_vp1 vp1 vss 0.5f $ wire estimate
@@ -147,6 +170,7 @@ xns16 vn16 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.43
 cw_tap16 tap16 vss 2f $ wire estimate
 cw_vp16 vp16 vss 0.5f $ wire estimate
 cw_vn16 vn16 vss 0.5f $ wire estimate
+
 * load tap16 with a dummy stage
 xps17 vp17 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving, wide for the fast end
 xpi17 tap17 tap16 vp17 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, minimum length
