@@ -1,0 +1,78 @@
+# ovalock real-number model
+
+The model is a set of real-number SystemVerilog modules, one for each analog block, wired around the unchanged
+ovalock_control in ovalock_model. It runs in Icarus with a time unit of 1 s and a precision of 1 fs, so every
+delay in the parameters can be used as written.
+
+| Module | Block equations |
+|---|---|
+| clock_input | Line gate retimed on the falling reference edge, divide-by-4 on falling edges, missing-edge timeout |
+| bias_reference | Bias settled BIAS_STARTUP after reset release |
+| delay_line | Each edge walks the pre-stage, the launch stage and 17 stages, each taking LINE_DELAY/16 at the vctrl it meets |
+| coarse_dac | String level, vctrl driven through DAC_TAU, buffer onto vlf with its delayed switch, slew and offset |
+| charge_pump | Charge of each pulse pair from PUMP_UP and PUMP_DN at vlf, plus PUMP_OFFSET, and leakage |
+| loop_filter | C_FILTER on vlf, C_VCTRL on vctrl, charge sharing through S_lf |
+| phase_detector | Three-state detector with PFD_RESET overlap, start mask on the first tap-0 edge after the gate |
+| range_detector | Window and near from the fresh edge's delay, valid after a fresh edge, output register on clk_q |
+
+## Parameters
+
+Each corner has one include file of the shape of params_template.svh. Every field of the template, a name
+between two at signs, is replaced by a number, a quoted string or an assignment pattern. The tables share the
+grid VCTRL_GRID, which must rise from 0 V to VDD. params_typical.svh is a hand-set tt file written by
+hand_params.py from the first loop's block benches; the hand-set ss_hot and ff_cold files in
+tests/cases/model come from the same script.
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| VCTRL_POINTS, VCTRL_GRID | V | Grid of every table |
+| LINE_DELAY[8][N] | s | Tap 0 to tap 16, by trim and vctrl |
+| INPUT_DELAY | s | Reference pin to the pre-stage |
+| DAC_LEVEL[16] | V | String level of each code |
+| DAC_TAU | s | vctrl settling through string, mux and S_dac |
+| CHARGE_TAU, CHARGE_CURRENT, CHARGE_DELAY, CHARGE_OFFSET | s, A, s, V | Buffer onto vlf |
+| PUMP_UP[4][N], PUMP_DN[4][N] | A | Pump currents against vlf, by code[3:2] |
+| PUMP_LEAK | A | Droop current of vlf |
+| PUMP_OFFSET | C | Net charge of a pair of equal pulses |
+| PFD_RESET | s | Reset overlap |
+| C_FILTER, C_VCTRL | F | Capacitance of vlf and vctrl |
+| WINDOW_UNDER, WINDOW_OVER | periods | Window edges of the range detector |
+| NEAR_STAGES | stages | Half width of near |
+| VCTRL_MIN, VCTRL_MAX | V | Allowed range in fine lock |
+| BIAS_STARTUP, REF_TIMEOUT | s | Bias settling, missing-edge timeout |
+
+## Scenario runner
+
+model/compile.sh compiles the model and the runner for one parameter file:
+
+    model/compile.sh PARAMS_FILE OUTPUT.vvp
+    vvp -n OUTPUT.vvp +fref=3e8 +scenario=cold +seed=1
+
+| Plusarg | Meaning |
+|---|---|
+| +fref=HZ | Reference frequency |
+| +scenario=NAME | cold, held, kept_slow, kept_fast, edge_low, edge_high or step |
+| +step_ps=PS | Phase step of the step scenario (positive means the line is slow), default 200 |
+| +seed=N | Seed of the reference's start phase |
+
+Every scenario starts with enable raised at reset release. cold ends there. The relock scenarios lock, put the
+loop in standby for 2 us, and raise enable again: held keeps the voltage, the others drain vlf and vctrl to 0 V
+and scale the line delay while in standby. kept_slow and kept_fast scale it by the ratio of one DAC step at the
+kept code, edge_low puts the kept landing at 0.97 of WINDOW_UNDER and edge_high at 1.03 of WINDOW_OVER. step
+locks, holds for 64 cycles, and moves vlf and vctrl together to the voltage where the line is one period plus
+the step long.
+
+The runner prints one "name = value" line for each figure:
+
+| Line | Meaning |
+|---|---|
+| lock_cycles = N | Reference cycles from the last enable to the point after which the last tap's error stays within 80 ps |
+| locked_cycles = N | Reference cycles from the last enable to locked |
+| relock_path = NAME | held, kept_code or full_search (relock scenarios) |
+| code = N, trim = N | Final code and trim |
+| static_error_ps = X | Mean error of the last 16 cycles |
+| error_ps cycle=K value=X | Step scenario, error of each cycle from the step on |
+| assertion_failures = N | Model assertions that fired |
+
+A scenario that ends without lock, sets cal_fail or fires an assertion prints "result = fail" and exits
+non-zero, and otherwise prints "result = pass".
