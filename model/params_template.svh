@@ -48,7 +48,7 @@ localparam real C_VCTRL  = @C_VCTRL@;   // F, vctrl node: the line's control bia
 // Range detector
 localparam real WINDOW_UNDER = @WINDOW_UNDER@;  // periods, line delay below this reads under
 localparam real WINDOW_OVER  = @WINDOW_OVER@;   // periods, line delay above this reads over
-localparam real NEAR_STAGES  = @NEAR_STAGES@;   // stages, near while |delay - period| is within this many stage delays
+localparam real NEAR_STAGES  = @NEAR_STAGES@;   // stages, half width of near; the model reads taps 15 and 17, so only 1 is accepted
 
 // Working range and start-up
 localparam real VCTRL_MIN    = @VCTRL_MIN@;     // V, lowest vctrl and vlf allowed in fine lock

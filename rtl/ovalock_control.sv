@@ -82,8 +82,10 @@ module ovalock_control (
   // The line stays gated for one logic clock (4 reference cycles) before fine lock. pump_on
   // rises as the line reopens, because it also enables the PFD, which must see the first
   // fed-back edge while clock_input hides the first reference edge.
+  // The DAC buffer runs onto vlf while the string drives vctrl, so that the capacitor follows the
+  // code through wake and search and S_lf closes at the charge without pulling vctrl down.
   localparam logic [7:0] PLAN_IDLE      = 8'b1100_0010;
-  localparam logic [7:0] PLAN_DRIVE     = 8'b0111_1000;
+  localparam logic [7:0] PLAN_DRIVE     = 8'b0111_1100;
   localparam logic [7:0] PLAN_HOLD      = 8'b0110_0010;
   localparam logic [7:0] PLAN_CHARGE    = 8'b0111_0110;
   localparam logic [7:0] PLAN_FINE_GATE = 8'b1110_0010;
@@ -113,6 +115,7 @@ module ovalock_control (
   logic       kept, kept_next;
   logic       relock, relock_next;
   logic       moved, moved_next;
+  logic       searching, searching_next;
   logic [1:0] relock_path, relock_path_next;
   logic [1:0] fail_cause, fail_cause_next;
   logic       fail_q, fail_next;
@@ -186,6 +189,7 @@ module ovalock_control (
     kept_next        = kept;
     relock_next      = relock;
     moved_next       = moved;
+    searching_next   = searching;
     relock_path_next = relock_path;
     fail_cause_next  = fail_cause;
     fail_next        = fail_q;
@@ -209,15 +213,23 @@ module ovalock_control (
             state_next  = STATE_HOLD_CHECK;
             start_dwell = 1'b1;
           end else begin
-            state_next = STATE_PRECHARGE;
+            state_next     = STATE_PRECHARGE;
+            searching_next = 1'b1;
           end
         end
 
-      STATE_PRECHARGE: begin
-        state_next  = STATE_SEARCH;
-        timer_next  = 4'd0;
-        start_dwell = 1'b1;
-      end
+      // Drive vctrl from the string while the buffer brings vlf to the same level, for one clock
+      // before a search and for the charge time before a charge, so that S_lf never closes onto a
+      // capacitor far from the level.
+      STATE_PRECHARGE:
+        if (searching) begin
+          state_next  = STATE_SEARCH;
+          timer_next  = 4'd0;
+          start_dwell = 1'b1;
+        end else if (timer == charge_length - 4'd1) begin
+          state_next = STATE_CHARGE;
+          timer_next = 4'd0;
+        end
 
       STATE_HOLD_CHECK:
         if (decide) begin
@@ -226,8 +238,9 @@ module ovalock_control (
             state_next       = STATE_FINE_GATE;
             relock_path_next = PATH_HELD;
           end else begin
-            state_next = STATE_CHARGE;
-            moved_next = 1'b0;
+            state_next     = STATE_PRECHARGE;
+            searching_next = 1'b0;
+            moved_next     = 1'b0;
           end
         end
 
@@ -279,15 +292,17 @@ module ovalock_control (
           end else if (relock) begin
             if (moved || (verdict_over && code_q == TOP_CODE) || (verdict_under && code_q == 4'd0)) begin
               state_next       = STATE_PRECHARGE;
+              searching_next   = 1'b1;
               relock_path_next = PATH_FULL_SEARCH;
               relock_next      = 1'b0;
               kept_next        = 1'b0;
               code_next        = TOP_CODE;
               trim_next        = 3'd0;
             end else begin
-              state_next = STATE_CHARGE;
-              moved_next = 1'b1;
-              code_next  = verdict_over ? code_q + 4'd1 : code_q - 4'd1;
+              state_next     = STATE_PRECHARGE;
+              searching_next = 1'b0;
+              moved_next     = 1'b1;
+              code_next      = verdict_over ? code_q + 4'd1 : code_q - 4'd1;
             end
           end else if (verdict_over) begin
             if (code_q == TOP_CODE) begin
@@ -295,8 +310,9 @@ module ovalock_control (
               fail_next       = 1'b1;
               fail_cause_next = FAIL_FAST_END;
             end else begin
-              state_next = STATE_CHARGE;
-              code_next  = code_q + 4'd1;
+              state_next     = STATE_PRECHARGE;
+              searching_next = 1'b0;
+              code_next      = code_q + 4'd1;
             end
           end else begin
             state_next    = STATE_TRIM;
@@ -373,8 +389,9 @@ module ovalock_control (
             fail_next       = 1'b1;
             fail_cause_next = FAIL_WATCHDOG;
           end else begin
-            state_next   = STATE_PRECHARGE;
-            expired_next = 1'b1;
+            state_next     = STATE_PRECHARGE;
+            searching_next = 1'b1;
+            expired_next   = 1'b1;
             relock_next  = 1'b0;
             kept_next    = 1'b0;
             code_next    = TOP_CODE;
@@ -459,6 +476,7 @@ module ovalock_control (
       kept        <= 1'b0;
       relock      <= 1'b0;
       moved       <= 1'b0;
+      searching   <= 1'b1;
       relock_path <= PATH_NONE;
       fail_cause  <= FAIL_FAST_END;
       fail_q      <= 1'b0;
@@ -480,6 +498,7 @@ module ovalock_control (
       kept        <= kept_next;
       relock      <= relock_next;
       moved       <= moved_next;
+      searching   <= searching_next;
       relock_path <= relock_path_next;
       fail_cause  <= fail_cause_next;
       fail_q      <= fail_next;

@@ -55,12 +55,21 @@ model/compile.sh compiles the model and the runner for one parameter file:
 | +step_ps=PS | Phase step of the step scenario (positive means the line is slow), default 200 |
 | +seed=N | Seed of the reference's start phase |
 
-Every scenario starts with enable raised at reset release. cold ends there. The relock scenarios lock, put the
-loop in standby for 2 us, and raise enable again: held keeps the voltage, the others drain vlf and vctrl to 0 V
-and scale the line delay while in standby. kept_slow and kept_fast scale it by the ratio of one DAC step at the
-kept code, edge_low puts the kept landing at 0.97 of WINDOW_UNDER and edge_high at 1.03 of WINDOW_OVER. step
-locks, holds for 64 cycles, and moves vlf and vctrl together to the voltage where the line is one period plus
-the step long.
+Every scenario starts with enable raised at reset release, and cold ends once that lock has held for 64
+cycles. The relock scenarios then put the loop in standby for 2 us and raise enable again. held keeps the
+voltage. The others drain vlf and vctrl to 0 V in standby, as a long sleep would:
+
+| Scenario | Relock start |
+|---|---|
+| kept_slow | The line delay is scaled up by the ratio of one DAC step at the kept code |
+| kept_fast | The line delay is scaled down by the ratio of one DAC step at the kept code |
+| edge_low | CODE is written with the code and trim whose landing lies nearest below WINDOW_UNDER while the next slower code lands inside |
+| edge_high | CODE is written with the code and trim whose landing lies nearest above WINDOW_OVER while the next faster code lands inside |
+
+Where no code lands beside an edge at that frequency (below the lower edge at 400 MHz, for example), the end
+code is written instead and the line delay is scaled to put it at 0.97 of WINDOW_UNDER or 1.03 of WINDOW_OVER.
+The runner prints the scale it used. step locks, holds for 64 cycles, and moves vlf and vctrl together to the
+voltage where the line is one period plus the step long.
 
 The runner prints one "name = value" line for each figure:
 
@@ -71,7 +80,8 @@ The runner prints one "name = value" line for each figure:
 | relock_path = NAME | held, kept_code or full_search (relock scenarios) |
 | code = N, trim = N | Final code and trim |
 | static_error_ps = X | Mean error of the last 16 cycles |
-| error_ps cycle=K value=X | Step scenario, error of each cycle from the step on |
+| error_ps cycle=K value=X | Step scenario, error of each cycle from the step on (120 cycles) |
+| step_settle_cycles = N | Step scenario, cycles until the error stays within 10% of the step of its final value |
 | assertion_failures = N | Model assertions that fired |
 
 A scenario that ends without lock, sets cal_fail or fires an assertion prints "result = fail" and exits
