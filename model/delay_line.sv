@@ -38,6 +38,12 @@ module delay_line
     return line_delay(vctrl, trim) * delay_scale / 16.0;
   endfunction
 
+  // Drop every edge in flight when the bias goes
+  int generation = 0;
+
+  always @(negedge bias_ok)
+    generation++;
+
   // Launch both edges of the gated reference while the bias runs
   always @(ref_line)
     if (bias_ok) begin
@@ -50,15 +56,20 @@ module delay_line
 
   // Walk one edge through the pre-stage, the launch stage and stages 1 to 17
   task automatic walk(input logic level, input int wave);
-    int slot;
+    int slot, born;
     slot = wave % 1024;
+    born = generation;
     repeat (2)
       cross_stage();
+    if (born != generation)
+      return;
     tap0 = level;
     if (level)
       wave_tap0[slot] = $realtime;
     for (int stage = 1; stage <= 17; stage++) begin
       cross_stage();
+      if (born != generation)
+        return;
       if (stage == 15)
         tap15 = ~level;
       if (stage == 17)

@@ -168,6 +168,66 @@ module ovalock_harness
     return landing(model.code + code_offset, model.trim);
   endfunction
 
+  // Pick the code and trim whose landing lies nearest outside a window edge while the next code
+  // toward the window lands inside it. With no such code at this frequency, drift the line so that
+  // the end code lands just outside the edge.
+  task automatic pick_edge_landing(input bit high, output int edge_code, output int edge_trim);
+    real best, here, next, hertz;
+    hertz = 1.0 / period;
+    best = -1.0;
+    for (int trim = 0; trim < 8; trim++)
+      for (int code = 0; code < 16; code++) begin
+        if ((high && code == 15) || (!high && code == 0))
+          continue;
+        here = landing(code, trim) * hertz;
+        next = landing(high ? code + 1 : code - 1, trim) * hertz;
+        if (next < WINDOW_UNDER || next > WINDOW_OVER)
+          continue;
+        if ((high && here > WINDOW_OVER && (best < 0.0 || here < best))
+            || (!high && here < WINDOW_UNDER && here > best)) begin
+          best = here;
+          edge_code = code;
+          edge_trim = trim;
+        end
+      end
+    if (best < 0.0) begin
+      edge_code = high ? 0 : 15;
+      edge_trim = high ? 7 : 0;
+      delay_scale = delay_scale * (high ? 1.03 * WINDOW_OVER : 0.97 * WINDOW_UNDER)
+                    / (landing(edge_code, edge_trim) * hertz);
+      $display("harness: no code lands beside the edge, line delay scaled by %.3f", delay_scale);
+    end
+  endtask
+
+  // Put a locked loop in standby, prepare a relock start, and wake it. held keeps the voltage;
+  // the others drain it, kept_slow and kept_fast drift the line by one DAC step at the kept code,
+  // and edge_low and edge_high write a kept code that lands beside a window edge.
+  task automatic relock_start(input string how);
+    real target;
+    int  code, trim;
+    standby(2e-6);
+    if (how == "kept_slow") begin
+      delay_scale = delay_scale * landing_delay(-1) / landing_delay(0);
+      $display("harness: line delay scaled by %.3f", delay_scale);
+    end
+    if (how == "kept_fast") begin
+      target = (model.code != 15) ? landing_delay(1) : landing_delay(0) * landing_delay(0) / landing_delay(-1);
+      delay_scale = delay_scale * target / landing_delay(0);
+      $display("harness: line delay scaled by %.3f", delay_scale);
+    end
+    if (how == "edge_low" || how == "edge_high") begin
+      pick_edge_landing(how == "edge_high", code, trim);
+      write_register(4'h4, {1'b1, trim[2:0], code[3:0]});
+      $display("harness: kept code %0d trim %0d written, landing %.3f periods", code, trim,
+               landing(code, trim) / period);
+    end
+    if (how != "held") begin
+      drain();
+      $display("harness: vlf and vctrl drained");
+    end
+    wake();
+  endtask
+
   // Register port, one logic clock per access
   task automatic write_register(input logic [3:0] address, input logic [7:0] data);
     @(negedge clk_q);

@@ -17,7 +17,6 @@ module ovalock_model_tb;
   int      lock_cycles, locked_cycles;
   int      failures;
   real     mean;
-  real     target;
   int      cycle;
   int      settle;
   real     step_error [0:STEP_CYCLES-1];
@@ -36,42 +35,6 @@ module ovalock_model_tb;
     if (!$value$plusargs("seed=%d", seed))
       seed = 1;
   end
-
-  // Pick the code and trim whose landing lies nearest outside a window edge, with the next code
-  // toward the window landing inside it
-  int edge_code, edge_trim;
-
-  task automatic pick_edge_landing(input bit high);
-    real best, here, next;
-    best = -1.0;
-    for (int trim = 0; trim < 8; trim++)
-      for (int code = 0; code < 16; code++) begin
-        if ((high && code == 15) || (!high && code == 0))
-          continue;
-        here = harness.landing(code, trim) * fref;
-        next = harness.landing(high ? code + 1 : code - 1, trim) * fref;
-        if (next < WINDOW_UNDER || next > WINDOW_OVER)
-          continue;
-        if (high && here > WINDOW_OVER && (best < 0.0 || here < best)) begin
-          best = here;
-          edge_code = code;
-          edge_trim = trim;
-        end
-        if (!high && here < WINDOW_UNDER && here > best) begin
-          best = here;
-          edge_code = code;
-          edge_trim = trim;
-        end
-      end
-    // With no such code at this frequency, drift the line so that the end code lands there
-    if (best < 0.0) begin
-      edge_code = high ? 0 : 15;
-      edge_trim = high ? 7 : 0;
-      harness.delay_scale = harness.delay_scale * (high ? 1.03 * WINDOW_OVER : 0.97 * WINDOW_UNDER)
-                            / (harness.landing(edge_code, edge_trim) * fref);
-      $display("standby: no code lands beside the edge, line delay scaled by %.3f", harness.delay_scale);
-    end
-  endtask
 
   // Print the lock figures of the last enable
   task automatic report_lock(input string what);
@@ -104,28 +67,7 @@ module ovalock_model_tb;
 
     // Relock after standby, with the voltage held or drained and the line drifted
     if (scenario != "cold" && scenario != "step" && failures == 0) begin
-      harness.standby(2e-6);
-      if (scenario == "kept_slow" || scenario == "kept_fast") begin
-        if (scenario == "kept_slow")
-          target = harness.landing_delay(-1);
-        else if (harness.model.code != 15)
-          target = harness.landing_delay(1);
-        else
-          target = harness.landing_delay(0) * harness.landing_delay(0) / harness.landing_delay(-1);
-        harness.delay_scale = harness.delay_scale * target / harness.landing_delay(0);
-        $display("standby: line delay scaled by %.3f", harness.delay_scale);
-      end
-      if (scenario == "edge_low" || scenario == "edge_high") begin
-        pick_edge_landing(scenario == "edge_high");
-        harness.write_register(4'h4, {1'b1, edge_trim[2:0], edge_code[3:0]});
-        $display("standby: kept code %0d trim %0d written, landing %.3f periods",
-                 edge_code, edge_trim, harness.landing(edge_code, edge_trim) * fref);
-      end
-      if (scenario != "held") begin
-        harness.drain();
-        $display("standby: vlf drained");
-      end
-      harness.wake();
+      harness.relock_start(scenario);
       harness.wait_lock(RELOCK_LIMIT, HOLD, lock_cycles, locked_cycles);
       report_lock("relock");
       harness.read_register(4'h5, status);
