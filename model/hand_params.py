@@ -41,6 +41,10 @@ CORNERS = {
                     bias=40e-9, timeout=16e-9),
 }
 
+# A tt set with a pump 200 times too weak, for the logic bench's watchdog case
+CORNERS["tt_weak_pump"] = dict(CORNERS["tt"], pump_factor=0.005)
+LINE_NS["tt_weak_pump"] = LINE_NS["tt"]
+
 SOURCES = ("hand-set from the first loop: line_curve, line_fast, pump_match and dac_levels block benches "
            "(schematic); trim rows, pump rows off tt, leakage, offsets and time constants are hand estimates")
 
@@ -71,9 +75,10 @@ def values_for(corner):
     icp = [ua * 1e-6 * tt / own for ua, tt, own in zip(ICP_TT_UA, LINE_NS["tt"], LINE_NS[corner])]
     up_room = [min(1.0, max(0.0, (setting["vdd"] - volts) / 0.4)) for volts in GRID]
     down_room = [min(1.0, max(0.0, volts / 0.4)) for volts in GRID]
-    up = [[gain * current * room * setting["up_ratio"] for current, room in zip(icp, up_room)]
+    factor = setting.get("pump_factor", 1.0)
+    up = [[factor * gain * current * room * setting["up_ratio"] for current, room in zip(icp, up_room)]
           for gain in SCALE_GAIN]
-    down = [[gain * current * room for current, room in zip(icp, down_room)] for gain in SCALE_GAIN]
+    down = [[factor * gain * current * room for current, room in zip(icp, down_room)] for gain in SCALE_GAIN]
 
     return {
         "PARAMS_CORNER": f'"{corner}"',

@@ -106,13 +106,17 @@ module ovalock_harness
     locked_time     = -1.0;
   endtask
 
-  // Wait for locked and a settled error, and give the cycles from enable; -1 when it does not come
+  // Wait for locked and a settled error, and give the cycles from enable; -1 when it does not come.
+  // cal_fail from before the enable is ignored while the enable passes its synchroniser.
+  localparam int STALE_FAIL = 16;
+
   task automatic wait_lock(input int limit, input int hold, output int lock_cycles, output int locked_cycles);
     realtime deadline;
     deadline = enable_time + limit * period;
     lock_cycles = -1;
     locked_cycles = -1;
-    while ($realtime < deadline && !cal_fail && !(locked && $realtime - locked_time >= hold * period))
+    while ($realtime < deadline && !(cal_fail && $realtime - enable_time > STALE_FAIL * period)
+           && !(locked && $realtime - locked_time >= hold * period))
       #(period);
     if (locked && !cal_fail && $realtime - locked_time >= hold * period) begin
       locked_cycles = $rtoi((locked_time - enable_time) / period + 0.999);

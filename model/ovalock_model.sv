@@ -106,7 +106,14 @@ module ovalock_model
     error_count++;
   end
 
-  // Check the control range in fine lock and the error whenever locked
+  // Check the control range in fine lock and the error whenever locked. locked is a registered
+  // verdict that takes up to LOCK_LATENCY cycles to fall after a step of the reference, so an error
+  // counts only once it has lasted that long.
+  localparam int LOCK_LATENCY = 12;
+
+  int far_run = 0;
+  int loose_run = 0;
+
   always @(exits) begin
     if (pump_on && (vctrl < VCTRL_MIN || vctrl > VCTRL_MAX || vlf < VCTRL_MIN || vlf > VCTRL_MAX)) begin
       range_violations++;
@@ -114,12 +121,15 @@ module ovalock_model
         $display("ovalock_model: assertion, vctrl %.3f V or vlf %.3f V outside %.2f to %.2f V at %.1f ns",
                  vctrl, vlf, VCTRL_MIN, VCTRL_MAX, $realtime * 1e9);
     end
-    if (locked && (phase_error > 0.25 * ref_period || phase_error < -0.25 * ref_period)) begin
+    far_run   = (locked && (phase_error > 0.25 * ref_period || phase_error < -0.25 * ref_period)) ? far_run + 1 : 0;
+    loose_run = (locked && (phase_error > 2.0 * exit_delay / 16.0 || phase_error < -2.0 * exit_delay / 16.0))
+                ? loose_run + 1 : 0;
+    if (far_run > LOCK_LATENCY) begin
       far_locks++;
       if (far_locks <= 3)
         $display("ovalock_model: assertion, locked with the line %.1f ps from one period at %.1f ns",
                  phase_error * 1e12, $realtime * 1e9);
-    end else if (locked && (phase_error > 2.0 * exit_delay / 16.0 || phase_error < -2.0 * exit_delay / 16.0)) begin
+    end else if (loose_run > LOCK_LATENCY) begin
       loose_locks++;
       if (loose_locks <= 3)
         $display("ovalock_model: assertion, locked with an error of %.1f ps at %.1f ns",
