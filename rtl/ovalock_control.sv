@@ -103,6 +103,7 @@ module ovalock_control (
   logic [1:0] ref_ok_sync;
   logic       run;
   logic       reference_running;
+  logic       ref_ok_clear_n;
 
   // sequencer
   logic [3:0] state, state_next;
@@ -465,7 +466,6 @@ module ovalock_control (
   always_ff @(posedge clk_q or negedge rst_n) begin
     if (!rst_n) begin
       enable_sync <= 2'b00;
-      ref_ok_sync <= 2'b00;
       state       <= STATE_STARTUP;
       code_q      <= TOP_CODE;
       trim_q      <= 3'd0;
@@ -487,7 +487,6 @@ module ovalock_control (
       clear_q     <= 1'b0;
     end else begin
       enable_sync <= {enable_sync[0], enable};
-      ref_ok_sync <= {ref_ok_sync[0], ref_ok};
       state       <= state_next;
       code_q      <= code_next;
       trim_q      <= trim_next;
@@ -508,6 +507,19 @@ module ovalock_control (
       plan_q      <= plan_next;
       clear_q     <= clear_next;
     end
+  end
+
+  // Clear the ref_ok synchroniser as soon as ref_ok falls. clk_q stops with the reference, so a
+  // plain synchroniser would never see the stop, and the sequencer would stay in fine lock with
+  // the pump on while the line refills. The clear can only act while clk_q is still, and it is
+  // released at least half a reference period before the next clk_q edge.
+  assign ref_ok_clear_n = rst_n & ref_ok;
+
+  always_ff @(posedge clk_q or negedge ref_ok_clear_n) begin
+    if (!ref_ok_clear_n)
+      ref_ok_sync <= 2'b00;
+    else
+      ref_ok_sync <= {ref_ok_sync[0], 1'b1};
   end
 
   // Hold the settings registers.
@@ -541,8 +553,9 @@ module ovalock_control (
     endcase
   end
 
-  // Drive the outputs from registers. ref_ok gates locked and pump_on directly, because
-  // clk_q stops with the reference and could not clear them.
+  // Drive the outputs from registers. ref_ok and its synchroniser gate locked and pump_on directly,
+  // because clk_q stops with the reference and could not clear them, and they stay low after a
+  // restart until the sequencer has left fine lock.
   assign code           = code_q;
   assign trim           = trim_q;
   assign detector_clear = clear_q;
@@ -553,8 +566,8 @@ module ovalock_control (
   assign dac_drive      = plan_q[PLAN_DAC_DRIVE];
   assign dac_charge     = plan_q[PLAN_DAC_CHARGE];
   assign filter_connect = plan_q[PLAN_FILTER_CONNECT];
-  assign pump_on        = plan_q[PLAN_PUMP_ON] & ref_ok;
-  assign locked         = locked_q & ref_ok;
+  assign pump_on        = plan_q[PLAN_PUMP_ON] & ref_ok & reference_running;
+  assign locked         = locked_q & ref_ok & reference_running;
   assign cal_fail       = fail_q;
 
 endmodule
