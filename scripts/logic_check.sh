@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# ovalock_control reset and synthesis check
+# ovalock_control logic bench and synthesis check
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -12,12 +12,11 @@ for tool in iverilog vvp yosys; do
   command -v "$tool" >/dev/null || { echo "logic_check: missing tool $tool" >&2; exit 1; }
 done
 
-# Run the reset check in Icarus
-echo "logic_check: compiling the reset check"
-iverilog -g2012 -Wall -Wno-timescale -o "$build/reset_check.vvp" tests/logic/reset_check.sv "$rtl"
-echo "logic_check: running the reset check"
-vvp -n "$build/reset_check.vvp" | tee "$build/reset_check.log"
-grep -q '^reset_check: pass$' "$build/reset_check.log" || { echo "logic_check: reset check did not pass" >&2; exit 1; }
+# Run the logic bench and its reset check outside signoff
+echo "logic_check: running the logic bench"
+SIGNOFF_DIR="$build" python3 bench/logic/run_logic.py | tee "$build/logic_bench.log"
+grep -q '^failures = 0$' "$build/logic_bench.log" || { echo "logic_check: the logic bench has failing cases" >&2; exit 1; }
+grep -q '^reset_unknown = 0$' "$build/logic_bench.log" || { echo "logic_check: unknown outputs after reset" >&2; exit 1; }
 
 # Synthesise with read_slang
 echo "logic_check: synthesising $rtl"
