@@ -49,7 +49,7 @@ localparam real C_VCTRL  = 0.15e-12;   // F, vctrl node: the line's control bias
 // Range detector
 localparam real WINDOW_UNDER = 0.57;  // periods, line delay below this reads under
 localparam real WINDOW_OVER  = 1.33;   // periods, line delay above this reads over
-localparam real NEAR_STAGES  = 1.0;   // stages, near while |delay - period| is within this many stage delays
+localparam real NEAR_STAGES  = 1.0;   // stages, half width of near; the model reads taps 15 and 17, so only 1 is accepted
 
 // Working range and start-up
 localparam real VCTRL_MIN    = 0.4;     // V, lowest vctrl and vlf allowed in fine lock
