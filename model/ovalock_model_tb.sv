@@ -13,6 +13,7 @@ module ovalock_model_tb;
   real     fref;
   real     step_ps;
   int      seed;
+  int      charge_clocks;
   string   scenario;
   int      lock_cycles, locked_cycles;
   int      failures;
@@ -34,6 +35,8 @@ module ovalock_model_tb;
       step_ps = 200.0;
     if (!$value$plusargs("seed=%d", seed))
       seed = 1;
+    if (!$value$plusargs("charge_clocks=%d", charge_clocks))
+      charge_clocks = 0;
   end
 
   // Print the lock figures of the last enable
@@ -67,6 +70,8 @@ module ovalock_model_tb;
 
     // Relock after standby, with the voltage held or drained and the line drifted
     if (scenario != "cold" && scenario != "step" && failures == 0) begin
+      if (charge_clocks > 0)
+        harness.write_register(4'h2, charge_clocks[7:0]);
       harness.relock_start(scenario);
       harness.wait_lock(RELOCK_LIMIT, HOLD, lock_cycles, locked_cycles);
       report_lock("relock");

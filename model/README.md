@@ -43,9 +43,10 @@ tests/cases/model come from the same script.
 
 ## Scenario runner
 
-model/compile.sh compiles the model and the runner for one parameter file:
+model/compile.sh compiles the model and the runner (or another top, such as the logic bench) for one
+parameter file:
 
-    model/compile.sh PARAMS_FILE OUTPUT.vvp
+    model/compile.sh PARAMS_FILE OUTPUT.vvp [TOP.sv]
     vvp -n OUTPUT.vvp +fref=3e8 +scenario=cold +seed=1
 
 | Plusarg | Meaning |
@@ -54,6 +55,8 @@ model/compile.sh compiles the model and the runner for one parameter file:
 | +scenario=NAME | cold, held, kept_slow, kept_fast, edge_low, edge_high or step |
 | +step_ps=PS | Phase step of the step scenario (positive means the line is slow), default 200 |
 | +seed=N | Seed of the reference's start phase |
+| +charge_clocks=N | CHARGE register written before a relock (the reset value of 2 otherwise) |
+| +trace | Print every change of state, code, trim, locked and cal_fail |
 
 Every scenario starts with enable raised at reset release, and cold ends once that lock has held for 64
 cycles. The relock scenarios then put the loop in standby for 2 us and raise enable again. held keeps the
