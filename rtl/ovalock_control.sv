@@ -393,10 +393,10 @@ module ovalock_control (
             state_next     = STATE_PRECHARGE;
             searching_next = 1'b1;
             expired_next   = 1'b1;
-            relock_next  = 1'b0;
-            kept_next    = 1'b0;
-            code_next    = TOP_CODE;
-            trim_next    = 3'd0;
+            relock_next    = 1'b0;
+            kept_next      = 1'b0;
+            code_next      = TOP_CODE;
+            trim_next      = 3'd0;
           end
         end
       end

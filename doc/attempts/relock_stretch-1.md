@@ -18,7 +18,7 @@ The runs were the model runner, `model/compile.sh PARAMS build/x.vvp` then
 
 The best figure is 47 cycles (tt, 400 MHz). At ss_hot and 400 MHz one logic clock is shorter than the DAC
 buffer's switch delay and slew from an empty capacitor, so the check reads a node still charging, backs the code
-off and costs more than it saves. Even with no charge at all, the hold check (8 cycles), the check (8), the
-empty-line start (8) and a fine lock of 16 or more cycles exceed 40, so the lost-voltage path needs a different
+off and costs more than it saves. Even with no charge at all, the wake (4 cycles), the hold check (8), the
+check (8), the empty-line start (8) and a fine lock of 16 or more cycles exceed 40, so the lost-voltage path needs a different
 sequence (for example a hold check that ends as soon as the detector shows a stalled line) rather than shorter
 steps.
