@@ -285,6 +285,18 @@ module logic_bench;
                                                       harness.cal_fail, status[7:6], FAIL_WATCHDOG, searches));
   endtask
 
+  // Count logic clocks with an unknown control output once reset is released. The XOR reduction
+  // stands in for $isunknown, which Icarus 13 gets wrong on a concatenation.
+  int unknown_clocks = 0;
+
+  always @(posedge harness.clk_q)
+    if (harness.rst_n === 1'b1
+        && (^{harness.reg_rdata, harness.model.code, harness.model.trim, harness.model.detector_clear,
+                       harness.model.line_gate, harness.model.pd_mask, harness.model.line_on, harness.model.dac_on,
+                       harness.model.dac_drive, harness.model.dac_charge, harness.model.filter_connect,
+                       harness.model.pump_on, harness.locked, harness.cal_fail}) === 1'bx)
+      unknown_clocks++;
+
   initial begin
     cases = 0;
     failures = 0;
@@ -330,6 +342,9 @@ module logic_bench;
         register_case();
       end
     end
+
+    finish_case({set_name, "_outputs_known"}, unknown_clocks == 0,
+                $sformatf("%0d logic clocks with an unknown control output", unknown_clocks));
 
     $display("set_cases = %0d", cases);
     $display("set_failures = %0d", failures);
