@@ -15,6 +15,12 @@ delay in the parameters can be used as written.
 | phase_detector | Three-state detector with PFD_RESET overlap, start mask on the first tap-0 edge after the gate |
 | range_detector | Window and near from the fresh edge's delay, valid after a fresh edge, output register on clk_q |
 
+ovalock_harness holds the model with a reference source and the tasks that benches share: a cold start from
+power-up with enable raised at reset release, the wait for a settled lock, the relock starts, and register
+reads and writes. The scenario runner and the logic bench both drive the model through it. The harness counts a
+lock from the last enable to the first edge after which the last tap's error stays within 80 ps, and counts every
+cycle without the pump as outside.
+
 ## Parameters
 
 Each corner has one include file of the shape of params_template.svh. Every field of the template, a name
