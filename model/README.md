@@ -7,13 +7,26 @@ delay in the parameters can be used as written.
 | Module | Block equations |
 |---|---|
 | clock_input | Line gate retimed on the falling reference edge, divide-by-4 on falling edges, missing-edge timeout |
-| bias_reference | Bias settled BIAS_STARTUP after reset release |
+| bias_reference | Bias settled BIAS_STARTUP after the supply (the model's power pin) comes up |
 | delay_line | Each edge walks the pre-stage, the launch stage and 17 stages, each taking LINE_DELAY/16 at the vctrl it meets |
 | coarse_dac | String level, vctrl driven through DAC_TAU, buffer onto vlf with its delayed switch, slew and offset |
 | charge_pump | Charge of each pulse pair from PUMP_UP and PUMP_DN at vlf, plus PUMP_OFFSET, and leakage |
 | loop_filter | C_FILTER on vlf, C_VCTRL on vctrl, charge sharing through S_lf |
 | phase_detector | Three-state detector with PFD_RESET overlap, start mask on the first tap-0 edge after the gate |
-| range_detector | Window and near from the fresh edge's delay, valid after a fresh edge, output register on clk_q |
+| range_detector | Window from the delay of the last edge through the line, near from taps 15 and 17, valid after a fresh edge, output register on clk_q |
+
+ovalock_model computes the last tap's error against the reference (phase_error, tap 16 minus tap 0 minus the
+reference period) at every edge that leaves tap 16, and counts error_count up with it. It checks three
+assertions at the same edges and counts each in its own counter:
+
+| Counter | Fires when |
+|---|---|
+| range_violations | vctrl or vlf lies outside VCTRL_MIN to VCTRL_MAX while the pump is on |
+| far_locks | locked is high with the line more than a quarter period from one period |
+| loose_locks | locked is high with an error above two stage delays |
+
+locked is a registered verdict that takes a few logic clocks to fall after a step of the reference, so the
+last two count only once the condition has lasted 12 cycles.
 
 ovalock_harness holds the model with a reference source and the tasks that benches share: a cold start from
 power-up with enable raised at reset release, the wait for a settled lock, the relock starts, and register
