@@ -1,0 +1,429 @@
+"""Block measurements for the model fit"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "bench" / "common"))
+
+import measure  # noqa: E402
+from spicebench import BenchError, Ngspice, header_lines, reporter  # noqa: E402
+
+progress = reporter("model")
+
+CODES = 16
+TRIMS = 8
+SCALES = 4
+PHASE_LOAD = "20f"
+DRIVE_CELL = "sky130_fd_sc_hd__buf_2"
+CLOCK_PERIOD = 100e-9
+FIRST_GUESS = 3e-9
+CLOCK_START = 0.5e-9
+LONGEST_DELAY = 40e-9
+TRIM_CHECKS = [(7, 1.3), (7, 1.0), (4, 0.8)]
+CAP_FREQUENCY = 10e6
+PFD_PERIOD = 2.5e-9
+PFD_LOAD = "8f"
+OFFSET_VOLTAGE = 0.9
+OFFSET_CYCLES = 8
+CHARGE_START = 0.4
+CHARGE_STOP = 60e-9
+
+
+# Port lists as the block files declare them
+def subckt_ports(cell):
+    path = ROOT / "spice" / f"{cell}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return fields[2:]
+    raise BenchError(f"{path} declares no subcircuit {cell}")
+
+
+def instance(name, cell, nets):
+    ports = subckt_ports(cell)
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise BenchError(f"the bench has no net for port(s) {', '.join(unknown)} of {cell}")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def digital_sources(names):
+    lines = []
+    for name in names:
+        lines.append(f"vd_{name} {name}_src 0 pulse(0 0 0 50p 50p 1 2)")
+        lines.append(f"xd_{name} {name}_src 0 0 vddb vddb {name} {DRIVE_CELL}")
+    return lines
+
+
+def read_sweep(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if number == 1 or not fields:
+            continue
+        try:
+            rows.append((float(fields[0]), float(fields[1])))
+        except (ValueError, IndexError):
+            raise BenchError(f"{path}:{number}: garbled sweep line {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise BenchError(f"{path}: the sweep holds {len(rows)} points")
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+# One ngspice process on one small deck
+class Deck:
+    TITLE = ""
+
+    def __init__(self, workdir, name, vdd):
+        self.workdir = Path(workdir)
+        self.name = name
+        self.vdd = vdd
+        deck = self.workdir / f"{name}.sp"
+        lines = [f"* {self.TITLE}"] + header_lines(top=False) + ["", "* supplies", f"vsupply vdd 0 {vdd}",
+                                                                  f"vbench vddb 0 {vdd}", ""]
+        lines += self.body() + ["", ".options klu", ".end"]
+        deck.write_text("\n".join(lines) + "\n")
+        progress(f"loading {deck.name}")
+        self.spice = Ngspice(deck, self.workdir, self.workdir / f"{name}.log")
+        self.spice.command("set num_threads=1")
+        self.spice.command("set wr_singlescale")
+        self.spice.command("set wr_vecnames")
+        self.spice.sync()
+
+    def body(self):
+        raise NotImplementedError
+
+    def set_level(self, name, high):
+        level = self.vdd if high else 0.0
+        self.spice.command(f"alter @vd_{name}[pulse] = [ {level} {level} 0 50p 50p 1 2 ]")
+
+    def set_word(self, names, value):
+        for index, name in enumerate(reversed(names)):
+            self.set_level(name, (value >> index) & 1)
+
+    def set_levels(self, **levels):
+        for name, high in levels.items():
+            self.set_level(name, high)
+
+    def run(self, commands, names):
+        for command in commands:
+            self.spice.command(command)
+        found = {}
+        if names:
+            self.spice.command("print " + " ".join(names))
+        for line in self.spice.sync():
+            parts = line.replace("=", " ").split()
+            if len(parts) == 2 and parts[0] in names:
+                try:
+                    found[parts[0]] = float(parts[1])
+                except ValueError:
+                    raise BenchError(f"{self.name}: garbled value {line.strip()!r}") from None
+        self.spice.command("destroy all")
+        self.spice.sync()
+        return found
+
+    def waveform(self, commands, vectors):
+        data = self.workdir / f"{self.name}_wave.txt"
+        data.unlink(missing_ok=True)
+        self.run(commands + [f"wrdata {data.name} " + " ".join(vectors)], [])
+        return measure.read_wrdata(data)
+
+    def sweep(self, source, grid, vector):
+        data = self.workdir / f"{self.name}_sweep.txt"
+        data.unlink(missing_ok=True)
+        step = grid[1] - grid[0]
+        self.run([f"dc {source} {grid[0]} {grid[-1] + step / 2} {step}", f"wrdata {data.name} {vector}"], [])
+        voltages, values = read_sweep(data)
+        if len(voltages) < len(grid):
+            raise BenchError(f"{self.name}: the sweep of {source} stopped after {len(voltages)} points")
+        return voltages[:len(grid)], values[:len(grid)]
+
+    def close(self):
+        self.spice.close()
+
+
+# Line with its clock input, bias and phase buffers
+class LineDeck(Deck):
+    TITLE = "ovalock line for the model fit"
+
+    def body(self):
+        vdd = self.vdd
+        self.taps = [port for port in subckt_ports("delay_line") if re.fullmatch(r"tap\d+", port)]
+        if "tap0" not in self.taps or "tap16" not in self.taps:
+            raise BenchError("delay_line has no tap0 or tap16 port")
+        clock_nets = {"ref": "ref", "rst_n": "rst_n", "line_gate": "line_gate", "pd_mask": "pd_mask",
+                      "ref_line": "ref_line", "ref_pd": "ref_pd", "ref_prd": "ref_prd", "clk_q": "clk_q",
+                      "ref_ok": "ref_ok", "vdd": "vdd", "vss": "0"}
+        line_nets = {"in": "ref_line", "vctrl": "vctrl", "ibias_line": "ibias_line", "icp_ref": "icp_ref",
+                     "trim2": "trim2", "trim1": "trim1", "trim0": "trim0", "vdd": "vdd", "vss": "0"}
+        line_nets.update({tap: tap for tap in self.taps})
+        lines = [
+            "* one reference edge a run through 50 ohm with 100 ps edges",
+            f"vref ref_src 0 pulse(0 {vdd} {CLOCK_START} 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD})",
+            "rref ref_src ref 50",
+            "",
+            "* logic levels through kit buffers",
+        ]
+        lines += digital_sources(["rst_n", "line_gate", "pd_mask", "trim2", "trim1", "trim0"])
+        lines += [
+            "",
+            "* control voltage held as the filter holds it",
+            "vforce force 0 0.9",
+            "rforce force vctrl 1k",
+            "cforce vctrl 0 1p",
+            "",
+            "* replica current into a diode like the pump's at scale 0, through a sense source",
+            "vicp icp_diode icp_ref 0",
+            "xicp icp_diode icp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58",
+            "",
+            "* clock input, bias, line and a phase buffer with 20 fF on every tap",
+            instance("xclock", "clock_input", clock_nets),
+            "xbuf_ref ref_pd ref_pd_out ref_sense 0 vdd 0 phase_buffer",
+            f"cload_ref ref_pd_out 0 {PHASE_LOAD}",
+            "cw_ref_prd ref_prd 0 15f",
+            "cw_clk_q clk_q 0 10f",
+            "cw_ref_ok ref_ok 0 5f",
+            instance("xbias", "bias_reference", {"nbias": "nbias", "pbias": "pbias", "ibias_line": "ibias_line",
+                                                 "vdd": "vdd", "vss": "0"}),
+            "cw_nbias nbias 0 20f",
+            "cw_pbias pbias 0 20f",
+            instance("xline", "delay_line", line_nets),
+        ]
+        for tap in self.taps:
+            k = int(tap[3:])
+            invert = "vdd" if k % 2 else "0"
+            lines.append(f"xbuf{k} {tap} out{k} sense{k} {invert} vdd 0 phase_buffer")
+            lines.append(f"cload{k} out{k} 0 {PHASE_LOAD}")
+            lines.append(f"cw_sense{k} sense{k} 0 3f")
+        return lines
+
+    def prepare(self, voltage, trim):
+        self.set_levels(rst_n=1, line_gate=0, pd_mask=0)
+        self.set_word(["trim2", "trim1", "trim0"], trim)
+        self.spice.command(f"alter vforce dc = {voltage}")
+
+    # Tap 0 to tap 16 and reference pin to line input, first rising edge
+    def delay(self, voltage, trim, guess=None):
+        self.prepare(voltage, trim)
+        level = self.vdd / 2
+        # Run just past the expected edge, and again to the longest delay if it has not come.
+        spans = [LONGEST_DELAY] if guess is None else [1.15 * guess + 1e-9, LONGEST_DELAY]
+        for span in spans:
+            found = self.run([
+                f"tran 20p {CLOCK_START + 1e-9 + span}",
+                f"meas tran t_ref when v(ref)={level} rise=1",
+                f"meas tran t_in when v(ref_line)={level} rise=1",
+                f"meas tran t_first when v(tap0)={level} rise=1",
+                f"meas tran t_last when v(tap16)={level} rise=1",
+            ], ["t_ref", "t_in", "t_first", "t_last"])
+            if len(found) == 4:
+                delay = found["t_last"] - found["t_first"]
+                if delay <= 0 or found["t_in"] <= found["t_ref"]:
+                    raise BenchError(f"edges out of order at vctrl {voltage} V, trim {trim}: {found}")
+                return delay, found["t_in"] - found["t_ref"]
+            if "t_in" not in found:
+                raise BenchError(f"no edge at the line input at vctrl {voltage} V; check line_gate's sense")
+        return None, None
+
+    # Replica current against vctrl, one sweep per trim
+    def replica_current(self, grid, trim):
+        self.prepare(grid[0], trim)
+        voltages, current = self.sweep("vforce", grid, "i(vicp)")
+        return [abs(value) for value in current]
+
+
+# Pump, filter and DAC on the control node, line held still for its replica current
+class ControlDeck(Deck):
+    TITLE = "ovalock control node for the model fit"
+    DIGITAL = ["up", "upb", "dn", "dnb", "scale1", "scale0", "pump_en", "connect", "code3", "code2", "code1",
+               "code0", "dac_on", "dac_drive", "dac_charge"]
+
+    def body(self):
+        taps = [port for port in subckt_ports("delay_line") if re.fullmatch(r"tap\d+", port)]
+        line_nets = {"in": "0", "vctrl": "vctrl", "ibias_line": "ibias_line", "icp_ref": "icp_ref",
+                     "trim2": "0", "trim1": "0", "trim0": "0", "vdd": "vdd", "vss": "0"}
+        line_nets.update({tap: tap for tap in taps})
+        lines = ["* logic levels through kit buffers"] + digital_sources(self.DIGITAL)
+        lines += [
+            "",
+            "* vlf forced through a sense source and an alterable resistor",
+            "vforce force 0 0.9",
+            "vsense force force_sense 0",
+            "rforce force_sense vlf 1",
+            "iprobe 0 vlf dc 0 ac 1",
+            ".ic v(vlf)=" + f"{CHARGE_START}",
+            "",
+            "* bias and a still line for the replica current and the vctrl load",
+            instance("xbias", "bias_reference", {"nbias": "nbias", "pbias": "pbias", "ibias_line": "ibias_line",
+                                                 "vdd": "vdd", "vss": "0"}),
+            instance("xline", "delay_line", line_nets),
+        ]
+        lines += [f"cw_{tap} {tap} 0 3f" for tap in taps]
+        lines += [
+            "",
+            "* pump, filter and DAC as in the top",
+            instance("xpump", "charge_pump", {
+                "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "icp_ref": "icp_ref", "scale1": "scale1",
+                "scale0": "scale0", "en": "pump_en", "vlf": "vlf", "nbias": "nbias", "pbias": "pbias",
+                "vdd": "vdd", "vss": "0"}),
+            instance("xfilter", "loop_filter", {"vlf": "vlf", "vctrl": "vctrl", "connect": "connect",
+                                                "vdd": "vdd", "vss": "0"}),
+            instance("xdac", "coarse_dac", {
+                "code3": "code3", "code2": "code2", "code1": "code1", "code0": "code0", "on": "dac_on",
+                "drive": "dac_drive", "charge": "dac_charge", "vctrl": "vctrl", "vlf": "vlf", "nbias": "nbias",
+                "pbias": "pbias", "vdd": "vdd", "vss": "0"}),
+            "cw_vctrl vctrl 0 10f",
+            "cw_vlf vlf 0 5f",
+        ]
+        return lines
+
+    def idle(self, **levels):
+        state = dict(up=0, upb=1, dn=0, dnb=1, pump_en=0, connect=1, dac_on=0, dac_drive=0, dac_charge=0)
+        state.update(levels)
+        self.set_levels(**state)
+
+    # String levels on vctrl with S_lf open
+    def dac_levels(self):
+        self.idle(connect=0, dac_on=1, dac_drive=1)
+        levels = []
+        for code in range(CODES):
+            self.set_word(["code3", "code2", "code1", "code0"], code)
+            found = self.run(["op"], ["v(vctrl)"])
+            if "v(vctrl)" not in found:
+                raise BenchError(f"no DAC level printed for code {code}")
+            levels.append(found["v(vctrl)"])
+            progress(f"code {code:2d}: vctrl {levels[-1]:.4f} V")
+        return levels
+
+    # First search step, code 15 to 14, on vctrl
+    def dac_step(self, step_time=2e-9, stop=14e-9):
+        self.idle(connect=0, dac_on=1, dac_drive=1)
+        for index, name in enumerate(["code3", "code2", "code1", "code0"]):
+            before = self.vdd * ((15 >> (3 - index)) & 1)
+            after = self.vdd * ((14 >> (3 - index)) & 1)
+            self.spice.command(f"alter @vd_{name}[pulse] = [ {before} {after} {step_time} 50p 50p 1 2 ]")
+        table = self.waveform([f"tran 10p {stop}"], ["v(vctrl)", "v(code0)"])
+        return table["time"], measure.signal(table, "v(vctrl)"), step_time
+
+    # Buffer charge of vlf from 0.4 V to level 15, vlf free
+    def charge(self, step_time=2e-9):
+        self.idle(dac_on=1)
+        self.set_word(["code3", "code2", "code1", "code0"], 15)
+        vdd = self.vdd
+        self.spice.command(f"alter @vd_dac_charge[pulse] = [ 0 {vdd} {step_time} 50p 50p 1 2 ]")
+        self.spice.command("alter rforce = 1e12")
+        table = self.waveform([f"tran 50p {CHARGE_STOP}"], ["v(vlf)", "v(vctrl)"])
+        self.spice.command("alter rforce = 1")
+        self.idle()
+        return table["time"], measure.signal(table, "v(vlf)"), step_time
+
+    # Current into vlf against vlf = vctrl, both directions, every scale
+    def pump_sweeps(self, grid):
+        sweeps = {}
+        for scale in range(SCALES):
+            self.set_word(["scale1", "scale0"], scale)
+            for direction in ("up", "dn"):
+                is_up = direction == "up"
+                self.idle(pump_en=1, up=is_up, upb=not is_up, dn=not is_up, dnb=is_up)
+                voltages, current = self.sweep("vforce", grid, "i(vsense)")
+                # The sense current flows from the source into vlf, so the pump's up current reads negative.
+                sweeps[(scale, direction)] = [-value if is_up else value for value in current]
+                middle = len(grid) // 2
+                progress(f"scale {scale} {direction}: {sweeps[(scale, direction)][middle] * 1e6:.2f} uA "
+                         f"at {grid[middle]:.2f} V")
+        self.set_word(["scale1", "scale0"], 0)
+        return sweeps
+
+    # Current drawn from vlf while the pump idles and while it is off
+    def leakage(self, grid):
+        found = {}
+        for name, enabled in (("idle", 1), ("off", 0)):
+            self.idle(pump_en=enabled)
+            found[name] = self.sweep("vforce", grid, "i(vsense)")[1]
+        return found
+
+    # Capacitance of vlf from its admittance at 10 MHz
+    def capacitance(self, connect, voltage=0.9):
+        self.idle(connect=connect)
+        self.spice.command(f"alter vforce dc = {voltage}")
+        self.spice.command("alter rforce = 1e6")
+        found = self.run([
+            f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}",
+            f"let cap_f = imag(1/v(vlf))/(2*pi*{CAP_FREQUENCY})",
+        ], ["cap_f"])
+        self.spice.command("alter rforce = 1")
+        if "cap_f" not in found:
+            raise BenchError("no capacitance printed")
+        return found["cap_f"]
+
+
+# Phase detector on one clock for both inputs, driving the pump into a held vlf
+class DetectorDeck(Deck):
+    TITLE = "ovalock phase detector and pump for the model fit"
+
+    def __init__(self, workdir, name, vdd, replica_current):
+        self.replica_current = replica_current
+        super().__init__(workdir, name, vdd)
+
+    def body(self):
+        vdd = self.vdd
+        detector_nets = {"ref_pd": "pfd_ref", "ref": "pfd_ref", "fb": "pfd_fb", "en": "pump_en", "up": "up",
+                         "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}
+        pump_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "icp_ref": "icp_ref", "scale1": "scale1",
+                     "scale0": "scale0", "en": "pump_en", "vlf": "vlf", "nbias": "nbias", "pbias": "pbias",
+                     "vdd": "vdd", "vss": "0"}
+        lines = [
+            "* both inputs from one source through 50 ohm and kit buffers",
+            f"vclock clock_src 0 pulse(0 {vdd} 1n 100p 100p {PFD_PERIOD / 2 - 100e-12} {PFD_PERIOD})",
+            "rclock clock_src clock_pad 50",
+            "xbuf_ref clock_pad 0 0 vddb vddb pfd_ref sky130_fd_sc_hd__buf_2",
+            "xbuf_fb clock_pad 0 0 vddb vddb pfd_fb sky130_fd_sc_hd__buf_2",
+        ]
+        lines += digital_sources(["pump_en", "scale1", "scale0"])
+        lines += [
+            "",
+            "* line replica current at the held voltage, bias from its own block",
+            f"iline icp_ref 0 {self.replica_current:.6g}",
+            "cw_icp_ref icp_ref 0 5f",
+            instance("xbias", "bias_reference", {"nbias": "nbias", "pbias": "pbias", "ibias_line": "ibias_dummy",
+                                                 "vdd": "vdd", "vss": "0"}),
+            "vfloor ibias_dummy 0 0.9",
+            "",
+            "* detector into the pump, vlf held through a sense source",
+            instance("xpfd", "phase_detector", detector_nets),
+            instance("xpump", "charge_pump", pump_nets),
+            f"vhold hold 0 {OFFSET_VOLTAGE}",
+            "vsense hold vlf 0",
+            "cw_vlf vlf 0 5f",
+        ]
+        return lines
+
+    # Pulse widths and net charge for coincident edges, scale code 2
+    def equal_pulses(self, cycles=OFFSET_CYCLES + 3):
+        self.set_levels(pump_en=1, scale1=1, scale0=0)
+        level = self.vdd / 2
+        edge = cycles - 2
+        begin = 1e-9 + 2 * PFD_PERIOD - PFD_PERIOD / 4
+        end = begin + OFFSET_CYCLES * PFD_PERIOD
+        found = self.run([
+            f"tran 10p {1e-9 + cycles * PFD_PERIOD}",
+            f"meas tran up_width trig v(up) val={level} rise={edge} targ v(up) val={level} fall={edge}",
+            f"meas tran dn_width trig v(dn) val={level} rise={edge} targ v(dn) val={level} fall={edge}",
+            f"meas tran charge integ i(vsense) from={begin} to={end}",
+        ], ["up_width", "dn_width", "charge"])
+        if len(found) != 3:
+            raise BenchError("the detector gave no up or down pulse, or no charge, for coincident inputs")
+        # The sense source carries what vlf takes from the hold, so the pump's own charge has the other sign.
+        return found["up_width"], found["dn_width"], -found["charge"] / OFFSET_CYCLES

@@ -1,0 +1,474 @@
+#!/usr/bin/env python3
+"""Model and agreement bench"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench" / "loop"))
+
+import blocks  # noqa: E402
+import modelfit  # noqa: E402
+import run_loop  # noqa: E402
+from blocks import BenchError, progress  # noqa: E402
+from spicebench import need_env  # noqa: E402
+from hand_params import CORNERS as HAND_CORNERS, fill, pattern  # noqa: E402
+
+FREQUENCIES = [2e8, 2.5e8, 3e8, 3.5e8, 4e8]
+MID_FREQUENCY = 3e8
+RELOCK_SCENARIOS = ["held", "kept_slow", "kept_fast", "edge_low", "edge_high"]
+RELOCK_FREQUENCIES = [2e8, 3e8, 4e8]
+STEP_PS = 200.0
+SEED = 1
+SWEEP_STEP = 0.05
+LINE_POINTS = [1.4, 1.3, 1.2, 1.1] + [round(1.0 - 0.05 * k, 3) for k in range(13)]
+WINDOW_UNDER = 8.0 / 14.0
+WINDOW_OVER = 8.0 / 6.0
+VCTRL_MARGIN = 0.4
+BANDWIDTH_TARGET = 0.045
+BANDWIDTH_LIMIT = 0.1
+AGREE_MAX_CYCLES = 40
+AGREE_CHUNK = 8
+AGREE_MIN_CYCLES = 20
+AGREE_TAIL = 4
+AGREE_FLAT = 3.0
+AGREE_VECTORS = ["v(xip.tap0)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "v(xip.vlf)", "v(xip.up)",
+                 "v(xip.dn)"]
+TEMPLATE = ROOT / "model" / "params_template.svh"
+COMPILE = ROOT / "model" / "compile.sh"
+
+
+def model_grid(vdd):
+    points = [0.0, 0.1, 0.2, 0.3, 0.35] + [round(0.4 + 0.05 * k, 3) for k in range(21)] + [1.5, 1.6, 1.7]
+    return [point for point in points if point < vdd - 0.005] + [vdd]
+
+
+def sweep_grid(vdd):
+    count = int(math.floor(vdd / SWEEP_STEP + 1e-9))
+    return [round(SWEEP_STEP * k, 4) for k in range(count + 1)]
+
+
+# Measure every block the model needs
+def characterise(workdir, vdd):
+    grid = model_grid(vdd)
+    sweep = sweep_grid(vdd)
+    figures = {"grid": grid}
+
+    # line at trim 0, every trim's replica current, and spot checks
+    line = blocks.LineDeck(workdir, "line", vdd)
+    try:
+        voltages, delays, input_delays = [], [], []
+        guess = blocks.FIRST_GUESS
+        for voltage in LINE_POINTS:
+            delay, input_delay = line.delay(voltage, 0, guess)
+            if delay is None:
+                progress(f"vctrl {voltage:.2f} V: no tap 16 edge within {blocks.LONGEST_DELAY * 1e9:.0f} ns")
+                break
+            progress(f"vctrl {voltage:.2f} V: tap 0 to tap 16 {delay * 1e9:.4f} ns")
+            voltages.append(voltage)
+            delays.append(delay)
+            input_delays.append(input_delay)
+            guess = delay if len(delays) < 2 else delay * delay / delays[-2]
+        if len(voltages) < 4:
+            raise BenchError("fewer than 4 line delays measured")
+        currents = {}
+        for trim in range(blocks.TRIMS):
+            currents[trim] = line.replica_current(sweep, trim)
+            progress(f"trim {trim}: replica current {currents[trim][len(sweep) // 2] * 1e6:.2f} uA "
+                     f"at {sweep[len(sweep) // 2]:.2f} V")
+        checks = []
+        for trim, voltage in blocks.TRIM_CHECKS:
+            delay, _ = line.delay(voltage, trim, 1.5 * np.interp(voltage, voltages[::-1], delays[::-1]))
+            if delay is None:
+                raise BenchError(f"no tap 16 edge at trim {trim}, vctrl {voltage} V")
+            checks.append((trim, voltage, delay))
+    finally:
+        line.close()
+    order = np.argsort(voltages)
+    figures["line_points"] = ([voltages[k] for k in order], [delays[k] for k in order])
+    figures["input_delay"] = float(np.median(input_delays))
+    figures["replica"] = {trim: list(np.interp(grid, sweep, currents[trim])) for trim in currents}
+    figures["trim_checks"] = checks
+
+    # phase detector into the pump at the line's replica current
+    replica = float(np.interp(blocks.OFFSET_VOLTAGE, sweep, currents[0]))
+    detector = blocks.DetectorDeck(workdir, "detector", vdd, replica)
+    try:
+        up_width, down_width, offset = detector.equal_pulses()
+    finally:
+        detector.close()
+    figures["pfd_reset"] = 0.5 * (up_width + down_width)
+    figures["pump_offset"] = offset
+    progress(f"coincident edges: up {up_width * 1e12:.1f} ps, down {down_width * 1e12:.1f} ps, "
+             f"net {offset * 1e15:.3f} fC a pair")
+
+    # control node
+    control = blocks.ControlDeck(workdir, "control", vdd)
+    try:
+        # The sweeps come first, because after the transients each of their points needed gmin stepping.
+        pumps = control.pump_sweeps(sweep)
+        figures["pump"] = {key: list(np.interp(grid, sweep, values)) for key, values in pumps.items()}
+        leakage = control.leakage(sweep)
+        figures["leakage"] = {name: (sweep, values) for name, values in leakage.items()}
+        figures["levels"] = control.dac_levels()
+        figures["dac_step"] = control.dac_step()
+        figures["c_total"] = control.capacitance(connect=1)
+        figures["c_filter"] = control.capacitance(connect=0)
+        progress(f"capacitance on vlf {figures['c_filter'] * 1e15:.1f} fF, with vctrl {figures['c_total'] * 1e15:.1f} fF")
+        figures["charge"] = control.charge()
+    finally:
+        control.close()
+    return figures
+
+
+# Parameter values for the template
+def fit(figures, corner, vdd):
+    grid = figures["grid"]
+    voltages, delays = figures["line_points"]
+    rows = modelfit.line_rows(grid, voltages, delays, figures["replica"])
+
+    # spot checks of the trim mapping
+    worst_check = 0.0
+    for trim, voltage, measured in figures["trim_checks"]:
+        fitted = modelfit.line_delay_at(grid, rows[trim], voltage)
+        error = fitted / measured - 1
+        worst_check = max(worst_check, abs(error))
+        progress(f"trim {trim} at {voltage} V: measured {measured * 1e9:.4f} ns, fitted {fitted * 1e9:.4f} ns "
+                 f"({error:+.1%})")
+
+    time_axis, wave, step_time = figures["dac_step"]
+    dac_tau = modelfit.step_tau(time_axis, wave, step_time)
+    time_axis, wave, step_time = figures["charge"]
+    charge = modelfit.charge_figures(time_axis, wave, step_time, figures["levels"][15], figures["c_total"])
+
+    # droop of the held node, worst over the working range of either pump state
+    leak = 0.0
+    for name, (sweep, values) in figures["leakage"].items():
+        for voltage, value in zip(sweep, values):
+            if VCTRL_MARGIN <= voltage <= vdd - VCTRL_MARGIN and abs(value) > abs(leak):
+                leak = value
+
+    hand = HAND_CORNERS[corner]
+    pump = figures["pump"]
+    values = {
+        "PARAMS_CORNER": f'"{corner}"',
+        "PARAMS_SOURCE": '"fitted by bench model from block simulations at this corner (schematic); window edges '
+                         'are the design values, bias start-up and reference timeout hand-set"',
+        "VDD": f"{vdd}",
+        "VCTRL_POINTS": f"{len(grid)}",
+        "VCTRL_GRID": pattern(list(grid)),
+        "LINE_DELAY": pattern([list(row) for row in rows]),
+        "INPUT_DELAY": f"{figures['input_delay']:.6g}",
+        "DAC_LEVEL": pattern(list(figures["levels"])),
+        "DAC_TAU": f"{dac_tau:.6g}",
+        "CHARGE_TAU": f"{charge['tau']:.6g}",
+        "CHARGE_CURRENT": f"{charge['current']:.6g}",
+        "CHARGE_DELAY": f"{charge['delay']:.6g}",
+        "CHARGE_OFFSET": f"{charge['offset']:.6g}",
+        "PUMP_UP": pattern([list(pump[(scale, "up")]) for scale in range(blocks.SCALES)]),
+        "PUMP_DN": pattern([list(pump[(scale, "dn")]) for scale in range(blocks.SCALES)]),
+        "PUMP_LEAK": f"{leak:.6g}",
+        "PUMP_OFFSET": f"{figures['pump_offset']:.6g}",
+        "PFD_RESET": f"{figures['pfd_reset']:.6g}",
+        "C_FILTER": f"{figures['c_filter']:.6g}",
+        "C_VCTRL": f"{figures['c_total'] - figures['c_filter']:.6g}",
+        "WINDOW_UNDER": f"{WINDOW_UNDER:.6g}",
+        "WINDOW_OVER": f"{WINDOW_OVER:.6g}",
+        "NEAR_STAGES": "1.0",
+        "VCTRL_MIN": f"{VCTRL_MARGIN}",
+        "VCTRL_MAX": f"{vdd - VCTRL_MARGIN:.6g}",
+        "BIAS_STARTUP": f"{hand['bias']:.6g}",
+        "REF_TIMEOUT": f"{hand['timeout']:.6g}",
+    }
+    fitted = {"grid": grid, "rows": rows, "pump": pump, "c_total": figures["c_total"],
+              "trim_check": worst_check}
+    for name in ("DAC_TAU", "CHARGE_TAU", "CHARGE_CURRENT", "CHARGE_DELAY", "CHARGE_OFFSET", "PUMP_LEAK",
+                 "PUMP_OFFSET", "PFD_RESET", "C_FILTER", "C_VCTRL", "INPUT_DELAY"):
+        print(f"fit_{name.lower()} = {float(values[name]):.4g}")
+    print(f"fit_trim_check_pct = {100 * worst_check:.2f}")
+    return values, fitted
+
+
+def write_params(workdir, corner, values):
+    body = fill(TEMPLATE.read_text(), values)
+    title = (f"// ovalock model parameters, {corner}, fitted\n"
+             "// Generated by bench/model/run_model.py from the block simulations of this run.\n")
+    path = Path(workdir) / f"params_{corner}.svh"
+    path.write_text(title + body.split("\n", 1)[1])
+    progress(f"wrote {path.name}")
+    return path
+
+
+def compile_model(workdir, params):
+    image = Path(workdir) / "model.vvp"
+    result = subprocess.run(["bash", str(COMPILE), str(params), str(image)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("model compile failed:\n" + result.stderr + result.stdout)
+    return image
+
+
+# Lines of one model run
+def parse_run(text):
+    figures = {}
+    errors = []
+    for line in text.splitlines():
+        match = re.fullmatch(r"error_ps cycle=(\d+) value=(\S+)", line.strip())
+        if match:
+            try:
+                errors.append((int(match.group(1)), float(match.group(2))))
+            except ValueError:
+                raise BenchError(f"garbled model line {line.strip()!r}") from None
+            continue
+        match = re.fullmatch(r"([a-z_]+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    if "result" not in figures:
+        raise BenchError("the model run printed no result line")
+    cycles = [cycle for cycle, _ in errors]
+    if cycles != list(range(len(cycles))):
+        raise BenchError("the model's step errors are not one per cycle from cycle 0")
+    return figures, [value for _, value in errors]
+
+
+def number(figures, name):
+    if name not in figures:
+        raise BenchError(f"the model run printed no {name}")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise BenchError(f"garbled model figure {name} = {figures[name]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"model figure {name} is not finite")
+    return value
+
+
+def run_model(workdir, image, scenario, fref, extra=()):
+    command = ["vvp", "-n", str(image), f"+fref={fref:.6g}", f"+scenario={scenario}", f"+seed={SEED}", *extra]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    log = Path(workdir) / f"model_{scenario}_{fref / 1e6:.0f}.log"
+    log.write_text(result.stdout + result.stderr)
+    figures, errors = parse_run(result.stdout)
+    passed = figures["result"] == "pass" and result.returncode == 0
+    progress(f"{scenario} at {fref / 1e6:.0f} MHz: {figures['result']}, lock {figures.get('lock_cycles', '-')} "
+             f"cycles, code {figures.get('code', '-')}, trim {figures.get('trim', '-')}")
+    return passed, figures, errors
+
+
+# Loop gain at a lock point
+def point_beta(fitted, fref, code, trim):
+    grid = fitted["grid"]
+    row = fitted["rows"][trim]
+    voltage = modelfit.lock_voltage(grid, row, 1.0 / fref)
+    gain = modelfit.delay_gain(grid, row, voltage)
+    scale = code >> 2
+    up = float(np.interp(voltage, grid, fitted["pump"][(scale, "up")]))
+    down = float(np.interp(voltage, grid, fitted["pump"][(scale, "dn")]))
+    loop_beta = modelfit.beta(gain, 0.5 * (up + down), fitted["c_total"])
+    return loop_beta, voltage, gain, 0.5 * (up + down)
+
+
+def model_figures(workdir, image, fitted, vdd):
+    failures = []
+
+    # cold starts, which also give each lock point
+    cold = {}
+    points = {}
+    for fref in FREQUENCIES:
+        passed, figures, _ = run_model(workdir, image, "cold", fref)
+        if not passed:
+            failures.append(f"cold start at {fref / 1e6:.0f} MHz did not lock")
+            continue
+        cold[f"{fref / 1e6:.0f} MHz"] = number(figures, "lock_cycles")
+        points[fref] = (int(number(figures, "code")), int(number(figures, "trim")))
+        print(f"initial_lock_cycles_{fref / 1e6:.0f} = {cold[f'{fref / 1e6:.0f} MHz']:.0f}")
+
+    # relock paths
+    relock = {}
+    for fref in RELOCK_FREQUENCIES:
+        for scenario in RELOCK_SCENARIOS:
+            passed, figures, _ = run_model(workdir, image, scenario, fref)
+            if not passed:
+                failures.append(f"{scenario} relock at {fref / 1e6:.0f} MHz did not lock")
+                continue
+            key = f"{scenario} at {fref / 1e6:.0f} MHz"
+            relock[key] = number(figures, "lock_cycles")
+            print(f"relock_cycles_{scenario}_{fref / 1e6:.0f} = {relock[key]:.0f}")
+
+    # loop gain at every lock point
+    ratios = {}
+    for fref, (code, trim) in sorted(points.items()):
+        loop_beta, voltage, gain, current = point_beta(fitted, fref, code, trim)
+        ratios[fref] = modelfit.bandwidth_ratio(loop_beta)
+        label = f"{fref / 1e6:.0f}"
+        progress(f"{label} MHz: code {code}, trim {trim}, vctrl {voltage:.3f} V, K_DL {gain * 1e9:.2f} ns/V, "
+                 f"I_cp {current * 1e6:.2f} uA, beta {loop_beta:.3f}")
+        print(f"beta_{label} = {loop_beta:.4f}")
+        print(f"bandwidth_ratio_{label} = {ratios[fref]:.4f}")
+
+    # step response of the model at 300 MHz, against the beta of its lock point
+    passed, figures, errors = run_model(workdir, image, "step", MID_FREQUENCY, [f"+step_ps={STEP_PS:g}"])
+    if passed and errors:
+        print(f"beta_step_300 = {modelfit.beta_from_decay(errors):.4f}")
+        print(f"model_step_settle_cycles = {modelfit.settle_cycles(errors, STEP_PS)}")
+    else:
+        failures.append("the phase step at 300 MHz did not settle in the model")
+
+    # figures of the rows
+    if len(cold) == len(FREQUENCIES):
+        where, value = modelfit.worst(cold)
+        progress(f"initial lock worst at {where}")
+        print(f"initial_lock_cycles = {value:.0f}")
+    if len(relock) == len(RELOCK_FREQUENCIES) * len(RELOCK_SCENARIOS):
+        where, value = modelfit.worst(relock)
+        progress(f"relock worst: {where}")
+        print(f"relock_cycles = {value:.0f}")
+    if len(ratios) == len(FREQUENCIES):
+        where, value = modelfit.worst({f"{fref / 1e6:.0f} MHz": ratio for fref, ratio in ratios.items()})
+        progress(f"bandwidth worst at {where}")
+        print(f"bandwidth_ratio_max = {value:.4f}")
+        print(f"bandwidth_ratio_mid = {ratios[MID_FREQUENCY]:.4f}")
+
+        # pump current or capacitor for the target bandwidth at 300 MHz, and the limit of this corner
+        to_target = BANDWIDTH_TARGET / ratios[MID_FREQUENCY]
+        to_limit = BANDWIDTH_LIMIT / value
+        print(f"pump_scale_for_target = {to_target:.3f}")
+        print(f"capacitor_for_target_pf = {fitted['c_total'] / to_target * 1e12:.3f}")
+        print(f"pump_scale_at_limit = {to_limit:.3f}")
+        print(f"capacitor_at_limit_pf = {fitted['c_total'] / to_limit * 1e12:.3f}")
+    return failures
+
+
+# Transistor loop from a phase step, preset at the stepped voltage
+def transistor_step(workdir, vdd, fitted, code, trim, period):
+    grid = fitted["grid"]
+    start_voltage = modelfit.lock_voltage(grid, fitted["rows"][trim], period + STEP_PS * 1e-12)
+    progress(f"transistor start at code {code}, trim {trim}, vctrl {start_voltage:.4f} V "
+             f"(line {STEP_PS:.0f} ps over a period in the fit)")
+    image = run_loop.compile_logic(workdir)
+    deck = Path(workdir) / "agree_step.sp"
+    stop_time = (run_loop.PREAMBLE_CYCLES + AGREE_MAX_CYCLES) * period
+    run_loop.loop_deck(deck, period, vdd, image, ["+start:loop", f"+code:{code}", f"+trim:{trim}"], start_voltage,
+                       stop_time)
+
+    # save tap 0 too, which the loop bench does not read
+    text = deck.read_text()
+    text = re.sub(r"^\.save (.*)$", lambda match: ".save " + " ".join(AGREE_VECTORS), text, flags=re.M)
+    deck.write_text(text)
+
+    data = Path(workdir) / "agree_step.txt"
+    spice = blocks.Ngspice(deck, workdir, Path(workdir) / "agree_step.log")
+    errors = []
+    try:
+        spice.command("set num_threads=1")
+        spice.command("set wr_singlescale")
+        spice.command("set wr_vecnames")
+        horizon = (run_loop.PREAMBLE_CYCLES + AGREE_CHUNK) * period
+        spice.command(f"stop when time > {horizon}")
+        spice.command(f"tran {period / run_loop.STEPS_PER_CYCLE} {stop_time}")
+        while True:
+            spice.sync()
+            spice.command(f"wrdata {data.name} " + " ".join(AGREE_VECTORS))
+            spice.sync()
+            errors = step_errors(data, period, vdd)
+            progress(f"transistor step: {len(errors)} cycles, last error {errors[-1] * 1e12 if errors else float('nan'):.1f} ps")
+            if step_done(errors) or horizon >= stop_time:
+                break
+            horizon = min(horizon + AGREE_CHUNK * period, stop_time)
+            spice.command(f"stop when time > {horizon}")
+            spice.command("resume")
+    finally:
+        spice.close()
+    if not step_done(errors):
+        raise BenchError(f"the transistor step had not settled after {len(errors)} cycles")
+    return errors
+
+
+def step_errors(path, period, vdd):
+    table = blocks.measure.read_wrdata(path)
+    level = vdd / 2
+    axis = table["time"]
+    pump_on = blocks.measure.crossings(axis, blocks.measure.signal(table, "v(b_pump_on)"), level, "rise")
+    if len(pump_on) == 0:
+        return []
+    launch = blocks.measure.crossings(axis, blocks.measure.signal(table, "v(xip.tap0)"), level, "rise")
+    arrive = blocks.measure.crossings(axis, blocks.measure.signal(table, "v(xip.tap16)"), level, "rise")
+    launch = launch[launch > pump_on[-1]]
+    arrive = arrive[arrive > pump_on[-1]]
+    count = min(len(launch), len(arrive))
+    if count < 2:
+        return []
+    return list(blocks.measure.phase_errors(launch[:count], arrive[:count], period))
+
+
+# Settled once the last cycles move by less than the band
+def step_done(errors):
+    if len(errors) < AGREE_MIN_CYCLES:
+        return False
+    tail = errors[-AGREE_TAIL:]
+    return max(tail) - min(tail) < AGREE_FLAT * 1e-12
+
+
+def agree(workdir, image, fitted, vdd):
+    passed, figures, _ = run_model(workdir, image, "cold", MID_FREQUENCY)
+    if not passed:
+        raise BenchError("the model did not lock at 300 MHz, so there is no lock point to step from")
+    code, trim = int(number(figures, "code")), int(number(figures, "trim"))
+    passed, _, model_errors = run_model(workdir, image, "step", MID_FREQUENCY, [f"+step_ps={STEP_PS:g}"])
+    if not passed or not model_errors:
+        raise BenchError("the model's phase step at 300 MHz did not settle")
+    model_cycles = modelfit.settle_cycles(model_errors, STEP_PS, tail=AGREE_TAIL)
+
+    errors = transistor_step(workdir, vdd, fitted, code, trim, 1.0 / MID_FREQUENCY)
+    picoseconds = [error * 1e12 for error in errors]
+    for cycle, value in enumerate(picoseconds):
+        progress(f"cycle {cycle:2d}: transistor {value:8.2f} ps, model "
+                 f"{model_errors[cycle] if cycle < len(model_errors) else float('nan'):8.2f} ps")
+    transistor_cycles = modelfit.settle_cycles(picoseconds, picoseconds[0] - picoseconds[-1], tail=AGREE_TAIL)
+    print(f"model_settle_cycles = {model_cycles}")
+    print(f"transistor_settle_cycles = {transistor_cycles}")
+    print(f"transistor_step_ps = {picoseconds[0] - picoseconds[-1]:.1f}")
+    print(f"transistor_beta = {modelfit.beta_from_decay(picoseconds):.4f}")
+    print(f"model_beta = {modelfit.beta_from_decay(model_errors):.4f}")
+    print(f"settling_error_pct = {modelfit.settling_error_pct(model_cycles, transistor_cycles):.1f}")
+
+
+def main(arguments):
+    workdir = Path(need_env("SIGNOFF_DIR"))
+    vdd = float(need_env("SIGNOFF_VDD"))
+    corner = need_env("SIGNOFF_CORNER")
+    if corner not in HAND_CORNERS:
+        raise BenchError(f"no hand-set start-up figures for corner {corner}")
+    progress(f"corner {corner}, vdd {vdd} V")
+
+    figures = characterise(workdir, vdd)
+    values, fitted = fit(figures, corner, vdd)
+    image = compile_model(workdir, write_params(workdir, corner, values))
+    if arguments.agree:
+        agree(workdir, image, fitted, vdd)
+        return []
+    return model_figures(workdir, image, fitted, vdd)
+
+
+if __name__ == "__main__":
+    started = time.monotonic()
+    parser = argparse.ArgumentParser(description="ovalock model bench")
+    parser.add_argument("--agree", action="store_true", help="go on to a phase step of the transistor loop")
+    try:
+        failures = main(parser.parse_args())
+    except (BenchError, modelfit.FitError, blocks.measure.MeasureError) as error:
+        failures = [str(error)]
+    # Print the run time first, so the reason stays the log's last line
+    print(f"run_seconds = {time.monotonic() - started:.0f}", flush=True)
+    if failures:
+        print("model: " + "; ".join(failures), file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,219 @@
+# Model bench fitting and figures
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model_bench"
+sys.path.insert(0, str(ROOT / "bench" / "model"))
+
+import blocks  # noqa: E402
+import modelfit  # noqa: E402
+import run_model  # noqa: E402
+from modelfit import FitError  # noqa: E402
+
+GRID = [0.0, 0.2, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4, 1.8]
+GAINS = [1.0, 0.93, 0.86, 0.79, 0.72, 0.65, 0.58, 0.5]
+
+
+def replica(voltage):
+    return 1e-6 + 40e-6 * voltage ** 2
+
+
+def known_line():
+    """A line whose delay is 20 fC over its replica current, and a trim that scales that current"""
+    voltages = [0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4]
+    delays = [20e-15 / replica(voltage) for voltage in voltages]
+    currents = {trim: [gain * replica(voltage) for voltage in GRID] for trim, gain in enumerate(GAINS)}
+    return voltages, delays, currents
+
+
+# Trim rows from the replica current
+def test_line_rows_follow_the_current():
+    print("model bench: trim rows of a known line")
+    voltages, delays, currents = known_line()
+    rows = modelfit.line_rows(GRID, voltages, delays, currents)
+    for trim, gain in enumerate(GAINS):
+        for index, voltage in enumerate(GRID):
+            if 0.6 <= voltage <= 1.4:
+                expected = 20e-15 / (gain * replica(voltage))
+                assert rows[trim][index] == pytest.approx(expected, rel=2e-3)
+    # trim 7 is slower than trim 0 everywhere, by about the current ratio
+    assert rows[7][GRID.index(1.0)] / rows[0][GRID.index(1.0)] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_line_rows_stall_far_below_the_measured_current():
+    voltages, delays, currents = known_line()
+    currents = dict(currents)
+    currents[7] = [0.05 * value for value in currents[7]]
+    rows = modelfit.line_rows(GRID, voltages, delays, currents)
+    assert rows[7][0] == modelfit.STALLED
+    assert rows[0][GRID.index(1.0)] < modelfit.STALLED
+
+
+def test_line_rows_refuse_bad_input():
+    voltages, delays, currents = known_line()
+    with pytest.raises(FitError):
+        modelfit.line_rows(GRID, voltages, delays[:-1], currents)
+    with pytest.raises(FitError):
+        modelfit.line_rows(GRID, voltages[::-1], delays[::-1], currents)
+    missing = {trim: row for trim, row in currents.items() if trim != 3}
+    with pytest.raises(FitError):
+        modelfit.line_rows(GRID, voltages, delays, missing)
+    garbled = dict(currents)
+    garbled[2] = ["x"] * len(GRID)
+    with pytest.raises(FitError):
+        modelfit.line_rows(GRID, voltages, delays, garbled)
+
+
+# Lock point and delay gain on an exponential row
+def test_lock_voltage_and_gain():
+    print("model bench: lock voltage and delay gain")
+    grid = [0.4 + 0.05 * k for k in range(21)]
+    row = [10e-9 * math.exp(-(voltage - 0.4) / 0.25) for voltage in grid]
+    voltage = modelfit.lock_voltage(grid, row, 3.0e-9)
+    assert voltage == pytest.approx(0.4 + 0.25 * math.log(10 / 3), abs=1e-9)
+    assert modelfit.delay_gain(grid, row, voltage) == pytest.approx(3.0e-9 / 0.25, rel=2e-3)
+    with pytest.raises(FitError):
+        modelfit.lock_voltage(grid, row, 20e-9)
+
+
+# Loop gain and bandwidth
+def test_beta_of_known_parts():
+    assert modelfit.beta(10e-9, 20e-6, 1e-12) == pytest.approx(0.2)
+    assert modelfit.bandwidth_ratio(0.2 * math.pi) == pytest.approx(0.1)
+    for bad in (0.0, -1e-6, None, float("nan")):
+        with pytest.raises(FitError):
+            modelfit.beta(10e-9, bad, 1e-12)
+
+
+def test_beta_from_geometric_decay():
+    print("model bench: beta from a geometric decay")
+    for true_beta, final in ((0.25, 5.0), (0.5, -3.0), (0.1, 0.0)):
+        errors = [final + 200.0 * (1 - true_beta) ** n for n in range(60)]
+        assert modelfit.beta_from_decay(errors, final=final) == pytest.approx(true_beta, abs=1e-6)
+    # a step from below decays the same way
+    errors = [-150.0 * 0.75 ** n for n in range(60)]
+    assert modelfit.beta_from_decay(errors) == pytest.approx(0.25, abs=1e-3)
+    with pytest.raises(FitError):
+        modelfit.beta_from_decay([4.0, 4.0, 4.0, 4.0])
+    with pytest.raises(FitError):
+        modelfit.beta_from_decay([1.0, "x", 0.5])
+
+
+# Settling of a known step
+def test_settle_cycles_of_known_step():
+    print("model bench: settling cycles of a known step")
+    errors = [30.0 + 200.0 * 0.7 ** n for n in range(40)]
+    # 200 * 0.7^n first stays under 20 at n = 7
+    assert modelfit.settle_cycles(errors, 200.0) == 7
+    assert modelfit.settle_cycles(errors, 200.0, tail=4) == 7
+    assert modelfit.settle_cycles([-value for value in errors], -200.0) == 7
+    # a wider band settles sooner
+    assert modelfit.settle_cycles(errors, 200.0, share=0.3) == 4
+
+
+def test_settle_cycles_matches_the_model_run():
+    figures, errors = run_model.parse_run((CASES / "step_run.txt").read_text())
+    assert modelfit.settle_cycles(errors, 200.0) == int(figures["step_settle_cycles"])
+
+
+def test_settle_cycles_refuse_bad_input():
+    with pytest.raises(FitError):
+        modelfit.settle_cycles([200.0, 100.0, 50.0], 0.0)
+    with pytest.raises(FitError):
+        modelfit.settle_cycles([200.0, 100.0, 50.0], 200.0, tail=3)
+    with pytest.raises(FitError):
+        modelfit.settle_cycles([], 200.0)
+    # an error still outside the band in the tail that sets the final value
+    with pytest.raises(FitError):
+        modelfit.settle_cycles([200.0, 100.0, 50.0, 0.0, 0.0, 80.0], 200.0, tail=2)
+
+
+def test_settling_error_both_orders():
+    assert modelfit.settling_error_pct(9, 10) == pytest.approx(10.0)
+    assert modelfit.settling_error_pct(11, 10) == pytest.approx(10.0)
+    assert modelfit.settling_error_pct(10, 8) == pytest.approx(25.0)
+    assert modelfit.settling_error_pct(8, 10) == pytest.approx(20.0)
+    with pytest.raises(FitError):
+        modelfit.settling_error_pct(5, 0)
+    with pytest.raises(FitError):
+        modelfit.settling_error_pct(None, 5)
+
+
+# Worst of named figures
+def test_worst_in_both_orders():
+    assert modelfit.worst({"200 MHz": 120.0, "400 MHz": 180.0}) == ("400 MHz", 180.0)
+    assert modelfit.worst({"400 MHz": 180.0, "200 MHz": 120.0}) == ("400 MHz", 180.0)
+    assert modelfit.worst({"a": 0.05, "b": 0.03}, larger=False) == ("b", 0.03)
+    assert modelfit.worst({"b": 0.03, "a": 0.05}, larger=False) == ("b", 0.03)
+    with pytest.raises(FitError):
+        modelfit.worst({})
+    with pytest.raises(FitError):
+        modelfit.worst({"a": "12"})
+
+
+# Step and charge shapes
+def test_step_tau_of_known_exponential():
+    time = np.linspace(0, 10e-9, 2001)
+    wave = np.where(time < 2e-9, 1.33, 1.19 + 0.14 * np.exp(-(time - 2e-9) / 0.8e-9))
+    assert modelfit.step_tau(time, wave, 2e-9) == pytest.approx(0.8e-9, rel=1e-2)
+    with pytest.raises(FitError):
+        modelfit.step_tau(time, np.full(time.size, 1.0), 2e-9)
+
+
+def test_charge_figures_of_known_charge():
+    print("model bench: buffer charge figures")
+    time = np.linspace(0, 60e-9, 12001)
+    start, delay, current, capacitance = 2e-9, 10e-9, 80e-6, 1e-12
+    slew = current / capacitance
+    level, offset, tau = 1.33, -2e-3, 1e-9
+    final = level + offset
+    knee = final - slew * tau
+    ramp_end = start + delay + (knee - 0.4) / slew
+    wave = np.where(time < start + delay, 0.4, 0.4 + slew * (time - start - delay))
+    tail = final - (final - knee) * np.exp(-(time - ramp_end) / tau)
+    wave = np.where(time < ramp_end, wave, tail)
+    figures = modelfit.charge_figures(time, wave, start, level, capacitance)
+    assert figures["delay"] == pytest.approx(delay, rel=0.02)
+    assert figures["current"] == pytest.approx(current, rel=0.01)
+    assert figures["offset"] == pytest.approx(offset, abs=1e-4)
+    assert figures["tau"] == pytest.approx(tau, rel=0.05)
+    with pytest.raises(FitError):
+        modelfit.charge_figures(time[:6000], wave[:6000], start, level, capacitance)
+
+
+# Model run lines
+def test_parse_run_reads_figures_and_errors():
+    figures, errors = run_model.parse_run((CASES / "step_run.txt").read_text())
+    assert figures["result"] == "pass"
+    assert run_model.number(figures, "lock_cycles") == 104
+    assert errors[0] == 200.0 and errors[3] == 84.375 and len(errors) == 12
+
+
+@pytest.mark.parametrize("name", ["no_result.txt", "skipped_cycle.txt", "garbled_error.txt"])
+def test_parse_run_refuses_bad_runs(name):
+    with pytest.raises(run_model.BenchError):
+        run_model.parse_run((CASES / name).read_text())
+
+
+def test_number_refuses_garbled_or_missing_figures():
+    figures, _ = run_model.parse_run((CASES / "garbled_code.txt").read_text())
+    with pytest.raises(run_model.BenchError):
+        run_model.number(figures, "code")
+    with pytest.raises(run_model.BenchError):
+        run_model.number(figures, "relock_path")
+
+
+# Port lists from the block files
+def test_ports_from_block_file():
+    ports = blocks.subckt_ports("charge_pump")
+    assert ports[:4] == ["up", "upb", "dn", "dnb"] and ports[-2:] == ["vdd", "vss"]
+    with pytest.raises(blocks.BenchError):
+        blocks.subckt_ports("no_such_block")
+    with pytest.raises(blocks.BenchError):
+        blocks.instance("xpump", "charge_pump", {"up": "up"})
