@@ -24,10 +24,12 @@ xpt2 vbn ibias_line st2 vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 ad=0.87 as=0.
 cw_st2 st2 vss 0.5f $ wire estimate
 
 * derive the starving gate voltages
+* The pmos starving current is 1.4 times the nmos one, because the regular pmos switch turns on later on a
+* slow edge than the lvt nmos switch. That ratio puts the phase alternation near zero at ss_hot.
 xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the starving nfet
 cw_vbn vbn vss 4f $ wire estimate along the line
 xnm vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same current for the pmos diode
-xpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the starving pfet
+xpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 0.7 of the starving pfet, pmos current 1.4 times the nmos
 cw_vbp vbp vss 4f $ wire estimate along the line
 
 * copy the stage current for the pump
