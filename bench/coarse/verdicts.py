@@ -1,0 +1,163 @@
+"""Coarse path figures"""
+
+import math
+
+import numpy as np
+
+STAGES = 16
+WINDOW = (0.5, 1.5)
+VERDICTS = ("under", "in", "over", "none")
+
+
+class VerdictError(ValueError):
+    pass
+
+
+def as_delay(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise VerdictError(f"{name}: delay must be a number, got {value!r}") from None
+    if math.isnan(number) or number <= 0:
+        raise VerdictError(f"{name}: delay must be positive, got {value!r}")
+    return number
+
+
+# Range verdict from the detector's registered outputs
+def read_verdict(under, over, valid, half):
+    levels = {"under": under, "over": over, "valid": valid}
+    for name, level in levels.items():
+        if not isinstance(level, (int, float)) or not math.isfinite(level):
+            raise VerdictError(f"{name} is not a voltage: {level!r}")
+    if not valid > half:
+        return "none"
+    if under > half and over > half:
+        raise VerdictError("under and over are both asserted")
+    if under > half:
+        return "under"
+    if over > half:
+        return "over"
+    return "in"
+
+
+# Line delay from the first edges of an empty line
+def first_delay(tap0_rise, tap0_fall, tap16_rise, tap16_fall):
+    """Mean of the first rising and first falling delays; a lone direction is used alone"""
+    delays = []
+    for launch, arrive, edge in ((tap0_rise, tap16_rise, "rising"), (tap0_fall, tap16_fall, "falling")):
+        launch = np.asarray(launch, dtype=float)
+        arrive = np.asarray(arrive, dtype=float)
+        if arrive.size == 0:
+            continue
+        if launch.size == 0:
+            raise VerdictError(f"tap 16 has a {edge} edge but tap 0 has none")
+        delay = arrive[0] - launch[0]
+        if delay <= 0:
+            raise VerdictError(f"first {edge} edge at tap 16 ({arrive[0]:.4e} s) precedes tap 0's "
+                               f"({launch[0]:.4e} s)")
+        delays.append(delay)
+    if not delays:
+        return None
+    return float(np.mean(delays))
+
+
+# Ratio of every code step
+def step_ratios(delays):
+    """delays[code] with code 15 the fastest; returns the ratio of code c-1 over code c, for c = 15 .. 1"""
+    if len(delays) < 2:
+        raise VerdictError(f"need the delays of at least 2 codes, got {len(delays)}")
+    values = [as_delay(delay, f"code {code}") for code, delay in enumerate(delays)]
+    return {code: values[code - 1] / values[code] for code in range(len(values) - 1, 0, -1)}
+
+
+def largest_step(delays):
+    ratios = step_ratios(delays)
+    code = max(ratios, key=lambda key: ratios[key])
+    return ratios[code], code
+
+
+def smallest_step(delays):
+    ratios = step_ratios(delays)
+    code = min(ratios, key=lambda key: ratios[key])
+    return ratios[code], code
+
+
+# Detector edges from the verdicts
+def bracket(points, below, above):
+    """Delay span between the slowest point reading below and the fastest reading above; None if unmeasured"""
+    lower = [delay for delay, verdict in points if verdict == below and delay is not None]
+    upper = [delay for delay, verdict in points if verdict in above and delay is not None]
+    if not lower or not upper:
+        return None
+    low, high = max(lower), min(upper)
+    if low >= high:
+        return None
+    return low, high
+
+
+def window_edges(points):
+    """points: (delay in periods or None, verdict); returns the low and high edge brackets"""
+    for delay, verdict in points:
+        if verdict not in VERDICTS:
+            raise VerdictError(f"unknown verdict {verdict!r}")
+        if delay is not None:
+            as_delay(delay, "point")
+    low = bracket(points, "under", ("in",))
+    high = bracket(points, "in", ("over", "none"))
+    return low, high
+
+
+def edge_middle(span):
+    return None if span is None else 0.5 * (span[0] + span[1])
+
+
+# Codes whose verdict contradicts their delay
+def misclassified(points, low_edge, high_edge, stages=STAGES):
+    """points: (code, delay in periods or None for no tap-16 edge, verdict); edges in periods or None
+
+    A missing delay means the line is slower than the run, which lies past the window.
+    Where the detector's own edge is unmeasured, the window's edge stands in for it.
+    """
+    stage = 1.0 / stages
+    low = WINDOW[0] if low_edge is None else low_edge
+    high = WINDOW[1] if high_edge is None else high_edge
+    wrong = []
+    for code, delay, verdict in points:
+        if verdict not in VERDICTS:
+            raise VerdictError(f"code {code}: unknown verdict {verdict!r}")
+        slow = math.inf if delay is None else as_delay(delay, f"code {code}")
+        if verdict == "in" and not WINDOW[0] <= slow <= WINDOW[1]:
+            wrong.append((code, f"reads in at {slow:.3f} periods, outside {WINDOW[0]} to {WINDOW[1]}"))
+        elif verdict == "under" and slow > low + stage:
+            wrong.append((code, f"reads under at {slow:.3f} periods, over a stage above the edge {low:.3f}"))
+        elif verdict in ("over", "none") and slow < high - stage:
+            wrong.append((code, f"reads {verdict} at {slow:.3f} periods, over a stage below the edge {high:.3f}"))
+    return wrong
+
+
+# Settling of one step
+def settle_time(time, value, start, stop, tolerance):
+    """Time from start until value stays within tolerance of its value at stop"""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 2:
+        raise VerdictError("time and value must be equal series of at least 2 samples")
+    if not time[0] <= start < stop <= time[-1]:
+        raise VerdictError(f"step {start:.4e} .. {stop:.4e} s lies outside the data {time[0]:.4e} .. "
+                           f"{time[-1]:.4e} s")
+    if tolerance <= 0:
+        raise VerdictError("tolerance must be positive")
+    final = float(np.interp(stop, time, value))
+    inside = (time > start) & (time <= stop)
+    outside = inside & (np.abs(value - final) > tolerance)
+    if not np.any(outside):
+        return 0.0
+    last = int(np.flatnonzero(outside)[-1])
+    # interpolate the last crossing into the band
+    if last + 1 < time.size:
+        before, after = abs(value[last] - final), abs(value[last + 1] - final)
+        fraction = 0.0 if before == after else (before - tolerance) / (before - after)
+        crossing = time[last] + min(max(fraction, 0.0), 1.0) * (time[last + 1] - time[last])
+    else:
+        crossing = time[last]
+    return float(crossing - start)
