@@ -263,7 +263,7 @@ def settling(path):
 
     time_axis = table["time"]
     vctrl = measure.signal(table, "v(vctrl)")
-    worst = (0.0, None)
+    settles = {}
     for step in range(1, len(sequence)):
         # Time the step from the first code pin that moves
         begin, end = step * SETTLE_DWELL, (step + 1) * SETTLE_DWELL
@@ -279,9 +279,8 @@ def settling(path):
         start = min(moves)
         settle = verdicts.settle_time(time_axis, vctrl, start, end - 0.1e-9, SETTLE_TOLERANCE)
         progress(f"step {sequence[step - 1]:2d} to {sequence[step]:2d}: vctrl settles in {settle * 1e9:.2f} ns")
-        if settle > worst[0]:
-            worst = (settle, (sequence[step - 1], sequence[step]))
-    return worst
+        settles[(sequence[step - 1], sequence[step])] = settle
+    return verdicts.slowest_settle(settles)
 
 
 # Span, steps and trim at one corner
@@ -299,8 +298,6 @@ def corner_figures(path, begun):
     largest, largest_code = verdicts.largest_step(delays)
     smallest, smallest_code = verdicts.smallest_step(delays)
     settle, step = settling(path)
-    if step is None:
-        raise BenchError("no code step was timed")
 
     print(f"delay_top_ns = {delays[CODES - 1] * 1e9:.4g}")
     print(f"delay_bottom_ns = {delays[0] * 1e9:.4g}")
@@ -352,7 +349,7 @@ def read_detector(path, code, trim, period):
 
 # Trim search across one edge of the window
 def refine_edge(path, code, below, period):
-    """Binary search of the trim at a code that reads below; returns the points it adds"""
+    """Binary search of the trim at a code whose trim 0 reads below; returns the points it adds"""
     added = []
     low, high = 0, TRIM_FULL + 1
     for _ in range(REFINE_STEPS):
@@ -360,8 +357,8 @@ def refine_edge(path, code, below, period):
         verdict, delay, _ = read_detector(path, code, trim, period)
         periods = None if delay is None else delay / period
         added.append((f"{code}/{trim}", periods, verdict))
-        progress(f"code {code:2d}, trim {trim}: {verdict}, "
-                 f"{'no tap-16 edge' if periods is None else f'{periods:.3f} periods'}")
+        shown = "no tap-16 edge" if periods is None else f"{periods:.3f} periods"
+        progress(f"code {code:2d}, trim {trim}: {verdict}, {shown}")
         if verdict == below:
             low = trim
         else:
@@ -380,28 +377,28 @@ def frequency_figures(path, fref):
         shown = "no tap-16 edge" if periods is None else f"{periods:.3f} periods"
         progress(f"code {code:2d}, trim 0: {verdict}{' near' if near else ''}, {shown}")
 
-    # refine each edge where the codes straddle it
-    by_label = {label: (delay, verdict) for label, delay, verdict in points}
-    low, high = verdicts.window_edges([(delay, verdict) for _, delay, verdict in points])
-    for span, below in ((low, "under"), (high, "in")):
-        if span is None:
-            continue
-        code = next(int(label.split("/")[0]) for label, (delay, verdict) in by_label.items()
-                    if verdict == below and delay == span[0])
-        points += refine_edge(path, code, below, period)
-    low, high = verdicts.window_edges([(delay, verdict) for _, delay, verdict in points])
+    # refine each edge from the code next to it on the faster side
+    low, high = verdicts.window_edges(points)
+    readings = {label: verdict for label, _, verdict in points}
+    for edge, below in ((low, "under"), (high, "in")):
+        if edge is not None and readings[edge.faster_label] == below:
+            points += refine_edge(path, int(edge.faster_label.split("/")[0]), below, period)
+    low, high = verdicts.window_edges(points)
 
     wrong = verdicts.misclassified(points, verdicts.edge_middle(low), verdicts.edge_middle(high))
     for label, reason in wrong:
-        progress(f"misclassified code {label}: {reason}")
-    for name, span in (("low", low), ("high", high)):
-        if span is None:
-            progress(f"window {name} edge: not straddled by the codes at {fref / 1e6:.0f} MHz")
+        progress(f"misclassified code/trim {label}: {reason}")
+    for name, edge in (("low", low), ("high", high)):
+        if edge is None:
+            progress(f"window {name} edge: no code lies beyond it at {fref / 1e6:.0f} MHz")
             continue
-        print(f"window_{name}_periods = {verdicts.edge_middle(span):.4g}")
-        print(f"window_{name}_spread_periods = {span[1] - span[0]:.4g}")
-    for verdict in ("under", "in", "over", "none"):
-        print(f"codes_{verdict} = {sum(1 for label, _, v in points if v == verdict and label.endswith('/0'))}")
+        progress(f"window {name} edge between {edge.faster:.3f} ({edge.faster_label}) and "
+                 f"{edge.slower:.3f} periods ({edge.slower_label})")
+        print(f"window_{name}_periods = {verdicts.edge_middle(edge):.4g}")
+        print(f"window_{name}_spread_periods = {edge.slower - edge.faster:.4g}")
+    for verdict in verdicts.VERDICTS:
+        count = sum(1 for label, _, reading in points if reading == verdict and label.endswith("/0"))
+        print(f"codes_{verdict} = {count}")
     print(f"misclassified = {len(wrong)}")
 
 

@@ -1,6 +1,7 @@
 """Coarse path figures"""
 
 import math
+from collections import namedtuple
 
 import numpy as np
 
@@ -83,55 +84,66 @@ def smallest_step(delays):
 
 
 # Detector edges from the verdicts
-def bracket(points, below, above):
-    """Delay span between the slowest point reading below and the fastest reading above; None if unmeasured"""
-    lower = [delay for delay, verdict in points if verdict == below and delay is not None]
-    upper = [delay for delay, verdict in points if verdict in above and delay is not None]
-    if not lower or not upper:
-        return None
-    low, high = max(lower), min(upper)
-    if low >= high:
-        return None
-    return low, high
+Edge = namedtuple("Edge", "faster slower faster_label slower_label")
+
+
+def check_points(points):
+    for label, delay, verdict in points:
+        if verdict not in VERDICTS:
+            raise VerdictError(f"{label}: unknown verdict {verdict!r}")
+        if delay is not None:
+            as_delay(delay, str(label))
 
 
 def window_edges(points):
-    """points: (delay in periods or None, verdict); returns the low and high edge brackets"""
-    for delay, verdict in points:
-        if verdict not in VERDICTS:
-            raise VerdictError(f"unknown verdict {verdict!r}")
-        if delay is not None:
-            as_delay(delay, "point")
-    low = bracket(points, "under", ("in",))
-    high = bracket(points, "in", ("over", "none"))
+    """points: (label, delay in periods or None for no tap-16 edge, verdict)
+
+    The in verdicts inside the window span the detector's own window. Each edge lies between the outermost
+    of them and the next point beyond it, whatever that point reads, so a stray verdict inside the span is
+    judged against the edges and does not move them. An edge with no point beyond it is unmeasured (None).
+    """
+    check_points(points)
+    inside = [(delay, label) for label, delay, verdict in points
+              if verdict == "in" and delay is not None and WINDOW[0] <= delay <= WINDOW[1]]
+    if not inside:
+        return None, None
+    fastest, slowest = min(inside), max(inside)
+    below = [(delay, label) for label, delay, _ in points if delay is not None and delay < fastest[0]]
+    above = [(delay, label) for label, delay, _ in points if delay is not None and delay > slowest[0]]
+    low = high = None
+    if below:
+        neighbour = max(below)
+        low = Edge(neighbour[0], fastest[0], neighbour[1], fastest[1])
+    if above:
+        neighbour = min(above)
+        high = Edge(slowest[0], neighbour[0], slowest[1], neighbour[1])
     return low, high
 
 
-def edge_middle(span):
-    return None if span is None else 0.5 * (span[0] + span[1])
+def edge_middle(edge):
+    return None if edge is None else 0.5 * (edge.faster + edge.slower)
 
 
 # Codes whose verdict contradicts their delay
 def misclassified(points, low_edge, high_edge, stages=STAGES):
-    """points: (code, delay in periods or None for no tap-16 edge, verdict); edges in periods or None
+    """points: (label, delay in periods or None for no tap-16 edge, verdict); edges in periods or None
 
     A missing delay means the line is slower than the run, which lies past the window.
     Where the detector's own edge is unmeasured, the window's edge stands in for it.
     """
+    check_points(points)
     stage = 1.0 / stages
     low = WINDOW[0] if low_edge is None else low_edge
     high = WINDOW[1] if high_edge is None else high_edge
     wrong = []
-    for code, delay, verdict in points:
-        if verdict not in VERDICTS:
-            raise VerdictError(f"code {code}: unknown verdict {verdict!r}")
-        slow = math.inf if delay is None else as_delay(delay, f"code {code}")
+    for label, delay, verdict in points:
+        slow = math.inf if delay is None else delay
         if verdict == "in" and not WINDOW[0] <= slow <= WINDOW[1]:
-            wrong.append((code, f"reads in at {slow:.3f} periods, outside {WINDOW[0]} to {WINDOW[1]}"))
+            wrong.append((label, f"reads in at {slow:.3f} periods, outside {WINDOW[0]} to {WINDOW[1]}"))
         elif verdict == "under" and slow > low + stage:
-            wrong.append((code, f"reads under at {slow:.3f} periods, over a stage above the edge {low:.3f}"))
+            wrong.append((label, f"reads under at {slow:.3f} periods, over a stage above the edge {low:.3f}"))
         elif verdict in ("over", "none") and slow < high - stage:
-            wrong.append((code, f"reads {verdict} at {slow:.3f} periods, over a stage below the edge {high:.3f}"))
+            wrong.append((label, f"reads {verdict} at {slow:.3f} periods, over a stage below the edge {high:.3f}"))
     return wrong
 
 
@@ -161,3 +173,11 @@ def settle_time(time, value, start, stop, tolerance):
     else:
         crossing = time[last]
     return float(crossing - start)
+
+
+def slowest_settle(settles):
+    """settles: {(from code, to code): seconds}; returns the slowest and its step"""
+    if not settles:
+        raise VerdictError("no step was timed")
+    step = max(settles, key=lambda key: settles[key])
+    return settles[step], step

@@ -1,0 +1,249 @@
+"""Coarse bench figures"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "coarse"
+sys.path.insert(0, str(ROOT / "bench" / "coarse"))
+sys.path.insert(0, str(ROOT / "bench" / "common"))
+
+import run_coarse  # noqa: E402
+import verdicts  # noqa: E402
+from spicebench import BenchError  # noqa: E402
+from verdicts import VerdictError  # noqa: E402
+
+HALF = 0.9
+STAGE = 1 / 16
+
+
+def load_table(name):
+    points, expected = [], set()
+    for line in (CASES / name).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        label, delay, verdict, wrong = line.split()
+        points.append((label, None if delay == "-" else float(delay), verdict))
+        if wrong == "yes":
+            expected.add(label)
+    return points, expected
+
+
+# Registered verdict
+
+@pytest.mark.parametrize("under, over, valid, verdict", [
+    (1.8, 0.0, 1.8, "under"),
+    (0.0, 1.8, 1.8, "over"),
+    (0.0, 0.0, 1.8, "in"),
+    (1.8, 0.0, 0.0, "none"),
+    (0.0, 0.0, 0.89, "none"),
+    (0.91, 0.0, 0.91, "under"),
+])
+def test_read_verdict(under, over, valid, verdict):
+    assert verdicts.read_verdict(under, over, valid, HALF) == verdict
+
+
+@pytest.mark.parametrize("under, over, valid, message", [
+    (1.8, 1.8, 1.8, "both asserted"),
+    ("1.8", 0.0, 1.8, "under is not a voltage"),
+    (0.0, math.nan, 1.8, "over is not a voltage"),
+    (0.0, 0.0, None, "valid is not a voltage"),
+])
+def test_read_verdict_rejects(under, over, valid, message):
+    with pytest.raises(VerdictError, match=message):
+        verdicts.read_verdict(under, over, valid, HALF)
+
+
+# Delay of the first edges
+
+def test_first_delay_means_both_directions():
+    # rising 2.0 ns, falling 2.2 ns
+    assert verdicts.first_delay([1e-9, 5e-9], [3e-9], [3e-9, 7e-9], [5.2e-9]) == pytest.approx(2.1e-9)
+
+
+def test_first_delay_one_direction():
+    assert verdicts.first_delay([], [1e-9], [], [2.5e-9]) == pytest.approx(1.5e-9)
+    assert verdicts.first_delay([1e-9], [3e-9], [], []) is None
+
+
+def test_first_delay_rejects_swapped_edges():
+    with pytest.raises(VerdictError, match="precedes"):
+        verdicts.first_delay([3e-9], [], [1e-9], [])
+
+
+def test_first_delay_rejects_arrival_without_launch():
+    with pytest.raises(VerdictError, match="tap 0 has none"):
+        verdicts.first_delay([], [], [2e-9], [])
+
+
+# Code steps
+
+def test_step_ratios_known():
+    delays = [4.0, 3.0, 2.0, 1.6]
+    assert verdicts.step_ratios(delays) == {3: pytest.approx(1.25), 2: pytest.approx(1.5),
+                                            1: pytest.approx(4 / 3)}
+
+
+@pytest.mark.parametrize("delays, ratio, code", [
+    ([6.0, 3.0, 2.7, 2.5], 2.0, 1),
+    ([2.7, 2.5, 2.4, 1.2], 2.0, 3),
+])
+def test_largest_step_both_orders(delays, ratio, code):
+    assert verdicts.largest_step(delays) == (pytest.approx(ratio), code)
+
+
+@pytest.mark.parametrize("delays, ratio, code", [
+    ([6.0, 5.9, 4.0, 2.0], 6.0 / 5.9, 1),
+    ([6.0, 3.0, 2.95, 2.0], 3.0 / 2.95, 2),
+])
+def test_smallest_step_both_orders(delays, ratio, code):
+    assert verdicts.smallest_step(delays) == (pytest.approx(ratio), code)
+
+
+@pytest.mark.parametrize("delays, message", [
+    ([1.0], "at least 2"),
+    ([2.0, "fast"], "code 1"),
+    ([2.0, -1.0], "positive"),
+    ([math.nan, 1.0], "positive"),
+    ([2.0, None], "code 1"),
+])
+def test_step_ratios_rejects(delays, message):
+    with pytest.raises(VerdictError, match=message):
+        verdicts.step_ratios(delays)
+
+
+# Window edges and misclassified codes
+
+def test_table_edges():
+    points, _ = load_table("verdicts_400mhz.txt")
+    low, high = verdicts.window_edges(points)
+    assert (low.faster, low.slower, low.faster_label, low.slower_label) == (0.52, 0.58, "15/0", "14/0")
+    assert (high.faster, high.slower, high.faster_label, high.slower_label) == (1.33, 1.48, "6/0", "5/0")
+    assert verdicts.edge_middle(low) == pytest.approx(0.55)
+    assert verdicts.edge_middle(high) == pytest.approx(1.405)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_table_misclassified_both_orders(reverse):
+    points, expected = load_table("verdicts_400mhz.txt")
+    if reverse:
+        points = points[::-1]
+    low, high = verdicts.window_edges(points)
+    wrong = verdicts.misclassified(points, verdicts.edge_middle(low), verdicts.edge_middle(high))
+    assert {label for label, _ in wrong} == expected == {"12/0", "8/0", "4/0"}
+
+
+def test_misclassified_one_stage_band():
+    # under and over within one stage of their edge pass, just beyond it fail
+    points = [("a", 0.60 + 0.9 * STAGE, "under"), ("b", 0.60 + 1.1 * STAGE, "under"),
+              ("c", 1.30 - 0.9 * STAGE, "over"), ("d", 1.30 - 1.1 * STAGE, "none")]
+    wrong = verdicts.misclassified(points, 0.60, 1.30)
+    assert [label for label, _ in wrong] == ["b", "d"]
+
+
+def test_misclassified_in_outside_window():
+    points = [("fast", 0.49, "in"), ("edge", 0.5, "in"), ("top", 1.5, "in"), ("slow", 1.51, "in"),
+              ("stalled", None, "in")]
+    wrong = verdicts.misclassified(points, 0.57, 1.33)
+    assert [label for label, _ in wrong] == ["fast", "slow", "stalled"]
+
+
+def test_misclassified_window_stands_in_for_missing_edge():
+    points = [("a", 0.5 + 1.1 * STAGE, "under"), ("b", 1.5 - 1.1 * STAGE, "over")]
+    assert [label for label, _ in verdicts.misclassified(points, None, None)] == ["a", "b"]
+    assert verdicts.misclassified(points, 0.6, 1.4) == []
+
+
+def test_edges_unmeasured_without_points_beyond():
+    points = [("15/0", 0.7, "in"), ("14/0", 0.8, "in"), ("13/0", None, "none")]
+    assert verdicts.window_edges(points) == (None, None)
+    assert verdicts.window_edges([("15/0", 0.3, "under")]) == (None, None)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([("15/0", 0.7, "inside")], "unknown verdict"),
+    ([("15/0", -0.7, "in")], "positive"),
+    ([("15/0", "0.7ns", "in")], "must be a number"),
+])
+def test_verdict_points_reject(points, message):
+    with pytest.raises(VerdictError, match=message):
+        verdicts.window_edges(points)
+    with pytest.raises(VerdictError, match=message):
+        verdicts.misclassified(points, None, None)
+
+
+# Settling
+
+def exponential(start, initial, final, tau):
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, value
+
+
+@pytest.mark.parametrize("initial, final", [(1.0, 1.1), (1.1, 1.0)])
+def test_settle_time_known(initial, final):
+    time, value = exponential(2e-9, initial, final, 0.4e-9)
+    settle = verdicts.settle_time(time, value, 2e-9, 9.9e-9, 5e-3)
+    assert settle == pytest.approx(0.4e-9 * math.log(20), rel=0.01)
+
+
+def test_settle_time_counts_ringing():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where((time > 3e-9) & (time < 3.5e-9), 1.02, 1.0)
+    assert verdicts.settle_time(time, value, 1e-9, 9e-9, 5e-3) == pytest.approx(2.5e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("start, stop, tolerance, message", [
+    (2e-9, 11e-9, 5e-3, "outside the data"),
+    (-1e-9, 5e-9, 5e-3, "outside the data"),
+    (2e-9, 5e-9, 0, "tolerance"),
+])
+def test_settle_time_rejects(start, stop, tolerance, message):
+    time, value = exponential(2e-9, 1.0, 1.1, 0.4e-9)
+    with pytest.raises(VerdictError, match=message):
+        verdicts.settle_time(time, value, start, stop, tolerance)
+
+
+def test_settle_time_rejects_ragged():
+    with pytest.raises(VerdictError, match="equal series"):
+        verdicts.settle_time([0, 1e-9, 2e-9], [1.0, 1.0], 0, 1e-9, 5e-3)
+
+
+@pytest.mark.parametrize("settles, step", [
+    ({(15, 14): 2.4e-9, (14, 13): 1.1e-9}, (15, 14)),
+    ({(15, 14): 1.1e-9, (14, 13): 2.4e-9}, (14, 13)),
+])
+def test_slowest_settle_both_orders(settles, step):
+    assert verdicts.slowest_settle(settles) == (2.4e-9, step)
+
+
+def test_slowest_settle_rejects_empty():
+    with pytest.raises(VerdictError, match="no step"):
+        verdicts.slowest_settle({})
+
+
+# Block ports from the netlist
+
+def test_port_lists_join_continued_lines():
+    ports = run_coarse.port_lists(CASES / "ports.spice")
+    assert ports["range_detector"] == ["sense0", "sense1", "clear", "clk_q", "under", "over", "near",
+                                       "valid", "vdd", "vss"]
+    assert ports["bias_reference"] == ["nbias", "pbias", "ibias_line", "vdd", "vss"]
+
+
+def test_instance_connects_by_port_name():
+    ports = run_coarse.port_lists(CASES / "ports.spice")
+    line = run_coarse.instance("xrange", "range_detector", ports)
+    assert line == "xrange sense0 sense1 clear clk_q under over near valid vdd 0 range_detector"
+
+
+def test_instance_rejects_unknown_port_and_missing_cell():
+    ports = {"range_detector": ["ref_prd", "sense1", "vdd", "vss"]}
+    with pytest.raises(BenchError, match="ref_prd"):
+        run_coarse.instance("xrange", "range_detector", ports)
+    with pytest.raises(BenchError, match="no subcircuit delay_line"):
+        run_coarse.instance("xline", "delay_line", ports)
