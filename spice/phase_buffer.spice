@@ -14,8 +14,8 @@ cw_invert_n invert_n vss 0.5f $ wire estimate
 * invert sense while invert is high
 xpae pa invert_n vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same as its switch
 xpa mid sense pa vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets the falling-output match
-xna mid sense na vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ sets the rising-output match
-xnae na invert vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ same as its switch
+xna mid sense na vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ sets the rising-output match on a tap edge at ss_hot
+xnae na invert vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ same as its switch
 cw_pa pa vss 0.3f $ wire estimate
 cw_na na vss 0.3f $ wire estimate
 

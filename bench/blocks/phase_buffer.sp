@@ -15,8 +15,18 @@ xeven in out_even sense_even vss vdd vss phase_buffer
 xodd in out_odd sense_odd vdd vdd vss phase_buffer
 cout_even out_even vss 20f
 cout_odd out_odd vss 20f
-csense_even sense_even vss 2f
-csense_odd sense_odd vss 2f
+
+* load each sense as in the IP
+xpfd_n_even vss sense_even vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfd_p_even vdd sense_even vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrange_n_even range_even sense_even vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_p_even range_even sense_even vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire_even sense_even vss 3f
+xpfd_n_odd vss sense_odd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpfd_p_odd vdd sense_odd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrange_n_odd range_odd sense_odd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_p_odd range_odd sense_odd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire_odd sense_odd vss 3f
 
 .tran 5p 12n
 
