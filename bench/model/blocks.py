@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "bench" / "common"))
@@ -30,6 +32,8 @@ OFFSET_VOLTAGE = 0.9
 OFFSET_CYCLES = 8
 CHARGE_START = 0.4
 CHARGE_STOP = 60e-9
+RAMP_SPAN = 4e-6
+RAMP_STEPS = 200
 
 
 # Port lists as the block files declare them
@@ -63,23 +67,11 @@ def digital_sources(names):
     return lines
 
 
-def read_sweep(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if number == 1 or not fields:
-            continue
-        try:
-            rows.append((float(fields[0]), float(fields[1])))
-        except (ValueError, IndexError):
-            raise BenchError(f"{path}:{number}: garbled sweep line {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise BenchError(f"{path}: the sweep holds {len(rows)} points")
-    return [row[0] for row in rows], [row[1] for row in rows]
+def table_key(table, vector):
+    for key in (vector, vector.lower()):
+        if key in table:
+            return key
+    raise BenchError(f"no {vector} in the written data ({', '.join(table)})")
 
 
 # One ngspice process on one small deck
@@ -140,15 +132,26 @@ class Deck:
         self.run(commands + [f"wrdata {data.name} " + " ".join(vectors)], [])
         return measure.read_wrdata(data)
 
-    def sweep(self, source, grid, vector):
-        data = self.workdir / f"{self.name}_sweep.txt"
+    # Quasi-static sweep by a slow triangle, because each point of a dc sweep needs gmin stepping in the
+    # compatibility mode that the kit's models are read in. The mean of the rising and falling ramps cancels
+    # the current that charges the node's capacitance.
+    def ramp(self, source, grid, vector, span=RAMP_SPAN):
+        data = self.workdir / f"{self.name}_ramp.txt"
         data.unlink(missing_ok=True)
-        step = grid[1] - grid[0]
-        self.run([f"dc {source} {grid[0]} {grid[-1] + step / 2} {step}", f"wrdata {data.name} {vector}"], [])
-        voltages, values = read_sweep(data)
-        if len(voltages) < len(grid):
-            raise BenchError(f"{self.name}: the sweep of {source} stopped after {len(voltages)} points")
-        return voltages[:len(grid)], values[:len(grid)]
+        low, high = grid[0], grid[-1]
+        self.spice.command(f"alter @{source}[pwl] = [ 0 {low} {span} {high} {2 * span} {low} ]")
+        self.run([f"tran {span / RAMP_STEPS} {2 * span}", f"wrdata {data.name} {vector}"], [])
+        table = measure.read_wrdata(data)
+        axis, values = table["time"], table[table_key(table, vector)]
+        if axis[-1] < 2 * span * 0.999:
+            raise BenchError(f"{self.name}: the ramp of {source} stopped at {axis[-1]:.3e} s")
+        rising_time = [span * (voltage - low) / (high - low) for voltage in grid]
+        upward = [float(np.interp(moment, axis, values)) for moment in rising_time]
+        downward = [float(np.interp(2 * span - moment, axis, values)) for moment in rising_time]
+        return [0.5 * (up + down) for up, down in zip(upward, downward)]
+
+    def hold(self, source, voltage):
+        self.spice.command(f"alter @{source}[pwl] = [ 0 {voltage} 1 {voltage} ]")
 
     def close(self):
         self.spice.close()
@@ -180,7 +183,7 @@ class LineDeck(Deck):
         lines += [
             "",
             "* control voltage held as the filter holds it",
-            "vforce force 0 0.9",
+            "vforce force 0 pwl(0 0.9 1 0.9)",
             "rforce force vctrl 1k",
             "cforce vctrl 0 1p",
             "",
@@ -212,7 +215,7 @@ class LineDeck(Deck):
     def prepare(self, voltage, trim):
         self.set_levels(rst_n=1, line_gate=0, pd_mask=0)
         self.set_word(["trim2", "trim1", "trim0"], trim)
-        self.spice.command(f"alter vforce dc = {voltage}")
+        self.hold("vforce", voltage)
 
     # Tap 0 to tap 16 and reference pin to line input, first rising edge
     def delay(self, voltage, trim, guess=None):
@@ -240,7 +243,11 @@ class LineDeck(Deck):
     # Replica current against vctrl, one sweep per trim
     def replica_current(self, grid, trim):
         self.prepare(grid[0], trim)
-        voltages, current = self.sweep("vforce", grid, "i(vicp)")
+        self.spice.command("alter @vref[pulse] = [ 0 0 0 100p 100p 1 2 ]")
+        current = self.ramp("vforce", grid, "i(vicp)")
+        vdd = self.vdd
+        self.spice.command(f"alter @vref[pulse] = [ 0 {vdd} {CLOCK_START} 100p 100p "
+                           f"{CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD} ]")
         return [abs(value) for value in current]
 
 
@@ -259,7 +266,7 @@ class ControlDeck(Deck):
         lines += [
             "",
             "* vlf forced through a sense source and an alterable resistor",
-            "vforce force 0 0.9",
+            "vforce force 0 pwl(0 0.9 1 0.9)",
             "vsense force force_sense 0",
             "rforce force_sense vlf 1",
             "iprobe 0 vlf dc 0 ac 1",
@@ -337,7 +344,7 @@ class ControlDeck(Deck):
             for direction in ("up", "dn"):
                 is_up = direction == "up"
                 self.idle(pump_en=1, up=is_up, upb=not is_up, dn=not is_up, dnb=is_up)
-                voltages, current = self.sweep("vforce", grid, "i(vsense)")
+                current = self.ramp("vforce", grid, "i(vsense)")
                 # The sense current flows from the source into vlf, so the pump's up current reads negative.
                 sweeps[(scale, direction)] = [-value if is_up else value for value in current]
                 middle = len(grid) // 2
@@ -346,18 +353,27 @@ class ControlDeck(Deck):
         self.set_word(["scale1", "scale0"], 0)
         return sweeps
 
-    # Current drawn from vlf while the pump idles and while it is off
-    def leakage(self, grid):
+    # Current drawn from vlf while the pump idles and while it is off, by operating point, because a ramp
+    # leaves a lag current of the same size
+    def leakage(self, voltages):
         found = {}
         for name, enabled in (("idle", 1), ("off", 0)):
             self.idle(pump_en=enabled)
-            found[name] = self.sweep("vforce", grid, "i(vsense)")[1]
+            row = []
+            for voltage in voltages:
+                self.hold("vforce", voltage)
+                value = self.run(["op"], ["i(vsense)"])
+                if "i(vsense)" not in value:
+                    raise BenchError(f"no leakage printed at {voltage} V, pump {name}")
+                row.append(value["i(vsense)"])
+            found[name] = row
+            progress(f"leakage, pump {name}: " + ", ".join(f"{value * 1e9:.1f} nA" for value in row))
         return found
 
     # Capacitance of vlf from its admittance at 10 MHz
     def capacitance(self, connect, voltage=0.9):
         self.idle(connect=connect)
-        self.spice.command(f"alter vforce dc = {voltage}")
+        self.hold("vforce", voltage)
         self.spice.command("alter rforce = 1e6")
         found = self.run([
             f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}",

@@ -118,8 +118,9 @@ def characterise(workdir, vdd):
         # The sweeps come first, because after the transients each of their points needed gmin stepping.
         pumps = control.pump_sweeps(sweep)
         figures["pump"] = {key: list(np.interp(grid, sweep, values)) for key, values in pumps.items()}
-        leakage = control.leakage(sweep)
-        figures["leakage"] = {name: (sweep, values) for name, values in leakage.items()}
+        leak_voltages = [VCTRL_MARGIN, 0.5 * vdd, vdd - VCTRL_MARGIN]
+        leakage = control.leakage(leak_voltages)
+        figures["leakage"] = {name: (leak_voltages, values) for name, values in leakage.items()}
         figures["levels"] = control.dac_levels()
         figures["dac_step"] = control.dac_step()
         figures["c_total"] = control.capacitance(connect=1)
