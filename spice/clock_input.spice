@@ -1,14 +1,14 @@
 * Clock input
 
-.subckt clock_input ref rst_n line_gate pd_mask ref_line ref_pd ref_prd clk_q ref_ok vdd vss
+.subckt clock_input ref rst_n line_gate ref_line clk_q ref_ok vdd vss
 
 * Input buffer
 XMB1N ref_a ref vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sharpens the pad edge
 XMB1P ref_a ref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sharpens the pad edge
 XMB2N ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fan-out of four
 XMB2P ref_b ref_a vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ fan-out of four
-XMB3N ref_n ref_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the three gate stages
-XMB3P ref_n ref_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drives the three gate stages
+XMB3N ref_n ref_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the line gate alone
+XMB3P ref_n ref_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the line gate alone
 
 * Line input gate
 XMGLNA ref_line ref_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stacked pfets at twice the width
@@ -16,49 +16,11 @@ XMGLNB ref_line gate_q vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.2
 XMGLPB mgl_stack gate_q vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ stacked pfets at twice the width
 XMGLPA ref_line ref_n mgl_stack vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ stacked pfets at twice the width
 
-* Range detector replica
-* The gate stage is followed by a copy of the phase buffer's sense stage, as every sense input is, and by
-* an inverter that restores the polarity. That inverter's delay stands in for the samplers' setup time, so
-* the window edges fall where the tap edges cross the reference.
-XMGRNA prd_gate ref_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the line gate
-XMGRNB prd_gate vss vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the line gate
-XMGRPB mgr_stack vss vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the line gate
-XMGRPA prd_gate ref_n mgr_stack vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the line gate
-XMRLN vss prd_gate vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ with the sense stage, the line input's load
-XMRLP vdd prd_gate vdd vdd sky130_fd_pr__pfet_01v8 W=1.16 L=0.15 ad=0.3364 as=0.3364 pd=2.9 ps=2.9  $ with the sense stage, the line input's load
-XMRSN prd_sense prd_gate vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ phase buffer sense stage
-XMRSP prd_sense prd_gate vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ phase buffer sense stage
-XMRON ref_prd prd_sense vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives eight clock pins, about one setup time
-XMROP ref_prd prd_sense vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives eight clock pins, about one setup time
-CWRS prd_sense vss 4f  $ wire and gate load, as a sense node
-CWRG prd_gate vss 2f  $ wire
-
-* Phase detector replica
-* The line's input gate is repeated with mask_pd in place of line_gate. ref_pd feeds a phase buffer in the
-* top netlist, as tap 16 does, so the PFD's reference input comes through the same sense stage and load as
-* its fed-back input.
-XMGPNA ref_pd ref_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the line gate
-XMGPNB ref_pd mask_pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the line gate
-XMGPPB mgp_stack mask_pd vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the line gate
-XMGPPA ref_pd ref_n mgp_stack vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the line gate
-XMLPN vss ref_pd vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ with the buffer's sense stage, the line input's load
-XMLPP vdd ref_pd vdd vdd sky130_fd_pr__pfet_01v8 W=1.16 L=0.15 ad=0.3364 as=0.3364 pd=2.9 ps=2.9  $ with the buffer's sense stage, the line input's load
-
-* Gate and mask retiming
-* line_gate and pd_mask are taken on the reference's falling edge, so the line reopens while the reference
-* is low and its first pulse is whole. Two flip-flops on the rising edge then hide exactly one falling edge
-* of the reopened line from the PFD, so the first fed-back edge pairs with the next reference edge for any
-* line delay from 0 to 2 periods. mask_pd changes only while the reference is low or ends on a rising edge,
-* so it never makes an edge of its own at the PFD.
-XRG ref_a line_gate vss vss vdd vdd gate_q gate_n sky130_fd_sc_hd__dfxbp_1
-XRM ref_a pd_mask vss vss vdd vdd mask_q mask_n sky130_fd_sc_hd__dfxbp_1
-XRO1 ref_b vdd gate_n vss vss vdd vdd open1 sky130_fd_sc_hd__dfrtp_1
-XRO2 ref_b open1 gate_n vss vss vdd vdd open2 sky130_fd_sc_hd__dfrtp_1
-XRMP mask_n open2 vss vss vdd vdd mask_pd sky130_fd_sc_hd__nor2_1
+* Gate retiming
+* line_gate is taken on the reference's falling edge, so the line reopens while the reference is low and its
+* first pulse is whole.
+XRG ref_a line_gate vss vss vdd vdd gate_q sky130_fd_sc_hd__dfxtp_1
 CWGQ gate_q vss 2f  $ wire
-CWMP mask_pd vss 2f  $ wire
-CWO1 open1 vss 1f  $ wire
-CWO2 open2 vss 1f  $ wire
 
 * Divide by four
 * The divider counts the reference's falling edges, so clk_q rises half a period after the range
@@ -93,7 +55,5 @@ XMEO3P ref_ok ok_2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.
 CWN ref_n vss 2f  $ wire
 CWA ref_a vss 2f  $ wire
 CWL ref_line vss 2f  $ wire
-CWR ref_prd vss 2f  $ wire
-CWP ref_pd vss 2f  $ wire, as ref_line
 
 .ends clock_input

@@ -1,17 +1,24 @@
 * Range detector
 
-.subckt range_detector ref_prd sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15 sense16 sense17 clear clk_q under over near valid vdd vss
+.subckt range_detector sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13 sense14 sense15 sense16 sense17 clear clk_q under over near valid vdd vss
+
+* Sampling clock
+* sense0 falls with tap 0's rising edge, so the samplers clock on the line's own launch edge and every window
+* edge is a fraction of the span from tap 0 to tap 16. One inverter keeps the clock delay near a sampler's
+* setup time. sense16 carries an equal inverter below, and the top netlist matches it on every other sense.
+XMCKN sample_clock sense0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives eight clock pins
+XMCKP sample_clock sense0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives eight clock pins, rising edge used
 
 * Samplers
-* Each samples a sense input on the reference's rising edge. An even tap's sample reads high while the
+* Each samples a sense input on tap 0's rising edge. An even tap's sample reads high while the
 * tap's delay is under half a period, and an odd tap's while it lies between half and one period.
-XS2 ref_prd sense2 vss vss vdd vdd sample2 sky130_fd_sc_hd__dfxtp_1
-XS4 ref_prd sense4 vss vss vdd vdd sample4 sky130_fd_sc_hd__dfxtp_1
-XS6 ref_prd sense6 vss vss vdd vdd sample6 sky130_fd_sc_hd__dfxtp_1
-XS8 ref_prd sense8 vss vss vdd vdd sample8 sky130_fd_sc_hd__dfxtp_1
-XS14 ref_prd sense14 vss vss vdd vdd sample14 sky130_fd_sc_hd__dfxtp_1
-XS15 ref_prd sense15 vss vss vdd vdd sample15 sky130_fd_sc_hd__dfxtp_1
-XS17 ref_prd sense17 vss vss vdd vdd sample17 sky130_fd_sc_hd__dfxtp_1
+XS2 sample_clock sense2 vss vss vdd vdd sample2 sky130_fd_sc_hd__dfxtp_1
+XS4 sample_clock sense4 vss vss vdd vdd sample4 sky130_fd_sc_hd__dfxtp_1
+XS6 sample_clock sense6 vss vss vdd vdd sample6 sky130_fd_sc_hd__dfxtp_1
+XS8 sample_clock sense8 vss vss vdd vdd sample8 sky130_fd_sc_hd__dfxtp_1
+XS14 sample_clock sense14 vss vss vdd vdd sample14 sky130_fd_sc_hd__dfxtp_1
+XS15 sample_clock sense15 vss vss vdd vdd sample15 sky130_fd_sc_hd__dfxtp_1
+XS17 sample_clock sense17 vss vss vdd vdd sample17 sky130_fd_sc_hd__dfxtp_1
 
 * Equal load on the other sense inputs
 * Each dummy has the gate sizes of a flip-flop's D input.
@@ -35,8 +42,8 @@ XMDN13 dummy13 sense13 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 a
 XMDP13 dummy13 sense13 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
 
 * Fresh edge at tap 16
-XMVN tap16_copy sense16 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
-XMVP tap16_copy sense16 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the flip-flop D input
+XMVN tap16_copy sense16 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the sampling clock inverter on sense0
+XMVP tap16_copy sense16 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the sampling clock inverter on sense0
 * Clear on the rising edge only
 * clear stays high for a whole logic clock, and a level clear would hold valid low through the capture
 * that decides the dwell. A pulse of three slow inverters (about 0.3 ns) resets valid instead. The kit's
@@ -56,7 +63,7 @@ XVAL tap16_copy vdd clear_pulse_n vss vss vdd vdd valid_raw sky130_fd_sc_hd__dfr
 * A snapshot taken before the first fresh edge has left tap 16 can show a line that is still filling,
 * which reads as under. valid is taken again on the samplers' own clock, so it rises with the first
 * snapshot of a full line.
-XVALS ref_prd valid_raw clear_pulse_n vss vss vdd vdd valid_full sky130_fd_sc_hd__dfrtp_1
+XVALS sample_clock valid_raw clear_pulse_n vss vss vdd vdd valid_full sky130_fd_sc_hd__dfrtp_1
 
 * Window logic
 XNOVER sample2 sample4 sample6 vss vss vdd vdd over_raw sky130_fd_sc_hd__nand3_1
@@ -73,7 +80,7 @@ XRVALID clk_q valid_full vss vss vdd vdd valid sky130_fd_sc_hd__dfxtp_1
 
 * Wire estimates
 CWCLR clear_pulse_n vss 1f  $ wire
-CWREF ref_prd vss 3f  $ wire, clock to seven samplers
+CWREF sample_clock vss 3f  $ wire, clock to eight flip-flops
 CWCLK clk_q vss 2f  $ wire
 
 .ends range_detector

@@ -12,20 +12,13 @@ VRST rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
 XBRST rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 VGATE gate_src 0 pwl(0 0 61.5n 0 61.55n {vdd} 71.5n {vdd} 71.55n 0)
 XBGATE gate_src 0 0 vdd vdd line_gate sky130_fd_sc_hd__buf_2
-VMASK mask_src 0 pwl(0 0 61.5n 0 61.55n {vdd} 81.5n {vdd} 81.55n 0)
-XBMASK mask_src 0 0 vdd vdd pd_mask sky130_fd_sc_hd__buf_2
 
 * Block and loads
-XDUT ref rst_n line_gate pd_mask ref_line ref_pd ref_prd clk_q ref_ok vdd 0 clock_input
-* line input stage
+XDUT ref rst_n line_gate ref_line clk_q ref_ok vdd 0 clock_input
+* line pre-stage input
 XLN 0 ref_line 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP vdd ref_line vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CLL ref_line 0 2f
-* seven clock pins of the range detector
-CLR ref_prd 0 12f
-* phase buffer on the detector replica, as in the top netlist
-XPB ref_pd ref_pd_out ref_sense 0 vdd 0 phase_buffer
-CLS ref_sense 0 5f
 CLQ clk_q 0 10f
 CLK ref_ok 0 5f
 
@@ -45,26 +38,18 @@ echo "clk_q_period_ns = $&clk_q_period_ns"
 meas tran ref_line_delay trig v(ref) val=$&half rise=20 targ v(ref_line) val=$&half rise=20
 let ref_line_delay_ps = ref_line_delay * 1e12
 echo "ref_line_delay_ps = $&ref_line_delay_ps"
-meas tran ref_pd_delay trig v(ref) val=$&half rise=20 targ v(ref_pd) val=$&half rise=20
-let ref_pd_skew_ps = (ref_pd_delay - ref_line_delay) * 1e12
-echo "ref_pd_skew_ps = $&ref_pd_skew_ps"
-meas tran ref_sense_delay trig v(ref) val=$&half fall=20 targ v(ref_sense) val=$&half rise=20
-let ref_sense_delay_ps = ref_sense_delay * 1e12
-echo "ref_sense_delay_ps = $&ref_sense_delay_ps"
-meas tran ref_prd_delay trig v(ref) val=$&half rise=20 targ v(ref_prd) val=$&half rise=20
-let ref_prd_skew_ps = (ref_prd_delay - ref_line_delay) * 1e12
-echo "ref_prd_skew_ps = $&ref_prd_skew_ps"
 
 * Gating, retimed on the falling edge at 63.8 ns
 meas tran line_gated max v(ref_line) from=65n to=73n
-meas tran pd_gated max v(ref_pd) from=65n to=73n
-let gate_ok = (line_gated lt 0.1 * vdd_level) * (pd_gated lt 0.1 * vdd_level)
+let gate_ok = line_gated lt 0.1 * vdd_level
 echo "gate_ok = $&gate_ok"
 
-* First pulse after the line reopens at 73.8 ns is hidden, the second ends with an edge
-meas tran first_edge max v(ref_pd) from=75.1n to=76.2n
-meas tran second_edge max v(ref_pd) from=78.2n to=78.7n
-let first_edge_ok = (first_edge lt 0.1 * vdd_level) * (second_edge gt 0.9 * vdd_level)
+* The line reopens at 73.8 ns while the reference is low, so its first pulse is whole
+meas tran reopen_low max v(ref_line) from=73.9n to=74.9n
+meas tran first_pulse trig v(ref_line) val=$&half td=74n rise=1 targ v(ref_line) val=$&half td=74n fall=1
+let first_pulse_ps = first_pulse * 1e12
+echo "first_pulse_ps = $&first_pulse_ps"
+let first_edge_ok = (reopen_low lt 0.1 * vdd_level) * (abs(first_pulse - 1.25n) lt 0.15n)
 echo "first_edge_ok = $&first_edge_ok"
 
 * Missing-edge detector

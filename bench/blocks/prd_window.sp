@@ -9,17 +9,16 @@ Range detector window against the line delay
 * Supply
 VDD vdd 0 {vdd}
 
-* Reference and logic clock
-VREF ref_src 0 pulse(0 {vdd} {period} {edge} {edge} {period/2-edge} {period})
-RREF ref_src ref_prd 1k
+* Logic clock
 VCLKQ clk_q_src 0 pulse(0 {vdd} {period+0.3n} {edge} {edge} {2*period-edge} {4*period})
 RCLKQ clk_q_src clk_q 1k
 VCLR clear_src 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd} {4*period+0.5n} {vdd} {4*period+0.5n+edge} 0)
 XBCLR clear_src 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
 
 * Sense inputs
-* Tap k carries k inversions of the reference, and sense k inverts it again, so even senses are the
-* inverted reference and odd senses the true reference, each delayed by k stages.
+* Tap 0 rises with the reference and tap k carries k inversions of tap 0. Sense k inverts tap k, so even
+* senses fall and odd senses rise with the reference's rising edge, each delayed by k stages.
+VS0 s0 0 pulse({vdd} 0 {period} {edge} {edge} {period/2-edge} {period})
 VS1 s1 0 pulse(0 {vdd} {period+1*stage} {edge} {edge} {period/2-edge} {period})
 VS2 s2 0 pulse({vdd} 0 {period+2*stage} {edge} {edge} {period/2-edge} {period})
 VS3 s3 0 pulse(0 {vdd} {period+3*stage} {edge} {edge} {period/2-edge} {period})
@@ -37,6 +36,7 @@ VS14 s14 0 pulse({vdd} 0 {period+14*stage} {edge} {edge} {period/2-edge} {period
 VS15 s15 0 pulse(0 {vdd} {period+15*stage} {edge} {edge} {period/2-edge} {period})
 VS16 s16 0 pulse({vdd} 0 {period+16*stage} {edge} {edge} {period/2-edge} {period})
 VS17 s17 0 pulse(0 {vdd} {period+17*stage} {edge} {edge} {period/2-edge} {period})
+R0 s0 sense0 2k
 R1 s1 sense1 2k
 R2 s2 sense2 2k
 R3 s3 sense3 2k
@@ -56,7 +56,7 @@ R16 s16 sense16 2k
 R17 s17 sense17 2k
 
 * Block
-XDUT ref_prd sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13
+XDUT sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sense10 sense11 sense12 sense13
 + sense14 sense15 sense16 sense17 clear clk_q under over near valid vdd 0 range_detector
 
 .control

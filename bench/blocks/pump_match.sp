@@ -47,15 +47,15 @@ xpump_floor hi lo lo hi icp_floor hi lo hi vlf_floor nbias pbias vdd vss charge_
 vpulse_src pulse_src 0 pulse(0 {vdd} 1n 50p 50p 1.2n 2.5n)
 xbuf_pulse_ref pulse_src vss vss vdd vdd pulse_ref sky130_fd_sc_hd__buf_2
 xbuf_pulse_fb pulse_src vss vss vdd vdd pulse_fb sky130_fd_sc_hd__buf_2
-xpfd_low pulse_ref pulse_fb hi up_low upb_low dn_low dnb_low vdd vss phase_detector
+xpfd_low pulse_ref pulse_fb hi lo lo up_low upb_low dn_low dnb_low vdd vss phase_detector
 iline_low icp_low vss 10u
 vhold_low vlf_low 0 0.4
 xpump_low up_low upb_low dn_low dnb_low icp_low hi lo hi vlf_low nbias pbias vdd vss charge_pump
-xpfd_mid pulse_ref pulse_fb hi up_mid upb_mid dn_mid dnb_mid vdd vss phase_detector
+xpfd_mid pulse_ref pulse_fb hi lo lo up_mid upb_mid dn_mid dnb_mid vdd vss phase_detector
 iline_mid icp_mid vss 10u
 vhold_mid vlf_mid 0 0.9
 xpump_mid up_mid upb_mid dn_mid dnb_mid icp_mid hi lo hi vlf_mid nbias pbias vdd vss charge_pump
-xpfd_high pulse_ref pulse_fb hi up_high upb_high dn_high dnb_high vdd vss phase_detector
+xpfd_high pulse_ref pulse_fb hi lo lo up_high upb_high dn_high dnb_high vdd vss phase_detector
 iline_high icp_high vss 10u
 vhold_high vlf_high 0 1.4
 xpump_high up_high upb_high dn_high dnb_high icp_high hi lo hi vlf_high nbias pbias vdd vss charge_pump
