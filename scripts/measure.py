@@ -242,6 +242,59 @@ def jitter_pp(errors, count):
     return float(np.max(window) - np.min(window))
 
 
+def drift_per_cycle(errors):
+    window = as_series(errors, "errors")
+    if window.size < 2:
+        raise MeasureError(f"need at least 2 errors for a drift, got {window.size}")
+
+    # least-squares slope against the cycle index
+    index = np.arange(window.size, dtype=float)
+    index -= index.mean()
+    return float(np.sum(index * (window - window.mean())) / np.sum(index * index))
+
+
+def quiet_window(errors, count, max_drift, start_index=0):
+    errors = as_series(errors, "errors")
+    count = as_count(count, "count", 2)
+    max_drift = as_positive(max_drift, "max_drift")
+    start_index = as_count(start_index, "start_index", 0)
+
+    # first window from start_index whose error drifts less than max_drift a cycle
+    for first in range(start_index, errors.size - count + 1):
+        if abs(drift_per_cycle(errors[first:first + count])) < max_drift:
+            return first
+    raise MeasureError(
+        f"no {count} cycles from cycle {start_index} drift less than {max_drift * 1e12:.2f} ps a cycle "
+        f"({errors.size} errors)")
+
+
+def shrink_per_cycle(errors, final, smallest):
+    errors = as_series(errors, "errors")
+    final = as_number(final, "final")
+    smallest = as_positive(smallest, "smallest")
+
+    # ratio of successive distances from the final error, while they are well above the hold's ripple
+    distance = errors - final
+    ratios = [distance[n + 1] / distance[n] for n in range(errors.size - 1)
+              if abs(distance[n]) > smallest and abs(distance[n + 1]) > smallest]
+    if not ratios:
+        raise MeasureError(f"no two successive errors lie {smallest * 1e12:.1f} ps away from the final error")
+    return float(np.median(ratios))
+
+
+def insertion_delay(reference_edges, output_edges):
+    reference = as_edges(reference_edges, "reference edges")
+    output = as_edges(output_edges, "output edges")
+    if output.size == 0:
+        raise MeasureError("no output edge")
+
+    # delay from the latest reference edge before each output edge
+    index = np.searchsorted(reference, output, side="left") - 1
+    if np.any(index < 0):
+        raise MeasureError(f"output edge at {output[0]:.6e} s has no reference edge before it")
+    return float(np.mean(output - reference[index]))
+
+
 def spacing_errors(phase_edges, period):
     period = as_positive(period, "period")
     if len(phase_edges) != PHASES:

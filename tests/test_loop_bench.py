@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -183,3 +184,115 @@ def test_voltage_for_delay_fails_without_convergence():
 
     with pytest.raises(run_loop.BenchError):
         run_loop.voltage_for_delay([0.5, 1.3], StepProbe(), 3.25e-9)
+
+
+# Figures of one start from a synthetic loop record
+EDGE = 20e-12
+VDD = 1.8
+
+
+def square(edges_rise, edges_fall):
+    """Breakpoints of a square wave from its rising and falling edge times."""
+    points = [(0.0, 0.0)]
+    for time, level in sorted([(t, 1) for t in edges_rise] + [(t, 0) for t in edges_fall]):
+        points += [(time - EDGE / 2, VDD * (1 - level)), (time + EDGE / 2, VDD * level)]
+    return points
+
+
+def write_loop_record(path, errors, insertion=0.3e-9, start_phase=0.4e-9, current=-1e-3):
+    """A start whose tap 16 follows tap 0 by one period plus the given error in each cycle."""
+    cycles = len(errors) + 2
+    pump_on = 0.5 * PERIOD
+    reference = np.arange(1, cycles + 2) * PERIOD
+    tap0 = reference[:cycles] + start_phase
+    tap16 = tap0[:len(errors)] + PERIOD + np.asarray(errors)
+    waves = {
+        "v(ref)": square(reference, reference + PERIOD / 2),
+        "v(xip.tap0)": square(tap0, tap0 + PERIOD / 2),
+        "v(xip.tap16)": square(tap16, tap16 + PERIOD / 2),
+        "v(b_pump_on)": [(0.0, 0.0), (pump_on, 0.0), (pump_on + EDGE, VDD)],
+    }
+    for k in range(16):
+        phase = tap16 + insertion if k == 0 else tap0[:len(errors)] + k * (PERIOD + np.asarray(errors)) / 16 + insertion
+        waves[f"v(ph{k})"] = square(phase, phase + PERIOD / 2)
+
+    # sample every wave on the union of their breakpoints
+    end = tap16[-1] + PERIOD
+    grid = np.concatenate([[point[0] for point in wave] for wave in waves.values()] + [[end]])
+    grid = np.unique(np.round(grid, 15))
+    grid = grid[(grid >= 0) & (grid <= end)]
+    columns = {"time": grid}
+    for name, wave in waves.items():
+        times, levels = zip(*wave)
+        columns[name] = np.interp(grid, times, levels)
+    columns["i(vsupply)"] = np.full(grid.size, current)
+    lines = ["  ".join(columns)]
+    lines += ["  ".join(f"{columns[name][row]:.12e}" for name in columns) for row in range(grid.size)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def settling_errors(final, start, shrink, cycles, tail=12):
+    """Errors that shrink geometrically towards the final error and sit on it from cycle tail on."""
+    distance = (start - final) * shrink ** np.arange(cycles)
+    distance[tail:] = 0.0
+    return (final + distance) * 1e-12
+
+
+def test_evaluate_known_start(tmp_path):
+    path = tmp_path / "loop.txt"
+    errors = settling_errors(-40, 600, 0.7, 40)
+    write_loop_record(path, errors)
+    result = run_loop.evaluate(path, PERIOD, VDD)
+    assert result["done"]
+    assert result["settle_cycles"] == 5
+    assert result["quiet_from"] == 12
+    assert result["static_error_ps"] == pytest.approx(40, abs=0.01)
+    assert result["jitter_pp_ps"] == pytest.approx(0, abs=0.01)
+    assert abs(result["drift_ps_per_cycle"]) < 0.01
+    assert result["shrink_per_cycle"] == pytest.approx(0.7, abs=0.001)
+    assert result["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert result["insertion_delay_ns"] == pytest.approx(0.3 + 0.4 - 0.04, abs=0.002)
+    assert result["spacing_error_ps"] == pytest.approx(15 * 40 / 16, abs=1.0)
+    assert result["spacing_pair"] == 0
+
+
+def test_evaluate_sign_and_order(tmp_path):
+    # A start from below and one from above reach the same magnitude of static error.
+    below = tmp_path / "below.txt"
+    above = tmp_path / "above.txt"
+    write_loop_record(below, settling_errors(40, -600, 0.7, 40))
+    write_loop_record(above, settling_errors(40, 680, 0.7, 40))
+    low = run_loop.evaluate(below, PERIOD, VDD)
+    high = run_loop.evaluate(above, PERIOD, VDD)
+    assert low["static_error_ps"] == pytest.approx(40, abs=0.01)
+    assert high["static_error_ps"] == pytest.approx(40, abs=0.01)
+    assert (low["settle_cycles"], high["settle_cycles"]) == (5, 8)
+
+
+def test_evaluate_still_drifting(tmp_path):
+    # Inside the limit but still moving by 1.5 ps a cycle either way, so neither start has held lock.
+    for sign in (1, -1):
+        path = tmp_path / f"loop{sign}.txt"
+        write_loop_record(path, sign * (30 - 1.5 * np.arange(30)) * 1e-12)
+        result = run_loop.evaluate(path, PERIOD, VDD)
+        assert result["settle_cycles"] == 0
+        assert not result["done"]
+
+    # The same ramp at 0.9 ps a cycle holds
+    write_loop_record(path, (30 - 0.9 * np.arange(30)) * 1e-12)
+    result = run_loop.evaluate(path, PERIOD, VDD)
+    assert result["done"]
+    assert result["drift_ps_per_cycle"] == pytest.approx(-0.9, abs=0.01)
+    assert result["jitter_pp_ps"] == pytest.approx(6.3, abs=0.01)
+
+
+def test_evaluate_garbled_record(tmp_path):
+    path = tmp_path / "loop.txt"
+    write_loop_record(path, settling_errors(-40, 600, 0.7, 20))
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(run_loop.measure.MeasureError, match="non-numeric"):
+        run_loop.evaluate(path, PERIOD, VDD)
+    with pytest.raises(run_loop.measure.MeasureError, match="cannot read"):
+        run_loop.evaluate(tmp_path / "missing.txt", PERIOD, VDD)

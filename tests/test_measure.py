@@ -225,6 +225,113 @@ def test_window_rejects(function, count, message):
         function(np.arange(5) * PS, count)
 
 
+# drift and quiet hold
+
+def test_drift_per_cycle_known_slope():
+    errors = (40 - 2.5 * np.arange(8)) * PS
+    assert measure.drift_per_cycle(errors) == pytest.approx(-2.5 * PS)
+    assert measure.drift_per_cycle(errors[::-1]) == pytest.approx(2.5 * PS)
+
+
+def test_drift_per_cycle_ignores_alternating_ripple():
+    # Eight cycles of +3, -3 ps ripple on a flat error fit a slope of -2/7 ps a cycle.
+    errors = (20 + 3 * (-1.0) ** np.arange(8)) * PS
+    assert measure.drift_per_cycle(errors) == pytest.approx(-2 / 7 * PS)
+    assert measure.drift_per_cycle(errors[::-1]) == pytest.approx(2 / 7 * PS)
+
+
+def test_drift_per_cycle_rejects():
+    with pytest.raises(MeasureError, match="at least 2"):
+        measure.drift_per_cycle([1e-12])
+    with pytest.raises(MeasureError, match="numeric"):
+        measure.drift_per_cycle(["a", "b"])
+
+
+def settling(final, start, shrink, cycles):
+    return (final + (start - final) * shrink ** np.arange(cycles)) * PS
+
+
+def test_quiet_window_on_a_settling_tail():
+    # The distance from the final error shrinks by 0.8 a cycle, so the drift falls below 1 ps a cycle once the
+    # distance is under about 5 ps.
+    errors = settling(-40, 200, 0.8, 40)
+    first = measure.quiet_window(errors, 8, 1 * PS)
+    drift = measure.drift_per_cycle(errors[first:first + 8])
+    assert abs(drift) < 1 * PS
+    assert abs(measure.drift_per_cycle(errors[first - 1:first + 7])) >= 1 * PS
+    assert 12 <= first <= 20
+    assert measure.quiet_window(-errors, 8, 1 * PS) == first
+
+
+def test_quiet_window_from_start_index():
+    errors = np.concatenate((np.full(10, 40.0), np.linspace(40, 0, 10), np.full(10, 0.0))) * PS
+    assert measure.quiet_window(errors, 4, 1 * PS) == 0
+    assert measure.quiet_window(errors, 4, 1 * PS, 9) == 19
+
+
+def test_quiet_window_never_quiet():
+    errors = (100 - 2 * np.arange(30)) * PS
+    with pytest.raises(MeasureError, match="no 8 cycles"):
+        measure.quiet_window(errors, 8, 1 * PS)
+    with pytest.raises(MeasureError, match="no 8 cycles"):
+        measure.quiet_window(errors[:5], 8, 1 * PS)
+
+
+@pytest.mark.parametrize("count, drift, message", [
+    (1, 1e-12, "at least 2"),
+    (8.0, 1e-12, "integer"),
+    (8, 0.0, "positive"),
+    (8, "fast", "number"),
+])
+def test_quiet_window_rejects(count, drift, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.quiet_window(np.zeros(20), count, drift)
+
+
+def test_shrink_per_cycle_known():
+    errors = settling(-40, 400, 0.85, 30)
+    assert measure.shrink_per_cycle(errors, -40 * PS, 10 * PS) == pytest.approx(0.85)
+    assert measure.shrink_per_cycle(-errors, 40 * PS, 10 * PS) == pytest.approx(0.85)
+    assert measure.shrink_per_cycle(settling(0, 400, 0.5, 30), 0.0, 10 * PS) == pytest.approx(0.5)
+
+
+def test_shrink_per_cycle_ringing_is_negative():
+    errors = settling(5, 300, -0.6, 12)
+    assert measure.shrink_per_cycle(errors, 5 * PS, 10 * PS) == pytest.approx(-0.6)
+
+
+def test_shrink_per_cycle_needs_distance():
+    with pytest.raises(MeasureError, match="no two successive"):
+        measure.shrink_per_cycle(np.full(10, 3 * PS), 0.0, 10 * PS)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.shrink_per_cycle(np.full(10, 3 * PS), 0.0, 0.0)
+
+
+# insertion delay
+
+def test_insertion_delay_known():
+    reference = np.arange(10) * PERIOD
+    output = reference[2:] + 0.7e-9
+    assert measure.insertion_delay(reference, output) == pytest.approx(0.7e-9)
+
+
+def test_insertion_delay_takes_the_latest_reference_edge():
+    # An output one period and 0.3 ns after its launching edge reads 0.3 ns, not 2.8 ns.
+    reference = np.arange(10) * PERIOD
+    output = reference[1:6] + PERIOD + 0.3e-9
+    assert measure.insertion_delay(reference, output) == pytest.approx(0.3e-9)
+
+
+def test_insertion_delay_rejects():
+    reference = np.arange(5) * PERIOD
+    with pytest.raises(MeasureError, match="no reference edge before"):
+        measure.insertion_delay(reference + 1e-9, reference[:3])
+    with pytest.raises(MeasureError, match="no output edge"):
+        measure.insertion_delay(reference, [])
+    with pytest.raises(MeasureError, match="increase"):
+        measure.insertion_delay(reference[::-1], reference)
+
+
 # phase spacing
 
 def line_phases(error, period=PERIOD, cycles=6):

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -22,12 +23,14 @@ WINDOW_LOW = 8.0 / 14.0
 WINDOW_HIGH = 8.0 / 6.0
 LOCK_LIMIT = 80e-12
 SETTLE_LIMIT = 60
-HOLD_CYCLES = 16
-TAIL_CYCLES = 8
-MAX_CYCLES = SETTLE_LIMIT + HOLD_CYCLES
+QUIET_CYCLES = 8
+MAX_DRIFT = 1e-12
+SHRINK_FLOOR = 10e-12
+MAX_CYCLES = SETTLE_LIMIT + 2 * QUIET_CYCLES
 CHUNK_CYCLES = 8
-RESET_CYCLES = 1
-PREAMBLE_CYCLES = 9
+HOLD_STEP_CYCLES = 2
+RESET_RELEASE = 0.3e-9
+PREAMBLE_CYCLES = 7
 COLD_CYCLES = 320
 LATE_START = 1.3
 LATE_TOLERANCE = 0.01
@@ -59,7 +62,7 @@ class LineProbe:
         self.period = period
         self.cache = {}
         deck = workdir / "coarse_path.sp"
-        taps = " ".join(f"tap{k}" for k in range(1, 18))
+        taps = " ".join(f"tap{k}" for k in range(18))
         lines = ["* DAC levels and line delay for the loop bench"] + header_lines()
         lines += [
             "vsupply vdd 0 {vdd}",
@@ -79,7 +82,7 @@ class LineProbe:
             "cfilter dac_vlf 0 1p",
             SOLVER_OPTIONS,
         ]
-        for k in range(1, 18):
+        for k in range(18):
             invert = "vdd" if k % 2 else "0"
             lines.append(f"xbuf{k} tap{k} out{k} sense{k} {invert} vdd 0 phase_buffer")
             lines.append(f"cload{k} out{k} 0 {PHASE_LOAD}")
@@ -114,7 +117,7 @@ class LineProbe:
         spice.command(f"alter vctl dc = {voltage}")
         spice.command(f"tran {self.period / 80} {self.CYCLES * self.period}")
         level = self.vdd / 2
-        spice.command(f"meas tran tin when v(ref_line)={level} rise={self.EDGE}")
+        spice.command(f"meas tran tin when v(tap0)={level} rise={self.EDGE}")
         spice.command(f"meas tran tout when v(tap16)={level} rise={self.EDGE}")
         spice.command("print tin tout")
         found = {}
@@ -129,10 +132,10 @@ class LineProbe:
             self.cache[key] = None
             return None
 
-        # The line starts empty, so tap 16's n-th rising edge comes from the input's n-th.
+        # The line starts empty, so tap 16's n-th rising edge comes from tap 0's n-th.
         delay = found["tout"] - found["tin"]
         if delay <= 0:
-            raise BenchError(f"tap 16 edge precedes its input edge at vctrl {voltage:.3f} V")
+            raise BenchError(f"tap 16 edge precedes its tap 0 edge at vctrl {voltage:.3f} V")
         progress(f"vctrl {voltage:.3f} V: line delay {delay * 1e9:.3f} ns")
         self.cache[key] = delay
         return delay
@@ -231,7 +234,6 @@ def compile_logic(workdir):
 def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
     phases = " ".join(f"ph{k}" for k in range(16))
     ports = " ".join(IP_LOGIC_PORTS)
-    reset_release = RESET_CYCLES * period + 0.3e-9
     lines = [f"* ovalock closed loop at {period * 1e9:.3f} ns"] + header_lines()
     lines += [
         "* supplies",
@@ -239,11 +241,13 @@ def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
         "vbench vddb 0 {vdd}",
         "",
         "* reference with real edges through 50 ohm",
-        f"vref refsrc 0 pulse(0 {{vdd}} {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
+        "* It starts high, so the first edge it can send into the line before the retimed gate closes is a",
+        "* falling one half a period in, and that edge has left tap 16 before the PFD is enabled.",
+        f"vref refsrc 0 pulse({{vdd}} 0 {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
         "rref refsrc ref 50",
         "",
-        "* reset released after two reference periods",
-        f"vreset resetsrc 0 pwl(0 0 {reset_release} 0 {reset_release + 200e-12} {{vdd}})",
+        "* reset released at once",
+        f"vreset resetsrc 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 200e-12} {{vdd}})",
         "rreset resetsrc rst_n 1k",
         "",
         "* ovalock analog top",
@@ -288,14 +292,12 @@ def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
 
 
 def probe_names():
-    names = ["v(xip.ref_line)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "v(xip.vlf)", "i(vsupply)"]
+    names = ["v(ref)", "v(xip.tap0)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "v(xip.vlf)", "i(vsupply)"]
     names += [f"v(b_code{bit})" for bit in range(4)] + [f"v(b_trim{bit})" for bit in range(3)]
     names += ["v(b_locked)", "v(b_cal_fail)", "v(under)", "v(over)", "v(near)", "v(valid)", "v(b_detector_clear)",
-              "v(xip.ref_sense)", "v(xip.sense16)", "v(xip.up)", "v(xip.dn)"]
+              "v(xip.sense0)", "v(xip.sense16)", "v(xip.up)", "v(xip.dn)"]
     names += [f"v(ph{k})" for k in range(16)]
     return names
-
-
 
 
 # One start, run in chunks until it has held lock
@@ -328,9 +330,9 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamb
                 break
             step = CHUNK_CYCLES * period
             if "settle_cycles" in result:
-                # Run just far enough to see the hold
-                needed = result["fine_start"] + (result["settle_cycles"] + HOLD_CYCLES + 1.5) * period
-                step = max(needed - horizon, period)
+                # Run just far enough to see a quiet hold
+                needed = result["fine_start"] + (result["settle_cycles"] + QUIET_CYCLES + 1.5) * period
+                step = max(needed - horizon, HOLD_STEP_CYCLES * period)
             horizon = min(horizon + step, stop_time)
             spice.command("delete all")
             spice.command(f"stop when time > {horizon}")
@@ -345,8 +347,8 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamb
         raise BenchError(f"start {name} is still outside the {LOCK_LIMIT * 1e12:.0f} ps limit after "
                          f"{settle_limit} cycles (last error {result['last_error_ps']:.1f} ps)")
     if not result.get("done"):
-        raise BenchError(f"start {name} did not hold lock within {limit} cycles "
-                         f"(last error {result['last_error_ps']:.1f} ps)")
+        raise BenchError(f"start {name} did not hold lock with a drift under {MAX_DRIFT * 1e12:.0f} ps a cycle "
+                         f"within {limit} cycles (last error {result['last_error_ps']:.1f} ps)")
     return result
 
 
@@ -370,11 +372,11 @@ def evaluate(path, period, vdd, settle_limit=SETTLE_LIMIT):
     table = measure.read_wrdata(path)
     time_axis = table["time"]
     level = vdd / 2
-    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.ref_line)"), level, "rise")
+    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.tap0)"), level, "rise")
     arrive = measure.crossings(time_axis, measure.signal(table, "v(xip.tap16)"), level, "rise")
     result = {"cycles_run": 0, "last_error_ps": float("nan"), "done": False}
 
-    # Count from fine lock, which reopens the line as pump_on rises
+    # Count from fine lock, which reopens the line after pump_on rises
     pump_on = measure.crossings(time_axis, measure.signal(table, "v(b_pump_on)"), level, "rise")
     if len(pump_on) == 0:
         return result
@@ -392,37 +394,51 @@ def evaluate(path, period, vdd, settle_limit=SETTLE_LIMIT):
         result["too_late"] = True
         return result
     try:
-        settle = measure.settle_cycles(errors, LOCK_LIMIT)
+        settle = measure.settle_cycles(errors, LOCK_LIMIT, min_hold=2)
     except measure.MeasureError:
         result["stuck"] = stuck_outside(list(errors), LOCK_LIMIT)
         return result
     result["settle_cycles"] = settle
-    if count - settle < HOLD_CYCLES:
+    try:
+        first = measure.quiet_window(errors, QUIET_CYCLES, MAX_DRIFT, settle)
+    except measure.MeasureError:
         return result
-    # Judge the steady state over the last cycles of the hold
-    result["done"] = True
-    result["static_error_ps"] = abs(measure.static_error(errors, TAIL_CYCLES)) * 1e12
-    result["jitter_pp_ps"] = measure.jitter_pp(errors, TAIL_CYCLES) * 1e12
 
-    # Power over whole locked cycles
-    end = arrive[count - 1]
-    begin = end - TAIL_CYCLES * period
+    # Judge the steady state over the quiet window
+    window = errors[first:first + QUIET_CYCLES]
+    result["done"] = True
+    result["quiet_from"] = first
+    result["static_error_ps"] = abs(measure.static_error(window, QUIET_CYCLES)) * 1e12
+    result["jitter_pp_ps"] = measure.jitter_pp(window, QUIET_CYCLES) * 1e12
+    result["drift_ps_per_cycle"] = measure.drift_per_cycle(window) * 1e12
+    try:
+        result["shrink_per_cycle"] = measure.shrink_per_cycle(errors[:first + QUIET_CYCLES],
+                                                              measure.static_error(window, QUIET_CYCLES),
+                                                              SHRINK_FLOOR)
+    except measure.MeasureError:
+        result["shrink_per_cycle"] = None
+
+    # Power over the quiet cycles
+    end = arrive[first + QUIET_CYCLES - 1]
+    begin = end - (QUIET_CYCLES - 1) * period
     current = measure.signal(table, "i(vsupply)")
     result["power_mw"] = measure.supply_power(time_axis, current, vdd, begin, end) * 1e3
 
-    # Spacing of the locked phases
+    # Spacing of the locked phases and ph[0]'s insertion delay
     phases = [measure.crossings(time_axis, measure.signal(table, f"v(ph{k})"), level, "rise")
               for k in range(16)]
-    phases = [edges[edges > begin] for edges in phases]
+    phases = [edges[(edges > begin) & (edges <= end + period)] for edges in phases]
     worst, pair = measure.worst_spacing_error(phases, period)
     result["spacing_error_ps"] = worst * 1e12
     result["spacing_pair"] = pair
+    reference = measure.crossings(time_axis, measure.signal(table, "v(ref)"), level, "rise")
+    result["insertion_delay_ns"] = measure.insertion_delay(reference, phases[0]) * 1e9
     return result
 
 
 # Cold start from reset with the capacitor empty
 def cold_start(workdir, period, vdd, image, begun):
-    reset_release = RESET_CYCLES * period + 0.3e-9
+    reset_release = RESET_RELEASE
     result = run_start("cold", workdir, period, vdd, image, ["+start:cold"], 0.0, preamble=0, limit=COLD_CYCLES,
                        settle_limit=None)
     table = measure.read_wrdata(workdir / "loop_cold.txt")
@@ -437,6 +453,15 @@ def cold_start(workdir, period, vdd, image, begun):
     print(f"cold_final_trim = {trim}")
     print(f"cold_static_error_ps = {result['static_error_ps']:.4g}")
     print(f"run_seconds = {time.monotonic() - begun:.0f}")
+
+
+# CPU time of the bench and every ngspice it ran
+def cpu_minutes():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
 
 
 def main(begun):
@@ -486,20 +511,29 @@ def main(begun):
         futures = {name: pool.submit(run_start, name, workdir, period, vdd, image, plusargs, voltage)
                    for name, voltage in starts}
         results = {name: future.result() for name, future in futures.items()}
+    keys = ("settle_cycles", "static_error_ps", "jitter_pp_ps", "drift_ps_per_cycle", "power_mw",
+            "spacing_error_ps", "insertion_delay_ns")
     for name in results:
         figures = results[name]
-        progress(f"{name}: settled in {figures['settle_cycles']} cycles, static "
-                 f"{figures['static_error_ps']:.1f} ps, jitter {figures['jitter_pp_ps']:.1f} ps p-p, "
-                 f"{figures['seconds']:.0f} s")
-        for key in ("settle_cycles", "static_error_ps", "jitter_pp_ps", "power_mw", "spacing_error_ps"):
+        progress(f"{name}: settled in {figures['settle_cycles']} cycles, quiet from cycle {figures['quiet_from']}, "
+                 f"static {figures['static_error_ps']:.1f} ps, jitter {figures['jitter_pp_ps']:.1f} ps p-p, "
+                 f"drift {figures['drift_ps_per_cycle']:.2f} ps a cycle, {figures['seconds']:.0f} s")
+        for key in keys:
             print(f"{name}_{key} = {figures[key]:.4g}")
+        print(f"{name}_quiet_from = {figures['quiet_from']}")
         print(f"{name}_spacing_pair = {figures['spacing_pair']}")
+        if figures["shrink_per_cycle"] is None:
+            progress(f"{name}: too few cycles away from the final error for a shrink per cycle")
+        else:
+            print(f"{name}_shrink_per_cycle = {figures['shrink_per_cycle']:.4g}")
 
-    # Worse of the two starts
-    for key in ("settle_cycles", "static_error_ps", "jitter_pp_ps", "power_mw"):
+    # Worse of the two starts, both settled with a quiet hold
+    for key in ("settle_cycles", "static_error_ps", "jitter_pp_ps", "power_mw", "insertion_delay_ns"):
         print(f"{key} = {max(results[name][key] for name in results):.4g}")
+    print(f"drift_ps_per_cycle = {max(abs(results[name]['drift_ps_per_cycle']) for name in results):.4g}")
     print(f"locked_spacing_ps = {max(results[name]['spacing_error_ps'] for name in results):.4g}")
     print(f"run_seconds = {time.monotonic() - begun:.0f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
@@ -509,5 +543,6 @@ if __name__ == "__main__":
     except (BenchError, measure.MeasureError) as error:
         # Print the run time first, so the reason stays the log's last line
         print(f"run_seconds = {time.monotonic() - started:.0f}", flush=True)
+        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
         print(f"loop: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
