@@ -11,22 +11,22 @@ xmps2 icp_ref scale1 nd1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmnf icp_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.5 uA floor, 1/20 of the 2/1 bias device
 
 * up source and steering pair
-xmpu su icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ nine units, low overdrive for 0.3 V headroom
+xmpu su icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 13.5 units, low overdrive for 0.3 V headroom
 xmpuv vlf gate_up_vlf su vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 50 mV drop at 1.4 V, small channel charge
 xmpui idle gate_up_idle su vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to its partner
 xmpud vlf gate_up_idle vlf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy cancels the vlf switch's channel charge
 
 * down source and steering pair
-xmnd sd vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ low overdrive for 0.4 V headroom
+xmnd sd vbn vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ low overdrive for 0.4 V headroom
 xmndv vlf gate_dn_vlf sd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, small drop, acts as cascode near 1.4 V
 xmndi idle gate_dn_idle sd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to its partner
 xmndd vlf gate_dn_idle vlf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy cancels the vlf switch's channel charge
 
 * replica branch held at vlf
-xmpur sr icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ copy of the up source
+xmpur sr icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ copy of the up source
 xmpurs vrep vss sr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of a closed up switch
 xmndrs vrep vdd dr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of a closed down switch
-xmndr dr vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of the down source
+xmndr dr vbn vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ copy of the down source
 xcc vbn vrep sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 $ about 0.2 pF, Miller capacitor of the replica loop
 
 * replica amplifier, vrep against vlf, both input pairs
