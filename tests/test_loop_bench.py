@@ -48,6 +48,20 @@ def test_landing_keeps_next_slower_code():
     assert run_loop.landing_code(levels, probe, PERIOD) == first_in - 1
 
 
+def test_landing_by_bisection_matches_the_walk():
+    # Every landing from code 15 down to code 1 is found with at most seven line delays.
+    for first_in in range(1, 15):
+        delays = [0.3 * PERIOD * 1.2 ** (first_in - code) if code > first_in else PERIOD * 1.1 ** (first_in - code)
+                  for code in range(16)]
+        levels, probe = levels_and_probe(delays)
+        calls = []
+        original = probe.delay
+        probe.delay = lambda voltage: calls.append(voltage) or original(voltage)
+        walk = first_in - 1 if run_loop.verdict(delays[first_in - 1], PERIOD) == "in" else first_in
+        assert run_loop.landing_code(levels, probe, PERIOD) == walk
+        assert len(calls) <= 7
+
+
 def test_landing_at_top_code():
     delays = [PERIOD * 1.2 ** (15 - code) for code in range(16)]
     levels, probe = levels_and_probe(delays)
@@ -283,7 +297,7 @@ def test_evaluate_still_drifting(tmp_path):
     result = run_loop.evaluate(path, PERIOD, VDD)
     assert result["done"]
     assert result["drift_ps_per_cycle"] == pytest.approx(-0.9, abs=0.01)
-    assert result["jitter_pp_ps"] == pytest.approx(6.3, abs=0.01)
+    assert result["jitter_pp_ps"] == pytest.approx(0.9 * (run_loop.QUIET_CYCLES - 1), abs=0.01)
 
 
 def test_evaluate_garbled_record(tmp_path):

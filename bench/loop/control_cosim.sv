@@ -23,9 +23,9 @@
 // inside a .model line as a parameter.
 //   (none) or +start:cold    ovalock_control runs from reset. Raise enable at reset release.
 //   +start:loop +code:N +trim:M
-//                            At the first clk_q edge after reset release the sequencer is placed at
-//                            the empty-line start of fine lock with code N and trim M kept.
-//                            Hold enable and ref_ok high.
+//                            At the first clk_q edge after reset release with ref_ok high, the
+//                            sequencer is placed at the empty-line start of fine lock with code N
+//                            and trim M kept. Hold enable and ref_ok high.
 
 `timescale 1ps/1ps
 
@@ -117,7 +117,7 @@ module control_cosim (
   // registers keep their values after release until the next clock edge. Code and trim are
   // written just after the edge instead, because Icarus forces only constants cleanly.
   always @(posedge clk_q) begin
-    if (loop_start && rst_n && !placed) begin
+    if (loop_start && rst_n && ref_ok && !placed) begin
       placed = 1'b1;
       force control.state       = control.STATE_FINE_GATE;
       force control.plan_q      = control.PLAN_FINE_GATE;

@@ -23,7 +23,7 @@ WINDOW_LOW = 8.0 / 14.0
 WINDOW_HIGH = 8.0 / 6.0
 LOCK_LIMIT = 80e-12
 SETTLE_LIMIT = 60
-QUIET_CYCLES = 8
+QUIET_CYCLES = 6
 MAX_DRIFT = 1e-12
 SHRINK_FLOOR = 10e-12
 MAX_CYCLES = SETTLE_LIMIT + 2 * QUIET_CYCLES
@@ -161,17 +161,25 @@ def landing_code(levels, probe, period):
         raise BenchError("code 15 already reads over: the line cannot reach this frequency")
     if first == "in":
         return code
-    while code > 0:
-        code -= 1
-        state = verdict(probe.delay(levels[code]), period)
-        if state == "in":
-            # Keep one step slower, away from the window's lower edge, unless that step reads over.
-            if code > 0 and verdict(probe.delay(levels[code - 1]), period) == "in":
-                return code - 1
-            return code
-        if state == "over":
-            return code + 1
-    raise BenchError("the search ran off code 0 without an in verdict")
+
+    # The line slows as the code falls, so the search's first verdict that is not under is found by bisection.
+    slow = None
+    low, high = 0, code - 1
+    while low <= high:
+        middle = (low + high + 1) // 2
+        if verdict(probe.delay(levels[middle]), period) == "under":
+            high = middle - 1
+        else:
+            slow, low = middle, middle + 1
+    if slow is None:
+        raise BenchError("the search ran off code 0 without an in verdict")
+    if verdict(probe.delay(levels[slow]), period) == "over":
+        return slow + 1
+
+    # Keep one step slower, away from the window's lower edge, unless that step reads over.
+    if slow > 0 and verdict(probe.delay(levels[slow - 1]), period) == "in":
+        return slow - 1
+    return slow
 
 
 # Control voltage for a given line delay
@@ -283,7 +291,9 @@ def loop_deck(path, period, vdd, image, plusargs, start_voltage, stop_time):
         "* Save only the measured nets, to keep memory and run time down",
         ".save " + " ".join(probe_names()),
         "",
-        f".ic v(xip.vlf)={start_voltage:.4f} v(xip.vctrl)={start_voltage:.4f}",
+        "* The missing-edge detector starts as if the reference had been running, so the logic sees ref_ok",
+        "* from its first clock.",
+        f".ic v(xip.vlf)={start_voltage:.4f} v(xip.vctrl)={start_voltage:.4f} v(xip.xclock.idle)=0",
         SOLVER_OPTIONS,
         f".tran {period / STEPS_PER_CYCLE} {stop_time}",
         ".end",
