@@ -5,55 +5,60 @@
 * String
 * The levels step the typical line delay by equal ratios of about 1.11, from 0.55 V to 1.33 V. They track vdd,
 * so level 15 is 1.40 V at 1.89 V supply.
-XMFOOT foot on vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 25 ohm on, small beside the bottom resistor
-XRBOT level00 foot vss sky130_fd_pr__res_high_po W=20 L=72.06  $ sets level 0; wide so the contact head stays small in short steps
-XRS01 level01 level00 vss sky130_fd_pr__res_high_po W=20 L=1.65  $ step 1
-XRS02 level02 level01 vss sky130_fd_pr__res_high_po W=20 L=1.65  $ step 2
-XRS03 level03 level02 vss sky130_fd_pr__res_high_po W=20 L=2.12  $ step 3
-XRS04 level04 level03 vss sky130_fd_pr__res_high_po W=20 L=2.32  $ step 4
-XRS05 level05 level04 vss sky130_fd_pr__res_high_po W=20 L=2.33  $ step 5
-XRS06 level06 level05 vss sky130_fd_pr__res_high_po W=20 L=2.32  $ step 6
-XRS07 level07 level06 vss sky130_fd_pr__res_high_po W=20 L=3.72  $ step 7
-XRS08 level08 level07 vss sky130_fd_pr__res_high_po W=20 L=3.84  $ step 8
-XRS09 level09 level08 vss sky130_fd_pr__res_high_po W=20 L=4.36  $ step 9
-XRS10 level10 level09 vss sky130_fd_pr__res_high_po W=20 L=5.82  $ step 10
-XRS11 level11 level10 vss sky130_fd_pr__res_high_po W=20 L=6.63  $ step 11
-XRS12 level12 level11 vss sky130_fd_pr__res_high_po W=20 L=8.20  $ step 12
-XRS13 level13 level12 vss sky130_fd_pr__res_high_po W=20 L=10.64  $ step 13
-XRS14 level14 level13 vss sky130_fd_pr__res_high_po W=20 L=13.37  $ step 14
-XRS15 level15 level14 vss sky130_fd_pr__res_high_po W=20 L=18.16  $ step 15
-XRTOP vdd level15 vss sky130_fd_pr__res_high_po W=20 L=62.97  $ sets level 15; string about 4 kohm for 1 kohm at mid-string
+* Each code step returns the charge of vctrl to the string, and the string must settle again within a
+* nanosecond. The string is therefore about 2 kohm (0.9 mA at 1.8 V), with wide steps whose contact heads
+* stay small. It draws current only while on is set, which is never the case in fine lock.
+XMFOOT foot on vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ about 12 ohm on, small beside the bottom resistor
+XRBOT level00 foot vss sky130_fd_pr__res_high_po W=20 L=35.38  $ sets level 0
+XRS01 level01 level00 vss sky130_fd_pr__res_high_po W=40 L=1.65  $ step 1
+XRS02 level02 level01 vss sky130_fd_pr__res_high_po W=40 L=1.65  $ step 2
+XRS03 level03 level02 vss sky130_fd_pr__res_high_po W=40 L=2.12  $ step 3
+XRS04 level04 level03 vss sky130_fd_pr__res_high_po W=40 L=2.32  $ step 4
+XRS05 level05 level04 vss sky130_fd_pr__res_high_po W=40 L=2.33  $ step 5
+XRS06 level06 level05 vss sky130_fd_pr__res_high_po W=40 L=2.32  $ step 6
+XRS07 level07 level06 vss sky130_fd_pr__res_high_po W=40 L=3.72  $ step 7
+XRS08 level08 level07 vss sky130_fd_pr__res_high_po W=40 L=3.84  $ step 8
+XRS09 level09 level08 vss sky130_fd_pr__res_high_po W=40 L=4.36  $ step 9
+XRS10 level10 level09 vss sky130_fd_pr__res_high_po W=40 L=5.82  $ step 10
+XRS11 level11 level10 vss sky130_fd_pr__res_high_po W=40 L=6.63  $ step 11
+XRS12 level12 level11 vss sky130_fd_pr__res_high_po W=40 L=8.20  $ step 12
+XRS13 level13 level12 vss sky130_fd_pr__res_high_po W=40 L=10.64  $ step 13
+XRS14 level14 level13 vss sky130_fd_pr__res_high_po W=40 L=13.37  $ step 14
+XRS15 level15 level14 vss sky130_fd_pr__res_high_po W=40 L=18.16  $ step 15
+XRTOP vdd level15 vss sky130_fd_pr__res_high_po W=20 L=30.83  $ sets level 15; about 0.5 kohm at mid-string
 
 * Code decode
-XICODE0 code0 vss vss vdd vdd code0_n sky130_fd_sc_hd__inv_1
-XICODE1 code1 vss vss vdd vdd code1_n sky130_fd_sc_hd__inv_1
-XICODE2 code2 vss vss vdd vdd code2_n sky130_fd_sc_hd__inv_1
-XICODE3 code3 vss vss vdd vdd code3_n sky130_fd_sc_hd__inv_1
+* The select lines use 4x cells, because each drives the gates of four transmission gates and sets how soon
+* vctrl starts to move after a code change (about 1 ns with 1x cells at ss_hot).
+XICODE0 code0 vss vss vdd vdd code0_n sky130_fd_sc_hd__inv_2
+XICODE1 code1 vss vss vdd vdd code1_n sky130_fd_sc_hd__inv_2
+XICODE2 code2 vss vss vdd vdd code2_n sky130_fd_sc_hd__inv_2
+XICODE3 code3 vss vss vdd vdd code3_n sky130_fd_sc_hd__inv_2
 XIDRIVE drive vss vss vdd vdd drive_n sky130_fd_sc_hd__inv_1
-XNLOW0 code1 code0 vss vss vdd vdd sel_low0 sky130_fd_sc_hd__nor2_1
-XILOW0 sel_low0 vss vss vdd vdd sel_low0_n sky130_fd_sc_hd__inv_1
-XNLOW1 code1 code0_n vss vss vdd vdd sel_low1 sky130_fd_sc_hd__nor2_1
-XILOW1 sel_low1 vss vss vdd vdd sel_low1_n sky130_fd_sc_hd__inv_1
-XNLOW2 code1_n code0 vss vss vdd vdd sel_low2 sky130_fd_sc_hd__nor2_1
-XILOW2 sel_low2 vss vss vdd vdd sel_low2_n sky130_fd_sc_hd__inv_1
-XNLOW3 code1_n code0_n vss vss vdd vdd sel_low3 sky130_fd_sc_hd__nor2_1
-XILOW3 sel_low3 vss vss vdd vdd sel_low3_n sky130_fd_sc_hd__inv_1
+XNLOW0 code1 code0 vss vss vdd vdd sel_low0 sky130_fd_sc_hd__nor2_4
+XILOW0 sel_low0 vss vss vdd vdd sel_low0_n sky130_fd_sc_hd__inv_4
+XNLOW1 code1 code0_n vss vss vdd vdd sel_low1 sky130_fd_sc_hd__nor2_4
+XILOW1 sel_low1 vss vss vdd vdd sel_low1_n sky130_fd_sc_hd__inv_4
+XNLOW2 code1_n code0 vss vss vdd vdd sel_low2 sky130_fd_sc_hd__nor2_4
+XILOW2 sel_low2 vss vss vdd vdd sel_low2_n sky130_fd_sc_hd__inv_4
+XNLOW3 code1_n code0_n vss vss vdd vdd sel_low3 sky130_fd_sc_hd__nor2_4
+XILOW3 sel_low3 vss vss vdd vdd sel_low3_n sky130_fd_sc_hd__inv_4
 XNHIGH0 code3 code2 vss vss vdd vdd sel_high0 sky130_fd_sc_hd__nor2_1
 XIHIGH0 sel_high0 vss vss vdd vdd sel_high0_n sky130_fd_sc_hd__inv_1
-XNDRV0 code3 code2 drive_n vss vss vdd vdd drv_high0 sky130_fd_sc_hd__nor3_1
-XIDRV0 drv_high0 vss vss vdd vdd drv_high0_n sky130_fd_sc_hd__inv_1
+XNDRV0 code3 code2 drive_n vss vss vdd vdd drv_high0 sky130_fd_sc_hd__nor3_4
+XIDRV0 drv_high0 vss vss vdd vdd drv_high0_n sky130_fd_sc_hd__inv_4
 XNHIGH1 code3 code2_n vss vss vdd vdd sel_high1 sky130_fd_sc_hd__nor2_1
 XIHIGH1 sel_high1 vss vss vdd vdd sel_high1_n sky130_fd_sc_hd__inv_1
-XNDRV1 code3 code2_n drive_n vss vss vdd vdd drv_high1 sky130_fd_sc_hd__nor3_1
-XIDRV1 drv_high1 vss vss vdd vdd drv_high1_n sky130_fd_sc_hd__inv_1
+XNDRV1 code3 code2_n drive_n vss vss vdd vdd drv_high1 sky130_fd_sc_hd__nor3_4
+XIDRV1 drv_high1 vss vss vdd vdd drv_high1_n sky130_fd_sc_hd__inv_4
 XNHIGH2 code3_n code2 vss vss vdd vdd sel_high2 sky130_fd_sc_hd__nor2_1
 XIHIGH2 sel_high2 vss vss vdd vdd sel_high2_n sky130_fd_sc_hd__inv_1
-XNDRV2 code3_n code2 drive_n vss vss vdd vdd drv_high2 sky130_fd_sc_hd__nor3_1
-XIDRV2 drv_high2 vss vss vdd vdd drv_high2_n sky130_fd_sc_hd__inv_1
+XNDRV2 code3_n code2 drive_n vss vss vdd vdd drv_high2 sky130_fd_sc_hd__nor3_4
+XIDRV2 drv_high2 vss vss vdd vdd drv_high2_n sky130_fd_sc_hd__inv_4
 XNHIGH3 code3_n code2_n vss vss vdd vdd sel_high3 sky130_fd_sc_hd__nor2_1
 XIHIGH3 sel_high3 vss vss vdd vdd sel_high3_n sky130_fd_sc_hd__inv_1
-XNDRV3 code3_n code2_n drive_n vss vss vdd vdd drv_high3 sky130_fd_sc_hd__nor3_1
-XIDRV3 drv_high3 vss vss vdd vdd drv_high3_n sky130_fd_sc_hd__inv_1
+XNDRV3 code3_n code2_n drive_n vss vss vdd vdd drv_high3 sky130_fd_sc_hd__nor3_4
+XIDRV3 drv_high3 vss vss vdd vdd drv_high3_n sky130_fd_sc_hd__inv_4
 
 * Mux, first rank
 XMMN00 level00 sel_low0 group0 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, conducts up to mid-string
