@@ -168,7 +168,7 @@ def test_step_tau_of_known_exponential():
 
 def test_charge_figures_of_known_charge():
     print("model bench: buffer charge figures")
-    time = np.linspace(0, 60e-9, 12001)
+    time = np.linspace(0, 60e-9, 24001)
     start, delay, current, capacitance = 2e-9, 10e-9, 80e-6, 1e-12
     slew = current / capacitance
     level, offset, tau = 1.33, -2e-3, 1e-9
@@ -179,12 +179,23 @@ def test_charge_figures_of_known_charge():
     tail = final - (final - knee) * np.exp(-(time - ramp_end) / tau)
     wave = np.where(time < ramp_end, wave, tail)
     figures = modelfit.charge_figures(time, wave, start, level, capacitance)
-    assert figures["delay"] == pytest.approx(delay, rel=0.02)
+    assert figures["delay"] == pytest.approx(delay + 10e-3 / slew, rel=0.01)
     assert figures["current"] == pytest.approx(current, rel=0.01)
     assert figures["offset"] == pytest.approx(offset, abs=1e-4)
-    assert figures["tau"] == pytest.approx(tau, rel=0.05)
+    # 80% is still on the ramp, so the tail runs from there to the 1% band on the exponential
+    step = final - 0.4
+    eighty = start + delay + 0.8 * step / slew
+    inside = ramp_end + tau * math.log((final - knee) / (0.01 * step))
+    assert figures["tau"] == pytest.approx((inside - eighty) / math.log(20), rel=0.01)
     with pytest.raises(FitError):
-        modelfit.charge_figures(time[:6000], wave[:6000], start, level, capacitance)
+        modelfit.charge_figures(time[:12000], wave[:12000], start, level, capacitance)
+
+
+def test_charge_tail_of_first_order_step():
+    time = np.linspace(0, 40e-9, 40001)
+    wave = np.where(time < 2e-9, 0.4, 1.3 - 0.9 * np.exp(-(time - 2e-9) / 2e-9))
+    figures = modelfit.charge_figures(time, wave, 2e-9, 1.3, 1e-12)
+    assert figures["tau"] == pytest.approx(2e-9, rel=0.01)
 
 
 # Model run lines
@@ -207,6 +218,24 @@ def test_number_refuses_garbled_or_missing_figures():
         run_model.number(figures, "code")
     with pytest.raises(run_model.BenchError):
         run_model.number(figures, "relock_path")
+
+
+# Detector pulse widths, whatever level the output starts at
+def test_pulse_width_with_and_without_a_start_pulse():
+    print("model bench: detector pulse widths")
+    axis = np.linspace(0, 20e-9, 20001)
+    wave = np.zeros(axis.size)
+    for start in np.arange(1e-9, 20e-9, 2.5e-9):
+        wave[(axis >= start) & (axis < start + 0.3e-9)] = 1.8
+    assert blocks.pulse_width(axis, wave, 0.9, 4e-9, 19e-9) == pytest.approx(0.3e-9, abs=2e-12)
+    started_high = wave.copy()
+    started_high[axis < 0.2e-9] = 1.8
+    assert blocks.pulse_width(axis, started_high, 0.9, 4e-9, 19e-9) == pytest.approx(0.3e-9, abs=2e-12)
+    with pytest.raises(blocks.BenchError):
+        blocks.pulse_width(axis, np.zeros(axis.size), 0.9, 4e-9, 19e-9)
+    stuck = np.where(axis > 5e-9, 1.8, 0.0)
+    with pytest.raises(blocks.BenchError):
+        blocks.pulse_width(axis, stuck, 0.9, 4e-9, 19e-9)
 
 
 # Port lists from the block files

@@ -21,19 +21,19 @@ SCALES = 4
 PHASE_LOAD = "20f"
 DRIVE_CELL = "sky130_fd_sc_hd__buf_2"
 CLOCK_PERIOD = 100e-9
+CLOCK_FALL = 0.3e-9
+CLOCK_START = 2.3e-9
 FIRST_GUESS = 3e-9
-CLOCK_START = 0.5e-9
 LONGEST_DELAY = 40e-9
 TRIM_CHECKS = [(7, 1.3), (7, 1.0), (4, 0.8)]
 CAP_FREQUENCY = 10e6
 PFD_PERIOD = 2.5e-9
 PFD_LOAD = "8f"
-OFFSET_VOLTAGE = 0.9
 OFFSET_CYCLES = 8
 CHARGE_START = 0.4
 CHARGE_STOP = 60e-9
 RAMP_SPAN = 4e-6
-RAMP_STEPS = 200
+RAMP_STEPS = 100
 
 
 # Port lists as the block files declare them
@@ -166,20 +166,20 @@ class LineDeck(Deck):
         self.taps = [port for port in subckt_ports("delay_line") if re.fullmatch(r"tap\d+", port)]
         if "tap0" not in self.taps or "tap16" not in self.taps:
             raise BenchError("delay_line has no tap0 or tap16 port")
-        clock_nets = {"ref": "ref", "rst_n": "rst_n", "line_gate": "line_gate", "pd_mask": "pd_mask",
-                      "ref_line": "ref_line", "ref_pd": "ref_pd", "ref_prd": "ref_prd", "clk_q": "clk_q",
-                      "ref_ok": "ref_ok", "vdd": "vdd", "vss": "0"}
+        clock_nets = {"ref": "ref", "rst_n": "rst_n", "line_gate": "line_gate", "ref_line": "ref_line",
+                      "clk_q": "clk_q", "ref_ok": "ref_ok", "vdd": "vdd", "vss": "0"}
         line_nets = {"in": "ref_line", "vctrl": "vctrl", "ibias_line": "ibias_line", "icp_ref": "icp_ref",
                      "trim2": "trim2", "trim1": "trim1", "trim0": "trim0", "vdd": "vdd", "vss": "0"}
         line_nets.update({tap: tap for tap in self.taps})
         lines = [
-            "* one reference edge a run through 50 ohm with 100 ps edges",
-            f"vref ref_src 0 pulse(0 {vdd} {CLOCK_START} 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD})",
+            "* one measured rising edge a run through 50 ohm with 100 ps edges",
+            "* The reference falls first, because the clock input retimes its line gate on the falling edge.",
+            f"vref ref_src 0 {self.reference()}",
             "rref ref_src ref 50",
             "",
             "* logic levels through kit buffers",
         ]
-        lines += digital_sources(["rst_n", "line_gate", "pd_mask", "trim2", "trim1", "trim0"])
+        lines += digital_sources(["rst_n", "line_gate", "trim2", "trim1", "trim0"])
         lines += [
             "",
             "* control voltage held as the filter holds it",
@@ -187,15 +187,11 @@ class LineDeck(Deck):
             "rforce force vctrl 1k",
             "cforce vctrl 0 1p",
             "",
-            "* replica current into a diode like the pump's at scale 0, through a sense source",
-            "vicp icp_diode icp_ref 0",
-            "xicp icp_diode icp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58",
+            "* replica current into a diode like the pump's at scale 0",
+            "xicp icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58",
             "",
             "* clock input, bias, line and a phase buffer with 20 fF on every tap",
             instance("xclock", "clock_input", clock_nets),
-            "xbuf_ref ref_pd ref_pd_out ref_sense 0 vdd 0 phase_buffer",
-            f"cload_ref ref_pd_out 0 {PHASE_LOAD}",
-            "cw_ref_prd ref_prd 0 15f",
             "cw_clk_q clk_q 0 10f",
             "cw_ref_ok ref_ok 0 5f",
             instance("xbias", "bias_reference", {"nbias": "nbias", "pbias": "pbias", "ibias_line": "ibias_line",
@@ -212,8 +208,12 @@ class LineDeck(Deck):
             lines.append(f"cw_sense{k} sense{k} 0 3f")
         return lines
 
+    def reference(self, running=True):
+        high = self.vdd if running else 0.0
+        return f"pulse({high} 0 {CLOCK_FALL} 100p 100p {CLOCK_START - CLOCK_FALL - 100e-12} {CLOCK_PERIOD})"
+
     def prepare(self, voltage, trim):
-        self.set_levels(rst_n=1, line_gate=0, pd_mask=0)
+        self.set_levels(rst_n=1, line_gate=0)
         self.set_word(["trim2", "trim1", "trim0"], trim)
         self.hold("vforce", voltage)
 
@@ -221,8 +221,8 @@ class LineDeck(Deck):
     def delay(self, voltage, trim, guess=None):
         self.prepare(voltage, trim)
         level = self.vdd / 2
-        # Run just past the expected edge, and again to the longest delay if it has not come.
-        spans = [LONGEST_DELAY] if guess is None else [1.15 * guess + 1e-9, LONGEST_DELAY]
+        # Run just past the expected edge, and once more to three times it, beyond which the line counts as stalled.
+        spans = [LONGEST_DELAY] if guess is None else [1.15 * guess + 1e-9, 3 * guess + 2e-9]
         for span in spans:
             found = self.run([
                 f"tran 20p {CLOCK_START + 1e-9 + span}",
@@ -236,31 +236,21 @@ class LineDeck(Deck):
                 if delay <= 0 or found["t_in"] <= found["t_ref"]:
                     raise BenchError(f"edges out of order at vctrl {voltage} V, trim {trim}: {found}")
                 return delay, found["t_in"] - found["t_ref"]
-            if "t_in" not in found:
-                raise BenchError(f"no edge at the line input at vctrl {voltage} V; check line_gate's sense")
+        if "t_in" not in found:
+            raise BenchError(f"no rising edge at the line input at vctrl {voltage} V, trim {trim}")
         return None, None
-
-    # Replica current against vctrl, one sweep per trim
-    def replica_current(self, grid, trim):
-        self.prepare(grid[0], trim)
-        self.spice.command("alter @vref[pulse] = [ 0 0 0 100p 100p 1 2 ]")
-        current = self.ramp("vforce", grid, "i(vicp)")
-        vdd = self.vdd
-        self.spice.command(f"alter @vref[pulse] = [ 0 {vdd} {CLOCK_START} 100p 100p "
-                           f"{CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD} ]")
-        return [abs(value) for value in current]
 
 
 # Pump, filter and DAC on the control node, line held still for its replica current
 class ControlDeck(Deck):
     TITLE = "ovalock control node for the model fit"
     DIGITAL = ["up", "upb", "dn", "dnb", "scale1", "scale0", "pump_en", "connect", "code3", "code2", "code1",
-               "code0", "dac_on", "dac_drive", "dac_charge"]
+               "code0", "dac_on", "dac_drive", "dac_charge", "trim2", "trim1", "trim0"]
 
     def body(self):
         taps = [port for port in subckt_ports("delay_line") if re.fullmatch(r"tap\d+", port)]
-        line_nets = {"in": "0", "vctrl": "vctrl", "ibias_line": "ibias_line", "icp_ref": "icp_ref",
-                     "trim2": "0", "trim1": "0", "trim0": "0", "vdd": "vdd", "vss": "0"}
+        line_nets = {"in": "0", "vctrl": "vctrl", "ibias_line": "ibias_line", "icp_ref": "icp_line",
+                     "trim2": "trim2", "trim1": "trim1", "trim0": "trim0", "vdd": "vdd", "vss": "0"}
         line_nets.update({tap: tap for tap in taps})
         lines = ["* logic levels through kit buffers"] + digital_sources(self.DIGITAL)
         lines += [
@@ -276,6 +266,7 @@ class ControlDeck(Deck):
             instance("xbias", "bias_reference", {"nbias": "nbias", "pbias": "pbias", "ibias_line": "ibias_line",
                                                  "vdd": "vdd", "vss": "0"}),
             instance("xline", "delay_line", line_nets),
+            "vicp icp_ref icp_line 0",
         ]
         lines += [f"cw_{tap} {tap} 0 3f" for tap in taps]
         lines += [
@@ -336,6 +327,15 @@ class ControlDeck(Deck):
         self.idle()
         return table["time"], measure.signal(table, "v(vlf)"), step_time
 
+    # Line replica current into the pump's diode at scale 0 against vctrl, one ramp per trim
+    def replica_current(self, grid, trim):
+        self.idle()
+        self.set_word(["scale1", "scale0"], 0)
+        self.set_word(["trim2", "trim1", "trim0"], trim)
+        current = self.ramp("vforce", grid, "i(vicp)")
+        self.set_word(["trim2", "trim1", "trim0"], 0)
+        return [abs(value) for value in current]
+
     # Current into vlf against vlf = vctrl, both directions, every scale
     def pump_sweeps(self, grid):
         sweeps = {}
@@ -389,14 +389,16 @@ class ControlDeck(Deck):
 class DetectorDeck(Deck):
     TITLE = "ovalock phase detector and pump for the model fit"
 
-    def __init__(self, workdir, name, vdd, replica_current):
+    def __init__(self, workdir, name, vdd, replica_current, hold_voltage):
         self.replica_current = replica_current
+        self.hold_voltage = hold_voltage
         super().__init__(workdir, name, vdd)
 
     def body(self):
         vdd = self.vdd
-        detector_nets = {"ref_pd": "pfd_ref", "ref": "pfd_ref", "fb": "pfd_fb", "en": "pump_en", "up": "up",
-                         "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}
+        detector_nets = {"ref": "pfd_ref", "fb": "pfd_fb", "en": "pump_en", "line_gate": "line_gate",
+                         "pd_mask": "pd_mask", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd",
+                         "vss": "0"}
         pump_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "icp_ref": "icp_ref", "scale1": "scale1",
                      "scale0": "scale0", "en": "pump_en", "vlf": "vlf", "nbias": "nbias", "pbias": "pbias",
                      "vdd": "vdd", "vss": "0"}
@@ -407,10 +409,10 @@ class DetectorDeck(Deck):
             "xbuf_ref clock_pad 0 0 vddb vddb pfd_ref sky130_fd_sc_hd__buf_2",
             "xbuf_fb clock_pad 0 0 vddb vddb pfd_fb sky130_fd_sc_hd__buf_2",
         ]
-        lines += digital_sources(["pump_en", "scale1", "scale0"])
+        lines += digital_sources(["pump_en", "scale1", "scale0", "line_gate", "pd_mask"])
         lines += [
             "",
-            "* line replica current at the held voltage, bias from its own block",
+            "* line replica current at the held lock voltage, bias from its own block",
             f"iline icp_ref 0 {self.replica_current:.6g}",
             "cw_icp_ref icp_ref 0 5f",
             instance("xbias", "bias_reference", {"nbias": "nbias", "pbias": "pbias", "ibias_line": "ibias_dummy",
@@ -420,7 +422,7 @@ class DetectorDeck(Deck):
             "* detector into the pump, vlf held through a sense source",
             instance("xpfd", "phase_detector", detector_nets),
             instance("xpump", "charge_pump", pump_nets),
-            f"vhold hold 0 {OFFSET_VOLTAGE}",
+            f"vhold hold 0 {self.hold_voltage:.4f}",
             "vsense hold vlf 0",
             "cw_vlf vlf 0 5f",
         ]
@@ -428,18 +430,35 @@ class DetectorDeck(Deck):
 
     # Pulse widths and net charge for coincident edges, scale code 2
     def equal_pulses(self, cycles=OFFSET_CYCLES + 3):
-        self.set_levels(pump_en=1, scale1=1, scale0=0)
-        level = self.vdd / 2
-        edge = cycles - 2
+        self.set_levels(pump_en=1, scale1=1, scale0=0, line_gate=0, pd_mask=0)
         begin = 1e-9 + 2 * PFD_PERIOD - PFD_PERIOD / 4
         end = begin + OFFSET_CYCLES * PFD_PERIOD
-        found = self.run([
-            f"tran 10p {1e-9 + cycles * PFD_PERIOD}",
-            f"meas tran up_width trig v(up) val={level} rise={edge} targ v(up) val={level} fall={edge}",
-            f"meas tran dn_width trig v(dn) val={level} rise={edge} targ v(dn) val={level} fall={edge}",
-            f"meas tran charge integ i(vsense) from={begin} to={end}",
-        ], ["up_width", "dn_width", "charge"])
-        if len(found) != 3:
-            raise BenchError("the detector gave no up or down pulse, or no charge, for coincident inputs")
+        table = self.waveform([f"tran 10p {1e-9 + cycles * PFD_PERIOD}"], ["v(up)", "v(dn)", "i(vsense)"])
+        axis = table["time"]
+        if axis[-1] < end:
+            raise BenchError(f"the detector run stopped at {axis[-1]:.3e} s")
+        widths = [pulse_width(axis, table[name], self.vdd / 2, begin, end) for name in ("v(up)", "v(dn)")]
+
         # The sense source carries what vlf takes from the hold, so the pump's own charge has the other sign.
-        return found["up_width"], found["dn_width"], -found["charge"] / OFFSET_CYCLES
+        inside = (axis >= begin) & (axis <= end)
+        window = np.concatenate(([begin], axis[inside], [end]))
+        current = np.interp(window, axis, table["i(vsense)"])
+        charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(window)))
+        return widths[0], widths[1], -charge / OFFSET_CYCLES
+
+
+# Median width of the high pulses that start inside a window
+def pulse_width(axis, wave, level, begin, end):
+    rises = measure.crossings(axis, wave, level, "rise")
+    falls = measure.crossings(axis, wave, level, "fall")
+    widths = []
+    for rise in rises[(rises >= begin) & (rises < end)]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if len(widths) < 2:
+        raise BenchError(f"fewer than 2 detector pulses between {begin:.3e} and {end:.3e} s")
+    width = float(np.median(widths))
+    if not 0 < width < PFD_PERIOD / 2:
+        raise BenchError(f"detector pulse of {width * 1e12:.1f} ps for coincident edges")
+    return width

@@ -197,7 +197,11 @@ def step_tau(time, wave, start_time, share=1 - math.exp(-1)):
 
 
 # Delay, slew, tail and offset of the buffer's charge of vlf
-def charge_figures(time, wave, start_time, level, capacitance, moved=10e-3, flat=2e-3, flat_time=5e-9):
+def charge_figures(time, wave, start_time, level, capacitance, moved=10e-3, flat=2e-3, flat_time=5e-9,
+                   band=0.01):
+    """The slew is taken between 20% and 80% of the step, past the charge shared when the switch closes. The
+    tail is the time constant that brings vlf from 80% of the step to within 1% of it, where it stays, at the
+    time the waveform does, so a ringing buffer is modelled by when it has settled."""
     time = rising(as_array(time, "time"), "time")
     wave = as_array(wave, "wave")
     if wave.size != time.size:
@@ -210,14 +214,15 @@ def charge_figures(time, wave, start_time, level, capacitance, moved=10e-3, flat
     tail = wave[time >= time[-1] - flat_time]
     if tail.max() - tail.min() > flat:
         raise FitError(f"vlf still moves by {(tail.max() - tail.min()) * 1e3:.1f} mV at the end of the charge")
-    rising_edge = np.sign(final - initial)
-    started = np.flatnonzero((time > start_time) & ((wave - initial) * rising_edge > moved))
+    step = final - initial
+    started = np.flatnonzero((time > start_time) & ((wave - initial) * np.sign(step) > moved))
     if started.size == 0:
         raise FitError("vlf never leaves its start")
     delay = float(time[started[0]] - start_time)
-    slope = np.max(np.abs(np.diff(wave) / np.diff(time)))
-    current = float(capacitance * slope)
-    ninety = step_tau(time, wave, start_time, 0.9)
-    ninety_nine = step_tau(time, wave, start_time, 0.99)
-    tau = (ninety_nine - ninety) / math.log(10)
+    twenty = step_tau(time, wave, start_time, 0.2)
+    eighty = step_tau(time, wave, start_time, 0.8)
+    current = float(capacitance * 0.6 * abs(step) / (eighty - twenty))
+    outside = np.flatnonzero(np.abs(wave - final) > band * abs(step))
+    settled = float(time[outside[-1] + 1] - start_time)
+    tau = (settled - eighty) / math.log(0.2 / band)
     return {"delay": delay, "current": current, "tau": tau, "offset": float(final - level)}

@@ -31,7 +31,7 @@ RELOCK_FREQUENCIES = [2e8, 3e8, 4e8]
 STEP_PS = 200.0
 SEED = 1
 SWEEP_STEP = 0.05
-LINE_POINTS = [1.4, 1.3, 1.2, 1.1] + [round(1.0 - 0.05 * k, 3) for k in range(13)]
+LINE_POINTS = [1.4, 1.2, 1.0] + [round(0.9 - 0.05 * k, 3) for k in range(11)]
 WINDOW_UNDER = 8.0 / 14.0
 WINDOW_OVER = 8.0 / 6.0
 VCTRL_MARGIN = 0.4
@@ -64,7 +64,9 @@ def characterise(workdir, vdd):
     sweep = sweep_grid(vdd)
     figures = {"grid": grid}
 
-    # line at trim 0, every trim's replica current, and spot checks
+    begun = time.monotonic()
+
+    # line at trim 0, and spot checks at other trims
     line = blocks.LineDeck(workdir, "line", vdd)
     try:
         voltages, delays, input_delays = [], [], []
@@ -72,7 +74,7 @@ def characterise(workdir, vdd):
         for voltage in LINE_POINTS:
             delay, input_delay = line.delay(voltage, 0, guess)
             if delay is None:
-                progress(f"vctrl {voltage:.2f} V: no tap 16 edge within {blocks.LONGEST_DELAY * 1e9:.0f} ns")
+                progress(f"vctrl {voltage:.2f} V: no tap 16 edge within three times the last delay, line stalled")
                 break
             progress(f"vctrl {voltage:.2f} V: tap 0 to tap 16 {delay * 1e9:.4f} ns")
             voltages.append(voltage)
@@ -81,11 +83,6 @@ def characterise(workdir, vdd):
             guess = delay if len(delays) < 2 else delay * delay / delays[-2]
         if len(voltages) < 4:
             raise BenchError("fewer than 4 line delays measured")
-        currents = {}
-        for trim in range(blocks.TRIMS):
-            currents[trim] = line.replica_current(sweep, trim)
-            progress(f"trim {trim}: replica current {currents[trim][len(sweep) // 2] * 1e6:.2f} uA "
-                     f"at {sweep[len(sweep) // 2]:.2f} V")
         checks = []
         for trim, voltage in blocks.TRIM_CHECKS:
             delay, _ = line.delay(voltage, trim, 1.5 * np.interp(voltage, voltages[::-1], delays[::-1]))
@@ -97,24 +94,19 @@ def characterise(workdir, vdd):
     order = np.argsort(voltages)
     figures["line_points"] = ([voltages[k] for k in order], [delays[k] for k in order])
     figures["input_delay"] = float(np.median(input_delays))
-    figures["replica"] = {trim: list(np.interp(grid, sweep, currents[trim])) for trim in currents}
     figures["trim_checks"] = checks
+    progress(f"line measured in {time.monotonic() - begun:.0f} s")
 
-    # phase detector into the pump at the line's replica current
-    replica = float(np.interp(blocks.OFFSET_VOLTAGE, sweep, currents[0]))
-    detector = blocks.DetectorDeck(workdir, "detector", vdd, replica)
-    try:
-        up_width, down_width, offset = detector.equal_pulses()
-    finally:
-        detector.close()
-    figures["pfd_reset"] = 0.5 * (up_width + down_width)
-    figures["pump_offset"] = offset
-    progress(f"coincident edges: up {up_width * 1e12:.1f} ps, down {down_width * 1e12:.1f} ps, "
-             f"net {offset * 1e15:.3f} fC a pair")
-
-    # control node
+    # every trim's replica current, with the pump's diode as its load
     control = blocks.ControlDeck(workdir, "control", vdd)
     try:
+        currents = {}
+        for trim in range(blocks.TRIMS):
+            currents[trim] = control.replica_current(sweep, trim)
+            progress(f"trim {trim}: replica current {currents[trim][len(sweep) // 2] * 1e6:.2f} uA "
+                     f"at {sweep[len(sweep) // 2]:.2f} V")
+        figures["replica"] = {trim: list(np.interp(grid, sweep, currents[trim])) for trim in currents}
+
         # The sweeps come first, because after the transients each of their points needed gmin stepping.
         pumps = control.pump_sweeps(sweep)
         figures["pump"] = {key: list(np.interp(grid, sweep, values)) for key, values in pumps.items()}
@@ -129,6 +121,23 @@ def characterise(workdir, vdd):
         figures["charge"] = control.charge()
     finally:
         control.close()
+    progress(f"control node measured in {time.monotonic() - begun:.0f} s")
+
+    # phase detector into the pump at the 300 MHz lock point of trim 0
+    hold = modelfit.lock_voltage(figures["line_points"][0], figures["line_points"][1], 1.0 / MID_FREQUENCY)
+    replica = float(np.interp(hold, sweep, currents[0]))
+    detector = blocks.DetectorDeck(workdir, "detector", vdd, replica, hold)
+    try:
+        up_width, down_width, offset = detector.equal_pulses()
+    finally:
+        detector.close()
+    figures["pfd_reset"] = 0.5 * (up_width + down_width)
+    figures["pump_offset"] = offset
+    figures["offset_hold"] = hold
+    progress(f"detector measured in {time.monotonic() - begun:.0f} s")
+    progress(f"coincident edges at {hold:.3f} V and {replica * 1e6:.2f} uA: up {up_width * 1e12:.1f} ps, "
+             f"down {down_width * 1e12:.1f} ps, net {offset * 1e15:.3f} fC a pair")
+
     return figures
 
 
@@ -191,12 +200,15 @@ def fit(figures, corner, vdd):
         "BIAS_STARTUP": f"{hand['bias']:.6g}",
         "REF_TIMEOUT": f"{hand['timeout']:.6g}",
     }
-    fitted = {"grid": grid, "rows": rows, "pump": pump, "c_total": figures["c_total"],
+    fitted = {"grid": grid, "rows": rows, "pump": pump, "c_total": figures["c_total"], "levels": figures["levels"],
               "trim_check": worst_check}
     for name in ("DAC_TAU", "CHARGE_TAU", "CHARGE_CURRENT", "CHARGE_DELAY", "CHARGE_OFFSET", "PUMP_LEAK",
                  "PUMP_OFFSET", "PFD_RESET", "C_FILTER", "C_VCTRL", "INPUT_DELAY"):
         print(f"fit_{name.lower()} = {float(values[name]):.4g}")
     print(f"fit_trim_check_pct = {100 * worst_check:.2f}")
+    hold = figures["offset_hold"]
+    pulse_current = 0.5 * (np.interp(hold, grid, pump[(2, "up")]) + np.interp(hold, grid, pump[(2, "dn")]))
+    print(f"fit_pump_offset_ps = {figures['pump_offset'] / pulse_current * 1e12:.2f}")
     return values, fitted
 
 
@@ -265,6 +277,20 @@ def run_model(workdir, image, scenario, fref, extra=()):
     return passed, figures, errors
 
 
+# Code that the search leaves at trim 0, on the fitted line
+class FittedLine:
+    def __init__(self, fitted):
+        self.grid = fitted["grid"]
+        self.row = fitted["rows"][0]
+
+    def delay(self, voltage):
+        return modelfit.line_delay_at(self.grid, self.row, voltage)
+
+
+def search_landing(fitted, fref):
+    return run_loop.landing_code(fitted["levels"], FittedLine(fitted), 1.0 / fref)
+
+
 # Loop gain at a lock point
 def point_beta(fitted, fref, code, trim):
     grid = fitted["grid"]
@@ -305,9 +331,14 @@ def model_figures(workdir, image, fitted, vdd):
             relock[key] = number(figures, "lock_cycles")
             print(f"relock_cycles_{scenario}_{fref / 1e6:.0f} = {relock[key]:.0f}")
 
-    # loop gain at every lock point
+    # loop gain at every lock point, from the search rule where the model did not lock
     ratios = {}
-    for fref, (code, trim) in sorted(points.items()):
+    for fref in FREQUENCIES:
+        if fref in points:
+            code, trim = points[fref]
+        else:
+            code, trim = search_landing(fitted, fref), 0
+            progress(f"{fref / 1e6:.0f} MHz: code {code} from the search rule, since the model did not lock")
         loop_beta, voltage, gain, current = point_beta(fitted, fref, code, trim)
         ratios[fref] = modelfit.bandwidth_ratio(loop_beta)
         label = f"{fref / 1e6:.0f}"
