@@ -7,7 +7,7 @@ xrs sv vss vss sky130_fd_pr__res_high_po w=0.35 l=7 $ degeneration sets the V-to
 cw_sv sv vss 1f $ wire estimate
 
 * sum with the floor current
-xpd1 ibias_line ibias_line vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.5 L=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ diode, mirror gain 3 at trim 0
+xpd1 ibias_line ibias_line vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3.15 L=0.35 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ diode, mirror gain 3.3 at trim 0 keeps the top code fast with the buffers' load
 cw_ibias_line ibias_line vss 2f $ wire estimate
 
 * mirror to the nmos diode through the trim
@@ -33,7 +33,7 @@ xpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4
 cw_vbp vbp vss 4f $ wire estimate along the line
 
 * copy the stage current for the pump
-xnicp icp_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets 10 uA at the typical 300 MHz lock
+xnicp icp_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets 10 uA at the typical 300 MHz lock, long because 0.42 is the narrowest
 cw_icp_ref icp_ref vss 1f $ wire estimate
 
 * shape the input edge with a starved pre-stage
@@ -46,8 +46,8 @@ cw_vp_pre vp_pre vss 0.5f $ wire estimate
 cw_vn_pre vn_pre vss 0.5f $ wire estimate
 
 * load the pre-stage as a tap is loaded
-xdummy_n pre_sense pre vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as a phase buffer's input nfet
-xdummy_p pre_sense pre vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as a phase buffer's input pfet
+xdummy_n pre_sense pre vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ as a phase buffer's input nfet
+xdummy_p pre_sense pre vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as a phase buffer's input pfet
 cw_pre_sense pre_sense vss 3f $ as a sense net with its detector gates
 
 * launch tap 0
