@@ -25,6 +25,7 @@ PROBE_START = 0.3e-9
 PROBE_WIDTH = 2e-9
 LONGEST_RUN = 80e-9
 DELAY_STEP = 25e-12
+RATIO_STEP = 50e-12
 SETTLE_DWELL = 6e-9
 SETTLE_STEP = 50e-12
 SETTLE_TOLERANCE = 5e-3
@@ -36,8 +37,8 @@ BYPASS = "bypass=1"
 
 # Bench nets that the blocks' ports connect to; a port missing here fails the bench
 NETS = {
-    "clock_input": {"ref": "ref", "rst_n": "rst_n", "line_gate": "0", "pd_mask": "0", "ref_line": "ref_line",
-                    "ref_pd": "ref_pd", "ref_prd": "ref_prd", "clk_q": "clk_q", "ref_ok": "ref_ok"},
+    "clock_input": {"ref": "ref", "rst_n": "rst_n", "line_gate": "0", "ref_line": "ref_line", "clk_q": "clk_q",
+                    "ref_ok": "ref_ok"},
     "bias_reference": {"nbias": "nbias", "pbias": "pbias", "ibias_line": "ibias_line"},
     "coarse_dac": {"code3": "code3", "code2": "code2", "code1": "code1", "code0": "code0", "on": "vdd",
                    "drive": "vdd", "charge": "0", "vctrl": "vctrl", "vlf": "vlf", "nbias": "nbias",
@@ -83,6 +84,24 @@ def instance(name, cell, ports):
     return f"{name} {' '.join(nets[port] for port in ports[cell])} {cell}"
 
 
+# Gate load on one sense
+def sense_load(tap, detector):
+    """Every sense carries a PFD input pair and a 1/2 inverter in the IP, counting the detector's own gates"""
+    if not detector:
+        widths = (2, 3)
+    elif tap in (0, 16):
+        widths = (1, 1)
+    else:
+        widths = (1.58, 2.58)
+    lines = []
+    for kind, width, rail in (("n", widths[0], "0"), ("p", widths[1], "vdd")):
+        area = width * 0.29
+        perimeter = 2 * width + 0.58
+        lines.append(f"xsense_{kind}{tap} {rail} sense{tap} {rail} {rail} sky130_fd_pr__{kind}fet_01v8 w={width} "
+                     f"l=0.15 ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    return lines
+
+
 # Deck of the coarse path
 def coarse_deck(path, ports, detector):
     """With the detector the line takes its input from the clock input, as in the IP; without it the
@@ -100,7 +119,8 @@ def coarse_deck(path, ports, detector):
         "",
         "* logic inputs through kit buffers",
     ]
-    for name in ["code3", "code2", "code1", "code0", "trim2", "trim1", "trim0"] + (["rst_n", "clear"] if detector else []):
+    inputs = ["code3", "code2", "code1", "code0", "trim2", "trim1", "trim0"]
+    for name in inputs + (["rst_n", "clear"] if detector else []):
         lines.append(f"v{name} {name}_src 0 pwl(0 0 1 0)")
         lines.append(f"xdrive_{name} {name}_src 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2")
     lines += ["", "* coarse path blocks"]
@@ -117,16 +137,12 @@ def coarse_deck(path, ports, detector):
     ]
     if detector:
         lines += [instance("xrange", "range_detector", ports)]
-    lines += ["", "* a buffer on every tap, each sense loaded as the PFD inputs are in the IP"]
+    lines += ["", "* a buffer on every tap, each sense loaded as in the IP"]
     for tap in range(TAPS):
         invert = "vdd" if tap % 2 else "0"
-        lines += [
-            f"xbuf{tap} tap{tap} ph{tap} sense{tap} {invert} vdd 0 phase_buffer",
-            f"cload{tap} ph{tap} 0 {PHASE_LOAD}",
-            f"xsense_n{tap} 0 sense{tap} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            f"xsense_p{tap} vdd sense{tap} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
-            "pd=2.58 ps=2.58",
-        ]
+        lines += [f"xbuf{tap} tap{tap} ph{tap} sense{tap} {invert} vdd 0 phase_buffer",
+                  f"cload{tap} ph{tap} 0 {PHASE_LOAD}"]
+        lines += sense_load(tap, detector)
     saved = SAVED + (DETECTOR_SAVED if detector else [])
     lines += [
         "",
@@ -162,7 +178,6 @@ class CoarsePath:
             self.spice.command(command)
         self.spice.sync()
         self.runs = 0
-        self.capture_periods = 3
 
     def source(self, name, points):
         values = " ".join(f"{value:.6g}" for point in points for value in point)
@@ -228,13 +243,13 @@ def line_delay(table, half):
 
 
 # Line delay at one code and trim, from an empty line
-def probe_delay(path, code, trim, guess):
+def probe_delay(path, code, trim, guess, step=DELAY_STEP):
     """One pulse down the line, four stages wide so that slow edges keep their full swing"""
     path.set_code(code, trim)
     width = max(PROBE_WIDTH, guess / 4)
     path.set_reference(PROBE_START, width, LONGEST_RUN)
     stop = PROBE_START + width + 1.6 * guess + 0.5e-9
-    table = path.start(min(stop, LONGEST_RUN), DELAY_STEP, LONGEST_RUN)
+    table = path.start(min(stop, LONGEST_RUN), step, LONGEST_RUN)
     delay, complete = line_delay(table, path.half)
     while not complete and stop < LONGEST_RUN:
         stop = min(stop + 8e-9, LONGEST_RUN)
@@ -284,30 +299,36 @@ def settling(path):
 
 
 # Span, steps and trim at one corner
-def corner_figures(path, begun):
+def corner_figures(path):
     delays = [None] * CODES
     guess = 3e-9
     for code in range(CODES - 1, -1, -1):
-        delays[code] = probe_delay(path, code, 0, guess)
+        delays[code] = probe_delay(path, code, 0, guess, RATIO_STEP)
         guess = delays[code]
         progress(f"code {code:2d}, trim 0: line delay {delays[code] * 1e9:.3f} ns")
+
+    # span and trim with the fine step
+    span = {}
     trimmed = {}
     for code in (CODES - 1, 0):
+        span[code] = probe_delay(path, code, 0, delays[code])
         trimmed[code] = probe_delay(path, code, TRIM_FULL, 3 * delays[code])
-        progress(f"code {code:2d}, trim {TRIM_FULL}: line delay {trimmed[code] * 1e9:.3f} ns")
+        progress(f"code {code:2d}: line delay {span[code] * 1e9:.3f} ns at trim 0, "
+                 f"{trimmed[code] * 1e9:.3f} ns at trim {TRIM_FULL}")
+
     largest, largest_code = verdicts.largest_step(delays)
     smallest, smallest_code = verdicts.smallest_step(delays)
     settle, step = settling(path)
 
-    print(f"delay_top_ns = {delays[CODES - 1] * 1e9:.4g}")
-    print(f"delay_bottom_ns = {delays[0] * 1e9:.4g}")
+    print(f"delay_top_ns = {span[CODES - 1] * 1e9:.4g}")
+    print(f"delay_bottom_ns = {span[0] * 1e9:.4g}")
     for code in range(CODES):
         print(f"delay_code{code:02d}_ns = {delays[code] * 1e9:.4g}")
     print(f"step_ratio_max = {largest:.4g}")
     print(f"step_ratio_max_code = {largest_code}")
     print(f"step_ratio_min = {smallest:.4g}")
-    print(f"trim_ratio_top = {trimmed[CODES - 1] / delays[CODES - 1]:.4g}")
-    print(f"trim_ratio_bottom = {trimmed[0] / delays[0]:.4g}")
+    print(f"trim_ratio_top = {trimmed[CODES - 1] / span[CODES - 1]:.4g}")
+    print(f"trim_ratio_bottom = {trimmed[0] / span[0]:.4g}")
     print(f"dac_settle_ns = {settle * 1e9:.4g}")
     print(f"dac_settle_from_code = {step[0]}")
     print(f"dac_settle_to_code = {step[1]}")
@@ -316,24 +337,18 @@ def corner_figures(path, begun):
 # Registered verdict at one code and trim, from an empty line
 def read_detector(path, code, trim, period):
     """The divider is released so that clk_q first rises three periods after the reference's first falling
-    edge, and that one capture is read. The line's input gate wakes in either state, so the line starts
-    with that falling edge or with the rising edge half a period later; in the second case the capture is
-    moved a period later, to leave the line as long as in the first."""
+    edge, two and a half after the line's first rising edge, and that one capture is read. The line's input
+    gate wakes in either state, so the line may also start with that falling edge, which the samplers and
+    valid do not use."""
     path.set_code(code, trim)
     first_fall = PROBE_START
     path.set_reference(first_fall, period / 2, period)
     path.source("clear", [(0, 0), (first_fall / 2, 0), (first_fall / 2 + 50e-12, path.vdd)])
-    while True:
-        capture = first_fall + path.capture_periods * period
-        release = capture - 1.75 * period
-        path.source("rst_n", [(0, 0), (release, 0), (release + 50e-12, path.vdd)])
-        stop = capture + max(0.3 * period, 0.6e-9)
-        table = path.run(stop, period / VERDICT_STEPS)
-        starts_high = measure.signal(table, "v(tap0)")[0] > path.half
-        if starts_high or path.capture_periods > 3:
-            break
-        progress("the line starts with a rising edge; captures move one period later")
-        path.capture_periods = 4
+    capture = first_fall + 3 * period
+    release = capture - 1.75 * period
+    path.source("rst_n", [(0, 0), (release, 0), (release + 50e-12, path.vdd)])
+    stop = capture + max(0.3 * period, 0.6e-9)
+    table = path.run(stop, period / VERDICT_STEPS)
 
     # check the single capture
     clocks = edge_times(table, "v(clk_q)", path.half, "rise")
@@ -414,7 +429,7 @@ def main(begun):
         if fref:
             frequency_figures(path, float(fref))
         else:
-            corner_figures(path, begun)
+            corner_figures(path)
     finally:
         path.close()
     progress(f"{path.runs} transients")
