@@ -139,15 +139,18 @@ class Deck:
         data = self.workdir / f"{self.name}_ramp.txt"
         data.unlink(missing_ok=True)
         low, high = grid[0], grid[-1]
-        self.spice.command(f"alter @{source}[pwl] = [ 0 {low} {span} {high} {2 * span} {low} ]")
-        self.run([f"tran {span / RAMP_STEPS} {2 * span}", f"wrdata {data.name} {vector}"], [])
+        # Hold the start for a while, so the deck's initial condition on vlf has died out.
+        settle = span / 20
+        top, end = settle + span, settle + 2 * span
+        self.spice.command(f"alter @{source}[pwl] = [ 0 {low} {settle} {low} {top} {high} {end} {low} ]")
+        self.run([f"tran {span / RAMP_STEPS} {end}", f"wrdata {data.name} {vector}"], [])
         table = measure.read_wrdata(data)
         axis, values = table["time"], table[table_key(table, vector)]
-        if axis[-1] < 2 * span * 0.999:
+        if axis[-1] < end * 0.999:
             raise BenchError(f"{self.name}: the ramp of {source} stopped at {axis[-1]:.3e} s")
-        rising_time = [span * (voltage - low) / (high - low) for voltage in grid]
+        rising_time = [settle + span * (voltage - low) / (high - low) for voltage in grid]
         upward = [float(np.interp(moment, axis, values)) for moment in rising_time]
-        downward = [float(np.interp(2 * span - moment, axis, values)) for moment in rising_time]
+        downward = [float(np.interp(settle + end - moment, axis, values)) for moment in rising_time]
         return [0.5 * (up + down) for up, down in zip(upward, downward)]
 
     def hold(self, source, voltage):
@@ -312,7 +315,7 @@ class ControlDeck(Deck):
             before = self.vdd * ((15 >> (3 - index)) & 1)
             after = self.vdd * ((14 >> (3 - index)) & 1)
             self.spice.command(f"alter @vd_{name}[pulse] = [ {before} {after} {step_time} 50p 50p 1 2 ]")
-        table = self.waveform([f"tran 10p {stop}"], ["v(vctrl)", "v(code0)"])
+        table = self.waveform([f"tran 20p {stop}"], ["v(vctrl)", "v(code0)"])
         return table["time"], measure.signal(table, "v(vctrl)"), step_time
 
     # Buffer charge of vlf from 0.4 V to level 15, vlf free
@@ -322,7 +325,7 @@ class ControlDeck(Deck):
         vdd = self.vdd
         self.spice.command(f"alter @vd_dac_charge[pulse] = [ 0 {vdd} {step_time} 50p 50p 1 2 ]")
         self.spice.command("alter rforce = 1e12")
-        table = self.waveform([f"tran 50p {CHARGE_STOP}"], ["v(vlf)", "v(vctrl)"])
+        table = self.waveform([f"tran 100p {CHARGE_STOP}"], ["v(vlf)", "v(vctrl)"])
         self.spice.command("alter rforce = 1")
         self.idle()
         return table["time"], measure.signal(table, "v(vlf)"), step_time
@@ -403,11 +406,13 @@ class DetectorDeck(Deck):
                      "scale0": "scale0", "en": "pump_en", "vlf": "vlf", "nbias": "nbias", "pbias": "pbias",
                      "vdd": "vdd", "vss": "0"}
         lines = [
-            "* both inputs from one source through 50 ohm and kit buffers",
-            f"vclock clock_src 0 pulse(0 {vdd} 1n 100p 100p {PFD_PERIOD / 2 - 100e-12} {PFD_PERIOD})",
-            "rclock clock_src clock_pad 50",
-            "xbuf_ref clock_pad 0 0 vddb vddb pfd_ref sky130_fd_sc_hd__buf_2",
-            "xbuf_fb clock_pad 0 0 vddb vddb pfd_fb sky130_fd_sc_hd__buf_2",
+            "* each input from its own source through 50 ohm and a kit buffer",
+            f"vclock_ref ref_src 0 {self.clock(0.0)}",
+            "rclock_ref ref_src ref_pad 50",
+            "xbuf_ref ref_pad 0 0 vddb vddb pfd_ref sky130_fd_sc_hd__buf_2",
+            f"vclock_fb fb_src 0 {self.clock(0.0)}",
+            "rclock_fb fb_src fb_pad 50",
+            "xbuf_fb fb_pad 0 0 vddb vddb pfd_fb sky130_fd_sc_hd__buf_2",
         ]
         lines += digital_sources(["pump_en", "scale1", "scale0", "line_gate", "pd_mask"])
         lines += [
@@ -428,9 +433,13 @@ class DetectorDeck(Deck):
         ]
         return lines
 
-    # Pulse widths and net charge for coincident edges, scale code 2
-    def equal_pulses(self, cycles=OFFSET_CYCLES + 3):
+    def clock(self, lag):
+        return f"pulse(0 {self.vdd} {1e-9 + lag} 100p 100p {PFD_PERIOD / 2 - 100e-12} {PFD_PERIOD})"
+
+    # Pulse widths and net charge a cycle with fb lagging ref, scale code 2
+    def pulses(self, lag=0.0, cycles=OFFSET_CYCLES + 3):
         self.set_levels(pump_en=1, scale1=1, scale0=0, line_gate=0, pd_mask=0)
+        self.spice.command(f"alter @vclock_fb[pulse] = [ {self.clock(lag)[6:-1]} ]")
         begin = 1e-9 + 2 * PFD_PERIOD - PFD_PERIOD / 4
         end = begin + OFFSET_CYCLES * PFD_PERIOD
         table = self.waveform([f"tran 10p {1e-9 + cycles * PFD_PERIOD}"], ["v(up)", "v(dn)", "i(vsense)"])

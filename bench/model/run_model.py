@@ -29,6 +29,7 @@ MID_FREQUENCY = 3e8
 RELOCK_SCENARIOS = ["held", "kept_slow", "kept_fast", "edge_low", "edge_high"]
 RELOCK_FREQUENCIES = [2e8, 3e8, 4e8]
 STEP_PS = 200.0
+PULSE_LAG = 100e-12
 SEED = 1
 SWEEP_STEP = 0.05
 LINE_POINTS = [1.4, 1.2, 1.0] + [round(0.9 - 0.05 * k, 3) for k in range(11)]
@@ -38,8 +39,8 @@ VCTRL_MARGIN = 0.4
 BANDWIDTH_TARGET = 0.045
 BANDWIDTH_LIMIT = 0.1
 AGREE_MAX_CYCLES = 40
-AGREE_CHUNK = 8
-AGREE_MIN_CYCLES = 20
+AGREE_CHUNK = 5
+AGREE_MIN_CYCLES = 15
 AGREE_TAIL = 4
 AGREE_FLAT = 3.0
 AGREE_VECTORS = ["v(xip.tap0)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "v(xip.vlf)", "v(xip.up)",
@@ -128,9 +129,12 @@ def characterise(workdir, vdd):
     replica = float(np.interp(hold, sweep, currents[0]))
     detector = blocks.DetectorDeck(workdir, "detector", vdd, replica, hold)
     try:
-        up_width, down_width, offset = detector.equal_pulses()
+        up_width, down_width, offset = detector.pulses()
+        _, _, late = detector.pulses(PULSE_LAG)
+        _, _, early = detector.pulses(-PULSE_LAG)
     finally:
         detector.close()
+    figures["pulse_gain"] = ((late - offset) / PULSE_LAG, (offset - early) / PULSE_LAG)
     figures["pfd_reset"] = 0.5 * (up_width + down_width)
     figures["pump_offset"] = offset
     figures["offset_hold"] = hold
@@ -168,8 +172,21 @@ def fit(figures, corner, vdd):
             if VCTRL_MARGIN <= voltage <= vdd - VCTRL_MARGIN and abs(value) > abs(leak):
                 leak = value
 
+    # Scale the pump's dc rows to the charge that a pulse of extra width delivers at the 300 MHz lock point.
+    # Both rows take the mean ratio, because the charge of equal pulses is already in PUMP_OFFSET and unequal
+    # ratios would count it again over the reset overlap.
+    hold = figures["offset_hold"]
+    dc = {direction: float(np.interp(hold, grid, figures["pump"][(2, direction)])) for direction in ("up", "dn")}
+    ratios = {"up": figures["pulse_gain"][0] / dc["up"], "dn": figures["pulse_gain"][1] / dc["dn"]}
+    for direction, value in ratios.items():
+        if not 0.3 < value < 3:
+            raise BenchError(f"the {direction} charge of a longer pulse is {value:.2f} times the dc current, "
+                             "so the pulse measurement is not trusted")
+        print(f"fit_pulse_ratio_{direction} = {value:.4f}")
+    ratio = 0.5 * (ratios["up"] + ratios["dn"])
+    pump = {key: [ratio * value for value in row] for key, row in figures["pump"].items()}
+
     hand = HAND_CORNERS[corner]
-    pump = figures["pump"]
     values = {
         "PARAMS_CORNER": f'"{corner}"',
         "PARAMS_SOURCE": '"fitted by bench model from block simulations at this corner (schematic); window edges '
@@ -206,7 +223,6 @@ def fit(figures, corner, vdd):
                  "PUMP_OFFSET", "PFD_RESET", "C_FILTER", "C_VCTRL", "INPUT_DELAY"):
         print(f"fit_{name.lower()} = {float(values[name]):.4g}")
     print(f"fit_trim_check_pct = {100 * worst_check:.2f}")
-    hold = figures["offset_hold"]
     pulse_current = 0.5 * (np.interp(hold, grid, pump[(2, "up")]) + np.interp(hold, grid, pump[(2, "dn")]))
     print(f"fit_pump_offset_ps = {figures['pump_offset'] / pulse_current * 1e12:.2f}")
     return values, fitted
@@ -416,6 +432,7 @@ def transistor_step(workdir, vdd, fitted, code, trim, period):
             if step_done(errors) or horizon >= stop_time:
                 break
             horizon = min(horizon + AGREE_CHUNK * period, stop_time)
+            spice.command("delete all")
             spice.command(f"stop when time > {horizon}")
             spice.command("resume")
     finally:
@@ -437,9 +454,10 @@ def step_errors(path, period, vdd):
     launch = launch[launch > pump_on[-1]]
     arrive = arrive[arrive > pump_on[-1]]
     count = min(len(launch), len(arrive))
-    if count < 2:
+    if count < 3:
         return []
-    return list(blocks.measure.phase_errors(launch[:count], arrive[:count], period))
+    # The detector hides the first tap-0 edge after the line reopens, so its pair is never compared.
+    return list(blocks.measure.phase_errors(launch[:count], arrive[:count], period))[1:]
 
 
 # Settled once the last cycles move by less than the band
