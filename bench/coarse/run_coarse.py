@@ -31,6 +31,11 @@ SETTLE_STEP = 50e-12
 SETTLE_TOLERANCE = 5e-3
 VERDICT_STEPS = 100
 REFINE_STEPS = 2
+REFINE_TRIMS = 4
+
+# clk_q rises 0.6 ns after the reference's falling edge at ss_hot, and the register outputs settle 0.8 ns later.
+CAPTURE_WAIT = 1.4e-9
+REGISTER_WAIT = 0.8e-9
 
 # Device bypass moved no line delay by more than 0.1 ps and saves about a third of the time.
 BYPASS = "bypass=1"
@@ -347,12 +352,12 @@ def read_detector(path, code, trim, period):
     capture = first_fall + 3 * period
     release = capture - 1.75 * period
     path.source("rst_n", [(0, 0), (release, 0), (release + 50e-12, path.vdd)])
-    stop = capture + max(0.3 * period, 0.6e-9)
+    stop = capture + CAPTURE_WAIT
     table = path.run(stop, period / VERDICT_STEPS)
 
     # check the single capture
     clocks = edge_times(table, "v(clk_q)", path.half, "rise")
-    if len(clocks) != 1 or not capture < clocks[0] < stop - 0.2e-9:
+    if len(clocks) != 1 or not capture < clocks[0] < stop - REGISTER_WAIT:
         listed = ", ".join(f"{edge * 1e9:.3f}" for edge in clocks) or "none"
         raise BenchError(f"code {code} trim {trim}: clk_q rose at {listed} ns, expected once after "
                          f"{capture * 1e9:.3f} ns")
@@ -364,9 +369,12 @@ def read_detector(path, code, trim, period):
 
 # Trim search across one edge of the window
 def refine_edge(path, code, below, period):
-    """Binary search of the trim at a code whose trim 0 reads below; returns the points it adds"""
+    """Binary search of the trim at a code whose trim 0 reads below; returns the points it adds
+
+    Trim 4 already lengthens the line by more than a code step at every corner, so the search stays below it.
+    """
     added = []
-    low, high = 0, TRIM_FULL + 1
+    low, high = 0, REFINE_TRIMS
     for _ in range(REFINE_STEPS):
         trim = (low + high) // 2
         verdict, delay, _ = read_detector(path, code, trim, period)
