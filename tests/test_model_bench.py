@@ -220,6 +220,29 @@ def test_number_refuses_garbled_or_missing_figures():
         run_model.number(figures, "relock_path")
 
 
+# Triangle sweep cancels the charging current
+def test_triangle_mean_cancels_the_capacitive_current():
+    print("model bench: triangle sweep")
+    settle, span = 0.2e-6, 4e-6
+    axis = np.linspace(0, settle + 2 * span, 4001)
+    voltage = np.where(axis < settle, 0.0, np.where(axis < settle + span, 1.8 * (axis - settle) / span,
+                                                   1.8 * (settle + 2 * span - axis) / span))
+    slope = np.gradient(voltage, axis)
+    current = 20e-6 * voltage + 1e-12 * slope
+    grid = [0.0, 0.4, 0.9, 1.4, 1.8]
+    mean = blocks.triangle_mean(axis, current, grid, settle, span)
+    assert mean[1:-1] == pytest.approx([20e-6 * value for value in grid[1:-1]], abs=2e-8)
+    # the slope turns at both ends, so they may carry up to the charging current
+    charging = 1e-12 * 1.8 / span
+    assert abs(mean[0]) <= charging and abs(mean[-1] - 36e-6) <= charging
+    # the rising side alone would be off by the charging current
+    assert current[np.searchsorted(axis, settle + span / 2)] == pytest.approx(18e-6 + 0.45e-6, rel=1e-3)
+    with pytest.raises(blocks.BenchError):
+        blocks.triangle_mean(axis[:2000], current[:2000], grid, settle, span)
+    with pytest.raises(blocks.BenchError):
+        blocks.triangle_mean(axis, current, grid[::-1], settle, span)
+
+
 # Detector pulse widths, whatever level the output starts at
 def test_pulse_width_with_and_without_a_start_pulse():
     print("model bench: detector pulse widths")

@@ -148,10 +148,7 @@ class Deck:
         axis, values = table["time"], table[table_key(table, vector)]
         if axis[-1] < end * 0.999:
             raise BenchError(f"{self.name}: the ramp of {source} stopped at {axis[-1]:.3e} s")
-        rising_time = [settle + span * (voltage - low) / (high - low) for voltage in grid]
-        upward = [float(np.interp(moment, axis, values)) for moment in rising_time]
-        downward = [float(np.interp(settle + end - moment, axis, values)) for moment in rising_time]
-        return [0.5 * (up + down) for up, down in zip(upward, downward)]
+        return triangle_mean(axis, values, grid, settle, span)
 
     def hold(self, source, voltage):
         self.spice.command(f"alter @{source}[pwl] = [ 0 {voltage} 1 {voltage} ]")
@@ -454,6 +451,21 @@ class DetectorDeck(Deck):
         current = np.interp(window, axis, table["i(vsense)"])
         charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(window)))
         return widths[0], widths[1], -charge / OFFSET_CYCLES
+
+
+# Mean of a triangle sweep's rising and falling sides at each grid voltage, after a hold at its low end
+def triangle_mean(axis, values, grid, settle, span):
+    """The two ends, where the slope turns, may keep up to the charging current."""
+    low, high = grid[0], grid[-1]
+    if not high > low:
+        raise BenchError("the sweep grid must rise")
+    if axis[-1] < settle + 2 * span * 0.999:
+        raise BenchError(f"the sweep ends at {axis[-1]:.3e} s, before its falling side")
+    end = settle + 2 * span
+    rising_time = [settle + span * (voltage - low) / (high - low) for voltage in grid]
+    upward = [float(np.interp(moment, axis, values)) for moment in rising_time]
+    downward = [float(np.interp(settle + end - moment, axis, values)) for moment in rising_time]
+    return [0.5 * (up + down) for up, down in zip(upward, downward)]
 
 
 # Median width of the high pulses that start inside a window
