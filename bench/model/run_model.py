@@ -165,12 +165,13 @@ def fit(figures, corner, vdd):
     time_axis, wave, step_time = figures["charge"]
     charge = modelfit.charge_figures(time_axis, wave, step_time, figures["levels"][15], figures["c_total"])
 
-    # droop of the held node, worst over the working range of either pump state
+    # droop of the held node at the 300 MHz lock point, the larger of either pump state, because the loop
+    # and the held voltage stay near their lock points
     leak = 0.0
-    for name, (sweep, values) in figures["leakage"].items():
-        for voltage, value in zip(sweep, values):
-            if VCTRL_MARGIN <= voltage <= vdd - VCTRL_MARGIN and abs(value) > abs(leak):
-                leak = value
+    for name, (voltages, values) in figures["leakage"].items():
+        value = float(np.interp(figures["offset_hold"], voltages, values))
+        if abs(value) > abs(leak):
+            leak = value
 
     # Scale the pump's dc rows to the charge that a pulse of extra width delivers at the 300 MHz lock point.
     # Both rows take the mean ratio, because the charge of equal pulses is already in PUMP_OFFSET and unequal
