@@ -198,6 +198,15 @@ def test_charge_tail_of_first_order_step():
     assert figures["tau"] == pytest.approx(2e-9, rel=0.01)
 
 
+# End of the transistor step
+def test_step_done_needs_enough_flat_cycles():
+    decay = [140e-12 * 0.68 ** n - 55e-12 for n in range(run_model.AGREE_MIN_CYCLES + 2)]
+    assert run_model.step_done(decay)
+    assert not run_model.step_done(decay[:run_model.AGREE_MIN_CYCLES - 1])
+    still_moving = [140e-12 * 0.9 ** n for n in range(run_model.AGREE_MIN_CYCLES + 2)]
+    assert not run_model.step_done(still_moving)
+
+
 # Model run lines
 def test_parse_run_reads_figures_and_errors():
     figures, errors = run_model.parse_run((CASES / "step_run.txt").read_text())

@@ -461,7 +461,7 @@ def step_errors(path, period, vdd):
     return list(blocks.measure.phase_errors(launch[:count], arrive[:count], period))[1:]
 
 
-# Settled once the last cycles move by less than the band
+# Settled once the last cycles move by less than a few picoseconds
 def step_done(errors):
     if len(errors) < AGREE_MIN_CYCLES:
         return False
