@@ -35,7 +35,8 @@ let clk_q_period_ns = clk_q_period * 1e9
 echo "clk_q_period_ns = $&clk_q_period_ns"
 
 * Path delays around 50 ns
-meas tran ref_line_delay trig v(ref) val=$&half rise=20 targ v(ref_line) val=$&half rise=20
+* The retiming flop's state at the operating point can hide the first pulse, so the edges are counted from 45 ns.
+meas tran ref_line_delay trig v(ref) val=$&half td=45n rise=1 targ v(ref_line) val=$&half td=45n rise=1
 let ref_line_delay_ps = ref_line_delay * 1e12
 echo "ref_line_delay_ps = $&ref_line_delay_ps"
 
