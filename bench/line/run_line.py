@@ -17,6 +17,8 @@ from measure import MeasureError  # noqa: E402
 from spicebench import BenchError, Ngspice, header_lines, need_env, reporter  # noqa: E402
 
 LOCK_ERRORS = (5e-12, -5e-12)
+# Hold the falling-edge chain from tap 0 to tap 16, because the PFD acts on the rising edge of sense.
+LOCK_EDGE = "fall"
 CYCLES = 6
 MEASURED_CYCLES = 2
 STEPS_PER_CYCLE = 500
@@ -119,7 +121,7 @@ class Line:
             for edge in measure.EDGES:
                 times = measure.crossings(table["time"], wave, level, edge)
                 edges[name, edge] = times
-        delay = line_figures.line_delay(edges["tap0", "fall"], edges["tap16", "fall"], MEASURED_CYCLES)
+        delay = line_figures.line_delay(edges["tap0", LOCK_EDGE], edges["tap16", LOCK_EDGE], MEASURED_CYCLES)
         return delay, (edges, start)
 
     def close(self):
