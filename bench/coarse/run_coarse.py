@@ -37,8 +37,9 @@ REFINE_TRIMS = 4
 CAPTURE_WAIT = 1.4e-9
 REGISTER_WAIT = 0.8e-9
 
-# Device bypass moved no line delay by more than 0.1 ps and saves about a third of the time.
-BYPASS = "bypass=1"
+# Device bypass stays off. It saved a third of the time, but each run's operating point starts from the last
+# run's solution, and with bypass it left vctrl off its DAC level at some codes at ff_cold.
+BYPASS = "bypass=0"
 
 # Bench nets that the blocks' ports connect to; a port missing here fails the bench
 NETS = {
@@ -150,6 +151,12 @@ def coarse_deck(path, ports, detector):
         lines += sense_load(tap, detector)
     saved = SAVED + (DETECTOR_SAVED if detector else [])
     lines += [
+        "",
+        "* held loop capacitor",
+        "* The capacitor keeps its charge through the search. Its node has no DC path with S_lf open, so the",
+        "* operating point would otherwise give it any voltage, even one past the rails that opens S_lf.",
+        "vhold vlf_hold 0 {vdd/2}",
+        "rhold vlf_hold vlf 100meg",
         "",
         "* pump input stand-in on the line's current copy",
         "xicp icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
