@@ -134,6 +134,14 @@ def test_settle_cycles_refuse_bad_input():
         modelfit.settle_cycles([200.0, 100.0, 50.0, 0.0, 0.0, 80.0], 200.0, tail=2)
 
 
+def test_step_size_from_first_to_final():
+    errors = [-57.0 + 262.0 * 0.7 ** n for n in range(40)]
+    assert modelfit.step_size(errors, tail=4) == pytest.approx(262.0, abs=1e-3)
+    assert modelfit.step_size([-value for value in errors]) == pytest.approx(-262.0, abs=1e-3)
+    with pytest.raises(FitError):
+        modelfit.step_size([1.0, 2.0], tail=2)
+
+
 def test_settling_error_both_orders():
     assert modelfit.settling_error_pct(9, 10) == pytest.approx(10.0)
     assert modelfit.settling_error_pct(11, 10) == pytest.approx(10.0)

@@ -153,6 +153,14 @@ def settle_cycles(errors, step, share=0.1, tail=1):
     return settled
 
 
+# Step that a loop removes, from its first error to its final one
+def step_size(errors, tail=1):
+    errors = as_array(errors, "errors")
+    if not isinstance(tail, int) or not 1 <= tail < errors.size:
+        raise FitError(f"tail must be an integer from 1 to {errors.size - 1}, got {tail!r}")
+    return float(errors[0] - np.mean(errors[-tail:]))
+
+
 def settling_error_pct(model_cycles, transistor_cycles):
     for value, name in ((model_cycles, "model cycles"), (transistor_cycles, "transistor cycles")):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:

@@ -477,17 +477,21 @@ def agree(workdir, image, fitted, vdd):
     passed, _, model_errors = run_model(workdir, image, "step", MID_FREQUENCY, [f"+step_ps={STEP_PS:g}"])
     if not passed or not model_errors:
         raise BenchError("the model's phase step at 300 MHz did not settle")
-    model_cycles = modelfit.settle_cycles(model_errors, STEP_PS, tail=AGREE_TAIL)
+    # Both counts take the band from the step each loop removes, because a static error moves the final value.
+    model_step = modelfit.step_size(model_errors, AGREE_TAIL)
+    model_cycles = modelfit.settle_cycles(model_errors, model_step, tail=AGREE_TAIL)
 
     errors = transistor_step(workdir, vdd, fitted, code, trim, 1.0 / MID_FREQUENCY)
     picoseconds = [error * 1e12 for error in errors]
     for cycle, value in enumerate(picoseconds):
         progress(f"cycle {cycle:2d}: transistor {value:8.2f} ps, model "
                  f"{model_errors[cycle] if cycle < len(model_errors) else float('nan'):8.2f} ps")
-    transistor_cycles = modelfit.settle_cycles(picoseconds, picoseconds[0] - picoseconds[-1], tail=AGREE_TAIL)
+    transistor_step = modelfit.step_size(picoseconds, AGREE_TAIL)
+    transistor_cycles = modelfit.settle_cycles(picoseconds, transistor_step, tail=AGREE_TAIL)
     print(f"model_settle_cycles = {model_cycles}")
     print(f"transistor_settle_cycles = {transistor_cycles}")
-    print(f"transistor_step_ps = {picoseconds[0] - picoseconds[-1]:.1f}")
+    print(f"model_step_ps = {model_step:.1f}")
+    print(f"transistor_step_ps = {transistor_step:.1f}")
     print(f"transistor_beta = {modelfit.beta_from_decay(picoseconds):.4f}")
     print(f"model_beta = {modelfit.beta_from_decay(model_errors):.4f}")
     print(f"settling_error_pct = {modelfit.settling_error_pct(model_cycles, transistor_cycles):.1f}")
