@@ -486,12 +486,12 @@ def agree(workdir, image, fitted, vdd):
     for cycle, value in enumerate(picoseconds):
         progress(f"cycle {cycle:2d}: transistor {value:8.2f} ps, model "
                  f"{model_errors[cycle] if cycle < len(model_errors) else float('nan'):8.2f} ps")
-    transistor_step = modelfit.step_size(picoseconds, AGREE_TAIL)
-    transistor_cycles = modelfit.settle_cycles(picoseconds, transistor_step, tail=AGREE_TAIL)
+    removed = modelfit.step_size(picoseconds, AGREE_TAIL)
+    transistor_cycles = modelfit.settle_cycles(picoseconds, removed, tail=AGREE_TAIL)
     print(f"model_settle_cycles = {model_cycles}")
     print(f"transistor_settle_cycles = {transistor_cycles}")
     print(f"model_step_ps = {model_step:.1f}")
-    print(f"transistor_step_ps = {transistor_step:.1f}")
+    print(f"transistor_step_ps = {removed:.1f}")
     print(f"transistor_beta = {modelfit.beta_from_decay(picoseconds):.4f}")
     print(f"model_beta = {modelfit.beta_from_decay(model_errors):.4f}")
     print(f"settling_error_pct = {modelfit.settling_error_pct(model_cycles, transistor_cycles):.1f}")
