@@ -30,15 +30,15 @@ SETTLE_DWELL = 6e-9
 SETTLE_STEP = 50e-12
 SETTLE_TOLERANCE = 5e-3
 VERDICT_STEPS = 100
-REFINE_STEPS = 2
+REFINE_STEPS = 1
 REFINE_TRIMS = 4
 
 # clk_q rises 0.6 ns after the reference's falling edge at ss_hot, and the register outputs settle 0.8 ns later.
 CAPTURE_WAIT = 1.4e-9
 REGISTER_WAIT = 0.8e-9
 
-# Device bypass stays off. It saved a third of the time, but each run's operating point starts from the last
-# run's solution, and with bypass it left vctrl off its DAC level at some codes at ff_cold.
+# Device bypass stays off. It saved a third of the time, but with it the line ran fast at some codes at ff_cold
+# in a sweep of all codes, even with each operating point solved without bypass first.
 BYPASS = "bypass=0"
 
 # Bench nets that the blocks' ports connect to; a port missing here fails the bench
@@ -212,10 +212,13 @@ class CoarsePath:
         self.spice.command(f"alter @vref[pulse] = [ {self.vdd} 0 {first_fall} {EDGE} {EDGE} "
                            f"{width - EDGE} {period} ]")
 
-    def start(self, stop, step, longest):
-        """A transient that pauses at stop, so that resume can extend it"""
+    def clear(self):
         self.spice.command("destroy all")
         self.spice.command("delete all")
+
+    def start(self, stop, step, longest):
+        """A transient that pauses at stop, so that resume can extend it"""
+        self.clear()
         self.spice.command(f"stop when time > {stop}")
         self.spice.command(f"tran {step} {longest} 0 {step}")
         self.runs += 1
@@ -228,8 +231,7 @@ class CoarsePath:
         return self.table()
 
     def run(self, length, step):
-        self.spice.command("destroy all")
-        self.spice.command("delete all")
+        self.clear()
         self.spice.command(f"tran {step} {length} 0 {step}")
         self.runs += 1
         return self.table()
