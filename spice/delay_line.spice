@@ -33,7 +33,7 @@ xpd2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4
 cw_vbp vbp vss 4f $ wire estimate along the line
 
 * copy the stage current for the pump
-xnicp icp_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets 10 uA at the typical 300 MHz lock, long because 0.42 is the narrowest
+xnicp icp_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets 10 uA at the typical 300 MHz lock, long because 0.42 is the narrowest
 cw_icp_ref icp_ref vss 1f $ wire estimate
 
 * shape the input edge with a starved pre-stage
