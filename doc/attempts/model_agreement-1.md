@@ -5,8 +5,8 @@ at 300 MHz. The first version of the agree bench fitted the model from the block
 the pump the dc currents of its up and down sweeps, and counted the transistor's cycles from the first tap-0
 edge after the line reopened.
 
-The run was `signoff sim signoff/ovalock.toml agree --corner tt` with the bench of commit 92aa11c (schematic
-blocks as in the tree at that time, model fitted in the same run).
+The run was `signoff sim signoff/ovalock.toml agree --corner tt` with the bench of commit 30150c0 and the fix of
+its repeated stop that landed in c84ae08 (schematic blocks of that tree, model fitted in the same run).
 
 | Figure | Model | Transistors |
 |---|---|---|
