@@ -96,14 +96,17 @@ XMMP15 level15 sel_low3_n group3 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2
 
 * Second rank onto vctrl
 * The second rank doubles as the switch onto vctrl, so the line sees two switches in series.
+* In fine lock the string floats at vdd, so each pfet sits at zero gate drive with vdd on its source. Its
+* leakage flows straight into vctrl, which the pump must cancel every cycle. The pfets are therefore standard
+* vt at 0.35 um, which leak 0.1 nA at ss_hot against 0.43 uA for lvt, and vctrl still settles in 2.3 ns.
 XMDN0 group0 drv_high0 vctrl vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ with the string and first rank, under 4 kohm
-XMDP0 group0 drv_high0_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ with the string and first rank, under 4 kohm
+XMDP0 group0 drv_high0_n vctrl vdd sky130_fd_pr__pfet_01v8 W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ standard vt, since an lvt device leaks 0.1 uA into vctrl at ss_hot
 XMDN1 group1 drv_high1 vctrl vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ with the string and first rank, under 4 kohm
-XMDP1 group1 drv_high1_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ with the string and first rank, under 4 kohm
+XMDP1 group1 drv_high1_n vctrl vdd sky130_fd_pr__pfet_01v8 W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ standard vt, since an lvt device leaks 0.1 uA into vctrl at ss_hot
 XMDN2 group2 drv_high2 vctrl vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ with the string and first rank, under 4 kohm
-XMDP2 group2 drv_high2_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ with the string and first rank, under 4 kohm
+XMDP2 group2 drv_high2_n vctrl vdd sky130_fd_pr__pfet_01v8 W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ standard vt, since an lvt device leaks 0.1 uA into vctrl at ss_hot
 XMDN3 group3 drv_high3 vctrl vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ with the string and first rank, under 4 kohm
-XMDP3 group3 drv_high3_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ with the string and first rank, under 4 kohm
+XMDP3 group3 drv_high3_n vctrl vdd sky130_fd_pr__pfet_01v8 W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ standard vt, since an lvt device leaks 0.1 uA into vctrl at ss_hot
 
 * Second rank to the buffers
 XMGN0 group0 sel_high0 selected vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
