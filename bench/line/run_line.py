@@ -61,21 +61,23 @@ def line_deck(path, period, vdd):
         f"xline in vctrl ibias_line trim trim trim {taps} icp_ref vdd 0 delay_line",
         "",
         "* one buffer on every tap, odd taps inverting",
-        "* Each sense carries the PFD's input pair, a range-detector input and its wire, as in the IP.",
+        "* Each sense carries the PFD input pair and detector inverter, or their dummy, and a sampler input,",
+        "* as in the IP. Only sense0 and sense16 carry the top's wire estimate there.",
     ]
     for k in range(TAPS):
         invert = "vdd" if k % 2 else "0"
         lines += [
             f"xbuf{k} tap{k} out{k} sense{k} {invert} vdd 0 phase_buffer",
             f"cout{k} out{k} 0 {PHASE_LOAD}",
-            f"xpfd_n{k} 0 sense{k} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            f"xpfd_p{k} vdd sense{k} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            f"xpfd_n{k} 0 sense{k} 0 0 sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 ad=0.4582 as=0.4582 pd=3.74 ps=3.74",
+            f"xpfd_p{k} vdd sense{k} vdd vdd sky130_fd_pr__pfet_01v8 w=2.58 l=0.15 ad=0.7482 as=0.7482 pd=5.74 ps=5.74",
             f"xrange_n{k} range{k} sense{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
             "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
             f"xrange_p{k} range{k} sense{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 "
             "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-            f"cwire{k} sense{k} 0 3f",
         ]
+        if k in (0, STAGES):
+            lines.append(f"cwire{k} sense{k} 0 3f")
     lines += [
         "",
         ".save " + " ".join(tap_names() + output_names()),
