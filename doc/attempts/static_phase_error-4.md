@@ -1,0 +1,32 @@
+# static_phase_error, attempt 4
+
+The loop at ss_hot and 200 MHz held -190 ps from both starts, with a down pulse of 532 ps against an up pulse of
+357 ps, so a steady current charged vlf and vctrl between the pulses. The idle current bench holds vctrl at 0.5
+to 1.3 V with every block that touches vlf or vctrl in its fine-lock state (filter connected, DAC off, pump on
+with no pulses) and reads the current that each block puts into the node (schematic, `ngspice -b` on
+bench/blocks/idle_leak.sp with the corner's model includes):
+
+| Corner | Line | Pump | Filter | DAC, lvt second rank | DAC, standard-vt second rank |
+|---|---|---|---|---|---|
+| tt | 0 nA | 0.002 nA | 0.002 nA | 37.1 nA | 0.07 nA |
+| ss_hot | 0 nA | 0.08 nA | 0.02 nA | 592 nA | 4.2 nA |
+| ff_cold | 0 nA | 0.003 nA | 0.002 nA | 4.3 nA | 0.01 nA |
+
+In fine lock the DAC string is off and floats at vdd, so the four pfets of the second rank sit at zero gate drive
+with vdd on the string side and vctrl on the other. As lvt devices they leaked 0.43 uA into vctrl at 0.9 V at
+ss_hot, which over a 5 ns period is the charge of the 175 ps difference of the pulses at the pump current there.
+Removing the pfets from the deck removed the current, and removing the nfets changed nothing. The pfets became
+standard vt at the same size (pfet_01v8, 12/0.35). What is left at ss_hot is 4 nA from the buffers' output
+switches onto vlf, worth about 2 ps at 200 MHz.
+
+Runs (schematic):
+
+| Run | lvt second rank | Standard-vt second rank |
+|---|---|---|
+| loop, ss_hot, 200 MHz, landing / late start | -190 / -190 ps, stuck | settled in 12 / 12 cycles, static 15.4 / 8.2 ps |
+| coarse, ss_hot, dac_settle_ns | 2.0 ns | 2.30 ns |
+
+The loop run is `signoff sim signoff/ovalock.toml loop --corner ss_hot --at fref=2e8` (419 s, 12.05 CPU-minutes,
+jitter 5.0 ps p-p, drift 0.98 ps a cycle, power 1.28 mW). The coarse bench kept its span of 1.719 to 5.812 ns
+at ss_hot. The change was kept. The ff_cold errors do not come
+from this current, which is 4.3 nA there.
