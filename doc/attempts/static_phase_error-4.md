@@ -28,5 +28,13 @@ Runs (schematic):
 
 The loop run is `signoff sim signoff/ovalock.toml loop --corner ss_hot --at fref=2e8` (419 s, 12.05 CPU-minutes,
 jitter 5.0 ps p-p, drift 0.98 ps a cycle, power 1.28 mW). The coarse bench kept its span of 1.719 to 5.812 ns
-at ss_hot. The change was kept. The ff_cold errors do not come
-from this current, which is 4.3 nA there.
+at ss_hot. The change was kept.
+
+The errors at ff_cold do not come from this current, which is 4.3 nA there before the change. At ff_cold and
+200 MHz (`signoff sim signoff/ovalock.toml loop --corner ff_cold --at fref=2e8`, with the change, 503 s, 14.29
+CPU-minutes) both starts settle, in 5 and 9 cycles, at 58.0 and 65.2 ps, with vlf at 0.592 V, an up pulse of
+about 265 ps and a down pulse of 210 ps. A transient of the detector and the pump alone at that point (equal
+pulses at 200 MHz from one source, the pump's reference current from the line held at 0.592 V, scale code of code
+4, vlf held at 0.592 V) leaves 0.62 fC of the down sign each cycle. Against the up current of 17.5 uA there, that
+is 36 ps of the 55 ps pulse difference. The rest of the error at ff_cold is the pulses' own net charge at low
+vlf and low pump current, which the earlier attempts on the pump did not remove.
