@@ -15,7 +15,10 @@ bench/blocks/idle_leak.sp with the corner's model includes):
 In fine lock the DAC string is off and floats at vdd, so the four pfets of the second rank sit at zero gate drive
 with vdd on the string side and vctrl on the other. As lvt devices they leaked 0.43 uA into vctrl at 0.9 V at
 ss_hot, which over a 5 ns period is the charge of the 175 ps difference of the pulses at the pump current there.
-Removing the pfets from the deck removed the current, and removing the nfets changed nothing. The pfets became
+Removing the pfets from the deck removed the current, and removing the nfets changed nothing. At the ss_hot
+lock point of 200 MHz (vctrl about 0.57 V, code 7) the leak is 0.57 uA and the up current 16.3 uA, so 5 ns of
+leak needs 175 ps more down pulse than up pulse, the whole difference seen in the loop. A transient of the
+detector and the pump alone there (equal pulses at 200 MHz, vlf held at 0.57 V) leaves only -0.002 fC a cycle. The pfets became
 standard vt at the same size (pfet_01v8, 12/0.35). What is left at ss_hot is 4 nA from the buffers' output
 switches onto vlf, worth about 2 ps at 200 MHz.
 
