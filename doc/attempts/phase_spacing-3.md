@@ -10,6 +10,7 @@ fall −1.4 ps, buffer forms +0.9 ps).
 |---|---|
 | `signoff sim signoff/ovalock.toml line --corner ss_hot --samples 0` | 5.35 ps |
 | `signoff sim signoff/ovalock.toml line --corner ss_hot -j 2`, 20 samples | 21.1 to 61.7 ps, all 20 outside |
+| the same after the bench took the rewired top's sense loads (nominal 20.0 ps) | 21.9 to 57.3 ps, all 20 outside |
 
 The worst pair is ph[0] to ph[1] in 10 of the 20 samples, for the reason given in attempt 2: the loop holds the
 falling-edge chain from tap 0 to tap 16, and ph[0] comes from the rising one. In the other samples the worst pair
@@ -20,6 +21,9 @@ buffer forms (−12.2 to +10.5 ps) follow the balance of nmos and pmos strength 
 The same design at tt and ff_cold, with the same 20 seeds, gave 27.4 to 88.5 ps and 33.3 to 108.7 ps, because
 the nominal alternation there is −10.7 and −18.4 ps at 400 MHz.
 
-The best figure is 21.1 ps (seed 9) and the worst 61.7 ps (seed 6). The row stays unmet. It needs the PFD to act
+The rewired top puts a 3 fF wire estimate on sense0 and sense16 only, so the buffer on tap 16 is slower than the
+others and ph[0] comes late, which raises the nominal figure from 5.35 to 20.0 ps at ph[0] to ph[1].
+
+The best figure is 21.1 ps (seed 9, first sense load) and the worst 61.7 ps (seed 6). The row stays unmet. It needs the PFD to act
 on the sense edge that follows the tap's rising edge, and a phase buffer whose two forms carry the same mix of
 nmos and pmos transitions, or one whose delay is short enough that their difference no longer matters.
