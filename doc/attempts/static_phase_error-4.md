@@ -41,3 +41,17 @@ pulses at 200 MHz from one source, the pump's reference current from the line he
 4, vlf held at 0.592 V) leaves 0.62 fC of the down sign each cycle. Against the up current of 17.5 uA there, that
 is 36 ps of the 55 ps pulse difference. The rest of the error at ff_cold is the pulses' own net charge at low
 vlf and low pump current, which the earlier attempts on the pump did not remove.
+
+Points rerun with the change (schematic, bench loop, `signoff sim signoff/ovalock.toml loop --corner C --at
+fref=F`, worse start):
+
+| Point | Settle | Static | Jitter p-p | Drift a cycle | Power | Spacing | Insertion | Run | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 200 MHz | 8 | 20.2 ps | 4.5 ps | 0.89 ps | 1.38 mW | 36.2 ps | 1.102 ns | 404 s | 11.4 min |
+| tt, 400 MHz | 9 | 7.8 ps | 3.6 ps | 0.69 ps | 2.74 mW | 13.0 ps | 0.732 ns | 293 s | 8.6 min |
+| ss_hot, 200 MHz | 12 | 15.4 ps | 5.0 ps | 0.98 ps | 1.28 mW | 43.0 ps | 1.204 ns | 419 s | 12.1 min |
+| ff_cold, 200 MHz | 9 | 65.2 ps | 4.6 ps | 0.92 ps | 1.50 mW | 51.3 ps | 1.012 ns | 503 s | 14.3 min |
+
+At tt and 200 MHz the error grew from the earlier 8.5 ps at most. The leak removed there was 37 nA, worth about
+7 ps at that pump current in the up direction, so it had partly hidden the pulses' own net charge. This was not
+checked further. The points at 300 MHz, at ss_hot and 400 MHz and at ff_cold and 400 MHz were not rerun.
