@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # Put the project's Python first, so the command benches run with its packages too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all loop test pytest logic-check signoff blocks cold-start behavioural plots clean
+.PHONY: all loop test pytest logic-check signoff blocks crossings cold-start behavioural plots clean
 
 all: loop
 
@@ -38,11 +38,24 @@ signoff: $(VENV)/ready
 	signoff run $(SIGNOFF_CONFIG)
 
 # Block benches at one corner
-BLOCK_BENCHES := line_fast line_curve phase_buffer bias_startup pfd_start pump_match dac_levels prd_window clock_input
+BLOCK_BENCHES := line_fast line_curve phase_buffer bias_startup pfd_start pump_match dac_levels prd_window clock_input idle_leak
 blocks: $(VENV)/ready
 	@for bench in $(BLOCK_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+# Block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold ff_hot tt_rc_high tt_rc_low
+CROSSING_BENCHES := line_fast phase_buffer pfd_start pump_match dac_levels prd_window clock_input bias_startup
+crossings: $(VENV)/ready
+	mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim bench/crossings/crossings.toml $$bench --corner $$corner > build/crossings/$${bench}_$$corner.log 2>&1 \
+	      || echo "$$bench failed at $$corner (build/crossings/$${bench}_$$corner.log)"; \
+	  done; \
 	done
 
 # Cold start on transistors
@@ -63,8 +76,9 @@ plots: $(VENV)/ready
 	  cp $(LINE_CURVE_RUN)/$$corner/run.log build/plots/line_curve_$$corner.log; \
 	done
 	$(PYTHON) scripts/plots.py tuning build/plots doc/img/tuning_curve.png
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --at fref=4e8
-	$(PYTHON) scripts/plots.py lock build/signoff/ovalock.sim.loop/spec/loop/tt_fref_400000000.0 doc/img/lock_transient.png
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt,ss_hot --at fref=4e8
+	$(PYTHON) scripts/plots.py lock build/signoff/ovalock.sim.loop/spec/loop/tt_fref_400000000.0 \
+	  build/signoff/ovalock.sim.loop/spec/loop/ss_hot_fref_400000000.0 doc/img/lock_transient.png --labels tt ss_hot
 
 clean:
 	rm -rf build

@@ -54,7 +54,7 @@ def tuning(runs, output):
     for frequency, style in ((200e6, ":"), (400e6, "--")):
         axis.axhline(1e9 / frequency, color="grey", linestyle=style, linewidth=0.8)
     axis.set_xlabel("vctrl (V)")
-    axis.set_ylabel("line delay, input to tap 16 (ns)")
+    axis.set_ylabel("line delay, tap 0 to tap 16 (ns)")
     axis.set_title("Delay line tuning, trim 0 (schematic, bench line_curve)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend()
@@ -71,7 +71,7 @@ def start_trace(path, period, vdd):
     if len(pump_on) == 0:
         raise measure.MeasureError(f"{path}: pump_on never rose")
     start = pump_on[-1]
-    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.ref_line)"), level, "rise")
+    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.tap0)"), level, "rise")
     arrive = measure.crossings(time_axis, measure.signal(table, "v(xip.tap16)"), level, "rise")
     launch = launch[launch > start]
     arrive = arrive[arrive > start]
@@ -81,25 +81,27 @@ def start_trace(path, period, vdd):
     return table, time_axis, start, cycles, errors
 
 
-def lock(run, output, period, vdd):
+def lock(runs, labels, output, period, vdd):
     plt = pyplot()
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for name in ("landing", "late"):
-        path = run / f"loop_{name}.txt"
-        table, time_axis, start, cycles, errors = start_trace(path, period, vdd)
-        upper.plot(cycles, errors * 1e12, marker=".", label=f"start {name}")
-        keep = time_axis >= start
-        lower.plot((time_axis[keep] - start) / period, measure.signal(table, "v(xip.vctrl)")[keep], label=name)
-        progress(f"{name}: {len(cycles)} cycles")
-    for limit in (-80, 80):
-        upper.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
-    upper.set_ylabel("line delay - T (ps)")
-    upper.set_title(f"Fine lock at {1e-6 / period:.0f} MHz, tt (transistors, bench loop)")
-    upper.legend()
-    upper.grid(True, linewidth=0.3)
-    lower.set_ylabel("vctrl (V)")
-    lower.set_xlabel("reference cycles from fine-lock start")
-    lower.grid(True, linewidth=0.3)
+    figure, axes = plt.subplots(2, len(runs), figsize=(5 * len(runs), 5), sharex=True, squeeze=False)
+    for column, (run, label) in enumerate(zip(runs, labels)):
+        upper, lower = axes[0][column], axes[1][column]
+        for name in ("landing", "late"):
+            path = run / f"loop_{name}.txt"
+            table, time_axis, start, cycles, errors = start_trace(path, period, vdd)
+            upper.plot(cycles, errors * 1e12, marker=".", label=f"start {name}")
+            keep = time_axis >= start
+            lower.plot((time_axis[keep] - start) / period, measure.signal(table, "v(xip.vctrl)")[keep], label=name)
+            progress(f"{label} {name}: {len(cycles)} cycles")
+        for limit in (-80, 80):
+            upper.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+        upper.set_ylabel("tap 0 to tap 16, minus T (ps)")
+        upper.set_title(f"Fine lock at {1e-6 / period:.0f} MHz, {label} (schematic, bench loop)")
+        upper.legend()
+        upper.grid(True, linewidth=0.3)
+        lower.set_ylabel("vctrl (V)")
+        lower.set_xlabel("reference cycles from fine-lock start")
+        lower.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -130,19 +132,26 @@ def cold(run, output, period, vdd, reset_release):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ovalock datasheet plots")
     parser.add_argument("kind", choices=("tuning", "lock", "cold"))
-    parser.add_argument("source", type=Path, help="folder of line_curve_CORNER.log for tuning, a loop run folder otherwise")
+    parser.add_argument("source", type=Path, nargs="+",
+                        help="folder of line_curve_CORNER.log for tuning, loop run folders otherwise")
     parser.add_argument("output", type=Path)
+    parser.add_argument("--labels", nargs="+", help="corner of each loop run folder")
     parser.add_argument("--fref", type=float, default=4e8)
     parser.add_argument("--vdd", type=float, default=1.8)
     arguments = parser.parse_args(argv)
     period = 1.0 / arguments.fref
     try:
-        if arguments.kind == "tuning":
-            tuning(arguments.source, arguments.output)
-        elif arguments.kind == "lock":
-            lock(arguments.source, arguments.output, period, arguments.vdd)
+        if arguments.kind == "lock":
+            labels = arguments.labels or ["tt"] * len(arguments.source)
+            if len(labels) != len(arguments.source):
+                raise measure.MeasureError("give one label for each loop run folder")
+            lock(arguments.source, labels, arguments.output, period, arguments.vdd)
+        elif len(arguments.source) != 1:
+            raise measure.MeasureError(f"{arguments.kind} takes one source folder")
+        elif arguments.kind == "tuning":
+            tuning(arguments.source[0], arguments.output)
         else:
-            cold(arguments.source, arguments.output, period, arguments.vdd, period + 0.3e-9)
+            cold(arguments.source[0], arguments.output, period, arguments.vdd, period + 0.3e-9)
     except measure.MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -87,8 +87,25 @@ xrange sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7 sense8 sense9 sen
 * estimated wiring of the top
 cw_vctrl vctrl vss 10f
 cw_vlf vlf vss 5f
+* Every sense carries the same wire as sense0 and sense16, so that no phase buffer's later stages see a lighter node
 cw_sense0 sense0 vss 3f
+cw_sense1 sense1 vss 3f
+cw_sense2 sense2 vss 3f
+cw_sense3 sense3 vss 3f
+cw_sense4 sense4 vss 3f
+cw_sense5 sense5 vss 3f
+cw_sense6 sense6 vss 3f
+cw_sense7 sense7 vss 3f
+cw_sense8 sense8 vss 3f
+cw_sense9 sense9 vss 3f
+cw_sense10 sense10 vss 3f
+cw_sense11 sense11 vss 3f
+cw_sense12 sense12 vss 3f
+cw_sense13 sense13 vss 3f
+cw_sense14 sense14 vss 3f
+cw_sense15 sense15 vss 3f
 cw_sense16 sense16 vss 3f
+cw_sense17 sense17 vss 3f
 cw_icp_ref icp_ref vss 3f
 cw_ph_launch ph_launch vss 1f
 cw_ph_dummy ph_dummy vss 1f

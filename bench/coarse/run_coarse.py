@@ -164,9 +164,10 @@ def coarse_deck(path, ports, detector):
         "* top-level wire estimates",
         "cw_vctrl vctrl 0 10f",
         "cw_vlf vlf 0 5f",
-        "cw_sense0 sense0 0 3f",
-        "cw_sense16 sense16 0 3f",
         "cw_icp_ref icp_ref 0 3f",
+    ]
+    lines += [f"cw_sense{tap} sense{tap} 0 3f" for tap in range(18)]
+    lines += [
         "",
         ".save " + " ".join(f"v({net})" for net in saved),
         f".options method=trap klu {BYPASS}",

@@ -62,7 +62,7 @@ def line_deck(path, period, vdd):
         "",
         "* one buffer on every tap, odd taps inverting",
         "* Each sense carries the PFD input pair and detector inverter, or their dummy, and a sampler input,",
-        "* as in the IP. Only sense0 and sense16 carry the top's wire estimate there.",
+        "* and the top's wire estimate, as in the IP.",
     ]
     for k in range(TAPS):
         invert = "vdd" if k % 2 else "0"
@@ -75,9 +75,8 @@ def line_deck(path, period, vdd):
             "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
             f"xrange_p{k} range{k} sense{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 "
             "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+            f"cwire{k} sense{k} 0 3f",
         ]
-        if k in (0, STAGES):
-            lines.append(f"cwire{k} sense{k} 0 3f")
     lines += [
         "",
         ".save " + " ".join(tap_names() + output_names()),

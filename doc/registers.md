@@ -23,7 +23,7 @@ Writing 1 to CONTROL[1] forgets the kept code, so the next enable or loss of loc
 
 DWELL sets how long each search, check and trim step waits before its verdict is taken. The verdict is the range detector's register captured one logic clock before the end of the dwell. Values below 2 act as 2. The default of 2 (8 reference cycles) needs a range detector that clears on the rising edge of detector_clear. Set DWELL to 3 if the detector clears for as long as detector_clear is high.
 
-CHARGE sets how long the DAC buffer charges the filter capacitor before the check. A value of 0 acts as 1.
+CHARGE sets how long the DAC buffer charges the filter capacitor before the check, and how long the precharge lasts that comes before each charge after a hold check or a check. A value of 0 acts as 1.
 
 LOCK_COUNT sets the run of near samples that asserts locked. A value of 0 acts as 1. locked drops after 4 consecutive samples without near or on any under or over verdict in fine lock.
 
@@ -38,7 +38,7 @@ CODE holds the code and trim that a relock starts from. It reads back the code a
 | 0 | Start-up, bias settling for 8 logic clocks after reset |
 | 1 | Standby |
 | 2 | Wake |
-| 3 | Precharge of vctrl to code 15 |
+| 3 | Precharge: the string drives vctrl while the DAC buffer brings vlf to the same level with S_lf open (one logic clock before a search, CHARGE logic clocks before a charge that follows a hold check or a check) |
 | 4 | Hold check |
 | 5 | Search |
 | 6 | Charge |
