@@ -49,7 +49,7 @@ First review
      - serious
      - The fastest stage is budgeted at 115 ps in the schematic. The control bias drives the starving gates to the
        rails, and the fast path uses lvt and minimum length.
-     - ``line_fast`` at ss_hot; the coarse bench (dac_span_fast), not built yet
+     - ``line_fast`` at ss_hot; ``coarse`` (dac_span_fast) at every corner
    * - R6
      - A 10% pump mismatch over a 1 ns reset overlap gives 70 to 120 ps of static error at ss_hot.
      - serious
@@ -59,35 +59,35 @@ First review
      - The bandwidth ratio reaches 0.097 to 0.107 at ff_cold and 200 MHz.
      - serious
      - Target 0.04 at tt, pump current scaled by the code's two high bits, capacitor sized from the measured gain.
-     - the model bench (bandwidth rows), not built yet
+     - ``model`` (bandwidth_limit, bandwidth_typical) at every corner
    * - R8
      - The range verdict is read about 3 ns after a code change at 400 MHz, not 4 cycles later.
      - moderate
      - The string and mux drive ``vctrl`` from 4 kOhm or less, and the model's latency depends on the line delay.
-     - ``dac_levels`` (settling of ``vctrl``); the coarse bench, not built yet
+     - ``dac_levels``; ``coarse`` (dac_settle_ns and the verdict of every code at 400 MHz)
    * - R9
      - After standby the detector still holds an old in and near, and at cold start the first dwell of code 15 does
        not settle.
      - serious
      - Every change clears the detector, a verdict counts only after ``valid``, a dwell without ``valid`` counts as
        over, ``vctrl`` is precharged at wake, and the pump has a floor current.
-     - the logic bench, not built yet; ``prd_window`` (valid)
+     - ``logic`` (drained capacitor, stalled line, reference stop); ``prd_window`` (valid)
    * - R10
      - At 440 MHz fine lock pins ``vctrl`` at the rail and waits forever, and a stopped reference leaves locked high.
      - serious
      - A fine-lock watchdog and relock counter end in a full search and then ``cal_fail``, and a missing-edge
        detector clears locked and ``pump_on``.
-     - ``clock_input`` (ref_ok); the logic bench, not built yet
+     - ``clock_input`` (ref_ok); ``logic`` (watchdog, reference above and below the range, reference stop)
    * - R11
      - With both switches open in standby, closing S_lf shares charge and fails the hold check.
      - moderate
      - S_lf stays closed in standby.
-     - the model bench, not built yet
+     - ``model`` and ``logic`` (relock on the held voltage)
    * - R12
      - A start-up wait of 64 logic clocks put initial lock at 508 cycles.
      - moderate
      - The bias settles within 8 logic clocks, and initial lock counts from enable at reset release.
-     - ``bias_startup``; the model bench, not built yet
+     - ``bias_startup``; ``model`` and ``logic`` (cold starts from enable at reset release)
    * - R13
      - 34 transistor loop runs of 10 minutes would take 43 minutes of CI.
      - serious
@@ -125,11 +125,166 @@ Second review
      - serious
      - The spacing is measured cyclically over all 16 pairs, the wrap pair included, at the loop's own lock error.
        The spacing limit of 20 ps then needs a lock error within about 21 ps at 400 MHz.
-     - ``loop`` (spacing of the locked phases, wrap pair included); the line bench, not built yet
+     - ``loop`` (spacing of the locked phases, wrap pair included); ``line`` (phase_spacing)
    * - S2
      - A search that keeps its first in code can land at 0.572 periods. One step of drift in standby then leaves both
        the kept code and its neighbour under, and a full search costs about 156 cycles against 120.
      - serious
      - After the first in at code c, the search keeps code c - 1 (one step slower), which lands between about 0.645
        and 0.96 periods.
-     - the logic bench and the model's relock cases beside the window edge, not built yet
+     - ``logic`` and ``model`` (relock from landings beside both window edges)
+
+Review of the first loop
+------------------------
+
+The first loop's netlists, lock transients and figures were read again once it had been closed at tt, and the
+changed plan was worked through by reading. Figures in the failing cases come from the first loop's CI run
+(commit c55eb45, schematic) unless they name another run. Figures in the last column come from the runs named
+there, all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The PFD compared a fast gate edge with tap 16's starved edge through the same sense stage, so the line
+       locked 55 to 75 ps short at tt and 96 to 332 ps short at ss_hot, and ph[0] to ph[1] closed up to 203 ps
+       at ff_cold and 200 MHz.
+     - serious
+     - A starved pre-stage and a launch stage 0 come before the 16 stages, with a dummy stage 17 after them. The
+       PFD compares sense0 with sense16, the range detector's samplers are clocked from sense0, and the replica
+       gates of ``clock_input`` are gone.
+     - ``loop`` at every corner and frequency: ss_hot at 400 MHz settles in 20 cycles where it never settled
+       before (CI run listed in the README)
+   * - N2
+     - A stage's rising and falling delays differ by 46 to 55 ps, so the locked spacings alternate (131 and
+       177 ps at tt and 400 MHz).
+     - serious
+     - The pmos starving current is set to 1.4 times the nmos current, which balances the alternation at
+       ss_hot and 400 MHz (stage rise minus fall -1.4 ps). The slow tap edge meets each switch at its threshold,
+       and the nmos and pmos thresholds move apart with temperature, so the difference is 24 to 26 ps at tt and
+       43 to 66 ps at ff_cold. Open.
+     - ``line`` (rise_fall_ps, nominal run at every corner); ``signoff/pending``
+   * - N3
+     - The pair ph[0] to ph[1] collects the lock error (15e/16), the buffer forms' difference (11 ps at ss_hot)
+       and half the rise and fall difference with one sign.
+     - serious
+     - The static budget is 5 ps and the line bench holds the line at T + 5 ps and T - 5 ps. Wider phase
+       buffers cut their spread to 4 to 7 ps a buffer. The forms differ by +0.9 ps at ss_hot and 400 MHz but
+       by 24 to 63 ps at tt and ff_cold. Open.
+     - ``line`` (phase_spacing, 20 samples at ss_hot, best 21.1 ps); ``phase_buffer``; three attempts in
+       ``doc/attempts``
+   * - N4
+     - Equal detector pulses left -33 ps of net charge at ff_cold, and the reset overlap at ss_hot is about
+       0.4 ns.
+     - moderate
+     - The pump's sources are 1.5 times wider, which shrinks the net charge as a time (-17 to +15 ps over 0.4
+       to 1.4 V in ``pump_match``). A leak of the coarse DAC onto vctrl (L3 below) was the larger term at ss_hot.
+       The 5 ps budget is still missed at ff_cold and 200 MHz (58 to 65 ps static error). Open.
+     - ``pump_match``, ``pfd_start`` (reset overlap 219 to 359 ps), ``idle_leak``, ``loop``; seven attempts in
+       ``doc/attempts``
+   * - N5
+     - With the replica gates gone, a mask from the logic changes only on clk_q and hides tap-0 edges 1 to 3 of
+       the 1.3-period start, which walks to a harmonic lock.
+     - serious
+     - ``pd_mask`` only arms the mask. A flop inside the PFD, held reset while the line is gated, releases it
+       after sense0's first edge at a point where the gate's output is already idle, and a twin flop and gate
+       held open sit on the feedback input.
+     - ``pfd_start`` (0.55 and 1.45 periods, four gate phases, 200 and 400 MHz: 16 cases, none wrong); ``loop``
+       (start at 1.3 periods)
+   * - N6
+     - One inverting launch stage behind a non-inverting gate would make even taps rise from the reference's
+       falling edge.
+     - moderate
+     - The starved pre-stage adds the second inversion.
+     - ``loop`` (insertion_delay_ns of ph[0] from the reference's rising edge, 0.66 to 1.2 ns)
+   * - N7
+     - The jitter figure of 16 to 21 ps at tt was the tail of the settling from 1.3 periods.
+     - serious
+     - Static error and jitter come from the first 6 held cycles whose least-squares drift is under 1 ps a
+       cycle, in the same process as the settling, and the bench prints that drift. A point reports the worse
+       start only when both have settled that way.
+     - ``loop`` (drift_ps_per_cycle at every point)
+   * - N8
+     - A loop point took 10 to 16 minutes alone, and the first loop's CI 254 CPU-minutes with only the loop.
+     - serious
+     - A shorter preamble, the landing code by bisection, a 6-cycle quiet hold, KLU and fewer devices in the
+       clock input. A point still costs 8 to 14 CPU-minutes against 8, so CI's total stays on the pending list.
+     - ``loop`` (cpu_minutes, run_seconds) and the time table at the end of ``.ci/run``
+   * - N9
+     - Closing S_lf onto the empty capacitor pulled vctrl to 0.17 V for 8 cycles, and in the model the ss_hot
+       400 MHz cold start read over at code 15 and ended in ``cal_fail``.
+     - moderate
+     - The DAC buffer drives vlf through the search, and a precharge of CHARGE logic clocks (string on vctrl,
+       buffer on vlf, S_lf open) comes before every charge that follows a hold check or a check.
+     - ``logic`` (cold starts at ss_hot), ``model`` (initial_lock_cycles at every corner)
+   * - N10
+     - The cold start read in at 0.56 periods, below the design edge of 0.571, because the samplers were clocked
+       from a replica path.
+     - moderate
+     - The samplers are clocked from sense0. The measured lower edge is 0.54 to 0.59 periods, so the guard
+       band there is under one stage at tt and ff_cold. Open as L5.
+     - ``coarse`` (window_low_periods, window_high_periods at every corner and frequency)
+   * - N11
+     - The first loop's error shrank by 0.77 to 0.85 a cycle at tt, a bandwidth of 0.025 to 0.037 of the
+       reference.
+     - moderate
+     - The pump's sources are 1.5 times wider. The model bench fits beta at every lock point and prints the
+       pump scale or capacitor that would move the typical point.
+     - ``model`` (bandwidth_ratio_mid, bandwidth_ratio_max); ``agree``
+
+Findings while closing the corners
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The PFD acts on the sense edge that follows a tap's falling edge, so the loop holds the falling-edge
+       chain from tap 0 to tap 16, while ph[0] rises with tap 16's rising edge. With mismatch the two chains
+       differ by up to 61 ps in one sample, and ph[0] to ph[1] takes 15/16 of that. It is the worst pair in 10
+       of the 20 samples at ss_hot.
+     - serious
+     - The PFD should act on the sense edge that follows the taps' rising edges. A copy of the line bench that
+       holds the rising chain gives 20.3 to 42.8 ps over the same 20 samples, so this alone does not meet the
+       row. Open.
+     - ``line`` (spacing_pair); ``signoff/pending``
+   * - L2
+     - Only sense0 and sense16 carried the top's 3 fF wire estimate, which made ph[0] late and raised the
+       nominal spacing figure at ss_hot from 5.35 to 20.0 ps.
+     - moderate
+     - Every sense node carries the same wire estimate in the top netlist and in the line and coarse benches.
+     - ``line``
+   * - L3
+     - The loop held -190 ps at ss_hot and 200 MHz. In fine lock the DAC's string floats at vdd, and its four
+       lvt second-rank pfets onto vctrl leaked 0.43 uA at 0.9 V (0.57 uA at the lock point), which needs 175 ps
+       more down pulse than up pulse at that pump current.
+     - serious
+     - Standard-vt pfets of the same size in the second rank (4.2 nA left at ss_hot). The loop then settles in
+       12 cycles at 15.4 ps.
+     - ``idle_leak``; ``loop`` at ss_hot and 200 MHz
+   * - L4
+     - The pfet-input charge buffer is out by 203 mV at tt and 84 mV at ss_hot at code 7 with the real bias
+       reference (7 mV with ideal bias sources), because its output sits near vdd when the delayed switch
+       closes.
+     - moderate
+     - Not fixed. Moving the enable switches to the drain side of the bias current sources is the candidate.
+     - ``dac_levels`` (dac_offset_mv); ``signoff/pending``
+   * - L5
+     - The range detector's measured lower window edge is 0.541 to 0.587 periods, under the design edge of
+       0.571 at tt and ff_cold.
+     - moderate
+     - No misclassified code at any corner or frequency, but the guard band against 0.5 periods is under one
+       stage there. Open.
+     - ``coarse``; ``signoff/pending``

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNER_VDD = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
 FIGURE = re.compile(r"^(delay|icp)_(\d)p(\d\d) = ([-+0-9.eE]+)\s*$")
 
 
@@ -81,11 +82,12 @@ def start_trace(path, period, vdd):
     return table, time_axis, start, cycles, errors
 
 
-def lock(runs, labels, output, period, vdd):
+def lock(runs, labels, output, period, default_vdd):
     plt = pyplot()
     figure, axes = plt.subplots(2, len(runs), figsize=(5 * len(runs), 5), sharex=True, squeeze=False)
     for column, (run, label) in enumerate(zip(runs, labels)):
         upper, lower = axes[0][column], axes[1][column]
+        vdd = CORNER_VDD.get(label, default_vdd)
         for name in ("landing", "late"):
             path = run / f"loop_{name}.txt"
             table, time_axis, start, cycles, errors = start_trace(path, period, vdd)

@@ -8,100 +8,124 @@ trim of the line current absorbs the residual step, and a charge pump finishes t
 standby, so a relock skips the search.
 
 ```
- ref ─► clock_input ─ref_line─► delay_line ─tap[17:1]─► phase_buffer ×17 ─► ph[15:0]
-          │   │                   ▲ vctrl     ▲ trim          │ sense[17:1]
-          │   │ ref_pd, ref_prd   │           │               ├─► range_detector ─► under, over, near, valid
-          │   └───────────────────┼───────────┼───────────────┴─► phase_detector ─► up, dn ─┐
-          │                       │      bias_reference                                      ▼
-          │   coarse_dac ─[S_dac]─┤                                                    charge_pump
-          │   (string, mux,       └─[S_lf]─ vlf ── loop_filter (MIM) ◄─────────────────────┘
+ ref ─► clock_input ─ref_line─► delay_line ─tap[17:0]─► phase_buffer ×18 ─► ph[15:0]
+          │   line_gate           ▲ vctrl     ▲ trim          │ sense[17:0]
+          │                       │           │               ├─► range_detector (clocked by sense0) ─► under, over, near, valid
+          │                       │           │               └─► phase_detector (sense0 against sense16) ─► up, dn ─┐
+          │                       │      bias_reference                                                               ▼
+          │   coarse_dac ─[S_dac]─┤                                                                             charge_pump
+          │   (string, mux,       └─[S_lf]─ vlf ── loop_filter (MIM) ◄──────────────────────────────────────────────┘
           │    buffer onto vlf)
           └─► ÷4 ─► clk_q ─► ovalock_control ◄── under, over, near, valid, ref_ok
                                   └─► code, trim, switches, enables, locked, cal_fail
 ```
 
+The line starts with a starved pre-stage and a launch stage whose output is tap 0, so that tap 0 and tap 16 are
+both starved stages driven by starved edges, and a dummy stage 17 loads tap 16 as every stage loads the tap before
+it. The PFD compares the sense outputs of tap 0's and tap 16's phase buffers, and hides the first tap-0 edge after
+the line reopens with a flop of its own. Every tap drives one phase buffer, and ph[k] is tap k (tap 16 for ph[0])
+through a non-inverting buffer for even k and an inverting one for odd k.
+
 ## Results
 
-The figures below are from the schematic: every block as transistors with estimated wire capacitance, the kit's
-models at the corner named, and the control logic in the loop through d_cosim. The loop bench (`bench/loop/run_loop.py`)
-starts fine lock twice, from the code that the search leaves with the capacitor charged to its level, and from a line
-delay of 1.3 periods, and reports the worse start. Settling counts reference cycles from the first edge into the
-reopened line. Static error and jitter are taken over the last 8 of the 16 cycles held after settling. Every figure
-in this section comes from the CI run of commit c55eb45 (`.ci/run` on a clean clone, 8 cores), unless it names
-another run.
+Every figure in this section comes from the CI run of commit ed4ff38 (`.ci/run` on a clean clone, 8 cores), from
+the schematic: every block as transistors with estimated wire capacitance and the kit's models at the corner named,
+and the control logic in the loop through d_cosim. Model figures come from the real-number model fitted in the same
+run to block simulations at that corner.
 
-| Figure (tt, schematic, bench loop) | 200 MHz | 300 MHz | 400 MHz | Limit |
+The loop bench starts fine lock twice, from the code that the search leaves with the capacitor charged to its
+level, and from a line delay of 1.3 periods. Settling counts reference cycles from the first edge into the reopened
+line until the error from tap 0 to tap 16 stays within 80 ps. Static error and jitter are taken over the first 6
+held cycles whose error drifts less than 1 ps a cycle, and the table gives the worse start.
+
+| Loop (schematic, bench loop) | tt 200 | tt 300 | tt 400 | ss_hot 200 | ss_hot 300 | ss_hot 400 | ff_cold 200 | ff_cold 300 | ff_cold 400 | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Settling (cycles) | 8 | 9 | 9 | 12 | 11 | 20 | 9 | 7 | 8 | 60 |
+| Static phase error (ps) | 16.6 | 5.8 | 7.2 | 16.8 | 12.4 | 20.4 | 58.2 | 29.2 | 16.4 | 80 |
+| Deterministic jitter (ps p-p) | 4.4 | 4.1 | 4.0 | 4.5 | 4.9 | 5.0 | 5.1 | 4.3 | 4.3 | 25 |
+| Drift over the jitter window (ps a cycle) | 0.81 | 0.80 | 0.78 | 0.90 | 0.95 | 0.98 | 0.97 | 0.82 | 0.84 | 1 |
+| Analog power, 16 x 20 fF (mW) | 1.41 | 2.08 | 2.80 | 1.31 | 1.97 | 2.62 | 1.53 | 2.26 | 2.97 | 3.0 (tt, 400 MHz) |
+| Worst spacing of the locked phases (ps) | 46.5 | 29.6 | 24.6 | 65.5 | 32.8 | 25.2 | 46.2 | 34.9 | 28.4 | 20 (line bench) |
+| ph[0] insertion delay (ns) | 1.10 | 0.86 | 0.73 | 1.20 | 0.97 | 0.84 | 1.01 | 0.78 | 0.66 | |
+| Landing code | 6 | 10 | 13 | 7 | 12 | 15 | 4 | 8 | 11 | |
+| CPU time of the point (minutes) | 11.9 | 10.5 | 8.3 | 12.5 | 8.6 | 9.5 | 14.1 | 11.4 | 11.1 | 8 (budget) |
+
+Every point locks from both starts, with no harmonic or stuck lock. The static error is within the 80 ps limit at
+every point but over the architecture's budget of 5 ps, mostly at ff_cold and 200 MHz, where the pump's pulses
+still leave net charge at the low end of its range. The locked phases' spacing includes that error, 15/16 of it on
+the pair ph[0] to ph[1], and the stage's rise and fall difference, which is balanced only at ss_hot.
+
+| Coarse path (schematic, bench coarse) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Settling within 80 ps (cycles) | 25 | 20 | 17 | 60 |
-| Static phase error, line delay minus T (ps) | 74.7 | 58.3 | 53.7 | 80 |
-| Deterministic jitter, last tap against the reference at the line input (ps p-p) | 20.4 | 20.4 | 17.1 | 25 |
-| Supply power of the analog blocks, 16 x 20 fF loads (mW) | 1.15 | 1.70 | 2.29 | 3.0 at 400 MHz |
-| Worst adjacent spacing of the locked phases (ps) | 59.7 | 54.3 | 48.4 | 20 (line bench) |
-| Landing code and its delay (periods) | 7, 0.638 | 11, 0.638 | 13, 0.687 | |
-| Run time of the point in CI, nine points sharing 8 cores (s) | 786 | 600 | 523 | |
+| Line delay at code 15, trim 0 (ns) | 1.351 | 1.718 | 1.063 | 2.5 at most |
+| Line delay at code 0, trim 0 (ns) | 6.184 | 5.805 | 5.591 | 5.0 at least |
+| Trim full scale at code 15 and code 0 | 1.371, 1.880 | 1.317, 1.767 | 1.405, 1.865 | 1.3 at least |
+| vctrl settling after a one-code step (ns) | 1.97 | 2.30 | 1.57 | about 3 |
+| Misclassified codes at 200, 300, 400 MHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| Measured lower window edge at 200, 300, 400 MHz (periods) | 0.560, 0.563, 0.558 | 0.586, 0.575, none | 0.576, 0.557, 0.541 | 0.571 (design) |
+| Measured upper window edge at 300, 400 MHz (periods) | 1.261, 1.239 | 1.314, 1.266 | 1.220, 1.274 | 1.333 (design) |
 
-The static error is the line running about 55 to 75 ps short of a period while the two PFD inputs agree within 5 ps.
-The reference reaches the PFD's sense stage from a fast gate, and tap 16 from a starved stage with slow edges, so
-the same sense stage is faster on the reference path. The jitter figures are the tail of the settling from the
-1.3-period start, and the landing start alone shows 0.5 to 3.2 ps. The spacing error follows from the static error
-(the pair ph[0] to ph[1] carries 15/16 of it) and from the stage's rise and fall difference. Both are open and listed
-in `signoff/pending`.
+| Model (fitted in the run, bench model) and agreement (bench agree) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Initial lock from enable, worst of 200 to 400 MHz (cycles) | 141 | 138 | 154 | 300 |
+| Relock from the kept code, worst case (cycles) | 87 | 95 | 83 | 120 (stretch 40) |
+| Loop bandwidth over fref, worst of 200 to 400 MHz | 0.057 | 0.040 | 0.070 | 0.1 |
+| Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.061 | 0.035 to 0.065 at tt |
+| Settling of a phase step, model against transistors (%) | 14.3 | 12.5 | 0.0 | 20 |
 
-A cold start on transistors at tt and 400 MHz (the cold-start bench behind `make cold-start`, run outside CI with the
-kit's tt models, schematic, on the revision before the range detector's clear pulse moved to its own inverters)
-locks 88 reference cycles after enable was raised at reset release, with code 15 and trim 0. The search stopped at
-code 15 because the range detector read in at 0.56 periods, 0.011 periods below the window's lower edge, so its
-window edges need trimming. The run took 17 minutes.
+| Line bench (schematic, ss_hot, 400 MHz, 20 mismatch samples) | Figure | Limit |
+|---|---|---|
+| Worst adjacent spacing error over the samples, line at T + 5 ps and T - 5 ps (ps) | 24.2 to 69.2 | 20 |
+| Samples whose worst pair is ph[0] to ph[1] | 8 of 20 | |
+| Stage rise minus fall, per sample (ps) | -7.1 to +2.6 | 5 (budget) |
+| Buffer forms' difference, per sample (ps) | -19.8 to +3.7 | 3 (budget) |
 
-![Fine lock at 400 MHz](doc/img/lock_transient.png)
-![Cold start at 400 MHz](doc/img/cold_start.png)
+The logic bench runs 58 cases around the model on hand-set parameter sets for the three corners (cold starts at
+200, 300 and 400 MHz, relocks on the held voltage, on the kept code after drift either way and from landings beside
+both window edges, a stopped reference, enable dropped in the search, register accesses, the watchdog and a
+reference beyond each end of the range) and reports no failure. The reset test finds no unknown output after reset
+in Icarus.
+
+The phase-spacing row is not met. The worst pair is often ph[0] to ph[1], because the PFD holds the chain of the
+taps' falling edges while ph[0] rises with tap 16's rising edge, and with mismatch the two chains differ. The buffer
+forms carry different mixes of nmos and pmos transitions, so their difference moves between samples and across
+corners. Both are in `signoff/pending` with the three recorded attempts.
+
+![Fine lock at 400 MHz at tt and ss_hot](doc/img/lock_transient.png)
 ![Tuning curves](doc/img/tuning_curve.png)
 
-At the slow and fast corners the first-cut blocks are run and printed but not closed:
-
-| Corner and frequency | Result | Run time in CI (s) |
-|---|---|---|
-| ff_cold, 400 MHz | settles in 12 cycles, static error 23.5 ps, jitter 12.5 ps p-p, 2.47 mW | 363 |
-| ff_cold, 300 MHz | settles in 10 cycles, static error 16.2 ps, jitter 7.4 ps p-p, 1.87 mW | 649 |
-| ff_cold, 200 MHz | settles in 11 cycles, static error 12.6 ps, jitter 7.6 ps p-p, but the pair ph[0] to ph[1] is 122 ps off | 775 |
-| ss_hot, 400 MHz | the landing start is still 96.8 ps short of a period at cycle 60, so it cannot settle in time | 736 |
-| ss_hot, 300 MHz | the landing start holds 146.7 ps short for 12 cycles and ends after 57 | 718 |
-| ss_hot, 200 MHz | the landing start holds 331.8 ps short for 12 cycles and ends after 57 | 771 |
-
-The slow corner's error has the same cause as the typical one, the reference path's fast edge into its sense stage,
-and grows as the starved stages slow down. At ff_cold and 200 MHz the first stage is driven by the gate's sharp
-edge, so it is short and the pair ph[0] to ph[1] closes up.
+The cold start on transistors (`make cold-start`) and its plot are from the first loop and were not rerun on these
+blocks. The crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives high and
+low) are in `doc/crossings.md`.
 
 ## Run time
 
-The whole CI run of commit c55eb45 took 15 minutes on 8 cores and 105 CPU-minutes, and every loop point ended
-within 786 s, inside the plan's 15 minutes a run. `.ci/run` prints each bench run's time and its own CPU time at
-the end. In each loop point one ngspice process finds the landing code and the late start's voltage, and one
-process for each start runs the whole loop. The nine points averaged about 12 CPU-minutes, and the tt 200 MHz point
-took 14 CPU-minutes and 535 s when run alone (`signoff sim`, the bench of commit c55eb45). KLU is used for the loop decks,
-because it gives the same figures in about two thirds of the time. A start ends 16 cycles after it settles, when
-its error has stayed outside 80 ps within 1 ps for 12 cycles, or when its error is still outside 80 ps after cycle
-60, since the lock rows then fail whatever follows. The architecture budgets a loop point at 8 CPU-minutes, so that
-every bench of the specification fits 200 CPU-minutes, and CI time stays on the pending list until the points
-meet it.
+The CI run of commit ed4ff38 took 37 minutes on 8 cores and 214 CPU-minutes, against the 150 that would let
+every bench of the specification fit 120 minutes on 2 cores. `.ci/run` prints each bench run's time and its own
+CPU time at the end. A loop point took 8.3 to 14.1 CPU-minutes against the architecture's 8 (98 for the nine), the 20 line samples
+126 to 229 s each (about 50 minutes in all), and the coarse bench's 12 runs 198 to 489 s each (about 65 minutes), all
+with the cores shared. This is listed in `signoff/pending` as ci_time.
+In each loop point one ngspice process finds the landing code and the late start's voltage, and one process for
+each start runs the whole loop with KLU. A start ends once its error has settled and stayed within 1 ps a cycle for
+6 cycles, when it has stopped moving outside 80 ps, or when it is still outside 80 ps after cycle 60.
 
 ## How it locks
 
-After reset the bias settles for 8 logic clocks. Enable then wakes the loop, precharges vctrl to the level of
-code 15 (the fastest line) and starts the linear search. Each code dwells 8 reference cycles while the string
-drives vctrl alone, with the filter capacitor switched off, and the range detector reads the taps. The search
-steps the code down while the line is under the window and stops at the first in verdict. It keeps the next
-slower code, so the landing lies one to two DAC steps above the window's lower edge (0.63 to 0.70 of a period
-with the present grading of about 1.11 a step), and one step of drift in standby cannot leave it under. The buffer then charges the capacitor to that level, a check backs the code off on over, and a
-3-step trim search of the line current answers an under. Fine lock starts from an empty line: the line input is
-gated for one logic clock and reopened while the PFD is blind to one reference edge, so the first fed-back edge
-is paired with the next reference edge for any delay up to two periods. The pump then closes the loop, and the
-lock detector asserts `locked` after 8 consecutive near samples.
+After reset the bias settles for 8 logic clocks. Enable then wakes the loop, precharges vctrl and vlf to the level
+of code 15 (the fastest line) and starts the linear search. Each code dwells 8 reference cycles while the string
+drives vctrl and the DAC buffer drives vlf, with S_lf open, and the range detector reads the taps. The search steps
+the code down while the line is under the window and stops at the first in verdict. It keeps the next slower code,
+so the landing lies one to two DAC steps above the window's lower edge (0.64 to 0.69 of a period in the loop runs
+above), and one step of drift in standby cannot leave it under. The buffer then charges the capacitor to that
+level, a check backs the code off on over, and a 3-step trim search of the line current answers an under. Fine lock
+starts from an empty line: the line input is gated for one logic clock and reopened, and a flop inside the PFD hides
+the first tap-0 edge, so the first fed-back edge is paired with the next reference edge for any delay up to two
+periods. The pump then closes the loop, and the lock detector asserts `locked` after 8 consecutive near samples.
 
-A relock from standby checks the voltage held on the capacitor first and goes straight to fine lock when it
-still reads in. Otherwise the kept code is charged, checked and moved by at most one step.
+A relock from standby checks the voltage held on the capacitor first and goes straight to fine lock when it still
+reads in. Otherwise the kept code is precharged, charged, checked and moved by at most one step.
 
-| Window | Line delay |
+| Window | Line delay, tap 0 to tap 16 |
 |---|---|
 | under | below 8T/14 (0.571 T) |
 | in | 0.571 T to 1.333 T |
@@ -123,6 +147,7 @@ On a fresh machine with the EDA tools and the SKY130 PDK under `PDK_ROOT`:
 | `make` | Runs the closed loop at the typical corner and 400 MHz (`CORNER=` and `FREF=` choose another point) |
 | `make test` | Runs the Python tests, the logic checks and `signoff run` on `signoff/ovalock.toml` |
 | `make blocks` | Runs every block bench at one corner |
+| `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges |
 | `make cold-start` | Runs a cold start on transistors at tt and 400 MHz |
 | `make behavioural` | Runs the behavioural loop with the control logic in the loop |
 | `make plots` | Reruns the benches behind the datasheet plots and redraws them in `doc/img` |
@@ -142,3 +167,5 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 | `doc/registers.md` | Register map of the control logic |
 | `doc/failures.md` | Design failures met so far, with cause and fix |
 | `doc/attempts/` | Recorded attempts at rows that are not met |
+| `doc/crossings.md` | The blocks at the crossings of the specification's ranges |
+| `model/README.md` | The real-number model, its assertions and its parameters |

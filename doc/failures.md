@@ -24,6 +24,20 @@ Each entry gives what was seen, its cause and the fix. Figures are from schemati
   that no other sense node carried. Every other sense node now carries an equal pair of gates in the top
   netlist. The rise and fall balance of the stage is still open.
 
+- **Phase spacing over 20 mismatch samples.** With the stages balanced at ss_hot and 400 MHz the nominal line's
+  worst spacing is 5.35 ps, but every one of the 20 samples of the line bench was outside 20 ps (21.1 to 61.7 ps).
+  The first-cut buffers were slow (about 400 ps at ss_hot) and their spread set the figure; wider buffers cut it
+  to 4 to 7 ps a buffer. The PFD then turned out to hold the falling-edge chain while ph[0] follows the rising
+  one (finding L1), and the buffer forms move by about 10 ps between samples because each form carries a
+  different mix of nmos and pmos transitions. Three attempts are in doc/attempts, and the row stays open.
+- **Rise and fall balance across corners.** Setting the pmos starving current to 1.4 times the nmos current
+  balanced the stage at ss_hot (rise minus fall -1.4 ps at 400 MHz), but the same line gives 24 to 26 ps at tt and
+  43 to 66 ps at ff_cold, and ss at 27 C gives +12 ps against -24 ps at 125 C. The slow tap edge meets each switch
+  at its threshold, so the balance follows the nmos and pmos thresholds, which no sizing holds together. Open.
+- **Sense wire on two nodes only.** The top netlist carried a 3 fF wire estimate on sense0 and sense16 alone,
+  which slowed the buffer on tap 16 and made ph[0] late (nominal spacing 20.0 ps against 5.35 ps at ss_hot).
+  Every sense node now carries it.
+
 ## Phase detector and charge pump
 
 - **Replica amplifier could not reach vbn.** A plain complementary OTA with both pairs' outputs tied put the n
@@ -40,6 +54,19 @@ Each entry gives what was seen, its cause and the fix. Figures are from schemati
   ff_cold (-33 ps at 0.9 V), which stays open.
 - **Bench run time.** The first PFD start bench saved every node at a 2 ps step and ran past 10 minutes with
   1.7 GB. It now saves only the measured nets with a 10 ps maximum step.
+
+- **Coarse DAC leaking onto vctrl at ss_hot.** The loop held -190 ps at ss_hot and 200 MHz with the down pulse
+  175 ps longer than the up pulse. In fine lock the string's foot is off and the string floats at vdd, which left
+  the four lvt pfets of the DAC's second rank onto vctrl with no gate drive and vdd on one side. They leaked
+  0.43 uA at 0.9 V (592 nA worst over 0.5 to 1.3 V, bench idle_leak). Standard-vt pfets of the same size leak
+  4.2 nA, and the point now settles in 12 cycles at 15.4 ps (bench loop, ss_hot, 200 MHz).
+- **Static error at ff_cold and 200 MHz.** The loop holds 58 to 65 ps, inside the 80 ps limit but far over the
+  5 ps budget. The detector and pump alone at that lock point leave 0.62 fC of down charge a cycle, 36 ps of the
+  55 ps pulse difference against a 17.5 uA up current. A replica with a 10 kohm, a pulsed replica with a trim
+  integrator, and wider sources were tried (doc/attempts), and only the wider sources were kept. Open.
+- **Range detector read 0.6 periods as under.** A three-stage clock buffer from sense0 to the samplers delayed
+  sampling enough that prd_window read a line of 0.6 periods as under. One inverter of 1/2 um drives the samplers
+  now, and every other sense node carries a dummy of its size.
 
 ## Coarse path
 
@@ -76,6 +103,17 @@ Each entry gives what was seen, its cause and the fix. Figures are from schemati
   55 to 75 ps short, because the buffer on tap 16 sees the slow edge of a starved stage and the one on the
   reference a fast gate. A replica starved stage on the reference path is the planned fix.
 
+- **String and mux still slow at ss_hot.** A one-code step took 3.05 ns to settle at ss_hot with the coarse
+  bench's real vctrl load. Select drivers at four times the size and a string of about 2 kohm bring it to 2.3 ns
+  (with the standard-vt second rank). The string draws 914 uA during the search at tt, and it is off in fine lock.
+- **Charge buffer out at code 7.** With the real bias reference the pfet-input buffer settles 203 mV off its level
+  at tt (84 mV at ss_hot), against 7 mV with ideal bias sources. Its output sits near vdd when the delayed switch
+  closes, which points at the enable switches on the source side of the bias current sources kicking the shared
+  bias lines (not confirmed). Open.
+- **Window's lower edge under its design value.** Clocked from sense0, the detector reads in from 0.541 to 0.587
+  periods (coarse bench), under the design edge of 0.571 at tt and ff_cold. No code is misclassified, but the
+  guard band there is under one stage. Open.
+
 ## Control logic and co-simulation
 
 - **Every clk_q edge counted twice.** With in_low below in_high, the adc_bridge passed an unknown level while
@@ -92,6 +130,24 @@ Each entry gives what was seen, its cause and the fix. Figures are from schemati
   start at 1.3 periods that the detector read as over at once went back to a relock and never locked. Only a held
   lock now ends on an out verdict, and the watchdog bounds the time before lock, as the architecture's lock
   detector does.
+
+- **Cold start read over at code 15 at ss_hot (model).** S_lf closed onto an empty capacitor, so vctrl was still
+  at 0.595 V at the check and the check read over, which ended in cal_fail at 400 MHz. The search now also runs the
+  DAC buffer onto vlf, so vlf follows the code through wake and search.
+- **Relock from a drained capacitor fell back to a full search (model).** At ss_hot and 400 MHz the charge brought
+  vlf to 0.448 V of 1.11 V, the check read over twice, and the relock took 107 cycles. A precharge of CHARGE logic
+  clocks now comes before every charge that follows a hold check or a check, and the same relock takes 84 cycles
+  on the kept-code path.
+- **Locked stayed high after the reference stopped.** clk_q stops with the reference, so the ref_ok synchroniser
+  never saw ref_ok fall, and after a restart the sequencer stayed in fine lock with the pump on. The synchroniser is
+  now cleared by ref_ok itself, and pump_on and locked are also gated by it.
+- **Model stage kept a stale delay.** An edge on a stalled line kept the stage delay it had when it entered the
+  stage. The model's stage now slews and is read again every 1 ns.
+- **Unknown outputs missed by the reset check.** Icarus 13 returns a wrong $isunknown on a concatenation, so the
+  logic bench takes an XOR reduction instead.
+- **pump_on held low in the loop bench.** With pump_on gated by ref_ok, a sequencer placed before ref_ok had risen
+  kept pump_on low for the whole run. The missing-edge detector now starts from an initial condition, so ref_ok is
+  up at the first logic clock.
 
 ## Loop bench
 
@@ -120,3 +176,12 @@ Each entry gives what was seen, its cause and the fix. Figures are from schemati
   delay, in 3 steps at tt and 200 MHz instead of 7 bisections.
 - **Jitter read from the settling tail.** The first figure of 70 ps peak to peak was the tail of the settling
   from 80 ps to zero. Static error and jitter are now taken over the last 8 of the 16 held cycles.
+- **Bench decks slowed by gmin stepping.** signoff's start-up file sets ngbehavior=hsa, which makes every point of
+  a DC sweep step gmin (about 25 s a sweep). The model bench sweeps by slow ramps and reads leakage by operating
+  point instead.
+- **Device bypass in the coarse bench.** Bypass saved a third of the run, but it gave wrong line delays and two
+  misclassified codes at ff_cold and 200 MHz, so it is off there too.
+- **Clock input bench one period late at ff_cold.** The retiming flop's start-up state can hide the first pulse, so
+  the bench now measures the line input's delay from 45 ns.
+- **Agreement of whole cycles.** The loop settles within 10% of a step in 4 to 7 cycles, so one cycle of difference
+  is 14 to 25% of the count. The agree bench's figure sits at 14 to 20% (doc/attempts).
