@@ -27,7 +27,7 @@ equal sense wires of the next commit do not enter these benches.
 | dac_levels (coarse_dac) | level 0 and level 15 (V) | 0.523, 1.265 | 0.529, 1.264 | 0.551, 1.330 | 0.554, 1.333 |
 | | vctrl settling after a code step (ns) | 8.89 | 1.71 | 2.15 | 2.03 |
 | | charge buffer's worst offset (mV) | 155 | 22 | 204 | 15 |
-| prd_window (range_detector) | misclassified, near band (periods) | 0, 1.05 to 1.07 | 0, 1.05 to 1.07 | 0, 1.05 to 1.07 | see below |
+| prd_window (range_detector) | misclassified, near band (periods) | 0, 1.05 to 1.07 | 0, 1.05 to 1.07 | 0, 1.05 to 1.07 | 0, 1.05 to 1.07 |
 | clock_input | line input delay (ps), gate and first edge | 193, both right | 147, both right | 154, both right | 154, both right |
 | | ref_ok timeout (ns) | 38.4 | 27.3 | 31.3 | 23.7 |
 | bias_startup (bias_reference) | settling (ns), line floor current (uA) | 31.0, 1.81 | 31.8, 2.76 | 32.1, 1.85 | 29.0, 2.84 |
