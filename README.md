@@ -48,7 +48,7 @@ held cycles whose error drifts less than 1 ps a cycle, and the table gives the w
 | Worst spacing of the locked phases (ps) | 46.5 | 29.6 | 24.6 | 65.5 | 32.8 | 25.2 | 46.2 | 34.9 | 28.4 | 20 (line bench) |
 | ph[0] insertion delay (ns) | 1.10 | 0.86 | 0.73 | 1.20 | 0.97 | 0.84 | 1.01 | 0.78 | 0.66 | |
 | Landing code | 6 | 10 | 13 | 7 | 12 | 15 | 4 | 8 | 11 | |
-| CPU time of the point (minutes) | 11.9 | 10.5 | 8.3 | 12.5 | 8.6 | 9.5 | 14.1 | 11.4 | 11.1 | 8 (budget) |
+| CPU time of the point, CI run of e43767c (minutes) | 10.3 | 9.3 | 7.3 | 10.5 | 7.6 | 8.5 | 11.9 | 9.9 | 8.9 | 8 (budget) |
 
 Every point locks from both starts, with no harmonic or stuck lock. The static error is within the 80 ps limit at
 every point but over the architecture's budget of 5 ps, mostly at ff_cold and 200 MHz, where the pump's pulses
@@ -100,14 +100,16 @@ low) are in `doc/crossings.md`.
 
 ## Run time
 
-The CI run of commit ed4ff38 took 37 minutes on 8 cores and 214 CPU-minutes, against the 150 that would let
-every bench of the specification fit 120 minutes on 2 cores. `.ci/run` prints each bench run's time and its own
-CPU time at the end. A loop point took 8.3 to 14.1 CPU-minutes against the architecture's 8 (98 for the nine), the 20 line samples
-126 to 229 s each (about 50 minutes in all), and the coarse bench's 12 runs 198 to 489 s each (about 65 minutes), all
-with the cores shared. This is listed in `signoff/pending` as ci_time.
-In each loop point one ngspice process finds the landing code and the late start's voltage, and one process for
-each start runs the whole loop with KLU. A start ends once its error has settled and stayed within 1 ps a cycle for
-6 cycles, when it has stopped moving outside 80 ps, or when it is still outside 80 ps after cycle 60.
+The CI run of commit e43767c, which gave the same figures as that of ed4ff38, took 28 minutes on 8 cores and 185
+CPU-minutes, against the 150 that would let every bench of the specification fit 120 minutes on 2 cores. The run
+of ed4ff38 took 37 minutes and 214 CPU-minutes while other simulations shared the machine. `.ci/run` prints each
+bench run's time and its own CPU time at the end. In the run of e43767c a loop point took 7.3 to 11.9
+CPU-minutes against the architecture's 8 (84 for the nine), the 20 line samples 70 to 123 s each (29 minutes in
+all, against 30), the coarse bench's 12 runs 137 to 388 s each (49 minutes, against 18), the agree bench 17
+minutes (against 12) and the model bench 8 (against 6). This is listed in `signoff/pending` as ci_time. In each
+loop point one ngspice process finds the landing code and the late start's voltage, and one process for each start
+runs the whole loop with KLU. A start ends once its error has settled and stayed within 1 ps a cycle for 6 cycles,
+when it has stopped moving outside 80 ps, or when it is still outside 80 ps after cycle 60.
 
 ## How it locks
 
