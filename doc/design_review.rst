@@ -214,7 +214,8 @@ there, all on the schematic.
      - A loop point took 10 to 16 minutes alone, and the first loop's CI 254 CPU-minutes with only the loop.
      - serious
      - A shorter preamble, the landing code by bisection, a 6-cycle quiet hold, KLU and fewer devices in the
-       clock input. A point still costs 8 to 14 CPU-minutes against 8, so CI's total stays on the pending list.
+       clock input. A point still costs 7.3 to 11.9 CPU-minutes against 8 (CI run of commit e43767c), so CI's
+       total stays on the pending list.
      - ``loop`` (cpu_minutes, run_seconds) and the time table at the end of ``.ci/run``
    * - N9
      - Closing S_lf onto the empty capacitor pulled vctrl to 0.17 V for 8 cycles, and in the model the ss_hot
