@@ -116,3 +116,19 @@ def test_header_lines(monkeypatch):
     lines = spicebench.header_lines()
     assert lines[:2] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert lines[2].endswith(os.path.join("spice", "ovalock.spice"))
+
+
+# Port lists and instances shared by the benches
+def test_port_lists_and_connect(tmp_path):
+    netlist = tmp_path / "blocks.spice"
+    netlist.write_text(".subckt pump up dn\n+ vlf vdd vss\nm1 a b c d nfet\n.ends\n.SUBCKT Line in out vdd vss\n.ends\n")
+    ports = spicebench.port_lists(netlist)
+    assert ports == {"pump": ["up", "dn", "vlf", "vdd", "vss"], "line": ["in", "out", "vdd", "vss"]}
+    nets = {"up": "u", "dn": "d", "vlf": "v", "vdd": "vdd", "vss": "0"}
+    assert spicebench.connect("xp", "pump", ports, nets) == "xp u d v vdd 0 pump"
+    with pytest.raises(spicebench.BenchError, match="no net for port"):
+        spicebench.connect("xl", "line", ports, nets)
+    with pytest.raises(spicebench.BenchError, match="no subcircuit dac"):
+        spicebench.connect("xd", "dac", ports, nets)
+    with pytest.raises(spicebench.BenchError, match="cannot read"):
+        spicebench.port_lists(tmp_path / "missing.spice")

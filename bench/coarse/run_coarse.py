@@ -2,7 +2,6 @@
 """Coarse path bench"""
 
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -14,7 +13,8 @@ sys.path.insert(0, str(ROOT / "bench" / "coarse"))
 
 import measure  # noqa: E402
 import verdicts  # noqa: E402
-from spicebench import BenchError, Ngspice, edge_times, header_lines, need_env, reporter  # noqa: E402
+from spicebench import (BenchError, Ngspice, connect, edge_times, header_lines, need_env, port_lists,  # noqa: E402
+                        reporter)
 
 CODES = 16
 TRIM_FULL = 7
@@ -71,23 +71,8 @@ def bit(value, index):
     return (value >> index) & 1
 
 
-# Port lists from the netlist that signoff supplies
-def port_lists(netlist):
-    text = Path(netlist).read_text().replace("\n+", " ")
-    ports = {}
-    for match in re.finditer(r"^\s*\.subckt\s+(\S+)\s+([^\n]*)", text, re.IGNORECASE | re.MULTILINE):
-        ports[match.group(1).lower()] = match.group(2).split()
-    return ports
-
-
 def instance(name, cell, ports):
-    if cell not in ports:
-        raise BenchError(f"the netlist holds no subcircuit {cell}")
-    nets = NETS[cell]
-    unknown = [port for port in ports[cell] if port not in nets]
-    if unknown:
-        raise BenchError(f"{cell} has ports this bench does not connect: {', '.join(unknown)}")
-    return f"{name} {' '.join(nets[port] for port in ports[cell])} {cell}"
+    return connect(name, cell, ports, NETS.get(cell, {}))
 
 
 # Gate load on one sense

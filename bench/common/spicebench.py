@@ -1,6 +1,7 @@
 """Ngspice pipe, deck header and edge times shared by the command benches"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -37,6 +38,30 @@ def header_lines(top=True):
     if top:
         lines.append(f".include {ROOT / 'spice' / 'ovalock.spice'}")
     return lines
+
+
+# Port lists of the subcircuits in a netlist
+def port_lists(netlist):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
+    ports = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            ports[fields[1].lower()] = fields[2:]
+    return ports
+
+
+# Instance line connected by port name
+def connect(name, cell, ports, nets):
+    if cell not in ports:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    unknown = [port for port in ports[cell] if port not in nets]
+    if unknown:
+        raise BenchError(f"the bench has no net for port(s) {', '.join(unknown)} of {cell}")
+    return f"{name} " + " ".join(nets[port] for port in ports[cell]) + f" {cell}"
 
 
 def check_output(lines):

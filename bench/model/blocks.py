@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "bench" / "common"))
 
 import measure  # noqa: E402
-from spicebench import BenchError, Ngspice, header_lines, reporter  # noqa: E402
+from spicebench import BenchError, Ngspice, connect, header_lines, port_lists, reporter  # noqa: E402
 
 progress = reporter("model")
 
@@ -39,24 +39,14 @@ RAMP_STEPS = 100
 # Port lists as the block files declare them
 def subckt_ports(cell):
     path = ROOT / "spice" / f"{cell}.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return fields[2:]
-    raise BenchError(f"{path} declares no subcircuit {cell}")
+    ports = port_lists(path)
+    if cell not in ports:
+        raise BenchError(f"{path} declares no subcircuit {cell}")
+    return ports[cell]
 
 
 def instance(name, cell, nets):
-    ports = subckt_ports(cell)
-    unknown = [port for port in ports if port not in nets]
-    if unknown:
-        raise BenchError(f"the bench has no net for port(s) {', '.join(unknown)} of {cell}")
-    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+    return connect(name, cell, {cell: subckt_ports(cell)}, nets)
 
 
 def digital_sources(names):
