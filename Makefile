@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 # Put the project's Python first, so the command benches run with its packages too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all loop test pytest logic-check signoff blocks crossings cold-start behavioural plots clean
+.PHONY: all loop loop-corners test pytest logic-check signoff blocks crossings cold-start behavioural plots clean
 
 all: loop
 
@@ -23,6 +23,14 @@ $(VENV)/ready: requirements.txt
 # Closed loop at one corner
 loop: $(VENV)/ready layout
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --at fref=$(FREF)
+
+# Both starts settled on transistors at every corner and frequency, outside CI
+LOOP_CORNERS := build/loop_corners
+LOOP_CORNERS_JOBS ?= 8
+loop-corners: $(VENV)/ready layout
+	-signoff sim $(SIGNOFF_CONFIG) loop_full -j $(LOOP_CORNERS_JOBS) --corner tt,ss_hot,ff_cold,ff_hot \
+	  --at fref=2e8,3e8,4e8 --out $(LOOP_CORNERS)
+	$(PYTHON) scripts/loop_corners.py $(LOOP_CORNERS)
 
 # Everything CI runs
 test: pytest logic-check signoff

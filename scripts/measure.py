@@ -282,6 +282,43 @@ def shrink_per_cycle(errors, final, smallest):
     return float(np.median(ratios))
 
 
+def decay_fit(errors, largest_ratio=0.97):
+    """Final value, amplitude and ratio of errors[n] = final + amplitude * ratio ** n, with the rms residual
+
+    The ratio is found on a grid and refined by golden section, with the final value and amplitude solved by
+    least squares at each ratio."""
+    errors = as_series(errors, "errors")
+    if errors.size < 4:
+        raise MeasureError(f"need at least 4 errors for a decay fit, got {errors.size}")
+    largest_ratio = as_positive(largest_ratio, "largest_ratio")
+    if largest_ratio >= 1:
+        raise MeasureError(f"largest_ratio {largest_ratio} must lie below 1")
+    index = np.arange(errors.size, dtype=float)
+
+    def solve(ratio):
+        basis = np.column_stack([np.ones(errors.size), ratio ** index])
+        (final, amplitude), *_ = np.linalg.lstsq(basis, errors, rcond=None)
+        residual = errors - final - amplitude * ratio ** index
+        return float(np.sum(residual * residual)), float(final), float(amplitude)
+
+    # coarse grid, then golden section around the best point
+    grid = np.linspace(0.0, largest_ratio, 98)
+    costs = [solve(ratio)[0] for ratio in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    golden = (5 ** 0.5 - 1) / 2
+    for _ in range(40):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    ratio = 0.5 * (low + high)
+    cost, final, amplitude = solve(ratio)
+    return {"final": final, "amplitude": amplitude, "ratio": float(ratio),
+            "residual_rms": float((cost / errors.size) ** 0.5)}
+
+
 def insertion_delay(reference_edges, output_edges):
     reference = as_edges(reference_edges, "reference edges")
     output = as_edges(output_edges, "output edges")

@@ -213,8 +213,9 @@ def square(edges_rise, edges_fall):
     return points
 
 
-def write_loop_record(path, errors, insertion=0.3e-9, start_phase=0.4e-9, current=-1e-3):
-    """A start whose tap 16 follows tap 0 by one period plus the given error in each cycle."""
+def write_loop_record(path, errors, insertion=0.3e-9, start_phase=0.4e-9, current=-1e-3, vctrl=None):
+    """A start whose tap 16 follows tap 0 by one period plus the given error in each cycle, with vctrl
+    moving linearly between the given levels over the record."""
     cycles = len(errors) + 2
     pump_on = 0.5 * PERIOD
     reference = np.arange(1, cycles + 2) * PERIOD
@@ -229,6 +230,8 @@ def write_loop_record(path, errors, insertion=0.3e-9, start_phase=0.4e-9, curren
     for k in range(16):
         phase = tap16 + insertion if k == 0 else tap0[:len(errors)] + k * (PERIOD + np.asarray(errors)) / 16 + insertion
         waves[f"v(ph{k})"] = square(phase, phase + PERIOD / 2)
+    if vctrl is not None:
+        waves["v(xip.vctrl)"] = [(0.0, vctrl[0]), (tap16[-1] + PERIOD, vctrl[1])]
 
     # sample every wave on the union of their breakpoints
     end = tap16[-1] + PERIOD
@@ -332,3 +335,154 @@ def test_run_length_in_full_without_two_delays_or_past_it():
     assert run_loop.run_length({}, 0.6, PERIOD, 2, full) == full
     assert run_loop.run_length({0.5: 4e-9, 0.7: None}, 0.6, PERIOD, 2, full) == full
     assert run_loop.run_length({0.5: 40e-9, 0.7: 20e-9}, 0.6, PERIOD, 2, full) == full
+
+
+# Run started in lock
+def held_errors(final, amplitude, ratio, cycles):
+    return (final + amplitude * ratio ** np.arange(cycles)) * 1e-12
+
+
+def test_held_known_decay(tmp_path):
+    # From one period the error falls towards -12 ps by 0.6 a cycle, so vctrl must rise.
+    path = tmp_path / "held.txt"
+    write_loop_record(path, held_errors(-12, 12, 0.6, 20), vctrl=(0.90, 0.91))
+    result = run_loop.evaluate_held(path, PERIOD, VDD)
+    assert result["done"]
+    assert result["static_error_ps"] == pytest.approx(12, abs=0.01)
+    assert result["signed_static_ps"] == pytest.approx(-12, abs=0.01)
+    assert result["beta"] == pytest.approx(0.4, abs=0.002)
+    assert result["correction_checked"] and result["correction_right"]
+    assert result["jitter_pp_ps"] == pytest.approx(0, abs=0.05)
+    assert result["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert result["spacing_error_ps"] == pytest.approx(15 * 12 / 16, abs=1.0)
+
+
+def test_held_sign_of_the_correction(tmp_path):
+    # The same decay with vctrl falling is a correction of the wrong sign, and a rise towards +12 ps needs it
+    wrong = tmp_path / "wrong.txt"
+    write_loop_record(wrong, held_errors(-12, 12, 0.6, 20), vctrl=(0.91, 0.90))
+    assert not run_loop.evaluate_held(wrong, PERIOD, VDD)["correction_right"]
+    rising = tmp_path / "rising.txt"
+    write_loop_record(rising, held_errors(12, -12, 0.6, 20), vctrl=(0.91, 0.90))
+    result = run_loop.evaluate_held(rising, PERIOD, VDD)
+    assert result["correction_right"]
+    assert result["signed_static_ps"] == pytest.approx(12, abs=0.01)
+
+
+def test_held_slow_decay_needs_more_cycles(tmp_path):
+    # At 0.9 a cycle ten cycles show too little of a 40 ps decay, and 32 show all of it
+    short = tmp_path / "short.txt"
+    write_loop_record(short, held_errors(20, -40, 0.9, 10), vctrl=(0.90, 0.92))
+    assert not run_loop.evaluate_held(short, PERIOD, VDD)["done"]
+    long = tmp_path / "long.txt"
+    write_loop_record(long, held_errors(20, -40, 0.9, 32), vctrl=(0.92, 0.90))
+    result = run_loop.evaluate_held(long, PERIOD, VDD)
+    assert result["done"]
+    assert result["beta"] == pytest.approx(0.1, abs=0.002)
+    assert result["static_error_ps"] == pytest.approx(20, abs=0.02)
+
+
+def test_held_ten_cycles_at_the_lowest_beta(tmp_path):
+    # At 0.84 a cycle, the lowest loop gain built, three quarters of the decay lie behind ten cycles
+    path = tmp_path / "ten.txt"
+    write_loop_record(path, held_errors(-15, 15, 0.84, 10), vctrl=(0.90, 0.91))
+    result = run_loop.evaluate_held(path, PERIOD, VDD)
+    assert result["done"]
+    assert result["static_error_ps"] == pytest.approx(15, abs=0.02)
+    assert result["beta"] == pytest.approx(0.16, abs=0.002)
+
+
+def test_held_small_decay_leaves_beta_open(tmp_path):
+    path = tmp_path / "small.txt"
+    ripple = 0.5 * (-1) ** np.arange(20)
+    write_loop_record(path, held_errors(3, -1.5, 0.6, 20) + ripple * 1e-12, vctrl=(0.90, 0.90))
+    result = run_loop.evaluate_held(path, PERIOD, VDD)
+    assert result["done"]
+    assert result["beta"] is None
+    assert not result["correction_checked"]
+    assert result["static_error_ps"] == pytest.approx(3, abs=0.5)
+    assert result["jitter_pp_ps"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_held_leaves_the_band(tmp_path):
+    path = tmp_path / "left.txt"
+    errors = held_errors(0, 10, 0.6, 20)
+    errors[9] = 95e-12
+    write_loop_record(path, errors, vctrl=(0.90, 0.90))
+    result = run_loop.evaluate_held(path, PERIOD, VDD)
+    assert result["left_lock"]
+    assert result["left_at"] == 9
+
+
+def test_held_start_just_outside_the_band(tmp_path):
+    # A start 86 ps short that is inside the band by cycle 4 holds, and one 115 ps short there does not
+    inside = tmp_path / "inside.txt"
+    write_loop_record(inside, held_errors(42, -128, 0.63, 16), vctrl=(0.60, 0.59))
+    result = run_loop.evaluate_held(inside, PERIOD, VDD)
+    assert not result.get("left_lock")
+    assert result["start_error_ps"] == pytest.approx(-86, abs=0.01)
+    assert result["done"] and result["static_error_ps"] == pytest.approx(42, abs=0.05)
+    outside = tmp_path / "outside.txt"
+    write_loop_record(outside, held_errors(42, -300, 0.85, 16), vctrl=(0.60, 0.59))
+    assert run_loop.evaluate_held(outside, PERIOD, VDD)["left_at"] == 4
+
+
+def test_held_missing_record(tmp_path):
+    with pytest.raises(run_loop.measure.MeasureError, match="cannot read"):
+        run_loop.evaluate_held(tmp_path / "missing.txt", PERIOD, VDD)
+
+
+# Model settling count
+def test_model_settle_counts_the_last_cycle_outside():
+    errors = [750, 300, 120, 81, 79, 40] + [5] * 10
+    assert run_loop.model_settle(errors) == 4
+    assert run_loop.model_settle([-e for e in errors]) == 4
+    with pytest.raises(run_loop.measure.MeasureError):
+        run_loop.model_settle([750, 300, 120, 90, 85, 82])
+
+
+# Delay row of the fine-lock model
+def test_delay_row_log_linear_and_extrapolated():
+    grid = [0.3, 0.5, 0.6, 0.7, 0.9]
+    voltages, delays = [0.5, 0.6, 0.7], [8e-9, 4e-9, 2e-9]
+    row = run_loop.delay_row(grid, voltages, delays)
+    assert row[1:4] == pytest.approx(delays, rel=1e-12)
+    # halving every 0.1 V carries on at both ends
+    assert row[0] == pytest.approx(32e-9, rel=1e-9)
+    assert row[4] == pytest.approx(0.5e-9, rel=1e-9)
+    with pytest.raises(run_loop.BenchError, match="only 2"):
+        run_loop.delay_row(grid, voltages[:2], delays[:2])
+
+
+def test_delay_row_caps_a_stalled_line():
+    row = run_loop.delay_row([0.0, 0.5, 0.6, 0.7], [0.5, 0.6, 0.7], [8e-9, 2e-9, 0.5e-9])
+    assert row[0] == run_loop.STALLED_DELAY
+
+
+# Fine-lock model output
+def fake_vvp(monkeypatch, text, code=0):
+    class Result:
+        stdout = text
+        stderr = ""
+        returncode = code
+    monkeypatch.setattr(run_loop.subprocess, "run", lambda *args, **kwargs: Result())
+
+
+def test_fine_start_reads_every_cycle(tmp_path, monkeypatch):
+    lines = [f"error_ps cycle={n} value={750 * 0.6 ** n:.3f}" for n in range(5)] + ["result = pass"]
+    fake_vvp(monkeypatch, "\n".join(lines) + "\n")
+    errors = run_loop.fine_start(tmp_path, "model.vvp", 4e8, "late", 3.25e-9, 13, cycles=5)
+    assert errors == pytest.approx([750 * 0.6 ** n for n in range(5)], abs=1e-3)
+    assert (tmp_path / "fine_late.log").is_file()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("error_ps cycle=0 value=1.0\nerror_ps cycle=2 value=1.0\nresult = pass\n", "skipped"),
+    ("error_ps cycle=0 value=1,0\nresult = pass\n", "garbled"),
+    ("error_ps cycle=0 value=1.0\n", "failed"),
+    ("error_ps cycle=0 value=1.0\nresult = pass\n", "printed 1 of 5"),
+])
+def test_fine_start_rejects(tmp_path, monkeypatch, text, message):
+    fake_vvp(monkeypatch, text)
+    with pytest.raises(run_loop.BenchError, match=message):
+        run_loop.fine_start(tmp_path, "model.vvp", 4e8, "late", 3.25e-9, 13, cycles=5)

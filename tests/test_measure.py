@@ -516,3 +516,43 @@ def test_cli_garbled_file():
                      "--period", PERIOD)
     assert result.returncode != 0
     assert "non-numeric" in result.stderr
+
+
+# Geometric decay fit
+def decay(final, amplitude, ratio, count=16):
+    return final + amplitude * ratio ** np.arange(count)
+
+
+def test_decay_fit_known_answer():
+    fit = measure.decay_fit(decay(-20e-12, 30e-12, 0.7))
+    assert fit["final"] == pytest.approx(-20e-12, abs=1e-15)
+    assert fit["amplitude"] == pytest.approx(30e-12, abs=1e-15)
+    assert fit["ratio"] == pytest.approx(0.7, abs=1e-4)
+    assert fit["residual_rms"] < 1e-15
+
+
+def test_decay_fit_sign_and_rate():
+    # A rise towards +20 ps is not a fall towards -20 ps, and half the rate is told apart
+    rising = measure.decay_fit(decay(20e-12, -30e-12, 0.5))
+    assert rising["final"] == pytest.approx(20e-12, abs=1e-15)
+    assert rising["amplitude"] == pytest.approx(-30e-12, abs=1e-15)
+    assert rising["ratio"] == pytest.approx(0.5, abs=1e-4)
+    slower = measure.decay_fit(decay(20e-12, -30e-12, 0.75))
+    assert slower["ratio"] == pytest.approx(0.75, abs=1e-4)
+
+
+def test_decay_fit_with_ripple():
+    ripple = 1e-12 * (-1) ** np.arange(20)
+    fit = measure.decay_fit(decay(10e-12, 50e-12, 0.8, 20) + ripple)
+    assert fit["final"] == pytest.approx(10e-12, abs=1e-12)
+    assert fit["ratio"] == pytest.approx(0.8, abs=0.02)
+    assert fit["residual_rms"] == pytest.approx(1e-12, rel=0.2)
+
+
+def test_decay_fit_rejects():
+    with pytest.raises(MeasureError, match="at least 4"):
+        measure.decay_fit([1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        measure.decay_fit([1.0, float("nan"), 3.0, 4.0])
+    with pytest.raises(MeasureError, match="below 1"):
+        measure.decay_fit(decay(0, 1, 0.5), largest_ratio=1.0)

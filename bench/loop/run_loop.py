@@ -10,9 +10,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "bench" / "common"))
+sys.path.insert(0, str(ROOT / "bench" / "model"))
 
 import measure  # noqa: E402
 from spicebench import SOLVER, BenchError, Ngspice, cpu_minutes, header_lines, need_env, reporter  # noqa: E402
@@ -39,6 +42,21 @@ STUCK_CYCLES = 12
 STUCK_SPREAD = 1e-12
 PHASE_LOAD = "20f"
 STEPS_PER_CYCLE = 200
+HELD_CYCLES = 10
+HELD_STEP = 2
+HELD_LIMIT = 32
+HELD_ENTRY = 4
+FIT_FROM = 1
+DECAY_SEEN = 0.25
+BETA_FLOOR = 4e-12
+BETA_NOISE = 4.0
+SIGN_FLOOR = 5e-12
+FINE_CYCLES = 60
+FIT_SPAN = 1.4
+LINE_STALL = 3
+LINE_LONGEST = 40e-9
+STALLED_DELAY = 1e-6
+PULSE_LAG = 100e-12
 
 # KLU gives the same figures to the printed digit in about two thirds of the time. Device bypass would save
 # a sixth more, but it moved a start's jitter by 4 ps, so it stays off.
@@ -483,6 +501,420 @@ def evaluate(path, period, vdd, settle_limit=SETTLE_LIMIT):
     return result
 
 
+# Transistor run started in lock, run in chunks until its decay has ended and its hold is quiet
+def run_held(workdir, period, vdd, image, plusargs, start_voltage, cycles=HELD_CYCLES, limit=HELD_LIMIT):
+    stop_time = (PREAMBLE_CYCLES + limit + 1) * period
+    deck = workdir / "loop_held.sp"
+    loop_deck(deck, period, vdd, image, plusargs, start_voltage, stop_time)
+    data = workdir / "loop_held.txt"
+    spice = Ngspice(deck, workdir, workdir / "loop_held.log")
+    begun = time.monotonic()
+    try:
+        spice.command("set num_threads=1")
+        spice.command("set wr_singlescale")
+        spice.command("set wr_vecnames")
+        horizon = (PREAMBLE_CYCLES + cycles + 1) * period
+        spice.command(f"stop when time > {horizon}")
+        spice.command(f"tran {period / STEPS_PER_CYCLE} {stop_time}")
+        while True:
+            spice.sync()
+            spice.command(f"wrdata {data.name} " + " ".join(probe_names()))
+            spice.sync()
+            result = evaluate_held(data, period, vdd, cycles)
+            progress(f"held: {result['cycles_run']} cycles since reopen, last error "
+                     f"{result['last_error_ps']:.1f} ps, {result.get('state', 'running')}")
+            if result.get("done") or result.get("left_lock") or horizon >= stop_time:
+                break
+            horizon = min(horizon + HELD_STEP * period, stop_time)
+            spice.command("delete all")
+            spice.command(f"stop when time > {horizon}")
+            spice.command("resume")
+    finally:
+        spice.close()
+    result["seconds"] = time.monotonic() - begun
+    if result.get("left_lock"):
+        raise BenchError(f"the run started in lock was outside the {LOCK_LIMIT * 1e12:.0f} ps band at cycle "
+                         f"{result['left_at']} ({result['left_error_ps']:.1f} ps)")
+    if not result.get("done"):
+        raise BenchError(f"the run started in lock had not ended its decay with a quiet hold after "
+                         f"{result['cycles_run']} cycles (last error {result['last_error_ps']:.1f} ps)")
+    return result
+
+
+# Figures of the run started in lock
+def evaluate_held(path, period, vdd, cycles=HELD_CYCLES):
+    """The error decays geometrically from the start towards the static error, so the static error and the
+    loop's shrink per cycle come from a fit of that decay. The run is done once three quarters of the fitted
+    decay lie behind it, or the decay is lost in the ripple, and its last cycles drift less than 1 ps a cycle;
+    those cycles give the jitter, the power and the spacing of the locked phases."""
+    table = measure.read_wrdata(path)
+    time_axis = table["time"]
+    level = vdd / 2
+    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.tap0)"), level, "rise")
+    arrive = measure.crossings(time_axis, measure.signal(table, "v(xip.tap16)"), level, "rise")
+    result = {"cycles_run": 0, "last_error_ps": float("nan"), "done": False}
+    pump_on = measure.crossings(time_axis, measure.signal(table, "v(b_pump_on)"), level, "rise")
+    if len(pump_on) == 0:
+        return result
+    start = pump_on[-1]
+    launch = launch[launch > start]
+    arrive = arrive[arrive > start]
+    count = min(len(launch), len(arrive))
+    result["cycles_run"] = count
+    if count < 2:
+        return result
+    errors = measure.phase_errors(launch[:count], arrive[:count], period)
+    result["last_error_ps"] = errors[-1] * 1e12
+    result["start_error_ps"] = errors[0] * 1e12
+
+    # The start is set from the line's measured delay, a few mV from lock where the slow end is steep, so the
+    # band is held from a few cycles in
+    outside = np.flatnonzero(np.abs(errors[HELD_ENTRY:]) > LOCK_LIMIT)
+    if outside.size:
+        first = HELD_ENTRY + int(outside[0])
+        result.update(left_lock=True, left_at=first, left_error_ps=errors[first] * 1e12)
+        return result
+    if count < cycles:
+        return result
+
+    # Fit the decay towards the static error
+    fit = measure.decay_fit(errors[FIT_FROM:])
+    left = fit["ratio"] ** (count - 1 - FIT_FROM)
+    window = errors[-QUIET_CYCLES:]
+    drift = measure.drift_per_cycle(window)
+    result.update(static_error_ps=abs(fit["final"]) * 1e12, signed_static_ps=fit["final"] * 1e12,
+                  fit_amplitude_ps=fit["amplitude"] * 1e12, fit_ratio=fit["ratio"],
+                  fit_residual_ps=fit["residual_rms"] * 1e12, decay_left_ps=abs(fit["amplitude"]) * left * 1e12)
+
+    # The ratio is only resolved where the decay stands well clear of the hold's ripple
+    resolved = abs(fit["amplitude"]) >= max(BETA_FLOOR, BETA_NOISE * fit["residual_rms"])
+    if (resolved and left > DECAY_SEEN) or abs(drift) >= MAX_DRIFT:
+        result["state"] = (f"{1 - left:.0%} of the decay seen, drift {drift * 1e12:.2f} ps a cycle")
+        return result
+    result["done"] = True
+    result["state"] = "held"
+    result["beta"] = 1.0 - fit["ratio"] if resolved else None
+
+    # A correction of the right sign moves vctrl up when the error falls, since a higher vctrl is faster
+    vctrl = measure.signal(table, "v(xip.vctrl)")
+    moved = float(np.interp(launch[count - 1], time_axis, vctrl) - np.interp(launch[FIT_FROM], time_axis, vctrl))
+    change = fit["final"] - errors[FIT_FROM]
+    result["vctrl_moved_mv"] = moved * 1e3
+    result["correction_checked"] = abs(change) >= SIGN_FLOOR
+    result["correction_right"] = (not result["correction_checked"]) or (moved * change < 0)
+
+    # Judge the hold over its last cycles
+    result["jitter_pp_ps"] = measure.jitter_pp(window, QUIET_CYCLES) * 1e12
+    result["drift_ps_per_cycle"] = drift * 1e12
+    end = arrive[count - 1]
+    begin = end - (QUIET_CYCLES - 1) * period
+    current = measure.signal(table, "i(vsupply)")
+    result["power_mw"] = measure.supply_power(time_axis, current, vdd, begin, end) * 1e3
+    phases = [measure.crossings(time_axis, measure.signal(table, f"v(ph{k})"), level, "rise")
+              for k in range(16)]
+    phases = [edges[(edges > begin) & (edges <= end + period)] for edges in phases]
+    worst, pair = measure.worst_spacing_error(phases, period)
+    result["spacing_error_ps"] = worst * 1e12
+    result["spacing_pair"] = pair
+    reference = measure.crossings(time_axis, measure.signal(table, "v(ref)"), level, "rise")
+    result["insertion_delay_ns"] = measure.insertion_delay(reference, phases[0]) * 1e9
+    return result
+
+
+# Cycles until a model start stays inside the lock band
+def model_settle(errors_ps):
+    return measure.settle_cycles(np.asarray(errors_ps, dtype=float) * 1e-12, LOCK_LIMIT, min_hold=QUIET_CYCLES)
+
+
+# Line delays of the fine-lock model: the search's codes, on to a delay past the late start
+class LevelProbe:
+    def __init__(self, line, period):
+        self.line = line
+        self.period = period
+        self.points = {}
+        self.input_delays = []
+
+    def delay(self, voltage):
+        key = round(voltage, 5)
+        if key not in self.points:
+            known = [delay for delay in self.points.values() if delay is not None]
+            longest = min(LINE_STALL * max(known + [self.period]), LINE_LONGEST)
+            delay, input_delay = self.line.delay(voltage, 0, longest)
+            self.points[key] = delay
+            if delay is None:
+                progress(f"vctrl {voltage:.4f} V: no tap 16 edge within {longest * 1e9:.1f} ns, line stalled")
+            else:
+                self.input_delays.append(input_delay)
+                progress(f"vctrl {voltage:.4f} V: line delay {delay * 1e9:.4f} ns ({delay / self.period:.3f} periods)")
+        return self.points[key]
+
+    def measured(self):
+        found = sorted((voltage, delay) for voltage, delay in self.points.items() if delay is not None)
+        return [voltage for voltage, _ in found], [delay for _, delay in found]
+
+
+# Delay row on the model's grid from measured points, log-linear between them and on the end slopes beyond
+def delay_row(grid, voltages, delays):
+    if len(voltages) < 3:
+        raise BenchError(f"only {len(voltages)} line delays measured, the fine-lock model needs 3")
+    logs = np.log(delays)
+    row = []
+    for voltage in grid:
+        if voltage < voltages[0]:
+            slope = (logs[1] - logs[0]) / (voltages[1] - voltages[0])
+            value = logs[0] + slope * (voltage - voltages[0])
+        elif voltage > voltages[-1]:
+            slope = (logs[-1] - logs[-2]) / (voltages[-1] - voltages[-2])
+            value = logs[-1] + slope * (voltage - voltages[-1])
+        else:
+            value = float(np.interp(voltage, voltages, logs))
+        row.append(min(math.exp(value), STALLED_DELAY))
+    return row
+
+
+# Block runs at this corner for the fine-lock model, at one pump scale and trim 0
+def characterise_fine(workdir, vdd, period):
+    import blocks
+    import modelfit
+    import run_model
+
+    grid = run_model.model_grid(vdd)
+    sweep = run_model.sweep_grid(vdd)
+    figures = {"grid": grid, "sweep": sweep}
+    control = blocks.ControlDeck(workdir, "control", vdd)
+    try:
+        figures["levels"] = control.dac_levels_stepped()
+        figures["replica"] = control.replica_current(sweep, 0)
+        figures["c_total"] = control.capacitance(connect=1)
+        figures["c_filter"] = control.capacitance(connect=0)
+
+        # Landing by the search rule, then slower codes until the line passes the late start
+        line = blocks.LineDeck(workdir, "line", vdd)
+        try:
+            probe = LevelProbe(line, period)
+            levels = figures["levels"]
+            try:
+                code = landing_code(levels, probe, period)
+            except BenchError:
+                # Print the line's span before the reason, so the row is listed with its figure
+                found = [delay for delay in probe.points.values() if delay is not None]
+                if found:
+                    print(f"slowest_delay_periods = {max(found) / period:.4f}")
+                    print(f"fastest_delay_periods = {min(found) / period:.4f}")
+                raise
+            for slower in range(code - 1, -1, -1):
+                delay = probe.delay(levels[slower])
+                if delay is None or delay > FIT_SPAN * period:
+                    break
+            voltages, delays = probe.measured()
+            if max(delays) < FIT_SPAN * period:
+                # The string's lowest level is still faster than the late start, so reach below it
+                probe.delay(max(min(levels) - 0.1, VCTRL_FLOOR))
+                voltages, delays = probe.measured()
+        finally:
+            line.close()
+        figures["code"] = code
+        figures["landing_delay"] = probe.delay(levels[code])
+        figures["scale"] = code >> 2
+        figures["line_points"] = (voltages, delays)
+        figures["input_delay"] = float(np.median(probe.input_delays))
+        row = delay_row(grid, voltages, delays)
+        try:
+            hold = modelfit.lock_voltage(grid, row, period)
+        except modelfit.FitError as error:
+            figures["hold"] = None
+            figures["hold_error"] = str(error)
+            return figures
+        figures["hold"] = hold
+
+        # Pump at the landing code's scale and its idle leakage, at the lock voltage
+        figures["pump"] = control.pump_sweeps(sweep, [figures["scale"]])
+        figures["leakage"] = control.leakage([hold])
+    finally:
+        control.close()
+
+    # Detector pulses at the lock voltage
+    replica = float(np.interp(hold, sweep, figures["replica"]))
+    detector = blocks.DetectorDeck(workdir, "detector", vdd, replica, hold, [0.0, PULSE_LAG, -PULSE_LAG])
+    try:
+        (up_width, down_width, offset), (_, _, late), (_, _, early) = detector.pulses(figures["scale"])
+    finally:
+        detector.close()
+    figures["pulse_gain"] = ((late - offset) / PULSE_LAG, (offset - early) / PULSE_LAG)
+    figures["pfd_reset"] = 0.5 * (up_width + down_width)
+    figures["pump_offset"] = offset
+    return figures
+
+
+# Parameters of the fine-lock model
+def fit_fine(figures, corner, vdd):
+    import modelfit
+    from hand_params import startup, pattern
+
+    grid = figures["grid"]
+    row = delay_row(grid, *figures["line_points"])
+    scale = figures["scale"]
+    hold = figures["hold"]
+    up = list(np.interp(grid, figures["sweep"], figures["pump"][(scale, "up")]))
+    down = list(np.interp(grid, figures["sweep"], figures["pump"][(scale, "dn")]))
+
+    # Scale the pump's dc rows to the charge of a longer pulse at the lock voltage, as the model bench does
+    dc_up, dc_down = float(np.interp(hold, grid, up)), float(np.interp(hold, grid, down))
+    ratios = (figures["pulse_gain"][0] / dc_up, figures["pulse_gain"][1] / dc_down)
+    for name, value in zip(("up", "dn"), ratios):
+        if not 0.3 < value < 3:
+            raise BenchError(f"the {name} charge of a longer pulse is {value:.2f} times the dc current")
+    ratio = 0.5 * sum(ratios)
+    up = [ratio * value for value in up]
+    down = [ratio * value for value in down]
+
+    leak = figures["leakage"]["idle"][0]
+    hand = startup(corner)
+    if hand is None:
+        raise BenchError(f"no hand-set start-up figures for corner {corner}")
+    values = {
+        "PARAMS_CORNER": f'"{corner}"',
+        "PARAMS_SOURCE": f'"fitted by bench loop from block simulations at this corner for its fine-lock start at '
+                         f'trim 0 and pump scale {scale}; the rows of other trims and scales repeat the measured '
+                         'one and the coarse path is not measured (zero), because the fine-lock top has no '
+                         'DAC, range detector or logic; bias start-up and reference timeout hand-set"',
+        "VDD": f"{vdd}",
+        "VCTRL_POINTS": f"{len(grid)}",
+        "VCTRL_GRID": pattern(list(grid)),
+        "LINE_DELAY": pattern([list(row)] * 8),
+        "INPUT_DELAY": f"{figures['input_delay']:.6g}",
+        "DAC_LEVEL": pattern(list(figures["levels"])),
+        "DAC_TAU": "0", "CHARGE_TAU": "0", "CHARGE_CURRENT": "0", "CHARGE_DELAY": "0", "CHARGE_OFFSET": "0",
+        "PUMP_UP": pattern([list(up)] * 4),
+        "PUMP_DN": pattern([list(down)] * 4),
+        "PUMP_LEAK": f"{leak:.6g}",
+        "PUMP_OFFSET": f"{figures['pump_offset']:.6g}",
+        "PFD_RESET": f"{figures['pfd_reset']:.6g}",
+        "C_FILTER": f"{figures['c_filter']:.6g}",
+        "C_VCTRL": f"{figures['c_total'] - figures['c_filter']:.6g}",
+        "WINDOW_UNDER": f"{WINDOW_LOW:.6g}",
+        "WINDOW_OVER": f"{WINDOW_HIGH:.6g}",
+        "NEAR_STAGES": "1.0",
+        "VCTRL_MIN": f"{VCTRL_FLOOR}",
+        "VCTRL_MAX": f"{vdd - VCTRL_FLOOR:.6g}",
+        "BIAS_STARTUP": f"{hand['bias']:.6g}",
+        "REF_TIMEOUT": f"{hand['timeout']:.6g}",
+    }
+    current = 0.5 * (np.interp(hold, grid, up) + np.interp(hold, grid, down))
+    gain = modelfit.delay_gain(grid, row, hold)
+    beta = modelfit.beta(gain, float(current), figures["c_total"])
+    print(f"fit_pulse_ratio = {ratio:.4f}")
+    print(f"fit_pump_offset_ps = {figures['pump_offset'] / current * 1e12:.2f}")
+    print(f"fit_delay_gain_ns_per_v = {gain * 1e9:.4g}")
+    print(f"fit_pump_current_ua = {current * 1e6:.4g}")
+    print(f"fit_capacitance_pf = {figures['c_total'] * 1e12:.4g}")
+    return values, row, beta
+
+
+# Fine-lock model fitted to this corner's block runs, compiled
+def compile_fine(workdir, corner, vdd, figures):
+    import run_model
+    from hand_params import fill
+
+    values, _, beta = fit_fine(figures, corner, vdd)
+    params = Path(workdir) / f"params_fine_{corner}.svh"
+    body = fill(run_model.TEMPLATE.read_text(), values)
+    params.write_text(f"// ovalock fine-lock model parameters, {corner}\n"
+                      "// Generated by bench/loop/run_loop.py from the block simulations of this run.\n"
+                      + body.split("\n", 1)[1])
+    image = Path(workdir) / "fine_lock.vvp"
+    result = subprocess.run(["bash", str(ROOT / "model" / "compile.sh"), str(params), str(image),
+                             str(ROOT / "model" / "fine_lock_tb.sv")], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("the fine-lock model did not compile:\n" + result.stderr + result.stdout)
+    return image, beta
+
+
+# One start of the fine-lock model
+def fine_start(workdir, image, fref, name, start_delay, code, cycles=FINE_CYCLES):
+    command = ["vvp", "-n", str(image), f"+fref={fref:.6g}", f"+start_delay={start_delay:.6g}", f"+code={code}",
+               "+trim=0", f"+cycles={cycles}"]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    (Path(workdir) / f"fine_{name}.log").write_text(result.stdout + result.stderr)
+    errors = []
+    passed = False
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if line.startswith("error_ps "):
+            try:
+                cycle = int(fields[1].split("=")[1])
+                value = float(fields[2].split("=")[1])
+            except (IndexError, ValueError):
+                raise BenchError(f"garbled fine-lock model line {line!r}") from None
+            if cycle != len(errors):
+                raise BenchError(f"the fine-lock model skipped cycle {len(errors)}")
+            errors.append(value)
+        passed = passed or line.strip() == "result = pass"
+    if result.returncode != 0 or not passed:
+        raise BenchError(f"the fine-lock model's {name} start failed; see fine_{name}.log")
+    if len(errors) < cycles:
+        raise BenchError(f"the fine-lock model's {name} start printed {len(errors)} of {cycles} cycles")
+    return errors
+
+
+# Settling from both starts on the model fitted at this corner, and the run started in lock on transistors
+def split_point(workdir, corner, vdd, period, begun):
+    failures = []
+    fref = 1.0 / period
+    figures = characterise_fine(workdir, vdd, period)
+    code = figures["code"]
+    landing_delay = figures["landing_delay"]
+    print(f"landing_code = {code}")
+    print(f"landing_delay_periods = {landing_delay / period:.4f}")
+    hold = figures["hold"]
+    if hold is None:
+        print(f"slowest_delay_ns = {max(figures['line_points'][1]) * 1e9:.4g}")
+        raise BenchError(f"the line does not reach one period: {figures['hold_error']}")
+    print(f"start_vctrl_v = {hold:.4f}")
+    image, beta = compile_fine(workdir, corner, vdd, figures)
+    print(f"beta_model = {beta:.4f}")
+
+    # Both starts on the fine-lock model
+    settled = {}
+    for name, delay in (("landing", landing_delay), ("late", LATE_START * period)):
+        try:
+            errors = fine_start(workdir, image, fref, name, delay, code)
+            settled[name] = model_settle(errors)
+        except (BenchError, measure.MeasureError) as error:
+            failures.append(f"the model's {name} start does not settle ({error})")
+            continue
+        print(f"model_{name}_settle_cycles = {settled[name]}")
+        print(f"model_{name}_final_ps = {np.mean(errors[-QUIET_CYCLES:]):.2f}")
+    if len(settled) == 2:
+        print(f"settle_cycles = {max(settled.values())}")
+
+    # Transistor run started where the measured line's delay is one period
+    image = compile_logic(workdir)
+    try:
+        held = run_held(workdir, period, vdd, image, ["+start:loop", f"+code:{code}", "+trim:0"], hold)
+    except BenchError as error:
+        raise BenchError("; ".join(failures + [str(error)])) from None
+    progress(f"held: {held['cycles_run']} cycles, static {held['signed_static_ps']:.1f} ps from a decay of "
+             f"{held['fit_amplitude_ps']:.1f} ps by {held['fit_ratio']:.3f} a cycle, jitter "
+             f"{held['jitter_pp_ps']:.1f} ps p-p, {held['seconds']:.0f} s")
+    for key in ("static_error_ps", "signed_static_ps", "start_error_ps", "fit_amplitude_ps", "fit_residual_ps",
+                "jitter_pp_ps",
+                "drift_ps_per_cycle", "power_mw", "insertion_delay_ns", "vctrl_moved_mv"):
+        print(f"{key} = {held[key]:.4g}")
+    print(f"held_cycles = {held['cycles_run']}")
+    print(f"locked_spacing_ps = {held['spacing_error_ps']:.4g}")
+    print(f"spacing_pair = {held['spacing_pair']}")
+    if held["beta"] is None:
+        progress(f"beta not resolved on transistors: a decay of {held['fit_amplitude_ps']:.1f} ps against "
+                 f"{held['fit_residual_ps']:.2f} ps rms of ripple")
+    else:
+        print(f"beta_transistor = {held['beta']:.4f}")
+    if not held["correction_right"]:
+        failures.append(f"vctrl moved {held['vctrl_moved_mv']:.1f} mV the wrong way for the correction")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
 # Cold start from reset with the capacitor empty
 def cold_start(workdir, period, vdd, image, begun):
     reset_release = RESET_RELEASE
@@ -499,11 +931,12 @@ def cold_start(workdir, period, vdd, image, begun):
     print(f"cold_final_code = {code}")
     print(f"cold_final_trim = {trim}")
     print(f"cold_static_error_ps = {result['static_error_ps']:.4g}")
-    print(f"run_seconds = {time.monotonic() - begun:.0f}")
 
 
 def main(begun):
     parser = argparse.ArgumentParser(description="ovalock closed-loop bench")
+    parser.add_argument("--full", action="store_true",
+                        help="settle both starts on transistors in place of the model")
     parser.add_argument("--cold-start", action="store_true")
     parser.add_argument("--coarse-only", action="store_true", help="stop after finding the landing code")
     parser.add_argument("--fref", type=float, help="reference frequency where SIGNOFF_FREF is not set")
@@ -519,36 +952,54 @@ def main(begun):
 
     if arguments.cold_start:
         cold_start(workdir, period, vdd, compile_logic(workdir), begun)
-        return
+    elif arguments.full or arguments.coarse_only:
+        full_settling(workdir, vdd, period, arguments)
+    else:
+        split_point(workdir, corner, vdd, period, begun)
+    print(f"run_seconds = {time.monotonic() - begun:.0f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
-    # Characterise the coarse path
+
+# Both starts settled on transistors
+def full_settling(workdir, vdd, period, arguments):
+    failures = []
     probe = LineProbe(workdir, vdd, period)
     try:
         levels = probe.dac_levels()
         code = landing_code(levels, probe, period)
         landing_delay = probe.delay(levels[code])
-        late_voltage = voltage_for_delay(levels, probe, LATE_START * period)
+        progress(f"landing code {code} at {levels[code]:.4f} V ({landing_delay * 1e9:.3f} ns)")
+        print(f"landing_code = {code}")
+        print(f"landing_delay_periods = {landing_delay / period:.4f}")
+        starts = [("landing", levels[code])]
+        try:
+            late_voltage = voltage_for_delay(levels, probe, LATE_START * period)
+            progress(f"{LATE_START} periods at {late_voltage:.4f} V")
+            starts.append(("late", late_voltage))
+        except BenchError as error:
+            failures.append(f"no late start: {error}")
     finally:
         probe.close()
-    progress(f"landing code {code} at {levels[code]:.4f} V ({landing_delay * 1e9:.3f} ns); "
-             f"{LATE_START} periods at {late_voltage:.4f} V")
-    print(f"landing_code = {code}")
-    print(f"landing_delay_periods = {landing_delay / period:.4f}")
-
     if arguments.coarse_only:
+        if failures:
+            raise BenchError("; ".join(failures))
         return
 
     image = compile_logic(workdir)
-    starts = [("landing", levels[code]), ("late", late_voltage)]
     if arguments.only:
         starts = [start for start in starts if start[0] == arguments.only]
     plusargs = ["+start:loop", f"+code:{code}", "+trim:0"]
 
-    # Run both starts at once, one ngspice process each
+    # Run the starts at once, one ngspice process each
+    results = {}
     with ThreadPoolExecutor(len(starts)) as pool:
         futures = {name: pool.submit(run_start, name, workdir, period, vdd, image, plusargs, voltage)
                    for name, voltage in starts}
-        results = {name: future.result() for name, future in futures.items()}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except (BenchError, measure.MeasureError) as error:
+                failures.append(f"{name}: {error}")
     keys = ("settle_cycles", "static_error_ps", "jitter_pp_ps", "drift_ps_per_cycle", "power_mw",
             "spacing_error_ps", "insertion_delay_ns")
     for name in results:
@@ -564,22 +1015,25 @@ def main(begun):
             progress(f"{name}: too few cycles away from the final error for a shrink per cycle")
         else:
             print(f"{name}_shrink_per_cycle = {figures['shrink_per_cycle']:.4g}")
+    if failures:
+        raise BenchError("; ".join(failures))
 
     # Worse of the two starts, both settled with a quiet hold
     for key in ("settle_cycles", "static_error_ps", "jitter_pp_ps", "power_mw", "insertion_delay_ns"):
         print(f"{key} = {max(results[name][key] for name in results):.4g}")
     print(f"drift_ps_per_cycle = {max(abs(results[name]['drift_ps_per_cycle']) for name in results):.4g}")
     print(f"locked_spacing_ps = {max(results[name]['spacing_error_ps'] for name in results):.4g}")
-    print(f"run_seconds = {time.monotonic() - begun:.0f}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    if len(results) == 2:
+        spread = abs(results["landing"]["static_error_ps"] - results["late"]["static_error_ps"])
+        print(f"start_spread_ps = {spread:.4g}")
 
 
 if __name__ == "__main__":
     started = time.monotonic()
     try:
         main(started)
-    except (BenchError, measure.MeasureError) as error:
-        # Print the run time first, so the reason stays the log's last line
+    except (BenchError, ValueError) as error:
+        # A fit or measurement that fails is a ValueError. Print the run time first, so the reason stays the log's last line
         print(f"run_seconds = {time.monotonic() - started:.0f}", flush=True)
         print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
         print(f"loop: {error}", file=sys.stderr, flush=True)

@@ -34,6 +34,22 @@ reads and writes. The scenario runner and the logic bench both drive the model t
 lock from the last enable to the first edge after which the last tap's error stays within 80 ps, and counts every
 cycle without the pump as outside.
 
+## Fine-lock top
+
+fine_lock_tb wires clock_input, bias_reference, delay_line, phase_detector, charge_pump and loop_filter without
+the DAC, the range detector or the logic, and runs the empty-line start of fine lock as the sequencer does: the
+line gated for one logic clock with the mask armed, then reopened with the pump on, and the mask dropped a logic
+clock later. It starts from the control voltage of a given line delay and prints the last tap's error at every
+edge that leaves tap 16 while the pump runs.
+
+    bash model/compile.sh PARAMS.svh fine_lock.vvp model/fine_lock_tb.sv
+    vvp -n fine_lock.vvp +fref=4e8 +start_delay=3.25e-9 +code=13 +trim=0 +cycles=60
+
+The loop bench fits its parameters at its own corner and frequency from short block runs (the DAC levels, the
+line at the search's codes, the pump at the landing code's scale, the control node's capacitance and the
+detector's pulses at the lock voltage), and takes the settling of both starts from it. Its parameter file says
+which rows repeat the measured one and which coarse-path figures it leaves at zero.
+
 ## Parameters
 
 Each corner has one include file of the shape of params_template.svh. Every field of the template, a name
