@@ -41,6 +41,20 @@ CORNERS = {
                     bias=40e-9, timeout=16e-9),
 }
 
+# Start-up figures of corners without a hand-set parameter set. They are the tt figures above scaled by the
+# ratio of the block benches at that corner to tt (schematic): bias_settle_ns of bias_startup (29.2 ns at ff_hot,
+# 30.7 ns at tt) and ref_ok_fall_ns of clock_input (17.8 ns at ff_hot, 27.3 ns at tt).
+STARTUP = {
+    "ff_hot": dict(bias=48e-9, timeout=16e-9),
+}
+
+
+def startup(corner):
+    """Bias start-up and reference timeout of a corner, or None if it has none."""
+    setting = CORNERS.get(corner) or STARTUP.get(corner)
+    return None if setting is None else dict(bias=setting["bias"], timeout=setting["timeout"])
+
+
 # A tt set with a pump 200 times too weak, for the logic bench's watchdog case
 CORNERS["tt_weak_pump"] = dict(CORNERS["tt"], pump_factor=0.005)
 LINE_NS["tt_weak_pump"] = LINE_NS["tt"]

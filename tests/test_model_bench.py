@@ -260,6 +260,17 @@ def test_triangle_mean_cancels_the_capacitive_current():
         blocks.triangle_mean(axis, current, grid[::-1], settle, span)
 
 
+# Start-up figures at every corner of the bench
+def test_startup_figures_for_every_corner():
+    import hand_params
+    for corner in ("tt", "ss_hot", "ff_cold", "ff_hot"):
+        figures = run_model.startup(corner)
+        assert 10e-9 < figures["bias"] < 100e-9 and 10e-9 < figures["timeout"] < 60e-9
+    assert run_model.startup("ff_hot") == {"bias": 48e-9, "timeout": 16e-9}
+    assert run_model.startup("nokit") is None
+    assert "ff_hot" not in hand_params.CORNERS
+
+
 # Detector pulse widths, whatever level the output starts at
 def test_pulse_width_with_and_without_a_start_pulse():
     print("model bench: detector pulse widths")

@@ -23,16 +23,21 @@ DRIVE_CELL = "sky130_fd_sc_hd__buf_2"
 CLOCK_PERIOD = 100e-9
 CLOCK_FALL = 0.3e-9
 CLOCK_START = 2.3e-9
-FIRST_GUESS = 3e-9
 LONGEST_DELAY = 40e-9
-TRIM_CHECKS = [(7, 1.3), (7, 1.0), (4, 0.8)]
+TRIM_CHECKS = [(7, 1.3), (4, 0.8)]
 CAP_FREQUENCY = 10e6
 PFD_PERIOD = 2.5e-9
 PFD_LOAD = "8f"
-OFFSET_CYCLES = 8
+OFFSET_CYCLES = 3
+STALL_FACTOR = 3
+STALL_TAP = "tap4"
+STOP_LIMIT = 8
 CHARGE_START = 0.4
 CHARGE_STOP = 60e-9
+WARM_CYCLES = 2
+SETTLE_CYCLES = 1
 RAMP_SPAN = 4e-6
+DAC_DWELL = 8e-9
 RAMP_STEPS = 100
 
 
@@ -99,7 +104,8 @@ class Deck:
         for name, high in levels.items():
             self.set_level(name, high)
 
-    def run(self, commands, names):
+    # Printed scalars after some commands, leaving out any that was not made
+    def scalars(self, commands, names):
         for command in commands:
             self.spice.command(command)
         found = {}
@@ -112,6 +118,10 @@ class Deck:
                     found[parts[0]] = float(parts[1])
                 except ValueError:
                     raise BenchError(f"{self.name}: garbled value {line.strip()!r}") from None
+        return found
+
+    def run(self, commands, names):
+        found = self.scalars(commands, names)
         self.spice.command("destroy all")
         self.spice.sync()
         return found
@@ -150,6 +160,7 @@ class Deck:
 # Line with its clock input, bias and phase buffers
 class LineDeck(Deck):
     TITLE = "ovalock line for the model fit"
+    runs = 0
 
     def body(self):
         vdd = self.vdd
@@ -207,25 +218,72 @@ class LineDeck(Deck):
         self.set_word(["trim2", "trim1", "trim0"], trim)
         self.hold("vforce", voltage)
 
+    # Time and tap 16 level at the last point of a stopped run
+    def last_point(self):
+        # ngspice takes a vector of one point as a scalar and will not index it, so a run that stopped on its
+        # first point is read whole
+        self.spice.command("let last_count = length(time)")
+        if self.spice.values(["last_count"])["last_count"] < 2:
+            self.spice.command("let last_time = time")
+            self.spice.command("let last_level = v(tap16)")
+        else:
+            self.spice.command("let last_time = time[length(time) - 1]")
+            self.spice.command("let last_level = v(tap16)[length(time) - 1]")
+        found = self.spice.values(["last_time", "last_level"])
+        return found["last_time"], found["last_level"]
+
     # Tap 0 to tap 16 and reference pin to line input, first rising edge
-    def delay(self, voltage, trim, guess=None):
+    def delay(self, voltage, trim, longest=LONGEST_DELAY):
+        """The run stops at the point where tap 16 rises. A line whose edge has not reached tap 4 within a quarter
+        of the longest delay counted, or tap 16 within all of it, is stalled."""
         self.prepare(voltage, trim)
         level = self.vdd / 2
-        # Run just past the expected edge, and once more to three times it, beyond which the line counts as stalled.
-        spans = [LONGEST_DELAY] if guess is None else [1.15 * guess + 1e-9, 3 * guess + 2e-9]
-        for span in spans:
-            found = self.run([
-                f"tran 20p {CLOCK_START + 1e-9 + span}",
-                f"meas tran t_ref when v(ref)={level} rise=1",
-                f"meas tran t_in when v(ref_line)={level} rise=1",
-                f"meas tran t_first when v(tap0)={level} rise=1",
-                f"meas tran t_last when v(tap16)={level} rise=1",
-            ], ["t_ref", "t_in", "t_first", "t_last"])
-            if len(found) == 4:
-                delay = found["t_last"] - found["t_first"]
-                if delay <= 0 or found["t_in"] <= found["t_ref"]:
-                    raise BenchError(f"edges out of order at vctrl {voltage} V, trim {trim}: {found}")
-                return delay, found["t_in"] - found["t_ref"]
+        begin = CLOCK_START + 1e-9
+        check = begin + longest / 4
+        stop = begin + longest
+        waiting = "low"
+        checked = False
+        self.runs += 1
+        self.spice.command(f"stop when v(tap16) < {level}")
+        self.spice.command(f"stop when time > {check}")
+        self.spice.command(f"tran 20p {stop}")
+        stalled = False
+        for _ in range(STOP_LIMIT):
+            self.spice.sync()
+            now, tap_level = self.last_point()
+            if now >= stop - 1e-12:
+                break
+            if not checked and now >= check:
+                checked = True
+                # A name of this run alone, because a failed meas would keep an earlier run's value
+                name = f"t_quarter_{self.runs}"
+                if not self.scalars([f"meas tran {name} when v({STALL_TAP})={level} rise=1"], [name]):
+                    stalled = True
+                    break
+            if waiting == "low" and tap_level < level:
+                waiting = "high"
+            elif waiting == "high" and tap_level > level:
+                break
+            self.spice.command("delete all")
+            self.spice.command(f"stop when v(tap16) {'<' if waiting == 'low' else '>'} {level}")
+            if not checked:
+                self.spice.command(f"stop when time > {check}")
+            self.spice.command("resume")
+        else:
+            raise BenchError(f"the line run at vctrl {voltage} V, trim {trim} stopped {STOP_LIMIT} times "
+                             "without reaching its end")
+        self.spice.command("delete all")
+        found = self.run([
+            f"meas tran t_ref when v(ref)={level} rise=1",
+            f"meas tran t_in when v(ref_line)={level} rise=1",
+            f"meas tran t_first when v(tap0)={level} rise=1",
+            f"meas tran t_last when v(tap16)={level} rise=1",
+        ], ["t_ref", "t_in", "t_first", "t_last"])
+        if len(found) == 4 and not stalled:
+            delay = found["t_last"] - found["t_first"]
+            if delay <= 0 or found["t_in"] <= found["t_ref"]:
+                raise BenchError(f"edges out of order at vctrl {voltage} V, trim {trim}: {found}")
+            return delay, found["t_in"] - found["t_ref"]
         if "t_in" not in found:
             raise BenchError(f"no rising edge at the line input at vctrl {voltage} V, trim {trim}")
         return None, None
@@ -295,6 +353,26 @@ class ControlDeck(Deck):
             progress(f"code {code:2d}: vctrl {levels[-1]:.4f} V")
         return levels
 
+    # String levels from one transient that counts the code up, the bits driven as a binary counter
+    def dac_levels_stepped(self, dwell=DAC_DWELL):
+        self.idle(connect=0, dac_on=1, dac_drive=1)
+        vdd = self.vdd
+        for index, name in enumerate(["code0", "code1", "code2", "code3"]):
+            width = dwell * 2 ** index
+            self.spice.command(f"alter @vd_{name}[pulse] = [ 0 {vdd} {width} 50p 50p {width - 50e-12} {2 * width} ]")
+        table = self.waveform([f"tran 50p {CODES * dwell}"], ["v(vctrl)"])
+        for name in ["code0", "code1", "code2", "code3"]:
+            self.set_level(name, 0)
+        axis = table["time"]
+        if axis[-1] < CODES * dwell * (1 - 1e-6):
+            raise BenchError(f"the stepped DAC run stopped at {axis[-1]:.3e} s")
+        # Read each level just before the next code starts
+        levels = [float(np.interp((code + 1) * dwell - 100e-12, axis, measure.signal(table, "v(vctrl)")))
+                  for code in range(CODES)]
+        for code, level in enumerate(levels):
+            progress(f"code {code:2d}: vctrl {level:.4f} V")
+        return levels
+
     # First search step, code 15 to 14, on vctrl
     def dac_step(self, step_time=2e-9, stop=14e-9):
         self.idle(connect=0, dac_on=1, dac_drive=1)
@@ -327,9 +405,9 @@ class ControlDeck(Deck):
         return [abs(value) for value in current]
 
     # Current into vlf against vlf = vctrl, both directions, every scale
-    def pump_sweeps(self, grid):
+    def pump_sweeps(self, grid, scales=range(SCALES)):
         sweeps = {}
-        for scale in range(SCALES):
+        for scale in scales:
             self.set_word(["scale1", "scale0"], scale)
             for direction in ("up", "dn"):
                 is_up = direction == "up"
@@ -379,10 +457,21 @@ class ControlDeck(Deck):
 class DetectorDeck(Deck):
     TITLE = "ovalock phase detector and pump for the model fit"
 
-    def __init__(self, workdir, name, vdd, replica_current, hold_voltage):
+    def __init__(self, workdir, name, vdd, replica_current, hold_voltage, lags):
         self.replica_current = replica_current
         self.hold_voltage = hold_voltage
+        self.lags = list(lags)
         super().__init__(workdir, name, vdd)
+
+    # Cycles of each lag, after a warm-up at the first and a settling cycle at each later one
+    def schedule(self):
+        cycles = []
+        windows = []
+        for number, lag in enumerate(self.lags):
+            cycles += [lag] * (WARM_CYCLES if number == 0 else SETTLE_CYCLES)
+            windows.append((len(cycles), len(cycles) + OFFSET_CYCLES))
+            cycles += [lag] * OFFSET_CYCLES
+        return cycles, windows
 
     def body(self):
         vdd = self.vdd
@@ -397,7 +486,8 @@ class DetectorDeck(Deck):
             f"vclock_ref ref_src 0 {self.clock(0.0)}",
             "rclock_ref ref_src ref_pad 50",
             "xbuf_ref ref_pad 0 0 vddb vddb pfd_ref sky130_fd_sc_hd__buf_2",
-            f"vclock_fb fb_src 0 {self.clock(0.0)}",
+            "* the fed-back clock lags by each step of the schedule in turn",
+            f"vclock_fb fb_src 0 {self.lagged_clock()}",
             "rclock_fb fb_src fb_pad 50",
             "xbuf_fb fb_pad 0 0 vddb vddb pfd_fb sky130_fd_sc_hd__buf_2",
         ]
@@ -423,24 +513,38 @@ class DetectorDeck(Deck):
     def clock(self, lag):
         return f"pulse(0 {self.vdd} {1e-9 + lag} 100p 100p {PFD_PERIOD / 2 - 100e-12} {PFD_PERIOD})"
 
-    # Pulse widths and net charge a cycle with fb lagging ref, scale code 2
-    def pulses(self, lag=0.0, cycles=OFFSET_CYCLES + 3):
-        self.set_levels(pump_en=1, scale1=1, scale0=0, line_gate=0, pd_mask=0)
-        self.spice.command(f"alter @vclock_fb[pulse] = [ {self.clock(lag)[6:-1]} ]")
-        begin = 1e-9 + 2 * PFD_PERIOD - PFD_PERIOD / 4
-        end = begin + OFFSET_CYCLES * PFD_PERIOD
-        table = self.waveform([f"tran 10p {1e-9 + cycles * PFD_PERIOD}"], ["v(up)", "v(dn)", "i(vsense)"])
-        axis = table["time"]
-        if axis[-1] < end:
-            raise BenchError(f"the detector run stopped at {axis[-1]:.3e} s")
-        widths = [pulse_width(axis, table[name], self.vdd / 2, begin, end) for name in ("v(up)", "v(dn)")]
+    def lagged_clock(self):
+        cycles, _ = self.schedule()
+        points = [(0.0, 0.0)]
+        for number, lag in enumerate(cycles + [cycles[-1]]):
+            rise = 1e-9 + number * PFD_PERIOD + lag
+            points += [(rise, 0.0), (rise + 100e-12, self.vdd), (rise + PFD_PERIOD / 2, self.vdd),
+                       (rise + PFD_PERIOD / 2 + 100e-12, 0.0)]
+        pairs = [f"{moment:.6g} {level:.6g}" for moment, level in points]
+        return "pwl(" + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)) + ")"
 
-        # The sense source carries what vlf takes from the hold, so the pump's own charge has the other sign.
-        inside = (axis >= begin) & (axis <= end)
-        window = np.concatenate(([begin], axis[inside], [end]))
-        current = np.interp(window, axis, table["i(vsense)"])
-        charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(window)))
-        return widths[0], widths[1], -charge / OFFSET_CYCLES
+    # Pulse widths and net charge a cycle at each lag of fb behind ref, scale code 2, in one run
+    def pulses(self, scale=2):
+        self.set_levels(pump_en=1, scale1=(scale >> 1) & 1, scale0=scale & 1, line_gate=0, pd_mask=0)
+        cycles, windows = self.schedule()
+        stop = 1e-9 + len(cycles) * PFD_PERIOD
+        table = self.waveform([f"tran 10p {stop}"], ["v(up)", "v(dn)", "i(vsense)"])
+        axis = table["time"]
+        if axis[-1] < stop * (1 - 1e-9):
+            raise BenchError(f"the detector run stopped at {axis[-1]:.3e} s")
+        results = []
+        for first, last in windows:
+            begin = 1e-9 + first * PFD_PERIOD - PFD_PERIOD / 4
+            end = 1e-9 + last * PFD_PERIOD - PFD_PERIOD / 4
+            widths = [pulse_width(axis, table[name], self.vdd / 2, begin, end) for name in ("v(up)", "v(dn)")]
+
+            # The sense source carries what vlf takes from the hold, so the pump's own charge has the other sign.
+            inside = (axis >= begin) & (axis <= end)
+            window = np.concatenate(([begin], axis[inside], [end]))
+            current = np.interp(window, axis, table["i(vsense)"])
+            charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(window)))
+            results.append((widths[0], widths[1], -charge / (last - first)))
+        return results
 
 
 # Mean of a triangle sweep's rising and falling sides at each grid voltage, after a hold at its low end

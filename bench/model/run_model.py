@@ -21,8 +21,8 @@ import blocks  # noqa: E402
 import modelfit  # noqa: E402
 import run_loop  # noqa: E402
 from blocks import BenchError, progress  # noqa: E402
-from spicebench import need_env  # noqa: E402
-from hand_params import CORNERS as HAND_CORNERS, fill, pattern  # noqa: E402
+from spicebench import cpu_minutes, need_env  # noqa: E402
+from hand_params import fill, pattern, startup  # noqa: E402
 
 FREQUENCIES = [2e8, 2.5e8, 3e8, 3.5e8, 4e8]
 MID_FREQUENCY = 3e8
@@ -67,26 +67,28 @@ def characterise(workdir, vdd):
 
     begun = time.monotonic()
 
-    # line at trim 0, and spot checks at other trims
+    # line at trim 0, and a spot check at another trim
     line = blocks.LineDeck(workdir, "line", vdd)
     try:
         voltages, delays, input_delays = [], [], []
-        guess = blocks.FIRST_GUESS
+        longest = blocks.LONGEST_DELAY
         for voltage in LINE_POINTS:
-            delay, input_delay = line.delay(voltage, 0, guess)
+            delay, input_delay = line.delay(voltage, 0, longest)
             if delay is None:
-                progress(f"vctrl {voltage:.2f} V: no tap 16 edge within three times the last delay, line stalled")
+                progress(f"vctrl {voltage:.2f} V: no edge through the line within {longest * 1e9:.1f} ns, "
+                         "line stalled")
                 break
             progress(f"vctrl {voltage:.2f} V: tap 0 to tap 16 {delay * 1e9:.4f} ns")
             voltages.append(voltage)
             delays.append(delay)
             input_delays.append(input_delay)
-            guess = delay if len(delays) < 2 else delay * delay / delays[-2]
+            longest = blocks.STALL_FACTOR * delay
         if len(voltages) < 4:
             raise BenchError("fewer than 4 line delays measured")
         checks = []
         for trim, voltage in blocks.TRIM_CHECKS:
-            delay, _ = line.delay(voltage, trim, 1.5 * np.interp(voltage, voltages[::-1], delays[::-1]))
+            expected = float(np.interp(voltage, voltages[::-1], delays[::-1]))
+            delay, _ = line.delay(voltage, trim, blocks.STALL_FACTOR * 2 * expected)
             if delay is None:
                 raise BenchError(f"no tap 16 edge at trim {trim}, vctrl {voltage} V")
             checks.append((trim, voltage, delay))
@@ -114,7 +116,7 @@ def characterise(workdir, vdd):
         leak_voltages = [VCTRL_MARGIN, 0.5 * vdd, vdd - VCTRL_MARGIN]
         leakage = control.leakage(leak_voltages)
         figures["leakage"] = {name: (leak_voltages, values) for name, values in leakage.items()}
-        figures["levels"] = control.dac_levels()
+        figures["levels"] = control.dac_levels_stepped()
         figures["dac_step"] = control.dac_step()
         figures["c_total"] = control.capacitance(connect=1)
         figures["c_filter"] = control.capacitance(connect=0)
@@ -127,11 +129,9 @@ def characterise(workdir, vdd):
     # phase detector into the pump at the 300 MHz lock point of trim 0
     hold = modelfit.lock_voltage(figures["line_points"][0], figures["line_points"][1], 1.0 / MID_FREQUENCY)
     replica = float(np.interp(hold, sweep, currents[0]))
-    detector = blocks.DetectorDeck(workdir, "detector", vdd, replica, hold)
+    detector = blocks.DetectorDeck(workdir, "detector", vdd, replica, hold, [0.0, PULSE_LAG, -PULSE_LAG])
     try:
-        up_width, down_width, offset = detector.pulses()
-        _, _, late = detector.pulses(PULSE_LAG)
-        _, _, early = detector.pulses(-PULSE_LAG)
+        (up_width, down_width, offset), (_, _, late), (_, _, early) = detector.pulses()
     finally:
         detector.close()
     figures["pulse_gain"] = ((late - offset) / PULSE_LAG, (offset - early) / PULSE_LAG)
@@ -187,7 +187,9 @@ def fit(figures, corner, vdd):
     ratio = 0.5 * (ratios["up"] + ratios["dn"])
     pump = {key: [ratio * value for value in row] for key, row in figures["pump"].items()}
 
-    hand = HAND_CORNERS[corner]
+    hand = startup(corner)
+    if hand is None:
+        raise BenchError(f"no hand-set start-up figures for corner {corner}")
     values = {
         "PARAMS_CORNER": f'"{corner}"',
         "PARAMS_SOURCE": '"fitted by bench model from block simulations at this corner (schematic); window edges '
@@ -354,9 +356,17 @@ def model_figures(workdir, image, fitted, vdd):
         if fref in points:
             code, trim = points[fref]
         else:
-            code, trim = search_landing(fitted, fref), 0
+            try:
+                code, trim = search_landing(fitted, fref), 0
+            except BenchError as error:
+                failures.append(f"no landing at {fref / 1e6:.0f} MHz: {error}")
+                continue
             progress(f"{fref / 1e6:.0f} MHz: code {code} from the search rule, since the model did not lock")
-        loop_beta, voltage, gain, current = point_beta(fitted, fref, code, trim)
+        try:
+            loop_beta, voltage, gain, current = point_beta(fitted, fref, code, trim)
+        except modelfit.FitError as error:
+            failures.append(f"no loop gain at {fref / 1e6:.0f} MHz: {error}")
+            continue
         ratios[fref] = modelfit.bandwidth_ratio(loop_beta)
         label = f"{fref / 1e6:.0f}"
         progress(f"{label} MHz: code {code}, trim {trim}, vctrl {voltage:.3f} V, K_DL {gain * 1e9:.2f} ns/V, "
@@ -381,11 +391,12 @@ def model_figures(workdir, image, fitted, vdd):
         where, value = modelfit.worst(relock)
         progress(f"relock worst: {where}")
         print(f"relock_cycles = {value:.0f}")
+    if MID_FREQUENCY in ratios:
+        print(f"bandwidth_ratio_mid = {ratios[MID_FREQUENCY]:.4f}")
     if len(ratios) == len(FREQUENCIES):
         where, value = modelfit.worst({f"{fref / 1e6:.0f} MHz": ratio for fref, ratio in ratios.items()})
         progress(f"bandwidth worst at {where}")
         print(f"bandwidth_ratio_max = {value:.4f}")
-        print(f"bandwidth_ratio_mid = {ratios[MID_FREQUENCY]:.4f}")
 
         # pump current or capacitor for the target bandwidth at 300 MHz, and the limit of this corner
         to_target = BANDWIDTH_TARGET / ratios[MID_FREQUENCY]
@@ -501,11 +512,12 @@ def main(arguments):
     workdir = Path(need_env("SIGNOFF_DIR"))
     vdd = float(need_env("SIGNOFF_VDD"))
     corner = need_env("SIGNOFF_CORNER")
-    if corner not in HAND_CORNERS:
+    if startup(corner) is None:
         raise BenchError(f"no hand-set start-up figures for corner {corner}")
     progress(f"corner {corner}, vdd {vdd} V")
 
     figures = characterise(workdir, vdd)
+    print(f"characterise_cpu_minutes = {cpu_minutes():.2f}", flush=True)
     values, fitted = fit(figures, corner, vdd)
     image = compile_model(workdir, write_params(workdir, corner, values))
     if arguments.agree:
@@ -524,6 +536,7 @@ if __name__ == "__main__":
         failures = [str(error)]
     # Print the run time first, so the reason stays the log's last line
     print(f"run_seconds = {time.monotonic() - started:.0f}", flush=True)
+    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
     if failures:
         print("model: " + "; ".join(failures), file=sys.stderr, flush=True)
         sys.exit(1)
