@@ -40,8 +40,8 @@ def load_table(name):
     (0.0, 1.8, 1.8, "over"),
     (0.0, 0.0, 1.8, "in"),
     (1.8, 0.0, 0.0, "none"),
-    (0.0, 0.0, 0.89, "none"),
-    (0.91, 0.0, 0.91, "under"),
+    (0.0, 0.0, 0.4, "none"),
+    (1.4, 0.0, 1.4, "under"),
 ])
 def test_read_verdict(under, over, valid, verdict):
     assert verdicts.read_verdict(under, over, valid, HALF) == verdict
@@ -52,6 +52,9 @@ def test_read_verdict(under, over, valid, verdict):
     ("1.8", 0.0, 1.8, "under is not a voltage"),
     (0.0, math.nan, 1.8, "over is not a voltage"),
     (0.0, 0.0, None, "valid is not a voltage"),
+    (0.91, 0.0, 1.8, "under sits at 0.910 V"),
+    (0.0, 1.8, 0.5, "valid sits at 0.500 V"),
+    (0.0, 2.4, 1.8, "over sits at 2.400 V"),
 ])
 def test_read_verdict_rejects(under, over, valid, message):
     with pytest.raises(VerdictError, match=message):
@@ -78,6 +81,69 @@ def test_first_delay_rejects_swapped_edges():
 def test_first_delay_rejects_arrival_without_launch():
     with pytest.raises(VerdictError, match="tap 0 has none"):
         verdicts.first_delay([], [], [2e-9], [])
+
+
+# Line delay within a dwell
+
+# Rising flights of 1.5, 1.6 and 1.7 ns and falling ones of 1.7, 1.8 and 1.9 ns, 2 ns apart, along a chain
+# of three taps with the middle tap reached at 0.4 of each flight
+def chain(launches, flights, arrived=3):
+    launches = np.array(launches)
+    flights = np.array(flights)
+    return [launches, (launches + 0.4 * flights)[:arrived], (launches + flights)[:arrived]]
+
+
+RISE = chain([1e-9, 3e-9, 5e-9], [1.5e-9, 1.6e-9, 1.7e-9])
+FALL = chain([2e-9, 4e-9, 6e-9], [1.7e-9, 1.8e-9, 1.9e-9])
+SPACING = 2e-9
+
+
+def test_dwell_delay_both_directions():
+    assert verdicts.dwell_delay(RISE, FALL, 2.5e-9, 8e-9, SPACING) == (pytest.approx(1.7e-9), None)
+
+
+def test_dwell_delay_lone_direction():
+    # the falling flight launched at 4 ns has not arrived by 5 ns
+    assert verdicts.dwell_delay(RISE, FALL, 2.5e-9, 5e-9, SPACING) == (pytest.approx(1.6e-9), None)
+    assert verdicts.dwell_delay(FALL, RISE, 2.5e-9, 5e-9, SPACING) == (pytest.approx(1.6e-9), None)
+
+
+def test_dwell_delay_bound_without_arrival():
+    delay, bound = verdicts.dwell_delay(RISE, FALL, 2.5e-9, 4e-9, SPACING)
+    assert delay is None and bound == pytest.approx(1e-9)
+
+    # flights still in the line at the end of the data
+    rise = chain([1e-9, 3e-9, 5e-9], [1.5e-9, 1.6e-9, 1.7e-9], arrived=1)
+    fall = chain([2e-9, 4e-9, 6e-9], [1.7e-9, 1.8e-9, 1.9e-9], arrived=1)
+    delay, bound = verdicts.dwell_delay(rise, fall, 2.5e-9, 8e-9, SPACING)
+    assert delay is None and bound == pytest.approx(5e-9)
+    assert verdicts.dwell_delay(RISE, FALL, 6.5e-9, 8e-9, SPACING) == (None, None)
+
+
+def test_dwell_delay_follows_the_edge_not_its_count():
+    # an extra pulse at tap 0 long before the dwell, lost in the line, must not shift the pairing
+    rise = [np.concatenate(([0.1e-9], RISE[0])), RISE[1], RISE[2]]
+    fall = [np.concatenate(([0.3e-9], FALL[0])), FALL[1], FALL[2]]
+    assert verdicts.dwell_delay(rise, fall, 2.5e-9, 8e-9, SPACING) == (pytest.approx(1.7e-9), None)
+
+
+def test_dwell_delay_rejects_a_lost_edge():
+    # the rising edge launched at 3 ns never reaches the middle tap, so the next one would be taken for it
+    rise = [RISE[0], RISE[1][[0, 2]], RISE[2][[0, 2]]]
+    with pytest.raises(VerdictError, match="edge was lost"):
+        verdicts.dwell_delay(rise, FALL, 2.5e-9, 8e-9, SPACING)
+
+
+@pytest.mark.parametrize("rise, settled, end, message", [
+    ([[1e-9]], 0, 8e-9, "at least 2 taps"),
+    ([["1ns"], [2e-9]], 0, 8e-9, "not numbers"),
+    ([[3e-9, 1e-9], [4e-9]], 0, 8e-9, "must increase"),
+    ([[1e-9, float("nan")], [4e-9]], 0, 8e-9, "finite"),
+    (RISE, 5e-9, 5e-9, "not after"),
+])
+def test_dwell_delay_rejects(rise, settled, end, message):
+    with pytest.raises(VerdictError, match=message):
+        verdicts.dwell_delay(rise, FALL, settled, end, SPACING)
 
 
 # Code steps
@@ -156,6 +222,30 @@ def test_misclassified_window_stands_in_for_missing_edge():
     points = [("a", 0.5 + 1.1 * STAGE, "under"), ("b", 1.5 - 1.1 * STAGE, "over")]
     assert [label for label, _ in verdicts.misclassified(points, None, None)] == ["a", "b"]
     assert verdicts.misclassified(points, 0.6, 1.4) == []
+
+
+@pytest.mark.parametrize("verdict, bound, wrong", [
+    ("over", 1.30, False),
+    ("none", 1.30, False),
+    ("over", 1.20, True),
+    ("in", 1.30, True),
+    ("under", 1.60, True),
+])
+def test_misclassified_lower_bound(verdict, bound, wrong):
+    # upper edge 1.33, so a bound from 1.33 - 1/16 on confirms over and none
+    points = [("2/0", verdicts.AtLeast(bound), verdict)]
+    assert bool(verdicts.misclassified(points, 0.57, 1.33)) == wrong
+
+
+def test_edges_ignore_lower_bounds():
+    points = [("15/0", 0.45, "under"), ("14/0", 0.7, "in"), ("13/0", 1.2, "in"),
+              ("12/0", verdicts.AtLeast(1.1), "over")]
+    assert verdicts.window_edges(points)[1] is None
+
+
+def test_misclassified_counts_unread():
+    points = [("15/0", 0.3, "under"), ("14/0", None, "unread"), ("13/0", 0.9, "unread")]
+    assert [label for label, _ in verdicts.misclassified(points, 0.57, 1.33)] == ["14/0", "13/0"]
 
 
 def test_edges_unmeasured_without_points_beyond():
@@ -247,3 +337,72 @@ def test_instance_rejects_unknown_port_and_missing_cell():
         run_coarse.instance("xrange", "range_detector", ports)
     with pytest.raises(BenchError, match="no subcircuit delay_line"):
         run_coarse.instance("xline", "delay_line", ports)
+
+
+# Source schedules
+
+def test_wave_builds_forward():
+    wave = run_coarse.Wave(0.0)
+    wave.move(1e-9, 1.8)
+    wave.move(2e-9, 1.8)
+    wave.move(3e-9, 0.0, 0.1e-9)
+    assert wave.points == [(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.8), (3e-9, 1.8), (3.1e-9, 0.0)]
+    with pytest.raises(BenchError, match="does not follow"):
+        wave.move(2e-9, 1.8)
+
+
+class Commands:
+    def __init__(self):
+        self.sent = []
+
+    def command(self, text):
+        self.sent.append(text)
+
+
+def stub_path(vdd=1.8):
+    path = run_coarse.CoarsePath.__new__(run_coarse.CoarsePath)
+    path.vdd, path.half, path.waves, path.spice = vdd, vdd / 2, {}, Commands()
+    return path
+
+
+def level_at(wave, when):
+    times, levels = zip(*wave.points)
+    return float(np.interp(when, times, levels))
+
+
+def test_verdict_schedule():
+    period = 2.5e-9
+    path = stub_path()
+    run = run_coarse.VerdictRun(path, 1 / period)
+    for code in (15, 14, 13):
+        run.plan(code, 0, run_coarse.CODE_PERIODS)
+    captures = [read["capture"] for read in run.reads]
+    assert captures == pytest.approx([0.3e-9 + 3 * period, 0.3e-9 + 6 * period, 0.3e-9 + 9 * period])
+    assert run.reads[0]["settled"] == 0
+    change = captures[0] + run_coarse.STEP_DELAY
+    assert run.reads[0]["end"] == pytest.approx(change)
+    assert run.reads[1]["settled"] == pytest.approx(change + run_coarse.DAC_SETTLE)
+    waves = path.waves
+
+    # code 14 from the first step, code 13 from the second
+    for when, code in ((change - 0.1e-9, 15), (change + 0.2e-9, 14), (captures[1] + 1e-9, 13)):
+        assert [level_at(waves[f"code{index}"], when) > 0.9 for index in range(4)] == \
+            [bool(code >> index & 1) for index in range(4)]
+
+    # the divider is held in reset across exactly one falling edge before each release
+    for previous, capture in zip(captures, captures[1:]):
+        assert level_at(waves["rst_n"], previous + 0.5e-9) == 1.8
+        assert level_at(waves["rst_n"], previous + period) == 0
+        assert level_at(waves["rst_n"], capture - 1.5 * period) == 1.8
+        assert level_at(waves["rst_n"], capture) == 1.8
+
+    # clear rises with each step, after the capture
+    assert level_at(waves["clear"], captures[0] + 0.5e-9) == 0
+    assert level_at(waves["clear"], change + 0.1e-9) == 1.8
+    assert any("alter @vref[pulse]" in text for text in path.spice.sent)
+
+
+def test_verdict_schedule_starts_at_the_top_code():
+    run = run_coarse.VerdictRun(stub_path(), 4e8)
+    with pytest.raises(BenchError, match="first read"):
+        run.plan(14, 0, run_coarse.CODE_PERIODS)

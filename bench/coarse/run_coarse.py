@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "bench" / "common"))
@@ -13,29 +15,41 @@ sys.path.insert(0, str(ROOT / "bench" / "coarse"))
 
 import measure  # noqa: E402
 import verdicts  # noqa: E402
-from spicebench import (SOLVER, BenchError, Ngspice, connect, edge_times, header_lines, need_env,  # noqa: E402
-                        port_lists, reporter)
+from spicebench import (SOLVER, BenchError, Ngspice, connect, cpu_minutes, edge_times, header_lines,  # noqa: E402
+                        need_env, port_lists, reporter)
 
 CODES = 16
 TRIM_FULL = 7
 TAPS = 18
 PHASE_LOAD = "20f"
 EDGE = 100e-12
+LOGIC_EDGE = 50e-12
 PROBE_START = 0.3e-9
 PROBE_WIDTH = 2e-9
+PROBE_TAIL = 0.3e-9
+PROBE_CHECK = 0.5e-9
 LONGEST_RUN = 80e-9
 DELAY_STEP = 25e-12
 RATIO_STEP = 50e-12
 SETTLE_DWELL = 6e-9
-SETTLE_STEP = 50e-12
+SETTLE_STEP = RATIO_STEP
 SETTLE_TOLERANCE = 5e-3
 VERDICT_STEPS = 100
+CODE_PERIODS = 3
+REFINE_PERIODS = 4
 REFINE_STEPS = 1
 REFINE_TRIMS = 4
 
 # clk_q rises 0.6 ns after the reference's falling edge at ss_hot, and the register outputs settle 0.8 ns later.
+# The code steps, with the detector's clear, 0.2 ns after that clk_q edge, as they would from the logic's flops.
 CAPTURE_WAIT = 1.4e-9
 REGISTER_WAIT = 0.8e-9
+STEP_DELAY = 0.8e-9
+
+# A line delay in the verdict run is taken from flights launched this long after a code step, which is longer
+# than any dac_settle_ns measured. A read whose vctrl still moves by more than the settling tolerance after it
+# is not judged.
+DAC_SETTLE = 3e-9
 
 # Device bypass stays off. It saved a third of the time, but with it the line ran fast at some codes at ff_cold
 # in a sweep of all codes, even with each operating point solved without bypass first.
@@ -61,8 +75,13 @@ for tap in range(TAPS):
 for cell in NETS:
     NETS[cell].update({"vdd": "vdd", "vss": "0"})
 
-SAVED = ["tap0", "tap16", "vctrl", "code3", "code2", "code1", "code0"]
-DETECTOR_SAVED = ["clk_q", "under", "over", "near", "valid"]
+CODE_PINS = [f"code{index}" for index in range(4)]
+TRIM_PINS = [f"trim{index}" for index in range(3)]
+SAVED = ["tap0", "tap16", "vctrl"] + CODE_PINS
+DETECTOR_SAVED = ["clk_q", "under", "over", "near", "valid", "tap4", "tap8", "tap12"]
+
+# Taps along which an edge is followed in the verdict run; each hop is well under a period at every code
+CHAIN = ["tap0", "tap4", "tap8", "tap12", "tap16"]
 
 progress = reporter("coarse")
 
@@ -105,13 +124,12 @@ def coarse_deck(path, ports, detector):
         "vbench vddb 0 {vdd}",
         "",
         "* reference with real edges through 50 ohm",
-        f"vref refsrc 0 pulse({{vdd}} {{vdd}} 1n {EDGE} {EDGE} 1n 2n)",
+        "vref refsrc 0 " + (f"pulse({{vdd}} {{vdd}} 1n {EDGE} {EDGE} 1n 2n)" if detector else "pwl(0 {vdd} 1 {vdd})"),
         "rref refsrc ref 50",
         "",
         "* logic inputs through kit buffers",
     ]
-    inputs = ["code3", "code2", "code1", "code0", "trim2", "trim1", "trim0"]
-    for name in inputs + (["rst_n", "clear"] if detector else []):
+    for name in CODE_PINS[::-1] + TRIM_PINS[::-1] + (["rst_n", "clear"] if detector else []):
         lines.append(f"v{name} {name}_src 0 pwl(0 0 1 0)")
         lines.append(f"xdrive_{name} {name}_src 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2")
     lines += ["", "* coarse path blocks"]
@@ -162,7 +180,23 @@ def coarse_deck(path, ports, detector):
     return saved
 
 
-# One ngspice process for every run of the bench
+# Level of one source, built forward in time
+class Wave:
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+        self.changed = True
+
+    def move(self, when, level, edge=LOGIC_EDGE):
+        last_time, last_level = self.points[-1]
+        if level == last_level:
+            return
+        if when <= last_time:
+            raise BenchError(f"source change at {when:.4e} s does not follow the last at {last_time:.4e} s")
+        self.points += [(when, last_level), (when + edge, level)]
+        self.changed = True
+
+
+# One ngspice process for every transient of the run
 class CoarsePath:
     def __init__(self, workdir, vdd, detector):
         self.workdir = workdir
@@ -176,50 +210,44 @@ class CoarsePath:
             self.spice.command(command)
         self.spice.sync()
         self.runs = 0
+        self.waves = {}
 
-    def source(self, name, points):
-        values = " ".join(f"{value:.6g}" for point in points for value in point)
-        self.spice.command(f"alter @v{name}[pwl] = [ {values} ]")
+    def reset_waves(self, names, levels):
+        self.waves = {name: Wave(level) for name, level in zip(names, levels)}
 
-    def hold(self, name, level):
-        self.source(name, [(0, level), (1, level)])
+    def set_code(self, code, trim, when):
+        for index, pin in enumerate(CODE_PINS):
+            self.waves[pin].move(when, self.vdd * bit(code, index))
+        for index, pin in enumerate(TRIM_PINS):
+            self.waves[pin].move(when, self.vdd * bit(trim, index))
 
-    def set_code(self, code, trim):
-        for index in range(4):
-            self.hold(f"code{index}", self.vdd * bit(code, index))
-        for index in range(3):
-            self.hold(f"trim{index}", self.vdd * bit(trim, index))
+    def apply(self):
+        for name, wave in self.waves.items():
+            if wave.changed:
+                values = " ".join(f"{value:.9g}" for point in wave.points for value in point)
+                self.spice.command(f"alter @v{name}[pwl] = [ {values} ]")
+                wave.changed = False
 
-    def set_reference(self, first_fall, width, period):
-        """Reference high from the start and falling first at first_fall; no first_fall holds it high"""
-        if first_fall is None:
-            self.spice.command(f"alter @vref[pulse] = [ {self.vdd} {self.vdd} 1n {EDGE} {EDGE} 1n 2n ]")
-            return
+    def set_clock(self, first_fall, period):
+        """Reference high from the start, falling first at first_fall and then once a period"""
         self.spice.command(f"alter @vref[pulse] = [ {self.vdd} 0 {first_fall} {EDGE} {EDGE} "
-                           f"{width - EDGE} {period} ]")
-
-    def clear(self):
-        self.spice.command("destroy all")
-        self.spice.command("delete all")
+                           f"{period / 2 - EDGE} {period} ]")
 
     def start(self, stop, step, longest):
-        """A transient that pauses at stop, so that resume can extend it"""
-        self.clear()
+        """A transient from the operating point that pauses at stop, so that resume can extend it"""
+        self.apply()
+        self.spice.command("destroy all")
+        self.spice.command("delete all")
         self.spice.command(f"stop when time > {stop}")
         self.spice.command(f"tran {step} {longest} 0 {step}")
         self.runs += 1
         return self.table()
 
     def resume(self, stop):
+        self.apply()
         self.spice.command("delete all")
         self.spice.command(f"stop when time > {stop}")
         self.spice.command("resume")
-        return self.table()
-
-    def run(self, length, step):
-        self.clear()
-        self.spice.command(f"tran {step} {length} 0 {step}")
-        self.runs += 1
         return self.table()
 
     def table(self):
@@ -234,91 +262,120 @@ class CoarsePath:
         self.spice.close()
 
 
-# Edges of tap 0 and tap 16 in one run
-def line_delay(table, half):
-    edges = [edge_times(table, f"v({net})", half, edge) for net in ("tap0", "tap16") for edge in ("rise", "fall")]
+def last_time(table):
+    return float(table["time"][-1])
+
+
+# Line delay of a probe pulse launched at launch into an empty line
+def probe_delay_after(table, half, launch):
+    edges = [edge_times(table, f"v({net})", half, edge, after=launch)
+             for net in ("tap0", "tap16") for edge in ("rise", "fall")]
     tap0_rise, tap0_fall, tap16_rise, tap16_fall = edges
-    complete = len(tap16_rise) > 0 and len(tap16_fall) > 0
-    return verdicts.first_delay(tap0_rise, tap0_fall, tap16_rise, tap16_fall), complete
+    if len(tap16_rise) == 0 or len(tap16_fall) == 0:
+        return None, None
+    delay = verdicts.first_delay(tap0_rise, tap0_fall, tap16_rise, tap16_fall)
+    return delay, max(tap16_rise[0], tap16_fall[0])
 
 
-# Line delay at one code and trim, from an empty line
-def probe_delay(path, code, trim, guess, step=DELAY_STEP):
-    """One pulse down the line, four stages wide so that slow edges keep their full swing"""
-    path.set_code(code, trim)
+# Probe pulse down the empty line, run until tap 16 has passed both edges
+def probe(path, launch, guess, expected, table=None, step=None, longest=None):
+    """A low pulse, four stages wide so that slow edges keep their full swing
+
+    Without a table the transient starts here from the operating point; otherwise the running one resumes.
+    Returns the delay, the time at which the line is empty again and the last table.
+    """
     width = max(PROBE_WIDTH, guess / 4)
-    path.set_reference(PROBE_START, width, LONGEST_RUN)
-    stop = PROBE_START + width + 1.6 * guess + 0.5e-9
-    table = path.start(min(stop, LONGEST_RUN), step, LONGEST_RUN)
-    delay, complete = line_delay(table, path.half)
-    while not complete and stop < LONGEST_RUN:
-        stop = min(stop + 8e-9, LONGEST_RUN)
-        table = path.resume(stop)
-        delay, complete = line_delay(table, path.half)
-    if not complete:
-        raise BenchError(f"code {code} trim {trim}: tap 16 did not pass both edges within "
-                         f"{LONGEST_RUN * 1e9:.0f} ns")
+    reference = path.waves["ref"]
+    reference.move(launch, 0, EDGE)
+    reference.move(launch + width, path.vdd, EDGE)
+    check = launch + width + 1.1 * expected + PROBE_TAIL
+    if table is None:
+        table = path.start(check, step, longest or launch + width + LONGEST_RUN)
+    else:
+        table = path.resume(check)
+    while True:
+        delay, arrival = probe_delay_after(table, path.half, launch)
+        if delay is not None:
+            return delay, max(last_time(table), arrival + PROBE_TAIL), table
+        if last_time(table) > launch + LONGEST_RUN:
+            raise BenchError(f"tap 16 did not pass both edges of the probe launched at {launch * 1e9:.2f} ns "
+                             f"within {LONGEST_RUN * 1e9:.0f} ns")
+        table = path.resume(last_time(table) + PROBE_CHECK)
+
+
+# Delay at one code and trim from the operating point, with the fine step
+def span_probe(path, code, trim, guess, expected):
+    path.reset_waves(["ref"] + CODE_PINS + TRIM_PINS,
+                     [path.vdd] + [path.vdd * bit(code, index) for index in range(4)] +
+                     [path.vdd * bit(trim, index) for index in range(3)])
+    delay, _, _ = probe(path, PROBE_START, guess, expected, step=DELAY_STEP)
     return delay
 
 
-# Settling of vctrl after every one-code step, down from code 15 and back up
-def settling(path):
-    sequence = list(range(CODES - 1, -1, -1)) + list(range(1, CODES))
-    for index in range(4):
-        points = [(0, path.vdd * bit(sequence[0], index))]
-        for step in range(1, len(sequence)):
-            change = step * SETTLE_DWELL
-            points += [(change, path.vdd * bit(sequence[step - 1], index)),
-                       (change + 50e-12, path.vdd * bit(sequence[step], index))]
-        path.source(f"code{index}", points)
-    for index in range(3):
-        path.hold(f"trim{index}", 0)
-    path.set_reference(None, None, None)
-    table = path.run(len(sequence) * SETTLE_DWELL, SETTLE_STEP)
+# Delay at every code and the settling of every one-code step in one transient
+def sweep(path):
+    """Down from code 15, a probe at each code once vctrl has had its settling dwell, then back up to code 15
+    with the line idle. Each step is timed from the first code pin that moves."""
+    top = CODES - 1
+    path.reset_waves(["ref"] + CODE_PINS + TRIM_PINS,
+                     [path.vdd] + [path.vdd * bit(top, index) for index in range(4)] + [0, 0, 0])
+    delays = [None] * CODES
+    steps = []
 
+    # probe each code on the way down
+    longest = CODES * (2 * SETTLE_DWELL + LONGEST_RUN)
+    delays[top], empty, table = probe(path, PROBE_START, 3e-9, 1e-9, step=RATIO_STEP, longest=longest)
+    progress(f"code {top:2d}, trim 0: line delay {delays[top] * 1e9:.3f} ns")
+    for code in range(top - 1, -1, -1):
+        change = empty + LOGIC_EDGE
+        path.set_code(code, 0, change)
+        steps.append((code + 1, code, change))
+        delays[code], empty, table = probe(path, change + SETTLE_DWELL, delays[code + 1], delays[code + 1], table)
+        progress(f"code {code:2d}, trim 0: line delay {delays[code] * 1e9:.3f} ns")
+
+    # step back up with the line idle
+    change = empty + LOGIC_EDGE
+    for code in range(1, CODES):
+        path.set_code(code, 0, change)
+        steps.append((code - 1, code, change))
+        change += SETTLE_DWELL
+    table = path.resume(change)
+
+    # time every step
     time_axis = table["time"]
     vctrl = measure.signal(table, "v(vctrl)")
     settles = {}
-    for step in range(1, len(sequence)):
-        # Time the step from the first code pin that moves
-        begin, end = step * SETTLE_DWELL, (step + 1) * SETTLE_DWELL
-        changed = [index for index in range(4) if bit(sequence[step - 1], index) != bit(sequence[step], index)]
+    for before, after, begin in steps:
+        end = begin + SETTLE_DWELL
         moves = []
-        for index in changed:
-            edges = edge_times(table, f"v(code{index})", path.half,
-                               "rise" if bit(sequence[step], index) else "fall", after=begin)
+        for index in range(4):
+            if bit(before, index) == bit(after, index):
+                continue
+            edges = edge_times(table, f"v(code{index})", path.half, "rise" if bit(after, index) else "fall",
+                               after=begin)
             edges = edges[edges < end]
             if len(edges) != 1:
-                raise BenchError(f"code pin {index} makes {len(edges)} edges in the step to code {sequence[step]}")
+                raise BenchError(f"code pin {index} makes {len(edges)} edges in the step to code {after}")
             moves.append(edges[0])
         start = min(moves)
         settle = verdicts.settle_time(time_axis, vctrl, start, end - 0.1e-9, SETTLE_TOLERANCE)
-        progress(f"step {sequence[step - 1]:2d} to {sequence[step]:2d}: vctrl settles in {settle * 1e9:.2f} ns")
-        settles[(sequence[step - 1], sequence[step])] = settle
-    return verdicts.slowest_settle(settles)
+        progress(f"step {before:2d} to {after:2d}: vctrl settles in {settle * 1e9:.2f} ns")
+        settles[(before, after)] = settle
+    return delays, verdicts.slowest_settle(settles)
 
 
-# Span, steps and trim at one corner
+# Span, steps, trim and settling at one corner
 def corner_figures(path):
-    delays = [None] * CODES
-    guess = 3e-9
-    for code in range(CODES - 1, -1, -1):
-        delays[code] = probe_delay(path, code, 0, guess, RATIO_STEP)
-        guess = delays[code]
-        progress(f"code {code:2d}, trim 0: line delay {delays[code] * 1e9:.3f} ns")
-
-    # span and trim with the fine step
+    delays, (settle, step) = sweep(path)
     span = {}
     trimmed = {}
     for code in (CODES - 1, 0):
-        span[code] = probe_delay(path, code, 0, delays[code])
-        trimmed[code] = probe_delay(path, code, TRIM_FULL, 3 * delays[code])
+        span[code] = span_probe(path, code, 0, delays[code], delays[code])
+        trimmed[code] = span_probe(path, code, TRIM_FULL, 3 * delays[code], 1.3 * delays[code])
         progress(f"code {code:2d}: line delay {span[code] * 1e9:.3f} ns at trim 0, "
                  f"{trimmed[code] * 1e9:.3f} ns at trim {TRIM_FULL}")
-
     largest, largest_code = verdicts.largest_step(delays)
     smallest, smallest_code = verdicts.smallest_step(delays)
-    settle, step = settling(path)
 
     print(f"delay_top_ns = {span[CODES - 1] * 1e9:.4g}")
     print(f"delay_bottom_ns = {span[0] * 1e9:.4g}")
@@ -334,36 +391,133 @@ def corner_figures(path):
     print(f"dac_settle_to_code = {step[1]}")
 
 
-# Registered verdict at one code and trim, from an empty line
-def read_detector(path, code, trim, period):
-    """The divider is released so that clk_q first rises three periods after the reference's first falling
-    edge, two and a half after the line's first rising edge, and that one capture is read. The line's input
-    gate wakes in either state, so the line may also start with that falling edge, which the samplers and
-    valid do not use."""
-    path.set_code(code, trim)
-    first_fall = PROBE_START
-    path.set_reference(first_fall, period / 2, period)
-    path.source("clear", [(0, 0), (first_fall / 2, 0), (first_fall / 2 + 50e-12, path.vdd)])
-    capture = first_fall + 3 * period
-    release = capture - 1.75 * period
-    path.source("rst_n", [(0, 0), (release, 0), (release + 50e-12, path.vdd)])
-    stop = capture + CAPTURE_WAIT
-    table = path.run(stop, period / VERDICT_STEPS)
+# Stepped verdict run at one frequency
+class VerdictRun:
+    """One transient from the operating point at code 15. The reference runs throughout. Each read holds its
+    code and trim for a whole number of periods and ends with one clk_q edge on a falling edge of the
+    reference, placed by releasing the divider 1.75 periods before the edge ahead of it. The code then steps,
+    with the detector's clear, as the logic would step it on that clk_q edge."""
 
-    # check the single capture
-    clocks = edge_times(table, "v(clk_q)", path.half, "rise")
-    if len(clocks) != 1 or not capture < clocks[0] < stop - REGISTER_WAIT:
-        listed = ", ".join(f"{edge * 1e9:.3f}" for edge in clocks) or "none"
-        raise BenchError(f"code {code} trim {trim}: clk_q rose at {listed} ns, expected once after "
-                         f"{capture * 1e9:.3f} ns")
-    levels = {net: float(measure.signal(table, f"v({net})")[-1]) for net in ("under", "over", "valid", "near")}
-    verdict = verdicts.read_verdict(levels["under"], levels["over"], levels["valid"], path.half)
-    delay, _ = line_delay(table, path.half)
-    return verdict, delay, levels["near"] > path.half
+    def __init__(self, path, fref):
+        self.path = path
+        self.period = 1.0 / fref
+        self.reads = []
+        vdd = path.vdd
+        path.reset_waves(CODE_PINS + TRIM_PINS + ["rst_n", "clear"],
+                         [vdd * bit(CODES - 1, index) for index in range(4)] + [0, 0, 0, 0, 0])
+        path.set_clock(PROBE_START, self.period)
+        path.waves["clear"].move(PROBE_START / 2, vdd)
+        path.waves["clear"].move(PROBE_START / 2 + self.period, 0)
+        self.table = None
+        self.capture = PROBE_START
+
+    def plan(self, code, trim, periods):
+        """Add a read; the line starts empty for the first, which runs from the first falling edge"""
+        waves = self.path.waves
+        vdd = self.path.vdd
+        capture = self.capture + periods * self.period
+        release = capture - 1.75 * self.period
+        if self.reads:
+            change = max(self.capture + STEP_DELAY, last_time(self.table) + LOGIC_EDGE if self.table else 0)
+            settled = change + DAC_SETTLE + (periods - CODE_PERIODS) * self.period
+            self.path.set_code(code, trim, change)
+            waves["clear"].move(change, vdd)
+            waves["clear"].move(change + self.period, 0)
+            waves["rst_n"].move(max(self.capture + 0.75 * self.period, change), 0)
+            self.reads[-1]["end"] = change
+        else:
+            if code != CODES - 1 or trim != 0:
+                raise BenchError("the first read is at code 15, trim 0, where the operating point is solved")
+            settled = 0.0
+        waves["rst_n"].move(release, vdd)
+        self.reads.append({"code": code, "trim": trim, "capture": capture, "settled": settled, "end": None,
+                           "previous": self.capture})
+        self.capture = capture
+
+    def run(self):
+        """Run to the registers' outputs of the last read planned"""
+        stop = self.capture + CAPTURE_WAIT
+        if self.table is None:
+            longest = stop + 2 * REFINE_STEPS * (REFINE_PERIODS + 1) * self.period + LONGEST_RUN
+            self.table = self.path.start(stop, self.period / VERDICT_STEPS, longest)
+        else:
+            self.table = self.path.resume(stop)
+        if last_time(self.table) < stop:
+            raise BenchError(f"the transient ended at {last_time(self.table) * 1e9:.2f} ns, before "
+                             f"{stop * 1e9:.2f} ns")
+
+    def point(self, read):
+        """Registered verdict and line delay in periods of one read; returns (label, periods, verdict, near,
+        reason), with the verdict unread and a reason where either cannot be read"""
+        table, half, period = self.table, self.path.half, self.period
+        label = f"{read['code']}/{read['trim']}"
+        capture = read["capture"]
+        end = read["end"] if read["end"] is not None else last_time(table)
+
+        # vctrl held from the settling allowance to the capture
+        drift = self.drift(read)
+        if drift > SETTLE_TOLERANCE:
+            return label, None, "unread", False, (f"vctrl still moves by {drift * 1e3:.1f} mV after the settling "
+                                                  "allowance")
+
+        # line delay from flights within the settled dwell
+        chains = [[edge_times(table, f"v({net})", half, edge) for net in CHAIN] for edge in ("rise", "fall")]
+        try:
+            delay, bound = verdicts.dwell_delay(*chains, read["settled"], end, period)
+        except verdicts.VerdictError as error:
+            return label, None, "unread", False, f"line delay not measured: {error}"
+        if delay is not None:
+            periods = delay / period
+        elif bound is not None:
+            periods = verdicts.AtLeast(bound / period)
+        else:
+            return label, None, "unread", False, "no flight was launched within the settled dwell"
+
+        # one clk_q edge after this capture's falling edge, and before the code steps
+        clocks = edge_times(table, "v(clk_q)", half, "rise", after=read["previous"] + CAPTURE_WAIT - REGISTER_WAIT)
+        clocks = clocks[clocks <= capture + CAPTURE_WAIT - REGISTER_WAIT]
+        latest = min(capture + STEP_DELAY, end)
+        if len(clocks) != 1 or not capture < clocks[0] < latest:
+            listed = ", ".join(f"{edge * 1e9:.3f}" for edge in clocks) or "none"
+            return label, periods, "unread", False, (f"clk_q rose at {listed} ns, expected once between "
+                                                     f"{capture * 1e9:.3f} and {latest * 1e9:.3f} ns")
+
+        # registered outputs once settled
+        sample = capture + CAPTURE_WAIT
+        levels = {net: float(np.interp(sample, table["time"], measure.signal(table, f"v({net})")))
+                  for net in ("under", "over", "valid", "near")}
+        try:
+            verdict = verdicts.read_verdict(levels["under"], levels["over"], levels["valid"], half)
+        except verdicts.VerdictError as error:
+            return label, periods, "unread", False, str(error)
+        return label, periods, verdict, levels["near"] > half, None
+
+    def report(self, read):
+        label, periods, verdict, near, reason = self.point(read)
+        if periods is None:
+            shown = "no line delay"
+        elif isinstance(periods, verdicts.AtLeast):
+            shown = f"over {periods:.3f} periods"
+        else:
+            shown = f"{periods:.3f} periods"
+        code, trim = label.split("/")
+        progress(f"code {int(code):2d}, trim {trim}: {verdict}{' near' if near else ''}, {shown}"
+                 + (f" ({reason})" if reason else ""))
+        return label, periods, verdict
+
+    def drift(self, read):
+        """Largest move of vctrl from the settling allowance to the capture"""
+        vctrl = measure.signal(self.table, "v(vctrl)")
+        time_axis = self.table["time"]
+        inside = (time_axis >= read["settled"]) & (time_axis <= read["capture"])
+        if not np.any(inside):
+            return 0.0
+        final = float(np.interp(read["capture"], time_axis, vctrl))
+        return float(np.max(np.abs(vctrl[inside] - final)))
 
 
-# Trim search across one edge of the window
-def refine_edge(path, code, below, period):
+# Trim search across one edge of the window, in the running transient
+def refine_edge(run, code, below):
     """Binary search of the trim at a code whose trim 0 reads below; returns the points it adds
 
     Trim 4 already lengthens the line by more than a code step at every corner, so the search stays below it.
@@ -372,12 +526,11 @@ def refine_edge(path, code, below, period):
     low, high = 0, REFINE_TRIMS
     for _ in range(REFINE_STEPS):
         trim = (low + high) // 2
-        verdict, delay, _ = read_detector(path, code, trim, period)
-        periods = None if delay is None else delay / period
-        added.append((f"{code}/{trim}", periods, verdict))
-        shown = "no tap-16 edge" if periods is None else f"{periods:.3f} periods"
-        progress(f"code {code:2d}, trim {trim}: {verdict}, {shown}")
-        if verdict == below:
+        run.plan(code, trim, REFINE_PERIODS)
+        run.run()
+        point = run.report(run.reads[-1])
+        added.append(point)
+        if point[2] == below:
             low = trim
         else:
             high = trim
@@ -386,22 +539,29 @@ def refine_edge(path, code, below, period):
 
 # Verdict of every code at one frequency
 def frequency_figures(path, fref):
-    period = 1.0 / fref
-    points = []
+    run = VerdictRun(path, fref)
     for code in range(CODES - 1, -1, -1):
-        verdict, delay, near = read_detector(path, code, 0, period)
-        periods = None if delay is None else delay / period
-        points.append((f"{code}/0", periods, verdict))
-        shown = "no tap-16 edge" if periods is None else f"{periods:.3f} periods"
-        progress(f"code {code:2d}, trim 0: {verdict}{' near' if near else ''}, {shown}")
+        run.plan(code, 0, CODE_PERIODS)
+    run.run()
+    points = [run.report(read) for read in run.reads]
 
     # refine each edge from the code next to it on the faster side
     low, high = verdicts.window_edges(points)
+    if low is None and high is None:
+        progress(f"no code reads in within {verdicts.WINDOW[0]} to {verdicts.WINDOW[1]} periods at "
+                 f"{fref / 1e6:.0f} MHz, so neither window edge can be located")
     readings = {label: verdict for label, _, verdict in points}
-    for edge, below in ((low, "under"), (high, "in")):
-        if edge is not None and readings[edge.faster_label] == below:
-            points += refine_edge(path, int(edge.faster_label.split("/")[0]), below, period)
+    for name, edge, below in (("low", low, "under"), ("high", high, "in")):
+        if edge is None:
+            continue
+        if readings[edge.faster_label] == below:
+            points += refine_edge(run, int(edge.faster_label.split("/")[0]), below)
+        else:
+            progress(f"window {name} edge not refined: {edge.faster_label} reads "
+                     f"{readings[edge.faster_label]}, not {below}")
     low, high = verdicts.window_edges(points)
+    largest = max(run.drift(read) for read in run.reads)
+    progress(f"vctrl moves at most {largest * 1e3:.1f} mV in a read after its settling allowance")
 
     wrong = verdicts.misclassified(points, verdicts.edge_middle(low), verdicts.edge_middle(high))
     for label, reason in wrong:
@@ -437,6 +597,7 @@ def main(begun):
         path.close()
     progress(f"{path.runs} transients")
     print(f"run_seconds = {time.monotonic() - begun:.0f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
 
 
 if __name__ == "__main__":
@@ -445,5 +606,6 @@ if __name__ == "__main__":
         main(started)
     except (BenchError, measure.MeasureError, verdicts.VerdictError) as error:
         print(f"run_seconds = {time.monotonic() - started:.0f}", flush=True)
+        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
         print(f"coarse: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -7,7 +7,10 @@ import numpy as np
 
 STAGES = 16
 WINDOW = (0.5, 1.5)
-VERDICTS = ("under", "in", "over", "none")
+VERDICTS = ("under", "in", "over", "none", "unread")
+
+# A register output further than this share of the supply from its rail is not at a logic level
+LOGIC_MARGIN = 0.25
 
 
 class VerdictError(ValueError):
@@ -28,8 +31,10 @@ def as_delay(value, name):
 def read_verdict(under, over, valid, half):
     levels = {"under": under, "over": over, "valid": valid}
     for name, level in levels.items():
-        if not isinstance(level, (int, float)) or not math.isfinite(level):
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not math.isfinite(level):
             raise VerdictError(f"{name} is not a voltage: {level!r}")
+        if min(abs(level), abs(level - 2 * half)) > LOGIC_MARGIN * 2 * half:
+            raise VerdictError(f"{name} sits at {level:.3f} V, between the logic levels")
     if not valid > half:
         return "none"
     if under > half and over > half:
@@ -60,6 +65,69 @@ def first_delay(tap0_rise, tap0_fall, tap16_rise, tap16_fall):
     if not delays:
         return None
     return float(np.mean(delays))
+
+
+# Delay known only to exceed its value
+class AtLeast(float):
+    pass
+
+
+# Flight of one edge along a chain of taps
+def chain_arrival(taps, launch, hop_limit):
+    """taps: edge times of one direction at each tap of the chain, tap 0 first. Each hop takes the first edge
+    after the one before, which is the same edge while every hop is shorter than hop_limit (the spacing of
+    like edges). Returns the arrival at the last tap, or None while the edge is still on its way."""
+    when = launch
+    for index, edges in enumerate(taps[1:], 1):
+        later = edges[edges > when]
+        if later.size == 0:
+            return None
+        if later[0] - when >= hop_limit:
+            raise VerdictError(f"a hop to chain tap {index} took {later[0] - when:.4e} s, not under "
+                               f"{hop_limit:.4e} s, so an edge was lost or the chain is too coarse")
+        when = later[0]
+    return float(when)
+
+
+# Line delay of one dwell
+def dwell_delay(rise_taps, fall_taps, settled, end, hop_limit):
+    """Mean of the first rising and the first falling flight launched at or after settled and arrived by end;
+    a lone direction is used alone.
+
+    Returns (delay, bound). With no such flight the delay is None, and bound is the longest time that a flight
+    launched at or after settled spent in the line by end without arriving (None if none was launched), so the
+    line delay is known to exceed it.
+    """
+    if not end > settled:
+        raise VerdictError(f"dwell ends at {end:.4e} s, not after {settled:.4e} s")
+    delays, bounds = [], []
+    for taps, edge in ((rise_taps, "rising"), (fall_taps, "falling")):
+        if len(taps) < 2:
+            raise VerdictError(f"the {edge} chain needs at least 2 taps, got {len(taps)}")
+        taps = [ordered_edges(edges, f"{edge} tap") for edges in taps]
+        launch = taps[0][(taps[0] >= settled) & (taps[0] < end)]
+        if launch.size == 0:
+            continue
+        arrival = chain_arrival(taps, launch[0], hop_limit)
+        if arrival is not None and arrival <= end:
+            delays.append(arrival - launch[0])
+        else:
+            bounds.append(float(end - launch[0]))
+    if delays:
+        return float(np.mean(delays)), None
+    return None, (max(bounds) if bounds else None)
+
+
+def ordered_edges(edges, name):
+    try:
+        array = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError):
+        raise VerdictError(f"{name} edges are not numbers") from None
+    if array.ndim != 1 or not np.all(np.isfinite(array)):
+        raise VerdictError(f"{name} edges must be a list of finite times")
+    if np.any(np.diff(array) <= 0):
+        raise VerdictError(f"{name} edges must increase")
+    return array
 
 
 # Ratio of every code step
@@ -103,13 +171,14 @@ def window_edges(points):
     judged against the edges and does not move them. An edge with no point beyond it is unmeasured (None).
     """
     check_points(points)
-    inside = [(delay, label) for label, delay, verdict in points
-              if verdict == "in" and delay is not None and WINDOW[0] <= delay <= WINDOW[1]]
+    known = [(label, delay, verdict) for label, delay, verdict in points
+             if delay is not None and not isinstance(delay, AtLeast)]
+    inside = [(delay, label) for label, delay, verdict in known if verdict == "in" and WINDOW[0] <= delay <= WINDOW[1]]
     if not inside:
         return None, None
     fastest, slowest = min(inside), max(inside)
-    below = [(delay, label) for label, delay, _ in points if delay is not None and delay < fastest[0]]
-    above = [(delay, label) for label, delay, _ in points if delay is not None and delay > slowest[0]]
+    below = [(delay, label) for label, delay, _ in known if delay < fastest[0]]
+    above = [(delay, label) for label, delay, _ in known if delay > slowest[0]]
     low = high = None
     if below:
         neighbour = max(below)
@@ -130,6 +199,8 @@ def misclassified(points, low_edge, high_edge, stages=STAGES):
 
     A missing delay means the line is slower than the run, which lies past the window.
     Where the detector's own edge is unmeasured, the window's edge stands in for it.
+    A point whose verdict or delay could not be read is always counted. A delay known only as a lower bound
+    (AtLeast) confirms over and none once it reaches a stage below the upper edge, and nothing else.
     """
     check_points(points)
     stage = 1.0 / stages
@@ -138,7 +209,12 @@ def misclassified(points, low_edge, high_edge, stages=STAGES):
     wrong = []
     for label, delay, verdict in points:
         slow = math.inf if delay is None else delay
-        if verdict == "in" and not WINDOW[0] <= slow <= WINDOW[1]:
+        if verdict == "unread":
+            wrong.append((label, "its verdict or line delay could not be read"))
+        elif isinstance(delay, AtLeast):
+            if verdict not in ("over", "none") or delay < high - stage:
+                wrong.append((label, f"reads {verdict} with the line delay known only to exceed {delay:.3f} periods"))
+        elif verdict == "in" and not WINDOW[0] <= slow <= WINDOW[1]:
             wrong.append((label, f"reads in at {slow:.3f} periods, outside {WINDOW[0]} to {WINDOW[1]}"))
         elif verdict == "under" and slow > low + stage:
             wrong.append((label, f"reads under at {slow:.3f} periods, over a stage above the edge {low:.3f}"))
