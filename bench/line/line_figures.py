@@ -26,12 +26,6 @@ def preceding(launch, arrive, name):
     return arrive - launch[index]
 
 
-def line_delay(tap0_edges, tap16_edges, count=2):
-    """Mean delay from tap 0 to tap 16 over the last edges, paired in order from an empty line"""
-    delays = measure.pair_delays(tap0_edges, tap16_edges, max_pending=4)
-    return float(np.mean(measure.last_errors(delays, count, 1)))
-
-
 def rise_fall(rises, falls, arrive_rises=None, arrive_falls=None):
     """Mean rising-output minus mean falling-output delay over stages 1 to 16"""
     arrive_rises = rises if arrive_rises is None else arrive_rises

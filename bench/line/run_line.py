@@ -5,6 +5,7 @@ import argparse
 import os
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "bench" / "common"))
@@ -14,19 +15,34 @@ import line_figures  # noqa: E402
 import measure  # noqa: E402
 from line_figures import STAGES, TAPS  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicebench import SOLVER, BenchError, Ngspice, header_lines, need_env, reporter  # noqa: E402
+from spicebench import SOLVER, BenchError, Ngspice, cpu_minutes, header_lines, need_env, reporter  # noqa: E402
 
 LOCK_ERRORS = (5e-12, -5e-12)
 # Hold the falling-edge chain from tap 0 to tap 16, because the PFD acts on the rising edge of sense.
 LOCK_EDGE = "fall"
-CYCLES = 6
-MEASURED_CYCLES = 2
 STEPS_PER_CYCLE = 500
 PHASE_LOAD = "20f"
 SEARCH_TOLERANCE = 0.2e-12
 SEARCH_STEPS = 10
-FIRST_GUESSES = (0.9, 1.0)
 VCTRL_FLOOR = 0.3
+FIRST_GUESS = 0.9
+RECIPROCAL_ORIGIN = 0.1
+
+# The line starts empty, and the first edge through the idle stages is a few ps off the settled delay (8 ps on
+# the rising chain at ss_hot). The second edge is within 0.2 ps and the third within 0.01 ps. A point of the
+# search is therefore judged on the second falling edge, the held delay is the mean of the second and third, and
+# the phase cycle starts at the third rising edge of tap 16.
+DECISION_EDGE = 1
+HELD_EDGES = (1, 2)
+FIRST_PHASE_EDGE = 2
+# A point whose first edge is this far off the target only steers the search, so its run ends there. Once a run
+# has shown how far the second edge lies from the first, a first edge that puts the second more than STEER_SPAN
+# off ends its run too.
+COARSE_SPAN = 25e-12
+STEER_SPAN = 0.5e-12
+LOCAL_SPAN = 50e-12
+CLOCK_DELAY = 100e-12
+LONGEST_CYCLES = 10
 
 progress = reporter("line")
 
@@ -52,7 +68,7 @@ def line_deck(path, period, vdd):
         "vicp icp_ref 0 1.0",
         "",
         "* reference through kit inverters",
-        f"vclk clk_src 0 pulse(0 {{vdd}} {period / 5} 60p 60p {period / 2 - 60e-12} {period})",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} 60p 60p {period / 2 - 60e-12} {period})",
         "xdrive1 clk_src 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2",
         "xdrive2 clk_b 0 0 vdd vdd in sky130_fd_sc_hd__inv_2",
         "",
@@ -86,13 +102,56 @@ def line_deck(path, period, vdd):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# One transient at a held control voltage
+@dataclass
+class Point:
+    voltage: float
+    delay: float
+    coarse: bool = False
+    run: tuple = None
+
+
+def chain_delays(launch, arrive):
+    """Delays of the edges that have left the line so far, paired in order from an empty line"""
+    if len(arrive) == 0:
+        return []
+    return [float(delay) for delay in measure.pair_delays(launch, arrive, max_pending=len(launch))]
+
+
+def held_delay(delays):
+    if len(delays) <= max(HELD_EDGES):
+        raise MeasureError(f"{len(delays)} falling edges left the line, the held delay needs {max(HELD_EDGES) + 1}")
+    return sum(delays[edge] for edge in HELD_EDGES) / len(HELD_EDGES)
+
+
+def verdict(delays, target, offset=None):
+    """What the falling-edge delays that have left the line so far make of a run"""
+    if delays and abs(delays[0] - target) > COARSE_SPAN:
+        return "coarse"
+    if delays and offset is not None and abs(delays[0] + offset - target) > STEER_SPAN:
+        return "coarse"
+    if len(delays) > DECISION_EDGE:
+        return "figures" if abs(delays[DECISION_EDGE] - target) < SEARCH_TOLERANCE else "settled"
+    return "wait"
+
+
+def figures_start(tap16_rises, period):
+    """Time after which every edge of the figures has the settled line behind it"""
+    if len(tap16_rises) <= FIRST_PHASE_EDGE + 1:
+        raise MeasureError(f"tap 16 rose {len(tap16_rises)} times, the figures need {FIRST_PHASE_EDGE + 2}")
+    return float(tap16_rises[FIRST_PHASE_EDGE]) - period / 2
+
+
+# Transients at a held control voltage, paused while the edges arrive
 class Line:
     def __init__(self, workdir, period, vdd):
         self.workdir = workdir
         self.period = period
         self.vdd = vdd
         self.runs = 0
+        self.cycles = 0.0
+        self.reached = 0.0
+        self.first_edge_offset = None
+        self.data = workdir / "line.txt"
         deck = workdir / "line.sp"
         line_deck(deck, period, vdd)
         self.spice = Ngspice(deck, workdir, workdir / "line.log")
@@ -101,56 +160,167 @@ class Line:
         self.spice.command("set wr_vecnames")
         self.spice.sync()
 
-    def run(self, voltage):
-        self.runs += 1
-        data = self.workdir / "line.txt"
-        if data.exists():
-            data.unlink()
-        self.spice.command(f"alter vctl dc = {voltage:.6f}")
-        self.spice.command(f"tran {self.period / STEPS_PER_CYCLE} {CYCLES * self.period}")
+    def table(self, names):
         self.spice.sync()
-        self.spice.command(f"wrdata {data.name} " + " ".join(tap_names() + output_names()))
+        if self.data.exists():
+            self.data.unlink()
+        self.spice.command(f"wrdata {self.data.name} " + " ".join(names))
         self.spice.sync()
-        table = measure.read_wrdata(data)
+        table = measure.read_wrdata(self.data)
+        self.reached = float(table["time"][-1])
+        return table
 
-        # keep the settled cycles
-        start = (CYCLES - MEASURED_CYCLES - 1) * self.period
-        level = self.vdd / 2
+    def advance(self, stop, names, first=False):
+        """Start or resume the transient, pause it just past stop and read the named nodes"""
+        if first:
+            self.spice.command("destroy all")
+        self.spice.command("delete all")
+        self.spice.command(f"stop when time > {stop:.6e}")
+        if first:
+            self.spice.command(f"tran {self.period / STEPS_PER_CYCLE} {LONGEST_CYCLES * self.period}")
+        else:
+            self.spice.command("resume")
+        return self.table(names)
+
+    def alter(self, voltage):
+        self.spice.command(f"alter vctl dc = {voltage:.6f}")
+
+    def edges(self, table, name, edge):
+        return measure.crossings(table["time"], measure.signal(table, name), self.vdd / 2, edge)
+
+    def run(self, voltage, target):
+        """One point of the search, with the figures' edges where its held delay is within the tolerance"""
+        self.runs += 1
+        begun = time.monotonic()
+        longest = LONGEST_CYCLES * self.period
+        self.alter(voltage)
+        stop = CLOCK_DELAY + self.period / 2 + target
+        table = self.advance(stop, ["tap0", "tap16"], first=True)
+        while True:
+            launch = self.edges(table, "tap0", LOCK_EDGE)
+            delays = chain_delays(launch, self.edges(table, "tap16", LOCK_EDGE))
+            found = verdict(delays, target, self.first_edge_offset)
+            if found == "coarse":
+                point = Point(voltage, delays[0] + (self.first_edge_offset or 0.0), coarse=True)
+                break
+            if found != "wait":
+                self.first_edge_offset = delays[DECISION_EDGE] - delays[0]
+                point = Point(voltage, delays[DECISION_EDGE])
+                if found == "figures":
+                    point = self.figures_run(point, table, target)
+                break
+            if self.reached >= longest * (1 - 1e-9):
+                raise BenchError(f"{len(delays)} falling edges left the line in {LONGEST_CYCLES} cycles at vctrl "
+                                 f"{voltage:.4f} V, too few for a line delay")
+
+            # pause again where the edge that decides should have arrived
+            edge = DECISION_EDGE if delays else 0
+            expected = launch[edge] + target + 2 * COARSE_SPAN if len(launch) > edge else 0.0
+            stop = min(max(expected, self.reached + self.period / 8), longest)
+            before = self.reached
+            table = self.advance(stop, ["tap0", "tap16"])
+            if self.reached <= before:
+                raise BenchError(f"the transient at vctrl {voltage:.4f} V stopped at {before * 1e9:.3f} ns")
+
+        self.cycles += self.reached / self.period
+        kind = "from the first edge" if point.coarse else "figures" if point.run else "second edge"
+        progress(f"vctrl {voltage:.5f} V: line delay {point.delay * 1e12:.2f} ps ({kind}, first edge "
+                 f"{delays[0] * 1e12:.2f} ps, {self.reached / self.period:.2f} cycles, "
+                 f"{time.monotonic() - begun:.1f} s)")
+        return point
+
+    def figures_run(self, point, table, target):
+        """Resume until the phase cycle from the third rising edge closes, and keep every edge"""
+        rises = self.edges(table, "tap16", "rise")
+        if len(rises) <= 1:
+            raise MeasureError("tap 16 has not risen twice by its second falling edge")
+        stop = rises[1] + FIRST_PHASE_EDGE * self.period + self.period / 4
+        table = self.advance(stop, tap_names() + output_names())
         edges = {}
         for name in tap_names() + output_names():
-            wave = measure.signal(table, name)
             for edge in measure.EDGES:
-                times = measure.crossings(table["time"], wave, level, edge)
-                edges[name, edge] = times
-        delay = line_figures.line_delay(edges["tap0", LOCK_EDGE], edges["tap16", LOCK_EDGE], MEASURED_CYCLES)
-        return delay, (edges, start)
+                edges[name, edge] = self.edges(table, name, edge)
+        delay = held_delay(chain_delays(edges["tap0", LOCK_EDGE], edges["tap16", LOCK_EDGE]))
+        if abs(delay - target) >= SEARCH_TOLERANCE:
+            return Point(point.voltage, delay)
+        return Point(point.voltage, delay, run=(edges, figures_start(edges["tap16", "rise"], self.period)))
 
     def close(self):
         self.spice.close()
 
 
+# Next control voltage of the search
+def next_voltage(points, target, vdd):
+    if not points:
+        return FIRST_GUESS
+    if len(points) == 1:
+        # Take the reciprocal delay as proportional to vctrl above RECIPROCAL_ORIGIN.
+        voltage = RECIPROCAL_ORIGIN + (points[0].voltage - RECIPROCAL_ORIGIN) * points[0].delay / target
+        return min(max(voltage, VCTRL_FLOOR), vdd)
+
+    # Pair the nearest point with the widest-spaced settled point near the target, or else the next nearest,
+    # because points a fraction of a ps apart give a poor gain.
+    def distance(point):
+        return abs(point.delay - target)
+
+    nearest = min(points, key=distance)
+    others = [point for point in points if point.voltage != nearest.voltage]
+    if not others:
+        raise BenchError(f"the search repeated vctrl {nearest.voltage:.5f} V")
+    local = [point for point in others if not point.coarse and distance(point) < LOCAL_SPAN]
+    if local:
+        partner = max(local, key=lambda point: abs(point.delay - nearest.delay))
+    else:
+        partner = min(others, key=distance)
+
+    # Interpolate the reciprocal delay, which is close to linear in vctrl.
+    slope = (1 / partner.delay - 1 / nearest.delay) / (partner.voltage - nearest.voltage)
+    if slope <= 0:
+        low, high = sorted((nearest.voltage, partner.voltage))
+        raise BenchError(f"line delay does not fall as vctrl rises ({low:.4f} V, {high:.4f} V)")
+    voltage = nearest.voltage + (1 / target - 1 / nearest.delay) / slope
+
+    # Bend the step by the curvature where the points are still far apart.
+    if partner.coarse and len(points) >= 3:
+        third = min((point for point in others if point is not partner), key=distance, default=None)
+        curved = quadratic([nearest, partner, third], target) if third else None
+        if curved is not None and abs(curved - voltage) < abs(voltage - nearest.voltage) / 2:
+            voltage = curved
+    return min(max(voltage, VCTRL_FLOOR), vdd)
+
+
+def quadratic(points, target):
+    """Voltage where a parabola in the reciprocal delay through three points meets the target"""
+    values = [(1 / point.delay, point.voltage) for point in points]
+    if len({y for y, _ in values}) < 3:
+        return None
+    y = 1 / target
+    voltage = 0.0
+    for k, (yk, vk) in enumerate(values):
+        weight = 1.0
+        for j, (yj, _) in enumerate(values):
+            if j != k:
+                weight *= (y - yj) / (yk - yj)
+        voltage += weight * vk
+    return voltage
+
+
 # Held control voltage that sets the line delay
 def search(line, target, points):
-    # Secant on the reciprocal delay, which is close to linear in vctrl.
     points = list(points)
     for _ in range(SEARCH_STEPS):
-        if len(points) < 2:
-            voltage = FIRST_GUESSES[len(points)]
-        else:
-            (v0, d0, _), (v1, d1, run) = points[-2], points[-1]
-            if abs(d1 - target) < SEARCH_TOLERANCE:
-                return points
-            slope = (1 / d1 - 1 / d0) / (v1 - v0)
-            if slope <= 0:
-                raise BenchError(f"line delay does not fall as vctrl rises ({v0:.4f} V, {v1:.4f} V)")
-            voltage = v1 + (1 / target - 1 / d1) / slope
-            voltage = min(max(voltage, VCTRL_FLOOR), line.vdd)
-        begun = time.monotonic()
-        delay, run = line.run(voltage)
-        progress(f"vctrl {voltage:.5f} V: line delay {delay * 1e12:.2f} ps ({time.monotonic() - begun:.1f} s)")
-        points.append((voltage, delay, run))
-    if abs(points[-1][1] - target) < SEARCH_TOLERANCE:
-        return points
+        voltage = next_voltage(points, target, line.vdd)
+        same = [point for point in points if point.voltage == voltage]
+        if same and voltage not in (VCTRL_FLOOR, line.vdd):
+            raise BenchError(f"the search repeated vctrl {voltage:.5f} V")
+        if same:
+            side = "slower" if same[0].delay > target else "faster"
+            raise BenchError(f"the line is {side} than {target * 1e12:.1f} ps even at vctrl {voltage:.3f} V "
+                             f"({same[0].delay * 1e12:.1f} ps)")
+        point = line.run(voltage, target)
+        points.append(point)
+        if point.run is not None:
+            return point, points
     raise BenchError(f"no vctrl within {SEARCH_STEPS} steps sets the line to {target * 1e12:.1f} ps")
 
 
@@ -176,7 +346,17 @@ def figures(run, period):
     }
 
 
-def main(begun):
+def report(results):
+    worst = max(results, key=lambda result: result["spacing"])
+    print(f"spacing_error_ps = {worst['spacing'] * 1e12:.3f}")
+    print(f"spacing_pair = {worst['pair']}")
+    print(f"spacing_signed_ps = {worst['signed'] * 1e12:.3f}")
+    for key, name in (("rise_fall", "rise_fall_ps"), ("forms", "buffer_forms_ps"), ("alternation", "alternation_ps")):
+        value = max((result[key] for result in results), key=abs)
+        print(f"{name} = {value * 1e12:.3f}")
+
+
+def main(opened):
     parser = argparse.ArgumentParser(description="Phase spacing of the delay line at a held lock error.")
     parser.add_argument("--fref", type=float, default=4e8,
                         help="reference frequency where SIGNOFF_FREF is not set")
@@ -190,44 +370,44 @@ def main(begun):
 
     begun_load = time.monotonic()
     line = Line(workdir, period, vdd)
+    opened.append(line)
     progress(f"deck loaded in {time.monotonic() - begun_load:.1f} s")
     results = []
     try:
         points = []
         for error in LOCK_ERRORS:
             progress(f"searching for a lock error of {error * 1e12:+.0f} ps")
-            points = search(line, period + error, points[-2:])
-            voltage, delay, run = points[-1]
-            result = figures(run, period)
-            result.update(voltage=voltage, delay=delay, error=error)
+            point, points = search(line, period + error, points)
+            result = figures(point.run, period)
+            result.update(voltage=point.voltage, delay=point.delay, error=error)
             results.append(result)
-            progress(f"lock error {(delay - period) * 1e12:+.2f} ps at {voltage:.4f} V: worst spacing "
+            tag = "plus" if error > 0 else "minus"
+            print(f"vctrl_{tag}_v = {point.voltage:.5f}")
+            print(f"spacing_{tag}_ps = {result['spacing'] * 1e12:.3f}", flush=True)
+            progress(f"lock error {(point.delay - period) * 1e12:+.3f} ps at {point.voltage:.5f} V: worst spacing "
                      f"{result['spacing'] * 1e12:.2f} ps at pair {result['pair']}, rise-fall "
                      f"{result['rise_fall'] * 1e12:+.2f} ps, buffer forms {result['forms'] * 1e12:+.2f} ps, "
                      f"alternation {result['alternation'] * 1e12:+.2f} ps")
     finally:
         line.close()
+    report(results)
 
-    worst = max(results, key=lambda result: result["spacing"])
-    for result in results:
-        tag = "plus" if result["error"] > 0 else "minus"
-        print(f"vctrl_{tag}_v = {result['voltage']:.5f}")
-        print(f"spacing_{tag}_ps = {result['spacing'] * 1e12:.3f}")
-    print(f"spacing_error_ps = {worst['spacing'] * 1e12:.3f}")
-    print(f"spacing_pair = {worst['pair']}")
-    print(f"spacing_signed_ps = {worst['signed'] * 1e12:.3f}")
-    for key, name in (("rise_fall", "rise_fall_ps"), ("forms", "buffer_forms_ps"), ("alternation", "alternation_ps")):
-        value = max((result[key] for result in results), key=abs)
-        print(f"{name} = {value * 1e12:.3f}")
-    print(f"line_runs = {line.runs}")
+
+def costs(begun, opened):
+    for line in opened:
+        print(f"line_runs = {line.runs}")
+        print(f"line_cycles = {line.cycles:.1f}")
     print(f"run_seconds = {time.monotonic() - begun:.0f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
 
 
 if __name__ == "__main__":
     started = time.monotonic()
+    opened = []
     try:
-        main(started)
+        main(opened)
     except (BenchError, MeasureError) as error:
-        print(f"run_seconds = {time.monotonic() - started:.0f}", flush=True)
+        costs(started, opened)
         print(f"line: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+    costs(started, opened)
