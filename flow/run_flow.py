@@ -16,8 +16,6 @@ WORK = ROOT / "build" / "flow"
 CONFIG = FLOW / "config.mk"
 CORNERS = ("slow", "fast")
 TOOLS = ("make", "openroad", "yosys", "klayout", "magic", "netgen")
-FLOW_LIMIT = 1200
-STEP_LIMIT = 600
 
 SLACK_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 COUNT_LINE = re.compile(r"^(max slew|max capacitance|max fanout|antenna) violation count (\d+)$")
@@ -144,14 +142,12 @@ def lvs_verdict(text):
 
 # Tools
 
-def run(command, log, limit, env=None, cwd=WORK):
-    """Run one tool into its log, and fail on a non-zero exit or a time-out."""
+def run(command, log, env=None, cwd=WORK):
+    """Run one tool into its log, and fail on a non-zero exit.
+
+    No tool is stopped on elapsed time here, because the bench's own time-out in signoff bounds the run."""
     with open(log, "w") as handle:
-        try:
-            result = subprocess.run(command, cwd=cwd, env=env, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=limit)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"{command[0]} ran past {limit} s; see {log}") from None
+        result = subprocess.run(command, cwd=cwd, env=env, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise FlowError(f"{Path(command[0]).name} exited with {result.returncode}: {failed_step(Path(log))}")
 
@@ -171,7 +167,7 @@ def flow_variables(names):
     """Values of the flow's own variables for this design."""
     command = ["make", "--no-print-directory", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}"] + [f"print-{name}" for name in names]
-    result = subprocess.run(command, cwd=WORK, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(command, cwd=WORK, capture_output=True, text=True)
     if result.returncode != 0:
         raise FlowError(f"the flow's variables could not be read: {result.stderr.strip()[-300:]}")
     values = {}
@@ -207,7 +203,7 @@ def main():
     # Run the stock flow from synthesis to the streamed layout
     progress(f"running the OpenROAD flow in {WORK}")
     run(["make", "--no-print-directory", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-         f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "finish"], WORK / "flow.log", FLOW_LIMIT, env)
+         f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "finish"], WORK / "flow.log", env)
     for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
         if not (results / name).is_file():
             raise FlowError(f"the flow finished without {name}")
@@ -223,7 +219,7 @@ def main():
                       ROUTED_SPEF=str(results / "6_final.spef"), FLOW_SDC=variables["SDC_FILE"],
                       REPORT_DIR=str(report_dir), LVS_NETLIST=str(lvs_dir / "routed.v"))
     run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "report.tcl")],
-        WORK / "report.log", STEP_LIMIT, report_env)
+        WORK / "report.log", report_env)
 
     # Extract the streamed layout and compare it with the routed netlist
     progress("extracting the layout with Magic")
@@ -233,12 +229,12 @@ def main():
                    NETGEN_SETUP=str(kit / "libs.tech" / "netgen" / "sky130A_setup.tcl"),
                    LVS_REPORT=str(lvs_dir / "lvs.rpt"))
     run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit / "libs.tech" / "magic" / "sky130A.magicrc"),
-         str(FLOW / "lvs_extract.tcl")], lvs_dir / "extract.log", STEP_LIMIT, lvs_env, cwd=lvs_dir)
+         str(FLOW / "lvs_extract.tcl")], lvs_dir / "extract.log", lvs_env, cwd=lvs_dir)
     if not (lvs_dir / "layout.spice").is_file():
         raise FlowError(f"Magic wrote no layout netlist; see {lvs_dir / 'extract.log'}")
     progress("comparing the netlists with Netgen")
-    run(["netgen", "-batch", "source", str(FLOW / "lvs_compare.tcl")], lvs_dir / "compare.log", STEP_LIMIT,
-        lvs_env, cwd=lvs_dir)
+    run(["netgen", "-batch", "source", str(FLOW / "lvs_compare.tcl")], lvs_dir / "compare.log", lvs_env,
+        cwd=lvs_dir)
     verdict, matched = lvs_verdict(read_section(lvs_dir, "lvs.rpt"))
     if not matched:
         raise FlowError(f"LVS: {verdict} (see {lvs_dir / 'lvs.rpt'})")

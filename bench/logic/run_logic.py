@@ -23,7 +23,6 @@ PARAMETER_SETS = {
     "tt_weak_pump": ROOT / "tests" / "cases" / "model" / "params_tt_weak_pump.svh",
 }
 SEED = 1
-RUN_LIMIT = 300
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|fail): (.*)$")
 COUNT_LINE = re.compile(r"^(set_cases|set_failures|reset_unknown|reset_samples) = (\d+)$")
@@ -77,12 +76,9 @@ def parse_reset(text):
     return counts["reset_unknown"]
 
 
-def run(command, log, limit=RUN_LIMIT):
-    """Run one tool, keep its output, and fail on a non-zero exit or a time-out."""
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=limit)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{command[0]} ran past {limit} s") from error
+def run(command, log):
+    """Run one tool, keep its output, and fail on a non-zero exit. The bench's time-out in signoff bounds it."""
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{' '.join(str(part) for part in command)} exited with {result.returncode}; see {log}")
