@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "bench" / "jitter"))
 
 import estimate  # noqa: E402
 import run_jitter  # noqa: E402
+import run_loop  # noqa: E402
 from estimate import EstimateError  # noqa: E402
 
 FREQUENCIES = np.logspace(3, 10, 71)
@@ -157,37 +158,126 @@ def test_wave_edges_alternate_along_the_line():
     assert [run_jitter.wave_edge(stage, "F") for stage in (16, 15)] == ["fall", "rise"]
 
 
-def tap16_wave(rises, falls, ramp=50e-12):
-    """Piecewise-linear tap 16 between 0 and 1.8 V with its mid-supply crossings at the given times"""
-    points = [(0.0, 0.0)]
-    for rise, fall in zip(rises, falls):
-        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, 1.8), (fall - ramp / 2, 1.8), (fall + ramp / 2, 0.0)]
-    time_axis, value = zip(*points)
-    return {"time": np.array(time_axis), "v(tap16)": np.array(value)}
+PERIOD = 2.5e-9
+PHASE = 0.675e-9
+STEP = 90e-12
 
 
-@pytest.mark.parametrize("shift", [2e-12, -3e-12])
-def test_kick_shift_known_answer_and_sign(shift):
-    period, cycles, kicked = 2.5e-9, 12, 8
-    edges = {("R", "tap16"): 3.0e-9, ("F", "tap16"): 4.3e-9}
-    rises = edges["R", "tap16"] + (np.arange(cycles) - run_jitter.BASE_EDGE) * period
-    falls = edges["F", "tap16"] + (np.arange(cycles) - run_jitter.BASE_EDGE) * period + 0.5e-12
-    rises[kicked] += shift
-    plan = [{"node": "tap8", "wave": "R", "cycle": kicked, "offset": 0.0}]
-    baseline = run_jitter.kick_shifts(tap16_wave(rises, falls), edges, plan, cycles, period, 1.8)
-    assert plan[0]["isf"] == pytest.approx(shift / run_jitter.KICK_CHARGE, rel=1e-6)
-    assert baseline["F"][0] == pytest.approx(0.5e-12, abs=1e-15)
+def chain_table(shifts=(), cycles=6, missing=None, ramp=30e-12):
+    """Chain waveforms between 0 and 1.8 V, every node STEP after the one before it in each wave
+
+    shifts: (wave, cycle, position, shift) moves that node's edge and every later one in the same wave;
+    missing: (cycle, node) whose edges in both waves are left out, so that the node stays put.
+    """
+    table = {}
+    events = {node: [] for node in run_jitter.CHAIN}
+    for cycle in range(1, cycles + 1):
+        for wave, start in (("R", 0.0), ("F", PERIOD / 2)):
+            moved = 0.0
+            for position, node in enumerate(run_jitter.CHAIN):
+                moved += sum(shift for w, c, p, shift in shifts if (w, c, p) == (wave, cycle, position))
+                if missing == (cycle, node):
+                    continue
+                moment = PHASE + cycle * PERIOD + start + position * STEP + moved
+                events[node].append((moment, run_jitter.chain_edge(node, wave)))
+    end = PHASE + (cycles + 2) * PERIOD
+    grid = np.linspace(0, end, 40001)
+    for node, changes in events.items():
+        changes.sort()
+        points = [(0.0, 0.0 if changes[0][1] == "rise" else 1.8)]
+        for moment, direction in changes:
+            low, high = (0.0, 1.8) if direction == "rise" else (1.8, 0.0)
+            points += [(moment - ramp / 2, low), (moment + ramp / 2, high)]
+        points.append((end, points[-1][1]))
+        times, values = zip(*points)
+        table[f"v({node})"] = np.interp(grid, times, values)
+    table["time"] = grid
+    return table
 
 
-def test_kick_shift_fails_on_a_missing_edge():
-    period, cycles = 2.5e-9, 12
-    edges = {("R", "tap16"): 3.0e-9, ("F", "tap16"): 4.3e-9}
-    rises = list(edges["R", "tap16"] + (np.arange(cycles) - run_jitter.BASE_EDGE) * period)
-    falls = list(edges["F", "tap16"] + (np.arange(cycles) - run_jitter.BASE_EDGE) * period)
-    del rises[8], falls[8]
-    plan = [{"node": "tap8", "wave": "R", "cycle": 8, "offset": 0.0}]
-    with pytest.raises(run_jitter.BenchError, match="no single tap-16 edge"):
-        run_jitter.kick_shifts(tap16_wave(rises, falls), edges, plan, cycles, period, 1.8)
+def test_chain_edges_alternate_between_waves():
+    assert run_jitter.chain_edge("ref", "R") == "rise"
+    assert run_jitter.chain_edge("ref", "F") == "fall"
+    assert run_jitter.chain_edge("xclock.ref_a", "R") == "fall"
+    assert run_jitter.chain_edge("tap0", "R") == "rise"
+    assert [run_jitter.chain_edge(f"tap{k}", "R") for k in (1, 2, 15, 16)] == ["fall", "rise", "fall", "rise"]
+    assert run_jitter.chain_edge("tap16", "F") == "fall"
+
+
+def test_cycle_edges_known_times():
+    found = run_jitter.cycle_edges(chain_table(), 1.8, PERIOD, PHASE, 5)
+    last = len(run_jitter.CHAIN) - 1
+    assert found["R", "tap16"][3] == pytest.approx(PHASE + 3 * PERIOD + last * STEP, abs=0.05e-12)
+    assert found["F", "ref"][2] == pytest.approx(PHASE + 2.5 * PERIOD, abs=0.05e-12)
+    assert found["F", "tap16"][5] == pytest.approx(PHASE + 5.5 * PERIOD + last * STEP, abs=0.05e-12)
+
+
+def plan_of(*kicks):
+    return [{"node": run_jitter.CHAIN[position], "wave": wave, "cycle": cycle, "offset": 0.0, "role": role,
+             "time": PHASE + cycle * PERIOD + (PERIOD / 2 if wave == "F" else 0.0) + position * STEP + 1e-12}
+            for wave, cycle, position, role in kicks]
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, -5e-12), (-5e-12, 3e-12)])
+def test_kick_shifts_known_answer_and_sign(first, second):
+    shifts = [("R", 3, 9, first), ("F", 3, 14, second), ("R", 4, 2, 2e-12)]
+    found = run_jitter.cycle_edges(chain_table(shifts), 1.8, PERIOD, PHASE, 5)
+    plan = plan_of(("R", 3, 9, "stage"), ("F", 3, 14, "vernier"), ("R", 4, 2, "input"))
+    run_jitter.kick_shifts(found, plan, PERIOD)
+    charge = run_jitter.KICK_CHARGE
+    assert [kick["isf"] for kick in plan] == pytest.approx([first / charge, second / charge, 2e-12 / charge],
+                                                          abs=0.05e-12 / charge)
+    assert [kick["offset"] for kick in plan] == pytest.approx([1e-12] * 3, abs=0.05e-12)
+
+
+def test_kick_shifts_fail_on_a_missing_edge():
+    found = run_jitter.cycle_edges(chain_table(missing=(3, "tap12")), 1.8, PERIOD, PHASE, 5)
+    plan = plan_of(("R", 3, 9, "stage"))
+    with pytest.raises(run_jitter.BenchError, match="wave R of cycle 3"):
+        run_jitter.kick_shifts(found, plan, PERIOD)
+
+
+def test_kick_plan_gives_each_kick_a_wave_of_its_own():
+    edges = {(wave, node): 1e-9 for wave in "RF" for node in run_jitter.CHAIN}
+    widths = {(wave, node): 100e-12 for wave in "RF" for node in run_jitter.CHAIN}
+    plan, last = run_jitter.kick_plan(edges, widths, PERIOD)
+    assert len(plan) >= 20
+    slots = [(kick["wave"], kick["cycle"]) for kick in plan]
+    assert len(set(slots)) == len(slots)
+    assert min(kick["cycle"] for kick in plan) == run_jitter.FIRST_KICK_CYCLE
+    assert max(kick["cycle"] for kick in plan) == last
+    for wave in "RF":
+        stages = {kick["node"] for kick in plan if kick["wave"] == wave and kick["role"] in ("stage", "vernier")}
+        assert stages == {f"tap{k}" for k in range(1, 17)}
+    assert {kick["node"] for kick in plan if kick["role"] == "input"} == {node for node, _, _ in run_jitter.INPUT_PATH}
+    assert {kick["wave"] for kick in plan if kick["role"] == "input"} == {"R"}
+    offsets = sorted(kick["offset"] for kick in plan if kick["role"] == "vernier" and kick["wave"] == "R")
+    assert offsets == pytest.approx(run_jitter.VERNIER_SPAN * 100e-12 * np.linspace(-1, 1, run_jitter.VERNIER_POINTS))
+
+
+@pytest.mark.parametrize("fractions, expected", [
+    ([0.5, 1.5, 1 / run_jitter.NOISE_SHARE, 0.9, 1.2], [-1e-10, 0.0, 2e-10]),
+    ([1.2, 0.9, 1 / run_jitter.NOISE_SHARE, 1.5, 0.5], [-2e-10, 0.0, 1e-10]),
+])
+def test_noise_offsets_keep_the_large_sensitivities(fractions, expected):
+    values = [-14e3 * run_jitter.NOISE_SHARE * fraction for fraction in fractions]
+    plan = [{"role": "vernier", "wave": "R", "offset": offset, "isf": value}
+            for offset, value in zip([-2e-10, -1e-10, 0.0, 1e-10, 2e-10], values)]
+    plan.append({"role": "vernier", "wave": "F", "offset": 1e-10, "isf": 1e6})
+    assert run_jitter.noise_offsets(plan, "R") == pytest.approx(expected)
+
+
+def test_noise_offsets_fail_when_no_kick_moved_the_line():
+    plan = [{"role": "vernier", "wave": "F", "offset": 0.0, "isf": 0.0}]
+    with pytest.raises(run_jitter.BenchError, match="moved tap 16"):
+        run_jitter.noise_offsets(plan, "F")
+
+
+def test_delay_guess_follows_the_log_of_the_delay():
+    known = {0.6: 4e-9, 0.8: 2e-9, 1.0: None}
+    assert run_jitter.delay_guess(known, 0.7) == pytest.approx(math.sqrt(8) * 1e-9, rel=1e-9)
+    assert run_jitter.delay_guess(known, 0.9) == pytest.approx(2e-9 / math.sqrt(2), rel=1e-9)
+    assert run_jitter.delay_guess({0.8: 2e-9}, 0.7) is None
 
 
 # Combination of the sources after the loop
@@ -197,8 +287,7 @@ def quiet_figures(beta, gain=5.8e-9, capacitance=1e-12):
     zero = (FREQUENCIES, np.zeros(FREQUENCIES.size))
     width = 100e-12
     names = ["tap8"] + [node for node, _, _ in run_jitter.INPUT_PATH]
-    edges = {(wave, node): 1e-9 + index * 1e-11 for wave in "RF"
-             for index, node in enumerate(["ref"] + names[1:] + [f"tap{k}" for k in range(1, 17)])}
+    edges = {(wave, node): 1e-9 + index * 1e-11 for wave in "RF" for index, node in enumerate(run_jitter.CHAIN)}
     widths = {(wave, node): width for wave in "RF" for node in names}
     plan, _ = run_jitter.kick_plan(edges, widths, 1 / FREF)
     for kick in plan:
@@ -273,3 +362,88 @@ def test_lock_voltage_known_answer(known):
 def test_lock_voltage_needs_a_fast_delay():
     with pytest.raises(run_jitter.BenchError, match="no line delay shorter"):
         run_jitter.lock_voltage(ExponentialLine([0.5]), 2.5e-9)
+
+
+# Landing code from as few probes as the measured delays allow
+
+class CountingLine(ExponentialLine):
+    def __init__(self, known=()):
+        super().__init__(known)
+        self.probed = []
+
+    def delay(self, voltage):
+        self.probed.append(round(voltage, 5))
+        return super().delay(voltage)
+
+
+LEVELS = [0.5 + 0.055 * code for code in range(16)]
+
+
+@pytest.mark.parametrize("period", [2.5e-9, 3.3e-9, 5e-9, 1.6e-9, 1.9e-9])
+def test_landing_matches_the_search(period):
+    expected = run_loop.landing_code(LEVELS, CountingLine(), period)
+    line = CountingLine([LEVELS[15], LEVELS[7]])
+    assert run_jitter.landing(LEVELS, line, period) == expected
+    assert len(line.probed) <= 4
+
+
+def test_landing_fails_when_the_fastest_code_reads_over():
+    with pytest.raises(run_jitter.BenchError, match="code 15 already reads over"):
+        run_jitter.landing(LEVELS, CountingLine(), 0.5e-9)
+
+
+@pytest.mark.parametrize("measured, level, expected", [
+    ([(0.6, 1.0e-9), (0.9, 0.5e-9)], 1.0, "under"),
+    ([(0.6, 1.0e-9), (0.9, 0.5e-9)], 0.5, None),
+    ([(0.6, 1.0e-9), (0.9, 0.5e-9)], 0.7, "under"),
+    ([(0.6, 3.0e-9), (0.9, 1.0e-9)], 0.7, None),
+    ([(0.6, 2.0e-9), (0.9, 1.5e-9)], 0.7, "in"),
+    ([(0.6, None), (0.9, 4.0e-9)], 0.7, "over"),
+    ([(0.9, 4.0e-9), (0.6, None)], 0.7, "over"),
+])
+def test_known_verdict_from_bounding_delays(measured, level, expected):
+    assert run_jitter.known_verdict(level, measured, 2.5e-9) == expected
+
+
+class FoundLevels:
+    """DAC levels found one op at a time, as the bench's DacLevels finds them"""
+
+    def __init__(self, known):
+        self.found = {code: LEVELS[code] for code in known}
+        self.asked = []
+
+    def __len__(self):
+        return len(LEVELS)
+
+    def __getitem__(self, code):
+        if code not in self.found:
+            self.asked.append(code)
+            self.found[code] = LEVELS[code]
+        return self.found[code]
+
+
+def test_estimated_level_interpolates_between_found_codes():
+    levels = FoundLevels([7, 15])
+    assert run_jitter.estimated_level(levels, 11) == pytest.approx(LEVELS[11])
+    assert run_jitter.estimated_level(levels, 3) == pytest.approx(LEVELS[3])
+    assert levels.asked == []
+    assert run_jitter.estimated_level(LEVELS, 4) == LEVELS[4]
+
+
+@pytest.mark.parametrize("period", [2.5e-9, 1.9e-9, 3.3e-9])
+def test_landing_finds_levels_only_near_the_window_edge(period):
+    expected = run_loop.landing_code(LEVELS, CountingLine(), period)
+    levels = FoundLevels([7, 15])
+    line = CountingLine([LEVELS[15], LEVELS[7]])
+    assert run_jitter.landing(levels, line, period) == expected
+    assert len(levels.asked) <= 3
+
+
+def test_kick_sources_deliver_the_charge_at_the_kick_time():
+    plan = [{"node": "tap8", "time": 5e-9}, {"node": "tap3", "time": 6e-9}, {"node": "tap8", "time": 4e-9}]
+    points = run_jitter.kick_sources(plan)
+    timed = np.array(points["tap8"])
+    assert np.trapezoid(timed[:4, 1], timed[:4, 0]) == pytest.approx(run_jitter.KICK_CHARGE, rel=1e-9)
+    assert timed[:4, 0].mean() == pytest.approx(4e-9, abs=1e-15)
+    assert timed[4:, 0].mean() == pytest.approx(5e-9, abs=1e-15)
+    assert np.array(points["tap3"])[:, 0].mean() == pytest.approx(6e-9, abs=1e-15)

@@ -30,18 +30,22 @@ PHASE_LOAD = "20f"
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 3e-12
 KICK_EDGE = 1e-12
-VERNIER_POINTS = 7
-VERNIER_SPAN = 1.2
-BASE_CYCLES = 4
-BASE_EDGE = 1
-WARM_CYCLES = 5
-TRAIL_CYCLES = 3
+VERNIER_POINTS = 5
+VERNIER_SPAN = 0.8
+BASE_CYCLE = 2
+FIRST_KICK_CYCLE = 3
+PROBE_CYCLES = 4
+SESSION_CYCLES = 40
+SETTLE_CYCLES = 0.5
+SETTLE_PER_VOLT = 1.0
+SETTLE_LIMIT = 1.0
 STEPS_PER_CYCLE = 200
 GAIN_STEP = 0.02
 LOCK_TOLERANCE = 0.005
 BRACKET_STEP = 0.1
 LOCK_STEPS = 8
 NOISE_SWEEP = "dec 4 1e4 3e9"
+NOISE_SHARE = 0.2
 WHITE_FROM = 1e9
 OPEN = "1e15"
 LOOP_HOLD = "1e12"
@@ -61,7 +65,9 @@ BIAS_NODES = ("xline.vbn", "xline.vbp")
 HELD_NODES = ["ref", "xclock.ref_a", "xclock.ref_b", "xclock.ref_n", "ref_line", "xline.pre", "tap0",
               f"tap{REFERENCE_STAGE - 1}", f"tap{REFERENCE_STAGE}", "xline.vbn", "xline.vbp", "vlf",
               "xclock.gate_q"]
-KICKED_NODES = [node for node, _, _ in INPUT_PATH[:-1]] + [f"tap{k}" for k in range(STAGES + 1)]
+CHAIN = ["ref"] + [node for node, _, _ in INPUT_PATH] + [f"tap{k}" for k in range(1, STAGES + 1)]
+KICKED_NODES = CHAIN[1:]
+RECORDED = [f"v({node})" for node in CHAIN + list(BIAS_NODES)]
 
 progress = reporter("jitter")
 
@@ -80,12 +86,24 @@ def opposite(edge):
     return "fall" if edge == "rise" else "rise"
 
 
+def chain_edge(node, wave):
+    """Direction of a chain node's edge in wave R or F"""
+    if node == "ref":
+        edge = "rise"
+    elif node.startswith("tap") and node != "tap0":
+        edge = wave_edge(int(node[3:]), "R")
+    else:
+        edge = next(edge for name, _, edge in INPUT_PATH if name == node)
+    return edge if wave == "R" else opposite(edge)
+
+
 # Deck: the line held at a control voltage, with the blocks whose noise is estimated
-class JitterDeck(run_loop.LineProbe):
+class JitterDeck:
     def __init__(self, workdir, vdd, period):
         self.vdd = vdd
         self.period = period
         self.cache = {}
+        self.session = None
         self.workdir = workdir
         deck = workdir / "jitter.sp"
         taps = " ".join(f"tap{k}" for k in range(18))
@@ -160,7 +178,13 @@ class JitterDeck(run_loop.LineProbe):
         self.spice.command("set num_threads=1")
         self.spice.command("set wr_singlescale")
         self.spice.command("set wr_vecnames")
+        # Direct Newton never finds this deck's operating point, so it goes straight to gmin stepping, which
+        # reaches the same solution in about 60% of the time.
+        self.spice.command("option noopiter")
         self.spice.sync()
+
+    def close(self):
+        self.spice.close()
 
     def set(self, name, value):
         self.spice.command(f"alter {name} dc = {value:.6g}")
@@ -172,16 +196,19 @@ class JitterDeck(run_loop.LineProbe):
     def release(self, node):
         self.spice.command(f"alter rh_{safe(node)} = {OPEN}")
 
-    def release_all(self):
-        for node in HELD_NODES:
-            self.release(node)
+    # Every analysis but a probe ends the probe transient, so the next probe starts afresh
+    def analysis(self, command):
+        self.session = None
+        self.spice.command("delete all")
+        self.spice.command("destroy all")
+        self.spice.command(command)
 
     # One .noise run
     def noise(self, output, name, columns=("onoise_spectrum",), source="vctl"):
         path = self.workdir / f"noise_{name}.txt"
         if path.exists():
             path.unlink()
-        self.spice.command(f"noise {output} {source} {NOISE_SWEEP}")
+        self.analysis(f"noise {output} {source} {NOISE_SWEEP}")
         self.spice.command("setplot noise1")
         self.spice.command(f"wrdata {path.name} " + " ".join(columns))
         self.spice.command("destroy all")
@@ -192,22 +219,139 @@ class JitterDeck(run_loop.LineProbe):
             return estimate.read_noise(path, columns[0])
         return [estimate.read_noise(path, column) for column in columns]
 
-    def operating_current(self, source):
-        self.spice.command("op")
-        value = self.spice.values([f"i({source})"])[f"i({source})"]
+    def operating_point(self, names):
+        self.analysis("op")
+        values = self.spice.values(names)
         self.spice.command("destroy all")
-        self.spice.sync()
-        return value
+        return values
 
-    def transient(self, stop, name, vectors):
+    def operating_current(self, source):
+        return self.operating_point([f"i({source})"])[f"i({source})"]
+
+    def write(self, name, vectors):
         path = self.workdir / f"{name}.txt"
         if path.exists():
             path.unlink()
-        self.spice.command(f"tran {self.period / STEPS_PER_CYCLE} {stop}")
         self.spice.command(f"wrdata {path.name} " + " ".join(vectors))
-        self.spice.command("destroy all")
         self.spice.sync()
         return measure.read_wrdata(path)
+
+    def transient(self, stop, name, vectors):
+        self.analysis(f"tran {self.period / STEPS_PER_CYCLE} {stop}")
+        table = self.write(name, vectors)
+        self.spice.command("destroy all")
+        return table
+
+    # Run the paused probe transient on to the given time
+    def advance(self, until):
+        self.spice.command("delete all")
+        self.spice.command(f"stop when time > {until:.6e}")
+        self.spice.command("resume")
+        self.session["until"] = until
+
+    # Line delay at a control voltage, from tap 0's rising edge to the same wave's at tap 16
+    def delay(self, voltage):
+        key = round(voltage, 5)
+        if key in self.cache:
+            return self.cache[key]
+        period = self.period
+        full = PROBE_CYCLES * period
+        guess = delay_guess(self.cache, voltage)
+        if self.session is not None and self.session["until"] + 3 * period > self.session["end"]:
+            self.session = None
+        if self.session is None:
+            # A fresh transient from the operating point: the first reference edge only opens the line's gate
+            # and the first wave through the empty line runs slightly fast, so the second wave is measured.
+            self.set("vctl", voltage)
+            self.spice.command("delete all")
+            self.spice.command("destroy all")
+            stop = full if guess is None else min(full, period / 4 + 2 * period + 0.6e-9 + 1.3 * guess)
+            self.spice.command(f"stop when time > {stop:.6e}")
+            self.spice.command(f"tran {period / STEPS_PER_CYCLE} {SESSION_CYCLES * period}")
+            self.session = {"until": stop, "wave": 1, "limit": full, "end": SESSION_CYCLES * period}
+        else:
+            # The running transient goes on at the new voltage, and the wave that enters the line once its bias
+            # has settled is measured. The line's bias follows vctrl with a time constant of about 0.2 ns, so the
+            # wait grows with the step: half a period at 400 MHz left 0.4 ps after 20 mV but 13 ps after 0.6 V.
+            jump = abs(voltage - self.session["voltage"])
+            settle = min(SETTLE_CYCLES + SETTLE_PER_VOLT * jump, SETTLE_LIMIT) * period
+            self.set("vctl", voltage)
+            table = self.write("probe", ["v(tap0)", "v(tap16)"])
+            now = table["time"][-1]
+            rises = measure.crossings(table["time"], table["v(tap0)"], self.vdd / 2, "rise")
+            wave = rises.size + int(math.ceil((now + settle - rises[-1]) / period)) - 1
+            launch = rises[-1] + (wave - rises.size + 1) * period
+            step = (1.3 * guess if guess is not None else full) + 0.6e-9
+            self.session.update(wave=wave, limit=launch + 1.4 * period + 0.6e-9)
+            self.advance(min(launch + step, self.session["limit"]))
+        delay = self.measure_wave()
+        if delay is None and self.session["until"] < self.session["limit"]:
+            self.advance(self.session["limit"])
+            delay = self.measure_wave()
+        self.session["voltage"] = key
+        if delay is None:
+            progress(f"vctrl {voltage:.4f} V: no tap 16 edge (line stalled or slower than 1.4 periods)")
+            self.session = None
+        else:
+            progress(f"vctrl {voltage:.4f} V: line delay {delay * 1e9:.4f} ns")
+        self.cache[key] = delay
+        return delay
+
+    def measure_wave(self):
+        self.spice.sync()
+        table = self.write("probe", ["v(tap0)", "v(tap16)"])
+        level = self.vdd / 2
+        wave = self.session["wave"]
+        tin = measure.crossings(table["time"], table["v(tap0)"], level, "rise")
+        tout = measure.crossings(table["time"], table["v(tap16)"], level, "rise")
+        # The line starts empty and no wave overtakes another, so tap 16's n-th rising edge comes from tap 0's.
+        if tin.size <= wave or tout.size <= wave:
+            return None
+        delay = tout[wave] - tin[wave]
+        if delay <= 0:
+            raise BenchError(f"tap 16 edge precedes its tap 0 edge at {tin[wave] * 1e9:.3f} ns")
+        self.session["launch"] = tin[wave]
+        return delay
+
+    # Both waves of one cycle at the lock voltage, every node of the chain
+    def baseline(self, voltage):
+        key = round(voltage, 5)
+        if self.session is None or self.session.get("voltage") != key or key not in self.cache:
+            self.delay_fresh(voltage)
+        launch = self.session["launch"]
+        self.advance(launch + 0.5 * self.period + 1.05 * self.cache[key] + 0.3e-9)
+        self.spice.sync()
+        table = self.write("baseline", RECORDED)
+        ref = measure.crossings(table["time"], table["v(ref)"], self.vdd / 2, "rise")
+        earlier = ref[ref < launch]
+        if earlier.size == 0:
+            raise BenchError("no reference edge before the baseline wave")
+        return table, earlier[-1]
+
+    def delay_fresh(self, voltage):
+        self.session = None
+        self.cache.pop(round(voltage, 5), None)
+        if self.delay(voltage) is None:
+            raise BenchError(f"no tap 16 edge at the lock point {voltage:.4f} V")
+
+
+# Expected line delay at a voltage, from the delays already measured
+def delay_guess(known, voltage):
+    """The line's delay is nearly exponential in vctrl, so its log is interpolated, or extrapolated from the two
+    nearest points. With fewer than two delays known there is no guess."""
+    points = sorted((level, math.log(delay)) for level, delay in known.items() if delay is not None)
+    if len(points) < 2:
+        return None
+    below = [point for point in points if point[0] <= voltage]
+    above = [point for point in points if point[0] > voltage]
+    if below and above:
+        pair = (below[-1], above[0])
+    elif above:
+        pair = (above[0], above[1])
+    else:
+        pair = (below[-2], below[-1])
+    (v1, l1), (v2, l2) = pair
+    return math.exp(l1 + (l2 - l1) * (voltage - v1) / (v2 - v1))
 
 
 # DAC levels, each found only when the search asks for it
@@ -225,11 +369,92 @@ class DacLevels:
         if code not in self.found:
             for index in range(4):
                 self.deck.set(f"vcode{index}", self.deck.vdd * run_loop.bit(code, index))
-            self.deck.spice.command("op")
-            self.found[code] = self.deck.spice.values(["v(dac_out)"])["v(dac_out)"]
-            self.deck.spice.command("destroy all")
+            self.found[code] = self.deck.operating_point(["v(dac_out)"])["v(dac_out)"]
             progress(f"code {code:2d}: vctrl {self.found[code]:.4f} V")
         return self.found[code]
+
+
+# Verdict of a code from the delays already measured, where the line's monotonic delay settles it
+def known_verdict(level, measured, period):
+    """'under', 'in' or 'over' of the search's window when measured delays bound the delay at level, else None
+
+    measured: (voltage, delay) pairs, a delay of None for a stalled line. The delay falls as vctrl rises.
+    """
+    low, high = run_loop.WINDOW_LOW * period, run_loop.WINDOW_HIGH * period
+    # Probed voltages are kept to 10 uV, so a probe at the level itself bounds it from both sides.
+    upper = min([math.inf if delay is None else delay for voltage, delay in measured if voltage <= level + 1e-5],
+                default=math.inf)
+    lower = max([delay for voltage, delay in measured if voltage >= level - 1e-5 and delay is not None],
+                default=0.0)
+    if upper < low:
+        return "under"
+    if lower > high:
+        return "over"
+    if lower >= low and upper <= high:
+        return "in"
+    return None
+
+
+# DAC level of a code, interpolated between the codes already found where it has not been
+def estimated_level(levels, code):
+    found = getattr(levels, "found", None)
+    if found is None or code in found:
+        return levels[code]
+    known = sorted(found.items())
+    if len(known) < 2:
+        return levels[code]
+    below = [point for point in known if point[0] < code]
+    above = [point for point in known if point[0] > code]
+    if below and above:
+        (c1, v1), (c2, v2) = below[-1], above[0]
+    elif above:
+        (c1, v1), (c2, v2) = above[0], above[1]
+    else:
+        (c1, v1), (c2, v2) = below[-2], below[-1]
+    return v1 + (v2 - v1) * (code - c1) / (c2 - c1)
+
+
+# Landing code of the search, probing only the codes whose verdict the measured delays leave open
+def landing(levels, probe, period):
+    """The code that run_loop.landing_code keeps: the highest code that is not under, or the next slower one when
+    that is also in. The walk starts at the code whose delay the measured ones predict, so it probes about two codes
+    next to the edge of the window instead of bisecting from code 7."""
+    def verdict(code):
+        found = known_verdict(levels[code], probe.cache.items(), period)
+        if found is None:
+            probe.delay(levels[code])
+            found = known_verdict(levels[code], probe.cache.items(), period)
+        return found
+
+    top = run_loop.CODES - 1
+    first = verdict(top)
+    if first == "over":
+        raise BenchError("code 15 already reads over: the line cannot reach this frequency")
+    if first == "in":
+        return top
+
+    # Predicted edge of the window, from levels interpolated between the codes already found, then the walk to
+    # the code that the measured delays confirm
+    low, high = 0, top - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        guess = delay_guess(probe.cache, estimated_level(levels, middle))
+        if guess is not None and guess < run_loop.WINDOW_LOW * period:
+            high = middle - 1
+        else:
+            low = middle
+    slow = low
+    while verdict(slow) == "under":
+        if slow == 0:
+            raise BenchError("the search ran off code 0 without an in verdict")
+        slow -= 1
+    while slow < top - 1 and verdict(slow + 1) != "under":
+        slow += 1
+    if verdict(slow) == "over":
+        return slow + 1
+    if slow > 0 and verdict(slow - 1) == "in":
+        return slow - 1
+    return slow
 
 
 # Control voltage for a line delay of one period, from the delays the search has measured
@@ -295,26 +520,53 @@ def delay_gain(probe, lock):
     return (d1 - d2) / (v2 - v1)
 
 
-# Edge times of one wave along the chain, from the reference edge given
+# Edge times of the two waves launched by one reference cycle along the chain
 def wave_edges(table, vdd, start):
-    """Each node's edge in the wave launched by the reference's rising edge after start"""
+    """Each chain node's edge in the waves launched by the reference's first rising edge after start and the
+    falling edge after it"""
     level = vdd / 2
     edges = {}
-    chain = [("ref", None, "rise")] + INPUT_PATH
-    chain += [(f"tap{k}", None, wave_edge(k, "R")) for k in range(1, STAGES + 1)]
     for wave in ("R", "F"):
-        previous = start if wave == "R" else None
-        for node, _, edge in chain:
-            direction = edge if wave == "R" else opposite(edge)
+        previous = start if wave == "R" else edges["R", "ref"]
+        for node in CHAIN:
+            direction = chain_edge(node, wave)
             times = measure.crossings(table["time"], measure.signal(table, f"v({node})"), level, direction)
-            if previous is None:
-                previous = edges["R", "ref"]
             later = times[times > previous]
             if later.size == 0:
-                raise BenchError(f"no {direction} edge of {node} after {previous * 1e9:.3f} ns in the baseline run")
+                raise BenchError(f"no {direction} edge of {node} after {previous * 1e9:.3f} ns in wave {wave}")
             edges[wave, node] = later[0]
             previous = later[0]
     return edges
+
+
+# Edge times of every cycle's two waves along the chain
+def cycle_edges(table, vdd, period, phase, cycles):
+    """Times by cycle (1 to cycles, nan where missing) of each chain node's edge; cycle n's R wave is launched by
+    the reference edge at phase + n periods"""
+    level = vdd / 2
+    found = {(wave, node): np.full(cycles + 1, np.nan) for wave in ("R", "F") for node in CHAIN}
+    times = {}
+    for wave in ("R", "F"):
+        for node in CHAIN:
+            direction = chain_edge(node, wave)
+            times[wave, node] = measure.crossings(table["time"], measure.signal(table, f"v({node})"), level,
+                                                  direction)
+    for wave in ("R", "F"):
+        shift = 0.0 if wave == "R" else period / 2
+        for cycle in range(1, cycles + 1):
+            launch = phase + cycle * period + shift
+            near = times[wave, "ref"][np.abs(times[wave, "ref"] - launch) < period / 4]
+            if near.size != 1:
+                continue
+            previous = near[0]
+            found[wave, "ref"][cycle] = previous
+            for node in CHAIN[1:]:
+                # A stage takes far less than half a period, so a later edge belongs to another wave.
+                later = times[wave, node][times[wave, node] > previous]
+                if later.size == 0 or later[0] - previous > period / 2:
+                    break
+                found[wave, node][cycle] = previous = later[0]
+    return found
 
 
 def transition_time(table, node, at, vdd, period):
@@ -339,29 +591,31 @@ def value_at(table, node, at):
     return float(np.interp(at, table["time"], measure.signal(table, f"v({node})")))
 
 
-# Kicks: where and when, and which tap-16 edge each moves
+# Kicks: where and when, one a wave, each read at tap 16
 def kick_plan(edges, widths, period):
+    """Each kick takes a wave of its own, because a kick shifts every later edge of its wave and so would move a
+    later kick off its crossing. The reference stage's offsets come first, then every other node's crossing, the
+    rising chain's input path included."""
     plan = []
-    cycle = WARM_CYCLES + 1
-    offsets = VERNIER_SPAN * np.linspace(-1, 1, VERNIER_POINTS)
     reference = f"tap{REFERENCE_STAGE}"
-    for fraction in offsets:
+    cycle = FIRST_KICK_CYCLE
+    for fraction in VERNIER_SPAN * np.linspace(-1, 1, VERNIER_POINTS):
         for wave in ("R", "F"):
-            plan.append({"node": reference, "wave": wave, "cycle": cycle,
-                         "offset": fraction * widths[wave, reference], "role": "vernier"})
+            plan.append({"node": reference, "wave": wave, "cycle": cycle, "offset": fraction * widths[wave, reference],
+                         "role": "vernier"})
         cycle += 1
-    for stage in range(1, STAGES + 1):
-        if stage == REFERENCE_STAGE:
-            continue
-        for wave in ("R", "F"):
-            plan.append({"node": f"tap{stage}", "wave": wave, "cycle": cycle, "offset": 0.0, "role": "stage"})
-        cycle += 1
-    for node, _, _ in INPUT_PATH:
-        plan.append({"node": node, "wave": "R", "cycle": cycle, "offset": 0.0, "role": "input"})
+    stages = [f"tap{stage}" for stage in range(1, STAGES + 1) if stage != REFERENCE_STAGE]
+    queues = {"R": [(node, "input") for node, _, _ in INPUT_PATH] + [(node, "stage") for node in stages],
+              "F": [(node, "stage") for node in stages]}
+    for index in range(max(len(queue) for queue in queues.values())):
+        for wave, queue in queues.items():
+            if index < len(queue):
+                node, role = queue[index]
+                plan.append({"node": node, "wave": wave, "cycle": cycle, "offset": 0.0, "role": role})
         cycle += 1
     for kick in plan:
-        kick["time"] = edges[kick["wave"], kick["node"]] + (kick["cycle"] - BASE_EDGE) * period + kick["offset"]
-    return plan, cycle + TRAIL_CYCLES
+        kick["time"] = edges[kick["wave"], kick["node"]] + (kick["cycle"] - BASE_CYCLE) * period + kick["offset"]
+    return plan, cycle - 1
 
 
 def kick_sources(plan):
@@ -375,34 +629,20 @@ def kick_sources(plan):
     return points
 
 
-def kick_shifts(table, edges, plan, cycles, period, vdd):
-    """Delay shift per coulomb of every kick, against the unkicked cycles"""
-    level = vdd / 2
-    arrivals = {}
-    for wave, direction in (("R", "rise"), ("F", "fall")):
-        times = measure.crossings(table["time"], measure.signal(table, "v(tap16)"), level, direction)
-        expected = edges[wave, "tap16"] + (np.arange(cycles) - BASE_EDGE) * period
-        found = []
-        for cycle, guess in enumerate(expected):
-            near = times[np.abs(times - guess) < period / 4]
-            found.append(near[0] if near.size == 1 else np.nan)
-        arrivals[wave] = np.array(found)
-    kicked = {(kick["wave"], kick["cycle"]) for kick in plan}
-    baseline = {}
-    for wave in ("R", "F"):
-        quiet = [cycle for cycle in range(WARM_CYCLES, cycles)
-                 if (wave, cycle) not in kicked and np.isfinite(arrivals[wave][cycle])]
-        if len(quiet) < 2:
-            raise BenchError(f"fewer than two unkicked tap-16 edges of wave {wave} to compare with")
-        residual = arrivals[wave][quiet] - (edges[wave, "tap16"] + (np.array(quiet) - BASE_EDGE) * period)
-        baseline[wave] = (float(np.mean(residual)), float(np.ptp(residual)))
+def kick_shifts(found, plan, period):
+    """Shift of tap 16 per coulomb of every kick against the unkicked base cycle, with each kick's offset counted
+    from its node's own edge in the base cycle"""
+    last = CHAIN[-1]
     for kick in plan:
-        arrival = arrivals[kick["wave"]][kick["cycle"]]
-        if not np.isfinite(arrival):
-            raise BenchError(f"no single tap-16 edge after the kick on {kick['node']} in cycle {kick['cycle']}")
-        expected = edges[kick["wave"], "tap16"] + (kick["cycle"] - BASE_EDGE) * period + baseline[kick["wave"]][0]
-        kick["isf"] = (arrival - expected) / KICK_CHARGE
-    return baseline
+        wave, cycle, node = kick["wave"], kick["cycle"], kick["node"]
+        shift = found[wave, last][cycle] - found[wave, last][BASE_CYCLE] - (cycle - BASE_CYCLE) * period
+        if not np.isfinite(shift):
+            raise BenchError(f"no {chain_edge(last, wave)} edge of {last} in wave {wave} of cycle {cycle}")
+        edge = found[wave, node][BASE_CYCLE]
+        if not np.isfinite(edge):
+            raise BenchError(f"no {chain_edge(node, wave)} edge of {node} in wave {wave} of the base cycle")
+        kick["isf"] = shift / KICK_CHARGE
+        kick["offset"] = kick["time"] - edge - (cycle - BASE_CYCLE) * period
 
 
 # Noise of one node at a frozen bias point
@@ -418,6 +658,15 @@ def node_noise(deck, table, node, driver, at, name):
     return frequencies, density
 
 
+# Reference-stage offsets whose sensitivity is large enough for their own .noise
+def noise_offsets(plan, wave):
+    kicks = [kick for kick in plan if kick["role"] == "vernier" and kick["wave"] == wave]
+    peak = max(abs(kick["isf"]) for kick in kicks)
+    if peak == 0:
+        raise BenchError(f"no kick on tap {REFERENCE_STAGE} moved tap 16 in wave {wave}")
+    return sorted(kick["offset"] for kick in kicks if abs(kick["isf"]) >= NOISE_SHARE * peak)
+
+
 def main(begun):
     parser = argparse.ArgumentParser(description="ovalock random-jitter estimate")
     parser.add_argument("--fref", type=float, default=FREF, help="reference frequency where SIGNOFF_FREF is not set")
@@ -431,23 +680,39 @@ def main(begun):
 
     deck = JitterDeck(workdir, vdd, period)
     try:
-        figures = simulate(deck, workdir, vdd, period)
+        figures = simulate(deck, vdd, period)
     finally:
         deck.close()
     report(figures, workdir, period, begun)
 
 
-def simulate(deck, workdir, vdd, period):
+def simulate(deck, vdd, period):
     figures = {}
+    reference = f"tap{REFERENCE_STAGE}"
 
-    # Lock point as the loop bench's probe finds it
+    # Lock point, with both waves of one locked cycle as the baseline. The fastest and the middle code's delays
+    # bracket it, and the probes that follow go on in one transient.
     levels = DacLevels(deck)
-    code = run_loop.landing_code(levels, deck, period)
+    fastest, middle = levels[run_loop.CODES - 1], levels[run_loop.CODES // 2 - 1]
+    deck.delay(fastest)
+    if known_verdict(fastest, deck.cache.items(), period) == "over":
+        raise BenchError("code 15 already reads over: the line cannot reach this frequency")
+    deck.delay(middle)
     lock = lock_voltage(deck, period)
+    base_table, ref_edge = deck.baseline(lock)
     gain = delay_gain(deck, lock)
-    figures.update(code=code, lock=lock, gain=gain, delay=deck.delay(lock))
+
+    # Landing code as the loop's search leaves it, for the pump's scale
+    code = landing(levels, deck, period)
+    figures.update(code=code, lock=lock, gain=gain, delay=deck.cache[round(lock, 5)])
     progress(f"landing code {code}, lock at {lock:.4f} V ({figures['delay'] * 1e9:.4f} ns), "
-             f"K_DL {gain * 1e9:.3f} ns/V")
+             f"K_DL {gain * 1e9:.3f} ns/V, {len(deck.cache)} line delays measured")
+    measured = wave_edges(base_table, vdd, ref_edge - period / 4)
+    widths = {(wave, node): transition_time(base_table, node, measured[wave, node], vdd, period)
+              for wave in ("R", "F") for node in [reference] + [node for node, _, _ in INPUT_PATH]}
+    relative = {key: value - ref_edge for key, value in measured.items()}
+    progress(f"tap {REFERENCE_STAGE} rises in {widths['R', reference] * 1e12:.1f} ps and falls in "
+             f"{widths['F', reference] * 1e12:.1f} ps (10 to 90%)")
 
     # Pump current at the landing code's scale, both switch states
     deck.set("vscale1", vdd * ((code >> 3) & 1))
@@ -474,7 +739,7 @@ def simulate(deck, workdir, vdd, period):
     deck.set("vconnect", vdd)
     deck.spice.command(f"alter rh_vlf = {LOOP_HOLD}")
     deck.spice.command(f"alter rctl = {OPEN}")
-    deck.spice.command("ac lin 1 1e6 1e6")
+    deck.analysis("ac lin 1 1e6 1e6")
     deck.spice.command("let zlf = mag(v(vlf))")
     impedance = deck.spice.values(["zlf"])["zlf"]
     deck.spice.command("destroy all")
@@ -493,66 +758,73 @@ def simulate(deck, workdir, vdd, period):
         # Refer each node's own noise to vctrl at the low-frequency gain, so that it keeps the node's roll-off.
         figures["bias"][node] = (frequencies, output * referred[0] / output[0])
 
-    # Baseline transient at the lock point
-    vectors = ["v(ref)"] + [f"v({node})" for node, _, _ in INPUT_PATH] + \
-              [f"v(tap{k})" for k in range(1, STAGES + 1)] + [f"v({node})" for node in BIAS_NODES]
-    base = deck.transient(BASE_CYCLES * period, "baseline", vectors)
-    start = period / 4 + (BASE_EDGE - 0.5) * period
-    edges = wave_edges(base, vdd, start)
-    widths = {}
-    for wave in ("R", "F"):
-        for node in [f"tap{REFERENCE_STAGE}"] + [node for node, _, _ in INPUT_PATH]:
-            widths[wave, node] = transition_time(base, node, edges[wave, node], vdd, period)
-    reference = f"tap{REFERENCE_STAGE}"
-    progress(f"tap {REFERENCE_STAGE} rises in {widths['R', reference] * 1e12:.1f} ps and falls in "
-             f"{widths['F', reference] * 1e12:.1f} ps (10 to 90%)")
-
-    # Kick transient
-    plan, cycles = kick_plan(edges, widths, period)
+    # Kick transient from the operating point, its base cycle unkicked
+    phase = ref_edge - round((ref_edge - period / 4) / period) * period
+    edges = {key: phase + BASE_CYCLE * period + value for key, value in relative.items()}
+    plan, last = kick_plan(edges, widths, period)
     for node, points in kick_sources(plan).items():
         values = " ".join(f"{moment:.6e} {current:.6e}" for moment, current in points)
         deck.spice.command(f"alter @ik_{safe(node)}[pwl] = [ 0 0 {values} ]")
-    stop = max(edges["R", "tap16"], edges["F", "tap16"]) + (cycles - 1 - BASE_EDGE + 0.1) * period
+    stop = edges["F", "tap16"] + (last - BASE_CYCLE + 0.1) * period
     begun = time.monotonic()
-    kicked = deck.transient(stop, "kicks", ["v(tap16)", "v(up)", "v(dn)"])
-    progress(f"{len(plan)} kicks over {cycles} cycles in {time.monotonic() - begun:.0f} s")
-    baseline = kick_shifts(kicked, edges, plan, cycles, period, vdd)
-    for kick in plan:
-        progress(f"kick on {kick['node']}, wave {kick['wave']}, cycle {kick['cycle']}, "
-                 f"{kick['offset'] * 1e12:+.0f} ps: {kick['isf'] * 1e-3:+.3f} ps/fC")
-    figures.update(plan=plan, baseline=baseline, edges=edges, widths=widths)
+    kicked = deck.transient(stop, "kicks", RECORDED + ["v(up)", "v(dn)"])
+    progress(f"{len(plan)} kicks over cycles {FIRST_KICK_CYCLE} to {last} in {time.monotonic() - begun:.0f} s")
     for node in KICKED_NODES:
         deck.spice.command(f"alter @ik_{safe(node)}[pwl] = [ 0 0 1 0 ]")
+    found = cycle_edges(kicked, vdd, period, phase, last)
+    kick_shifts(found, plan, period)
+    for kick in plan:
+        progress(f"kick on {kick['node']}, wave {kick['wave']}, cycle {kick['cycle']}, "
+                 f"{kick['offset'] * 1e12:+.1f} ps: {kick['isf'] * 1e-3:+.3f} ps/fC")
 
-    # Pump on time from the detector's pulses over the quiet cycles
+    # Base cycle of the kick transient against the locked cycle of the search
+    baseline = {}
+    for wave in ("R", "F"):
+        offsets = [found[wave, node][BASE_CYCLE] - edges[wave, node] for node in CHAIN]
+        if not np.all(np.isfinite(offsets)):
+            raise BenchError(f"the kick transient's base cycle misses an edge of wave {wave}")
+        baseline[wave] = (float(np.mean(offsets)), float(np.ptp(offsets)))
+    figures.update(plan=plan, baseline=baseline, widths=widths)
+
+    # Pump on time from the detector's pulses in the first kicked cycle, which compares two unkicked edges
     level = vdd / 2
+    opening = found["R", "tap0"][FIRST_KICK_CYCLE] - period / 4
     widths_on = []
     for name in ("up", "dn"):
         wave = measure.signal(kicked, f"v({name})")
         rises = measure.crossings(kicked["time"], wave, level, "rise")
         falls = measure.crossings(kicked["time"], wave, level, "fall")
-        pulses = [falls[falls > rise][0] - rise for rise in rises[-3:] if np.any(falls > rise)]
+        pulses = [falls[falls > rise][0] - rise for rise in rises
+                  if opening <= rise < opening + period and np.any(falls > rise)]
         if not pulses:
-            raise BenchError(f"the phase detector's {name} output never pulsed")
+            raise BenchError(f"the phase detector's {name} output did not pulse in cycle {FIRST_KICK_CYCLE}")
         widths_on.append(float(np.mean(pulses)))
     figures["on_time"] = float(np.mean(widths_on))
     progress(f"detector pulses: up {widths_on[0] * 1e12:.1f} ps, down {widths_on[1] * 1e12:.1f} ps")
 
     # Stage noise at the bias points of the reference stage's kicks, with the line's bias held
+    base_at = {key: found[key][BASE_CYCLE] for key in found}
     for node in BIAS_NODES:
-        deck.hold(node, value_at(base, node, edges["R", reference]))
+        deck.hold(node, value_at(kicked, node, base_at["R", reference]))
     driver = f"tap{REFERENCE_STAGE - 1}"
     stage_noise = {}
-    for kick in plan:
-        if kick["role"] != "vernier":
-            continue
-        at = edges[kick["wave"], reference] + kick["offset"]
-        name = f"stage_{kick['wave']}_{kick['offset'] * 1e12:+.0f}ps"
-        stage_noise[kick["wave"], kick["offset"]] = node_noise(deck, base, reference, driver, at, name)
+    for wave in ("R", "F"):
+        needed = noise_offsets(plan, wave)
+        computed = {}
+        for offset in needed:
+            at = base_at[wave, reference] + offset
+            name = f"stage_{wave}_{offset * 1e12:+.0f}ps"
+            computed[offset] = node_noise(deck, kicked, reference, driver, at, name)
+        for kick in plan:
+            if kick["role"] == "vernier" and kick["wave"] == wave:
+                nearest = min(needed, key=lambda offset: abs(offset - kick["offset"]))
+                stage_noise[wave, kick["offset"]] = computed[nearest]
+        progress(f"stage noise of wave {wave} at {len(needed)} of {VERNIER_POINTS} offsets; the others, whose "
+                 f"sensitivity is under {NOISE_SHARE:.0%} of the peak, take the nearest")
     input_noise = {}
     deck.hold("xclock.gate_q", 0.0)
     for node, driver, _ in INPUT_PATH:
-        input_noise[node] = node_noise(deck, base, node, driver, edges["R", node], f"input_{safe(node)}")
+        input_noise[node] = node_noise(deck, kicked, node, driver, base_at["R", node], f"input_{safe(node)}")
     for node in BIAS_NODES + ("xclock.gate_q",):
         deck.release(node)
     figures.update(stage_noise=stage_noise, input_noise=input_noise)
@@ -583,10 +855,10 @@ def densities(figures, period):
             whites.append(white)
             excesses.append(on_grid(frequencies, excess, f"stage noise at {kick['offset'] * 1e12:+.0f} ps"))
         white_part, flicker_part = estimate.delay_density(offsets, isf, whites, np.array(excesses), period)
-        centre = isf[VERNIER_POINTS // 2]
-        if centre == 0:
+        centre = kicks[VERNIER_POINTS // 2]
+        if centre["isf"] == 0:
             raise BenchError(f"the kick at tap {REFERENCE_STAGE}'s crossing moved nothing in wave {wave}")
-        shapes[wave] = {"offsets": offsets, "isf": isf, "centre": centre, "white": white_part,
+        shapes[wave] = {"offsets": offsets, "isf": isf, "centre": centre["isf"], "white": white_part,
                         "flicker": flicker_part, "edge": wave_edge(REFERENCE_STAGE, wave)}
 
     # every stage scaled by its own crossing sensitivity against the reference stage's of the same edge
@@ -692,6 +964,7 @@ def report(figures, workdir, period, begun):
         ends = max(abs(shape["isf"][0]), abs(shape["isf"][-1])) / abs(shape["centre"])
         print(f"isf_crossing_{wave.lower()}_ps_per_fc = {shape['centre'] * 1e-3:.4g}")
         print(f"isf_window_end_{wave.lower()}_ratio = {ends:.3g}")
+        print(f"kick_baseline_offset_{wave.lower()}_ps = {figures['baseline'][wave][0] * 1e12:.3g}")
         print(f"kick_baseline_spread_{wave.lower()}_ps = {figures['baseline'][wave][1] * 1e12:.3g}")
     spread = [extra["ratios"][key] for key in extra["ratios"]]
     print(f"stage_isf_ratio_min = {min(spread):.4g}")
