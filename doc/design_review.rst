@@ -398,6 +398,52 @@ from 50 charge kicks, extracted line) run with ``signoff sim`` at each corner on
      - Same cause as L1; the estimate passes that noise through unfiltered.
      - ``jitter`` (rj_stages_ps)
 
+Findings of the built specification
+-----------------------------------
+
+The whole of CI was run on a clean clone of commit 89f2890 with an empty HOME, and its netlists and loop
+waveforms were read. The three findings below concern CI's cost and the fourth corner; the others of that review
+(P2 to P11, P13 to P15 and P17) are open in ``signoff/pending`` and are taken up with the circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The jitter bench ran 1039 s at tt and passed its 20-minute time-out at ss_hot and ff_cold, so CI ended in
+       SIGNOFF FAIL after 61.5 minutes and 311 CPU-minutes, although the same commit had passed on the machine that
+       submitted it.
+     - serious
+     - Every bench was cut to fewer ngspice processes and fewer simulated cycles, and every bench's time-out is at
+       least twice its slowest run in CI. No bench stops on elapsed time: the logic and flow benches lost their own
+       time-outs, and every limit inside a bench counts cycles, steps or samples.
+     - The time table that ``.ci/run`` prints (CPU minutes and the half-time-out check of every bench); the CI run
+       named in the README's Run time section
+   * - P12
+     - At ff, 1.89 V and 125 C the line's slowest setting is too fast: code 0 at trim 0 gives 2.398 ns (coarse
+       bench), so 200 MHz finds no landing and 300 MHz reaches only 0.93 periods at a vctrl of 0.49 V.
+     - serious
+     - The fourth corner ff_hot is in the locked limits and runs in every bench. The rows it misses are listed in
+       ``signoff/pending`` with their figures, and every bench that cannot reach a figure there prints what it
+       measured and exits non-zero. The circuit fix is not made yet.
+     - ``coarse`` (dac_span_slow), ``loop`` and ``make loop-corners`` at ff_hot
+   * - P16
+     - A loop point that settles from two starts needs 65 to 85 transistor cycles, 10 to 13 CPU-minutes, and the
+       coarse bench's 48 verdict reads at 8-cycle dwells cannot fit a minute.
+     - serious
+     - The loop bench takes the settling of both starts from a fine-lock model (clock input, line, detector, pump
+       and filter of the real-number model) fitted at its own corner and frequency from short block runs, and runs
+       10 transistor cycles started at the vctrl where the measured line's delay is one period. The static error
+       and the loop gain on transistors come from a fit of the geometric decay, and the jitter, power and
+       spacing from the held cycles. The full transistor settling from both starts is ``make loop-corners``. The
+       coarse bench reads every code's verdict of one frequency in one transient with 3 periods a code.
+     - ``loop`` (4.8 to 6.6 CPU-minutes a point); ``make loop-corners`` (README); ``coarse``
+
 Planted faults
 --------------
 

@@ -246,3 +246,51 @@ Layout failures come from `signoff run signoff/delay_line.toml` on the drawn lin
   at a time (commit 83d006d) took 52 minutes instead of 28 and no less CPU time, and the agree bench, which had not
   changed, took 21.5 CPU-minutes against 15 in the run before, so the CPU time of one run varies by a third with
   the machine's own state. Both changes were undone.
+
+## CI time
+
+- **Static error and jitter read from a ringing tail.** The full transistor loop took its static error and jitter
+  from the first 6 cycles after settling whose error drifted less than 1 ps a cycle. At tt and 400 MHz the two
+  starts read 9.6 and 4.3 ps with drifts of +0.92 and -1.00 ps a cycle, moving apart, while the run started in
+  lock converged to -6.9 ps. The window caught the tail of the loop's ringing (finding P11). The loop bench now
+  fits the geometric decay of a run started in lock and takes the static error from the fit's final value.
+- **One dc sweep of the control node.** The model bench's replica, pump, leakage and DAC-level sweeps were merged
+  into a single dc sweep of an index, with behavioural sources stepping the logic levels. Each jump of a logic
+  level needed dynamic gmin stepping, about 400 times at tt, so the control deck ran for over 8 minutes where the
+  ramps took about 3. The ramps were kept. The 16 DAC levels now come from one 128 ns transient that drives the
+  code bits as a binary counter, 8 ns a code, instead of 16 operating points, and gave the same levels to the
+  printed digit (1.3311 V at code 15 and 0.7367 V at code 7 at tt).
+- **A line run that stopped on its first point.** At ss_hot tap 16 starts below mid-supply, so the first stop
+  condition was met at time zero. ngspice then holds time as a one-point vector, which it treats as a scalar and
+  will not index, and the model bench failed with no value. A run that stopped on its first point is now read
+  whole.
+- **A transient that ends short of its stop time.** ngspice ends a transient about 0.02 ps before its stop time,
+  so the model bench's stall check never saw the end and looped. It now allows 1 ps and fails after 8 stops.
+- **A paused transient that stops advancing.** The line bench's pause loop asked for more time from a transient
+  that had ended. It now fails with the time at which the transient stopped.
+- **Pulse charge and dc current at different pump scales.** The loop's fine-lock fit scaled the pump's dc rows at
+  the landing code's scale by the charge of a longer pulse measured at scale 2, which gave a ratio of 0.69
+  instead of 0.93 at tt and 400 MHz. The detector deck now runs at the code's scale.
+- **Edges paired by count across a stepped transient.** In the coarse bench's stepped verdict run at 400 MHz a
+  pulse was lost in the line while vctrl swept from code 0 to code 15, so tap 0 and tap 16 edges paired by count
+  went one period off (code 15 at trim 2 read 1.575 periods). Each edge is now followed through taps 0, 4, 8, 12
+  and 16, and a hop of a whole period is reported as a lost edge.
+- **Slow codes unread in a 3-period dwell.** At 400 MHz no edge reached tap 16 within the read at codes 4 to 1,
+  so they counted as misclassified. The time the edge has been under way is now kept as a lower bound on the
+  delay, which confirms over once it passes the window's upper edge.
+- **Fine-lock model in the agreement bench.** The agree bench was tried with the loop bench's fine-lock model,
+  started from an empty line at one period plus 200 ps as the transistor run is. At tt and 300 MHz it settled in
+  6 cycles against 8 on transistors (25%), because its static error (+11 ps, from the detector deck's net charge
+  of 0.30 fC) is not the transistor loop's (-3 ps), and the count is taken within 10% of the step around each
+  loop's own final value. The agree bench keeps the whole model stepped from lock.
+- **Operating points of the jitter deck.** Every operating point of that deck failed direct Newton and fell back
+  to gmin stepping, about 9 s each, and the unchanged bench passed its 20-minute time-out at tt on busy cores
+  while still in its .noise runs. The deck now skips the direct try (option noopiter), which gave every node
+  voltage within 1 uV at tt in 40% less time, and its line probes share one paused transient. Source stepping was
+  faster still but flipped the clock input's and detector's flip-flops, so it is not used.
+- **Several charge kicks in one wave.** Kicks placed on several stages of one wave gave sensitivities of up to
+  600 ps/fC, because each kick moves every later edge of its wave. The jitter bench now places one kick per wave
+  and cycle and reads it at tap 16.
+- **Stop conditions outlive their transient.** A probe's `stop when` stayed active in the next analysis, which
+  ended after a few cycles. Every analysis now starts after `delete all`. A PWL source altered while a transient
+  is paused keeps its old values in ngspice 45, so every kick time is set before the transient starts.
