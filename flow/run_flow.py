@@ -262,6 +262,7 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     print(f"run_seconds = {time.monotonic() - begun:.0f}", flush=True)
 
 

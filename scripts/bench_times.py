@@ -52,7 +52,7 @@ def run_seconds(folder):
     return max(times) - min(times), "file times"
 
 
-# CPU time of one run: the bench's own figure, or for a deck, one ngspice process, no more than its wall time
+# CPU time of one run: the bench's own figure, or else its wall time, which bounds a deck's one ngspice process
 def run_cpu_minutes(folder, seconds):
     printed = printed_values(folder, PRINTED_CPU, "cpu_minutes")
     if printed:

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench" / "common"))
 
-from spicebench import BenchError, reporter  # noqa: E402
+from spicebench import BenchError, cpu_minutes, reporter  # noqa: E402
 
 # Parameter sets the bench closes its loops around: the hand-set corners and a tt set whose pump is too
 # weak to lock within the watchdog
@@ -123,6 +123,7 @@ def main():
     print(f"cases = {len(cases)}")
     print(f"reset_unknown = {reset_unknown}")
     print(f"run_seconds = {time.monotonic() - begun:.0f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
@@ -130,6 +131,7 @@ if __name__ == "__main__":
     try:
         main()
     except BenchError as error:
-        print(f"logic: {error}", file=sys.stderr, flush=True)
         print(f"run_seconds = {time.monotonic() - started:.0f}", flush=True)
+        print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
+        print(f"logic: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
