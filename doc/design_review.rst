@@ -422,11 +422,13 @@ waveforms were read. The three findings below concern CI's cost and the fourth c
      - Every bench was cut to fewer ngspice processes and fewer simulated cycles, and every bench's time-out is at
        least twice its slowest run in CI. No bench stops on elapsed time: the logic and flow benches lost their own
        time-outs, and every limit inside a bench counts cycles, steps or samples.
-     - The time table that ``.ci/run`` prints (CPU minutes and the half-time-out check of every bench); the CI run
-       named in the README's Run time section
+     - The time table that ``.ci/run`` prints (CPU minutes and the half-time-out check of every bench). The CI run
+       of commit 10e2d82 passed with every run under half its time-out, in 313 CPU-minutes against the budget of 160
+       (``ci_time`` in ``signoff/pending``)
    * - P12
      - At ff, 1.89 V and 125 C the line's slowest setting is too fast: code 0 at trim 0 gives 2.398 ns (coarse
-       bench), so 200 MHz finds no landing and 300 MHz reaches only 0.93 periods at a vctrl of 0.49 V.
+       bench, CI run of commit 10e2d82), so 200 MHz finds no landing and 300 MHz reaches only 0.93 periods at a
+       vctrl of 0.49 V.
      - serious
      - The fourth corner ff_hot is in the locked limits and runs in every bench. The rows it misses are listed in
        ``signoff/pending`` with their figures, and every bench that cannot reach a figure there prints what it
@@ -442,7 +444,8 @@ waveforms were read. The three findings below concern CI's cost and the fourth c
        and the loop gain on transistors come from a fit of the geometric decay, and the jitter, power and
        spacing from the held cycles. The full transistor settling from both starts is ``make loop-corners``. The
        coarse bench reads every code's verdict of one frequency in one transient with 3 periods a code.
-     - ``loop`` (4.8 to 6.6 CPU-minutes a point); ``make loop-corners`` (README); ``coarse``
+     - ``loop`` (4.4 to 7.4 CPU-minutes a point in the CI run of commit 10e2d82); ``make loop-corners`` (README);
+       ``coarse``
 
 Planted faults
 --------------

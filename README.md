@@ -28,50 +28,106 @@ through a non-inverting buffer for even k and an inverting one for odd k.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit a0afedb (`.ci/run` on a clean clone, 8 cores). The
-delay line is extracted from its layout (capacitance only), and every other block is a schematic with estimated
-wire capacitance, all on the kit's models at the corner named, with the control logic in the loop through d_cosim.
-Model figures come from the real-number model fitted in the same run to block simulations at that corner.
+Every figure in this section comes from the CI run of commit 10e2d82 (`.ci/run` on a clean clone with an empty
+HOME, 8 cores) unless a table names another run. The delay line is extracted from its layout (capacitance only),
+and every other block is a schematic with estimated wire capacitance, all on the kit's models at the corner named,
+with the control logic in the loop through d_cosim. Model figures come from the real-number model fitted in the
+same run to block simulations at that corner. The corners are tt, ss_hot (ss, 1.71 V, 125 °C, passives high),
+ff_cold (ff, 1.89 V, -40 °C, passives low) and ff_hot (ff, 1.89 V, 125 °C, passives low).
 
-The loop bench starts fine lock twice, from the code that the search leaves with the capacitor charged to its
-level, and from a line delay of 1.3 periods. Settling counts reference cycles from the first edge into the reopened
-line until the error from tap 0 to tap 16 stays within 80 ps. Static error and jitter are taken over the first 6
-held cycles whose error drifts less than 1 ps a cycle, and the table gives the worse start.
+### Closed loop
 
-| Loop (extracted line, bench loop) | tt 200 | tt 300 | tt 400 | ss_hot 200 | ss_hot 300 | ss_hot 400 | ff_cold 200 | ff_cold 300 | ff_cold 400 | Limit |
+Each loop point runs in two parts. The settling of both starts, from the code that the search leaves with the
+capacitor charged to its level and from a line delay of 1.3 periods, comes from the fine-lock model (clock input,
+line, detector, pump and filter of the real-number model, without the DAC, the range detector or the logic),
+fitted at that corner and frequency from short block runs of the bench itself: the DAC levels, the line at the
+search's codes, the pump at the landing code's scale, the control node's capacitance and the detector's pulses at
+the lock voltage. Settling counts cycles from the first edge into the reopened line until the error from tap 0 to
+tap 16 stays within 80 ps, and the table gives the worse start. Then 10 or more cycles run on transistors, started
+from an empty line at the vctrl where the measured line's delay is one period. The static error and beta on
+transistors come from a least-squares fit of the error's geometric decay, and the jitter, power and spacing of the
+locked phases from the last 6 cycles, once three quarters of the fitted decay lie behind them and they drift less
+than 1 ps a cycle.
+
+| Loop (extracted line, bench loop) | Landing code | Settling, model (cycles) | Static error, transistors (ps) | beta, transistors | beta, model | Jitter (ps p-p) | Analog power (mW) | Worst locked spacing (ps) | ph[0] insertion delay (ns) | CPU (minutes) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Settling (cycles) | 8 | 9 | 9 | 12 | 11 | 20 | 9 | 6 | 8 | 60 |
-| Static phase error (ps) | 17.0 | 2.9 | 9.6 | 21.4 | 15.3 | 21.0 | 58.0 | 28.0 | 14.9 | 80 |
-| Deterministic jitter (ps p-p) | 4.6 | 5.0 | 5.2 | 4.8 | 4.8 | 4.8 | 3.9 | 4.1 | 4.6 | 25 |
-| Drift over the jitter window (ps a cycle) | 0.92 | 0.97 | 1.00 | 0.97 | 0.94 | 0.95 | 0.50 | 0.77 | 0.91 | 1 |
-| Analog power, 16 x 20 fF (mW) | 1.41 | 2.07 | 2.80 | 1.31 | 1.97 | 2.62 | 1.53 | 2.26 | 2.97 | 3.0 (tt, 400 MHz) |
-| Worst spacing of the locked phases (ps) | 48.1 | 30.4 | 26.5 | 70.8 | 35.3 | 24.7 | 47.6 | 35.9 | 29.0 | 20 (line bench) |
-| ph[0] insertion delay (ns) | 1.13 | 0.88 | 0.74 | 1.23 | 0.98 | 0.85 | 1.03 | 0.79 | 0.67 | |
-| Landing code | 6 | 10 | 13 | 7 | 12 | 15 | 4 | 8 | 11 | |
-| CPU time of the point (minutes) | 8.8 | 8.3 | 6.7 | 9.4 | 7.7 | 9.2 | 10.1 | 8.4 | 8.6 | 8 (budget) |
+| tt 200 MHz | 6 | 8 | 13.3 | 0.377 | 0.335 | 2.1 | 1.40 | 47.8 | 1.12 | 6.7 |
+| tt 300 MHz | 10 | 10 | 1.6 | 0.321 | 0.286 | 3.8 | 2.07 | 30.3 | 0.87 | 5.4 |
+| tt 400 MHz | 13 | 10 | 6.9 | 0.305 | 0.273 | 2.5 | 2.80 | 23.8 | 0.74 | 4.4 |
+| ss_hot 200 MHz | 7 | 14 | 18.0 | 0.266 | 0.214 | 4.3 | 1.30 | 70.1 | 1.22 | 5.6 |
+| ss_hot 300 MHz | 12 | 13 | 14.5 | not resolved | 0.249 | 0.5 | 1.97 | 29.3 | 0.98 | 5.0 |
+| ss_hot 400 MHz | 15 | 21 | 16.3 | 0.163 | 0.160 | 2.4 | 2.62 | 15.6 | 0.85 | 4.8 |
+| ff_cold 200 MHz | 4 | 7 | 57.1 | 0.422 | 0.375 | 0.7 | 1.53 | 47.5 | 1.03 | 7.4 |
+| ff_cold 300 MHz | 8 | 6 | 26.4 | 0.400 | 0.384 | 4.9 | 2.25 | 35.5 | 0.79 | 6.1 |
+| ff_cold 400 MHz | 11 | 9 | 13.5 | 0.306 | 0.269 | 2.9 | 2.96 | 28.9 | 0.66 | 6.2 |
+| ff_hot 200 MHz | none | - | - | - | - | - | - | - | - | 1.3 |
+| ff_hot 300 MHz | 3 | no lock | - | - | 0.117 | - | - | - | - | 4.8 |
+| ff_hot 400 MHz | 8 | 17 | 25.4 | 0.203 | 0.174 | 4.8 | 3.32 | 77.4 | 0.63 | 5.4 |
 
-Every point locks from both starts, with no harmonic or stuck lock. The static error is within the 80 ps limit at
-every point but over the architecture's budget of 5 ps, mostly at ff_cold and 200 MHz, where the pump's pulses
-still leave net charge at the low end of its range. The locked phases' spacing includes that error, 15/16 of it on
-the pair ph[0] to ph[1], and the stage's rise and fall difference, which is balanced only at ss_hot.
+The limits are 60 cycles of settling, 80 ps of static error, 25 ps of jitter and 3.0 mW of analog power at tt and
+400 MHz; the locked phases are held to 20 ps by the line bench. At ss_hot and 300 MHz the transistor run started
+within a few ps of its final error, so its decay is lost in the ripple and beta is not resolved. At ff_hot the
+line's slowest setting is too fast (finding P12): at 200 MHz every code reads under, and at 300 MHz the line
+reaches only 0.93 periods at a vctrl of 0.49 V, so the model holds at -136 ps and the transistor run leaves the
+80 ps band. Both are listed in `signoff/pending` with the rows they miss.
 
-| Coarse path (extracted line, bench coarse) | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Line delay at code 15, trim 0 (ns) | 1.349 | 1.716 | 1.064 | 2.5 at most |
-| Line delay at code 0, trim 0 (ns) | 6.179 | 5.807 | 5.577 | 5.0 at least |
-| Trim full scale at code 15 and code 0 | 1.371, 1.878 | 1.317, 1.767 | 1.403, 1.863 | 1.3 at least |
-| vctrl settling after a one-code step (ns) | 1.97 | 2.31 | 1.58 | about 3 |
-| Misclassified codes at 200, 300, 400 MHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
-| Measured lower window edge at 200, 300, 400 MHz (periods) | 0.560, 0.563, 0.557 | 0.540, 0.574, none | 0.576, 0.557, 0.541 | 0.571 (design) |
-| Measured upper window edge at 300, 400 MHz (periods) | 1.261, 1.238 | 1.313, 1.265 | 1.219, 1.272 | 1.333 (design) |
+The full transistor settling from both starts at every point is `make loop-corners`. Its last run, on the circuits
+of commit 89f2890 (the same blocks as above), is below. Static error and jitter there come from the first 6 cycles
+after settling that drift less than 1 ps a cycle, which catches the tail of the loop's ringing (finding P11), so
+the two starts end up to 10 ps apart and the figures differ by a few ps from the fitted decay above.
 
-| Model (fitted in the run, bench model) and agreement (bench agree) | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Initial lock from enable, worst of 200 to 400 MHz (cycles) | 141 | 138 | 154 | 300 |
-| Relock from the kept code, worst case (cycles) | 87 | 95 | 83 | 120 (stretch 40) |
-| Loop bandwidth over fref, worst of 200 to 400 MHz | 0.057 | 0.040 | 0.069 | 0.1 |
-| Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.061 | 0.035 to 0.065 at tt |
-| Settling of a phase step, model against transistors (%) | 14.3 | 12.5 | 0.0 | 20 |
+| Loop, both starts on transistors (make loop-corners) | Landing code | Settling, landing / late (cycles) | Static error, landing / late (ps) | Jitter, worse start (ps p-p) | Analog power (mW) | Worst locked spacing (ps) | CPU (minutes) |
+|---|---|---|---|---|---|---|---|
+| tt 200 MHz | 6 | 6 / 8 | 11.4 / 17.0 | 4.6 | 1.41 | 48.1 | 15.2 |
+| tt 300 MHz | 10 | 9 / 8 | 0.9 / 2.9 | 5.0 | 2.07 | 30.4 | 14.1 |
+| tt 400 MHz | 13 | 9 / 7 | 9.6 / 4.3 | 5.2 | 2.80 | 26.4 | 11.0 |
+| ss_hot 200 MHz | 7 | 12 / 12 | 21.4 / 16.4 | 4.8 | 1.31 | 70.8 | 15.0 |
+| ss_hot 300 MHz | 12 | 11 / 8 | 15.3 / 9.8 | 4.8 | 1.97 | 35.2 | 11.3 |
+| ss_hot 400 MHz | 15 | 20 / 11 | 21.0 / 11.8 | 4.8 | 2.62 | 24.7 | 14.5 |
+| ff_cold 200 MHz | 4 | 5 / 9 | 55.2 / 58.0 | 3.9 | 1.53 | 47.6 | 15.0 |
+| ff_cold 300 MHz | 8 | 5 / 6 | 23.2 / 28.0 | 4.1 | 2.26 | 35.9 | 11.9 |
+| ff_cold 400 MHz | 11 | 8 / 8 | 11.0 / 14.9 | 4.6 | 2.97 | 29.0 | 11.9 |
+| ff_hot 200 MHz | none | - | - | - | - | - | 1.2 |
+| ff_hot 300 MHz | 3 | holds -107 ps / no start | - | - | - | - | 12.6 |
+| ff_hot 400 MHz | 8 | 13 / 13 | 31.7 / 21.2 | 5.1 | 3.32 | 78.3 | 14.3 |
+
+At ff_hot and 200 MHz the search runs off code 0 without an in verdict. At 300 MHz no vctrl above 0.4 V gives
+1.3 periods, and the landing start holds 107 ps short at the pump's lower compliance. That run took 61 minutes on
+8 cores with two points at a time (`make loop-corners LOOP_CORNERS_JOBS=2`), 147 CPU-minutes in all.
+
+### Coarse path
+
+| Coarse path (extracted line, bench coarse) | tt | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Line delay at code 15, trim 0 (ns) | 1.349 | 1.716 | 1.064 | 1.054 | 2.5 at most |
+| Line delay at code 0, trim 0 (ns) | 6.179 | 5.807 | 5.577 | 2.398 | 5.0 at least |
+| Trim full scale at code 15 and code 0 | 1.371, 1.878 | 1.317, 1.767 | 1.403, 1.863 | 1.306, 1.567 | 1.3 at least |
+| vctrl settling after a one-code step (ns) | 1.99 | 2.31 | 1.59 | 1.29 | about 3 |
+| Misclassified codes at 200, 300, 400 MHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| Codes under / in / over at 200 MHz | 8 / 8 / 0 | 6 / 10 / 0 | 10 / 6 / 0 | 16 / 0 / 0 | |
+| Measured lower window edge at 200, 300, 400 MHz (periods) | 0.560, 0.563, 0.557 | 0.540, 0.574, none | 0.576, 0.557, 0.541 | none, 0.573, 0.584 | 0.571 (design) |
+| Measured upper window edge at 300, 400 MHz (periods) | 1.265, 1.242 | 1.320, 1.269 | 1.302, 1.275 | none, none | 1.333 (design) |
+
+The verdicts of one frequency come from one transient that steps the transistor DAC through all 16 codes, 3
+periods a code, with the line full as the logic reads it, and one clk_q capture a code. At ff_cold and 300 MHz code
+2 reads over at 1.303 periods and the next slower trim reads in at 1.301, so the upper edge lies on the detector's
+own edge there (1.219 periods in the former bench, which read it from an empty line). At ff_hot code 0 reaches only
+2.398 ns, so dac_span_slow is missed there (finding P12).
+
+### Model and agreement
+
+| Model (fitted in the run, bench model) and agreement (bench agree) | tt | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Initial lock from enable, worst of 200 to 400 MHz (cycles) | 141 | 138 | 154 | no lock below 400 MHz | 300 |
+| Relock from the kept code, worst case (cycles) | 87 | 95 | 83 | no figure | 120 (stretch 40) |
+| Loop bandwidth over fref, worst of 200 to 400 MHz | 0.057 | 0.040 | 0.069 | no figure | 0.1 |
+| Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.061 | 0.017 | 0.035 to 0.065 at tt |
+| Settling of a phase step, model against transistors (%) | 14.3 | 12.5 | 0.0 | no lock point | 20 |
+
+At ff_hot the model's cold start locks only at 400 MHz (141 cycles). The model and agree benches print every figure
+they have there and exit non-zero, and the rows are listed in `signoff/pending`.
+
+### Phase spacing
 
 | Line bench (extracted line, ss_hot, 400 MHz, 20 mismatch samples) | Figure | Limit |
 |---|---|---|
@@ -80,21 +136,29 @@ the pair ph[0] to ph[1], and the stage's rise and fall difference, which is bala
 | Stage rise minus fall, per sample (ps) | -8.2 to +1.6 | 5 (budget) |
 | Buffer forms' difference, per sample (ps) | -18.1 to +4.5 | 3 (budget) |
 
-The logic bench runs 58 cases around the model on hand-set parameter sets for the three corners (cold starts at
-200, 300 and 400 MHz, relocks on the held voltage, on the kept code after drift either way and from landings beside
-both window edges, a stopped reference, enable dropped in the search, register accesses, the watchdog and a
-reference beyond each end of the range) and reports no failure. The reset test finds no unknown output after reset
-in Icarus.
-
 The phase-spacing row is not met. The worst pair is often ph[0] to ph[1], because the PFD holds the chain of the
 taps' falling edges while ph[0] rises with tap 16's rising edge, and with mismatch the two chains differ. The buffer
 forms carry different mixes of nmos and pmos transitions, so their difference moves between samples and across
 corners. Both are in `signoff/pending` with the three recorded attempts.
 
+The line bench's 20 samples read the same figures as in the CI run of commit a0afedb, now from one paused
+transient for each point of the delay search, ended as soon as it has answered (to the digits of this table).
+
+### Logic bench
+
+The logic bench runs 58 cases around the model on hand-set parameter sets for tt, ss_hot and ff_cold (cold starts at
+200, 300 and 400 MHz, relocks on the held voltage, on the kept code after drift either way and from landings beside
+both window edges, a stopped reference, enable dropped in the search, register accesses, the watchdog and a
+reference beyond each end of the range) and reports no failure. The reset test finds no unknown output after reset
+in Icarus.
+
+### Plots
+
 ![Fine lock at 400 MHz at tt and ss_hot](doc/img/lock_transient.png)
 ![Tuning curves](doc/img/tuning_curve.png)
 
-The tuning curves come from `make plots` (bench line_curve at each corner, on the extracted line and with
+The lock transient is from the full transistor settling of the CI run of commit a0afedb, before the loop bench was
+split, and the tuning curves come from `make plots` (bench line_curve at each corner, on the extracted line and with
 `--schematic` on the schematic, which has lost its wire estimates now that the line is drawn).
 
 ### Delay line layout
@@ -124,16 +188,20 @@ low) are in `doc/crossings.md`.
 ### Random jitter
 
 The jitter bench estimates random jitter, since ngspice has no periodic noise analysis and its devices are silent
-in transient. It takes each stage's sensitivity from 50 charge kicks of 1 fC in one transient of the line held at
-its lock voltage, the device noise of each stage, the pump, the bias and the clock input from .noise at the
-cycle's bias points, and the loop's transfer L(z) = beta/(z - 1 + beta) with beta measured at the lock point, and
-integrates from 10 kHz to 200 MHz at 400 MHz.
+in transient. It takes each stage's sensitivity from 46 charge kicks of 1 fC in one transient of the line held at
+its lock voltage (one kick a wave and cycle, read at tap 16), the device noise of each stage, the pump, the bias and
+the clock input from .noise at the cycle's bias points that carry the sensitivity, and the loop's transfer
+L(z) = beta/(z - 1 + beta) with beta measured at the lock point, and integrates from 10 kHz to 200 MHz at 400 MHz.
 
-| Random jitter of tap 16 at 400 MHz (estimate, extracted line, CI run of commit 83d006d) | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Total (ps rms) | 3.97 | 3.40 | 4.20 | 6 |
-| Line bias, high-passed (ps rms) | 3.48 | 2.89 | 3.81 | |
-| Line stages (ps rms) | 1.61 | 1.59 | 1.49 | |
+| Random jitter of tap 16 at 400 MHz (estimate, extracted line) | tt | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Total (ps rms) | 4.01 | 3.41 | 4.22 | 5.00 | 6 |
+| Line bias, high-passed (ps rms) | 3.55 | 2.92 | 3.84 | 4.50 | |
+| Line stages (ps rms) | 1.58 | 1.57 | 1.47 | 1.95 | |
+
+The former bench, with 50 kicks over 37 cycles and .noise at every kick's bias point, gave 3.97, 3.40 and 4.20 ps
+at tt, ss_hot and ff_cold (CI run of commit 83d006d), so the estimate moved by at most 0.04 ps. The phase-noise
+plot was drawn by `make phase-noise-plot` on commit 9ccad43, with the former bench.
 
 ![Phase noise by source at tt](doc/img/phase_noise.png)
 
@@ -159,29 +227,43 @@ DRC of the GDS are not run, and the extraction uses one rule set for both corner
 
 ## Run time
 
-The last whole CI run, of commit 83d006d with every bench of the specification, took 52 minutes on 8 cores and 265
-CPU-minutes against the architecture's 200: loop 90 CPU-minutes (72 budgeted), coarse 58 (18), line 30 (30), jitter
-37 (9), agree 22 (12), model 9 (6), flow 5 (10), logic under 1 (3), the three faults 4 minutes of run time and the
-line's own configuration 3. That run ran six signoff runs at a time and each loop point's two starts in turn. The
-run before, of commit a0afedb without the jitter and flow benches and faults, took 28 minutes and 182 CPU-minutes
-with eight runs at a time and the starts side by side, and `make test` is back to that. `.ci/run` prints each bench
-run's time and its own CPU time at the end. This is listed in `signoff/pending` as ci_time.
+CI is budgeted in CPU time, because it runs on the developer's machine, which has 8 cores now but may have only
+2. The architecture's budget is 160 CPU-minutes for every bench of the specification at its four corners, measured
+on 8 busy cores, which is about 100 minutes of wall time on 2 cores, where a simulation spends about a fifth more
+CPU time than on 8. Every bench's time-out is at least twice its slowest run, and no bench stops on elapsed time.
+
+The CI run of commit 10e2d82 (four corners, clean clone, empty HOME, 8 cores) took 50.5 minutes and 313
+CPU-minutes (user and system, as `.ci/run` prints them), ended SIGNOFF OPEN for `signoff/ovalock.toml` and SIGNOFF
+PASS for `signoff/delay_line.toml`, and exited 0. It is about twice the budget, so CI would not finish within 120
+minutes on 2 cores. This is listed in `signoff/pending` as ci_time.
+
+| Bench (CI run of commit 10e2d82) | Runs | CPU minutes | Budget | Slowest run (s) | Time-out (min) |
+|---|---|---|---|---|---|
+| loop | 12 | 63.0 | 60 | 448 | 30 |
+| coarse | 16 | 79.9 | 16 | 509 | 30 |
+| jitter | 4 | 62.8 | 12 | 1038 | 40 |
+| agree | 4 | 32.6 | 12 | 638 | 30 |
+| line | 20 | 23.9 | 24 | 87 | 10 |
+| model | 4 | 19.3 | 8 | 316 | 20 |
+| flow | 1 | 9.0 | 8 | 541 | 20 |
+| logic | 1 | 1.0 | 3 | 62 | 10 |
+| delay_line configuration | 3 | 4.5 | 5 | 94 | 30 |
+| faults, pytest, logic check, layout (the rest of the total) | | about 17 | 12 | | |
+| Total | | 313 | 160 | | |
+
+The former CI of commit 89f2890 took 311 CPU-minutes with three corners and failed on the jitter bench's time-out.
+The same three corners now take about 260 of the 313, and ff_hot the other 53. The loop point fell from 11.4
+CPU-minutes to 4.4 to 7.4 (the fine-lock model and 10 to 14 transistor cycles in place of both starts settled on
+transistors), the jitter corner from about 19 to 14 to 17, and the line sample from 2.4 to 1.0 to 1.4, while the
+model corner stayed near 5 (4.7 in the former run). The coarse bench's verdict runs stay near 5 CPU-minutes each: a
+frequency needs about 57 simulated periods of a 1250-device deck. The agree bench spends most of its 8 to 10
+CPU-minutes a corner on the whole model's block fit and a transistor phase step of up to 40 cycles.
 
 CPU time on this machine grows with the number of simulations that share it. One 6 ns transient of the coarse
-deck took 26.0 CPU-seconds alone, 32.6 to 38.9 with eight copies at once and 38.4 to 40.6 with sixteen. Between
-whole runs it also varies with the machine's own state: the agree bench, unchanged, took 15 CPU-minutes in the run
-of a0afedb and 22 in that of 83d006d.
-
-Every transistor command bench runs KLU at a relative tolerance of 2e-3. At tt and 200 MHz, with the loop runs side
-by side, the default tolerance gave static errors of 12.5 and 16.8 ps and jitter of 3.8 and 3.6 ps for the two
-starts, and 2e-3 gave 14.0 and 18.4 ps and 3.6 and 5.3 ps. The coarse bench read the same verdict at every code at
-tt and 400 MHz with delays within 0.003 periods, and the line bench's 20 samples gave the same spread (24.2 to
-69.2 ps) with KLU added. In CI the loop figures moved by less than 2 ps, and the total CPU time fell by only 2
-minutes.
-
-In each loop point one ngspice process finds the landing code and the late start's voltage, and then one process
-for each start runs the whole loop with KLU, the two side by side. A start ends once its error has settled and stayed within 1 ps a cycle
-for 6 cycles, when it has stopped moving outside 80 ps, or when it is still outside 80 ps after cycle 60.
+deck took 26.0 CPU-seconds alone, 32.6 to 38.9 with eight copies at once and 38.4 to 40.6 with sixteen, so every
+figure above is on busy cores. Every transistor command bench runs KLU at a relative tolerance of 2e-3, except the
+jitter bench, whose .noise needs the default solver. `.ci/run` prints each bench run's time and CPU minutes, each
+bench against its budget and half its time-out, and its own CPU time at the end.
 
 ## How it locks
 
@@ -209,7 +291,7 @@ reads in. Otherwise the kept code is precharged, charged, checked and moved by a
 ## Sign-off
 
 The project needs the `signoff` command of this machine. It judges every row of the specification from the
-project's benches at the typical, slow and fast corners, in two configurations: `signoff/ovalock.toml` holds every
+project's benches at the four corners (tt, ss_hot, ff_cold and ff_hot), in two configurations: `signoff/ovalock.toml` holds every
 row of the specification with the drawn delay line extracted and the other blocks as schematics, and
 `signoff/delay_line.toml` checks the drawn line alone (DRC in KLayout and Magic, LVS, extraction and its fast
 end). Only a run whose last line is SIGNOFF PASS is signed off.
@@ -218,7 +300,9 @@ SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pe
 Four planted faults in `tests/faults/` check that the benches catch a designer's slip: the pump built at half its
 current (caught by bandwidth_typical), the DAC string's bottom resistor mistyped (dac_span_slow), the relock's code
 step reversed (logic_bench) and the drawn line's tap labels one stage early (LVS of the line). The design review
-lists them with the figures that catch them.
+lists them with the figures that catch them. The DAC fault is open in `signoff/pending`: dac_span_slow now fails at
+ff_hot without it, so signoff finds no item that the fault turns from pass to fail, although with the fault the
+line reads 3.165 ns at code 0 at tt against 6.179 ns.
 
 ## Using the project
 
@@ -233,6 +317,7 @@ On a fresh machine with the EDA tools and the SKY130 PDK under `PDK_ROOT`:
 | `make phase-noise-plot` | Draws the phase noise by source at tt from the jitter bench |
 | `make blocks` | Runs every block bench at one corner |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges |
+| `make loop-corners` | Settles both starts of the loop on transistors at every corner and frequency and prints their table, outside CI (`LOOP_CORNERS_JOBS=` sets the points run at once) |
 | `make cold-start` | Runs a cold start on transistors at tt and 400 MHz |
 | `make behavioural` | Runs the behavioural loop with the control logic in the loop |
 | `make plots` | Reruns the benches behind the datasheet plots and redraws them in `doc/img` |

@@ -44,6 +44,12 @@ are not for the user.
 The corners below are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, passives high) and ff_cold (ff, 1.89 V,
 -40 °C, passives low). The crossings of these ranges are in the crossings note (`doc/crossings.md`).
 
+At ff, 1.89 V and 125 °C (the corner ff_hot) the line's slowest setting is too fast: code 0 at trim 0 gives
+2.398 ns against the 5 ns that 200 MHz needs (coarse bench, CI run of commit 10e2d82, extracted line), so the IP
+does not lock at 200 or 300 MHz there, and locks at 400 MHz in 17 cycles (model) with a static error of 25.4 ps
+(transistors). Until the line's slow end is extended, the reference range at fast process and high temperature is
+limited to the upper end of the band; the README gives the figures.
+
 ## Performance
 
 Figures marked extracted come from the drawn line, extracted with capacitance only, with every other block a
