@@ -108,9 +108,9 @@ plots: $(VENV)/ready layout
 	  cp $(LINE_CURVE_RUN)/$$corner/run.log build/plots/line_curve_$${corner}_schematic.log; \
 	done
 	$(PYTHON) scripts/plots.py tuning build/plots doc/img/tuning_curve.png
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt,ss_hot --at fref=4e8
-	$(PYTHON) scripts/plots.py lock build/signoff/ovalock.sim.loop/spec/loop/tt_fref_400000000.0 \
-	  build/signoff/ovalock.sim.loop/spec/loop/ss_hot_fref_400000000.0 doc/img/lock_transient.png --labels tt ss_hot
+	signoff sim $(SIGNOFF_CONFIG) loop_full --corner tt,ss_hot --at fref=4e8
+	$(PYTHON) scripts/plots.py lock build/signoff/ovalock.sim.loop_full/spec/loop_full/tt_fref_400000000.0 \
+	  build/signoff/ovalock.sim.loop_full/spec/loop_full/ss_hot_fref_400000000.0 doc/img/lock_transient.png --labels tt ss_hot
 
 # Phase noise by source at tt from the jitter bench (estimate, extracted line)
 JITTER_RUN = build/signoff/ovalock.sim.jitter/spec/jitter/tt

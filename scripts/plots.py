@@ -106,7 +106,7 @@ def lock(runs, labels, output, period, default_vdd):
         for limit in (-80, 80):
             upper.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
         upper.set_ylabel("tap 0 to tap 16, minus T (ps)")
-        upper.set_title(f"Fine lock at {1e-6 / period:.0f} MHz, {label} (extracted line, bench loop)")
+        upper.set_title(f"Fine lock at {1e-6 / period:.0f} MHz, {label} (extracted line, bench loop_full)")
         upper.legend()
         upper.grid(True, linewidth=0.3)
         lower.set_ylabel("vctrl (V)")

@@ -273,13 +273,6 @@ def test_noise_offsets_fail_when_no_kick_moved_the_line():
         run_jitter.noise_offsets(plan, "F")
 
 
-def test_delay_guess_follows_the_log_of_the_delay():
-    known = {0.6: 4e-9, 0.8: 2e-9, 1.0: None}
-    assert run_jitter.delay_guess(known, 0.7) == pytest.approx(math.sqrt(8) * 1e-9, rel=1e-9)
-    assert run_jitter.delay_guess(known, 0.9) == pytest.approx(2e-9 / math.sqrt(2), rel=1e-9)
-    assert run_jitter.delay_guess({0.8: 2e-9}, 0.7) is None
-
-
 # Combination of the sources after the loop
 
 def quiet_figures(beta, gain=5.8e-9, capacitance=1e-12):

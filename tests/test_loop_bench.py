@@ -1,5 +1,6 @@
 # Loop bench decisions
 
+import math
 import sys
 from pathlib import Path
 
@@ -315,6 +316,13 @@ def test_evaluate_garbled_record(tmp_path):
         run_loop.evaluate(tmp_path / "missing.txt", PERIOD, VDD)
 
 
+def test_delay_guess_follows_the_log_of_the_delay():
+    known = {0.6: 4e-9, 0.8: 2e-9, 1.0: None}
+    assert run_loop.delay_guess(known, 0.7) == pytest.approx(math.sqrt(8) * 1e-9, rel=1e-9)
+    assert run_loop.delay_guess(known, 0.9) == pytest.approx(2e-9 / math.sqrt(2), rel=1e-9)
+    assert run_loop.delay_guess({0.8: 2e-9}, 0.7) is None
+
+
 # Length of a probe transient
 def test_run_length_interpolates_the_log_of_the_delay():
     known = {0.5: 4e-9, 0.7: 2e-9}
@@ -486,3 +494,38 @@ def test_fine_start_rejects(tmp_path, monkeypatch, text, message):
     fake_vvp(monkeypatch, text)
     with pytest.raises(run_loop.BenchError, match=message):
         run_loop.fine_start(tmp_path, "model.vvp", 4e8, "late", 3.25e-9, 13, cycles=5)
+
+
+# Chunked transient
+class FakeSpice:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def sync(self):
+        return []
+
+
+def test_run_chunked_steps_until_the_judge_stops(tmp_path):
+    spice = FakeSpice()
+    seen = []
+
+    def judge(path, horizon):
+        seen.append(horizon)
+        return 0 if len(seen) == 3 else 2 * PERIOD
+
+    run_loop.run_chunked(spice, tmp_path / "data.txt", ["v(a)"], PERIOD, 5 * PERIOD, 40 * PERIOD, judge)
+    assert seen == pytest.approx([5 * PERIOD, 7 * PERIOD, 9 * PERIOD])
+    assert spice.commands.count("resume") == 2
+    assert [command for command in spice.commands if command.startswith("tran")] == [
+        f"tran {PERIOD / run_loop.STEPS_PER_CYCLE} {40 * PERIOD}"]
+
+
+def test_run_chunked_ends_at_the_stop_time(tmp_path):
+    spice = FakeSpice()
+    seen = []
+    run_loop.run_chunked(spice, tmp_path / "data.txt", ["v(a)"], PERIOD, 5 * PERIOD, 8 * PERIOD,
+                         lambda path, horizon: seen.append(horizon) or 2 * PERIOD)
+    assert seen == pytest.approx([5 * PERIOD, 7 * PERIOD, 8 * PERIOD])

@@ -256,7 +256,7 @@ class JitterDeck:
             return self.cache[key]
         period = self.period
         full = PROBE_CYCLES * period
-        guess = delay_guess(self.cache, voltage)
+        guess = run_loop.delay_guess(self.cache, voltage)
         if self.session is not None and self.session["until"] + 3 * period > self.session["end"]:
             self.session = None
         if self.session is None:
@@ -333,25 +333,6 @@ class JitterDeck:
         self.cache.pop(round(voltage, 5), None)
         if self.delay(voltage) is None:
             raise BenchError(f"no tap 16 edge at the lock point {voltage:.4f} V")
-
-
-# Expected line delay at a voltage, from the delays already measured
-def delay_guess(known, voltage):
-    """The line's delay is nearly exponential in vctrl, so its log is interpolated, or extrapolated from the two
-    nearest points. With fewer than two delays known there is no guess."""
-    points = sorted((level, math.log(delay)) for level, delay in known.items() if delay is not None)
-    if len(points) < 2:
-        return None
-    below = [point for point in points if point[0] <= voltage]
-    above = [point for point in points if point[0] > voltage]
-    if below and above:
-        pair = (below[-1], above[0])
-    elif above:
-        pair = (above[0], above[1])
-    else:
-        pair = (below[-2], below[-1])
-    (v1, l1), (v2, l2) = pair
-    return math.exp(l1 + (l2 - l1) * (voltage - v1) / (v2 - v1))
 
 
 # DAC levels, each found only when the search asks for it
@@ -438,7 +419,7 @@ def landing(levels, probe, period):
     low, high = 0, top - 1
     while low < high:
         middle = (low + high + 1) // 2
-        guess = delay_guess(probe.cache, estimated_level(levels, middle))
+        guess = run_loop.delay_guess(probe.cache, estimated_level(levels, middle))
         if guess is not None and guess < run_loop.WINDOW_LOW * period:
             high = middle - 1
         else:

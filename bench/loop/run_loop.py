@@ -175,16 +175,13 @@ class LineProbe:
         self.spice.close()
 
 
-# Length of a probe transient
-def run_length(known, voltage, period, edge, full):
-    """Time by which tap 16's edge-th rising edge should have passed, from the delays already measured
-
-    The line's delay is nearly exponential in vctrl, so its log is interpolated, or extrapolated from the two
-    nearest points, and given a third more. With fewer than two delays known the transient runs in full.
-    """
+# Expected line delay at a voltage, from the delays already measured
+def delay_guess(known, voltage):
+    """The line's delay is nearly exponential in vctrl, so its log is interpolated, or extrapolated from the two
+    nearest points. With fewer than two delays known there is no guess."""
     points = sorted((level, math.log(delay)) for level, delay in known.items() if delay is not None)
     if len(points) < 2:
-        return full
+        return None
     below = [point for point in points if point[0] <= voltage]
     above = [point for point in points if point[0] > voltage]
     if below and above:
@@ -194,7 +191,16 @@ def run_length(known, voltage, period, edge, full):
     else:
         pair = (below[-2], below[-1])
     (v1, l1), (v2, l2) = pair
-    guess = math.exp(l1 + (l2 - l1) * (voltage - v1) / (v2 - v1))
+    return math.exp(l1 + (l2 - l1) * (voltage - v1) / (v2 - v1))
+
+
+# Length of a probe transient
+def run_length(known, voltage, period, edge, full):
+    """Time by which tap 16's edge-th rising edge should have passed: the guessed delay and a third more, or the
+    whole transient without a guess."""
+    guess = delay_guess(known, voltage)
+    if guess is None:
+        return full
     # Tap 0's rising edges come a quarter period in and then every period
     return min(full, period / 4 + (edge - 1) * period + 1.35 * guess + 0.3e-9)
 
@@ -365,6 +371,27 @@ def probe_names():
     return names
 
 
+# Transient in chunks, written out after each, until the judge returns no further step or the stop time
+def run_chunked(spice, data, vectors, period, first, stop_time, judge):
+    spice.command("set num_threads=1")
+    spice.command("set wr_singlescale")
+    spice.command("set wr_vecnames")
+    horizon = first
+    spice.command(f"stop when time > {horizon}")
+    spice.command(f"tran {period / STEPS_PER_CYCLE} {stop_time}")
+    while True:
+        spice.sync()
+        spice.command(f"wrdata {data.name} " + " ".join(vectors))
+        spice.sync()
+        step = judge(data, horizon)
+        if not step or horizon >= stop_time * (1 - 1e-9):
+            return
+        horizon = min(horizon + step, stop_time)
+        spice.command("delete all")
+        spice.command(f"stop when time > {horizon}")
+        spice.command("resume")
+
+
 # One start, run in chunks until it has held lock
 def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamble=PREAMBLE_CYCLES,
               limit=MAX_CYCLES, settle_limit=SETTLE_LIMIT):
@@ -374,36 +401,26 @@ def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamb
     data = workdir / f"loop_{name}.txt"
     spice = Ngspice(deck, workdir, workdir / f"loop_{name}.log")
     begun = time.monotonic()
-    result = None
+    found = {}
+
+    def judge(path, horizon):
+        result = found["result"] = evaluate(path, period, vdd, settle_limit)
+        progress(f"{name}: {result['cycles_run']} cycles since reopen, errors so far "
+                 f"{result['last_error_ps']:.1f} ps, settled at {result.get('settle_cycles')}")
+        # A static error outside the limit will not settle, so stop there to save CI time.
+        if result.get("done") or result.get("stuck") or result.get("too_late"):
+            return 0
+        if "settle_cycles" not in result:
+            return CHUNK_CYCLES * period
+        # Run just far enough to see a quiet hold
+        needed = result["fine_start"] + (result["settle_cycles"] + QUIET_CYCLES + 1.5) * period
+        return max(needed - horizon, HOLD_STEP_CYCLES * period)
+
     try:
-        spice.command("set num_threads=1")
-        spice.command("set wr_singlescale")
-        spice.command("set wr_vecnames")
-        horizon = (preamble + CHUNK_CYCLES) * period
-        spice.command(f"stop when time > {horizon}")
-        spice.command(f"tran {period / STEPS_PER_CYCLE} {stop_time}")
-        while True:
-            spice.sync()
-            spice.command(f"wrdata {data.name} " + " ".join(probe_names()))
-            spice.sync()
-            result = evaluate(data, period, vdd, settle_limit)
-            cycles = result["cycles_run"]
-            progress(f"{name}: {cycles} cycles since reopen, errors so far "
-                     f"{result['last_error_ps']:.1f} ps, settled at {result.get('settle_cycles')}")
-            # A static error outside the limit will not settle, so stop there to save CI time.
-            if result.get("done") or result.get("stuck") or result.get("too_late") or horizon >= stop_time:
-                break
-            step = CHUNK_CYCLES * period
-            if "settle_cycles" in result:
-                # Run just far enough to see a quiet hold
-                needed = result["fine_start"] + (result["settle_cycles"] + QUIET_CYCLES + 1.5) * period
-                step = max(needed - horizon, HOLD_STEP_CYCLES * period)
-            horizon = min(horizon + step, stop_time)
-            spice.command("delete all")
-            spice.command(f"stop when time > {horizon}")
-            spice.command("resume")
+        run_chunked(spice, data, probe_names(), period, (preamble + CHUNK_CYCLES) * period, stop_time, judge)
     finally:
         spice.close()
+    result = found["result"]
     result["seconds"] = time.monotonic() - begun
     if result.get("stuck"):
         raise BenchError(f"start {name} holds {result['last_error_ps']:.1f} ps for {STUCK_CYCLES} cycles, "
@@ -509,28 +526,19 @@ def run_held(workdir, period, vdd, image, plusargs, start_voltage, cycles=HELD_C
     data = workdir / "loop_held.txt"
     spice = Ngspice(deck, workdir, workdir / "loop_held.log")
     begun = time.monotonic()
+    found = {}
+
+    def judge(path, horizon):
+        result = found["result"] = evaluate_held(path, period, vdd, cycles)
+        progress(f"held: {result['cycles_run']} cycles since reopen, last error "
+                 f"{result['last_error_ps']:.1f} ps, {result.get('state', 'running')}")
+        return 0 if result.get("done") or result.get("left_lock") else HELD_STEP * period
+
     try:
-        spice.command("set num_threads=1")
-        spice.command("set wr_singlescale")
-        spice.command("set wr_vecnames")
-        horizon = (PREAMBLE_CYCLES + cycles + 1) * period
-        spice.command(f"stop when time > {horizon}")
-        spice.command(f"tran {period / STEPS_PER_CYCLE} {stop_time}")
-        while True:
-            spice.sync()
-            spice.command(f"wrdata {data.name} " + " ".join(probe_names()))
-            spice.sync()
-            result = evaluate_held(data, period, vdd, cycles)
-            progress(f"held: {result['cycles_run']} cycles since reopen, last error "
-                     f"{result['last_error_ps']:.1f} ps, {result.get('state', 'running')}")
-            if result.get("done") or result.get("left_lock") or horizon >= stop_time:
-                break
-            horizon = min(horizon + HELD_STEP * period, stop_time)
-            spice.command("delete all")
-            spice.command(f"stop when time > {horizon}")
-            spice.command("resume")
+        run_chunked(spice, data, probe_names(), period, (PREAMBLE_CYCLES + cycles + 1) * period, stop_time, judge)
     finally:
         spice.close()
+    result = found["result"]
     result["seconds"] = time.monotonic() - begun
     if result.get("left_lock"):
         raise BenchError(f"the run started in lock was outside the {LOCK_LIMIT * 1e12:.0f} ps band at cycle "

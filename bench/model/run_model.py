@@ -428,25 +428,16 @@ def transistor_step(workdir, vdd, fitted, code, trim, period):
     data = Path(workdir) / "agree_step.txt"
     spice = blocks.Ngspice(deck, workdir, Path(workdir) / "agree_step.log")
     errors = []
+
+    def judge(path, horizon):
+        errors[:] = step_errors(path, period, vdd)
+        last = errors[-1] * 1e12 if errors else float("nan")
+        progress(f"transistor step: {len(errors)} cycles, last error {last:.1f} ps")
+        return 0 if step_done(errors) else AGREE_CHUNK * period
+
     try:
-        spice.command("set num_threads=1")
-        spice.command("set wr_singlescale")
-        spice.command("set wr_vecnames")
-        horizon = (run_loop.PREAMBLE_CYCLES + AGREE_CHUNK) * period
-        spice.command(f"stop when time > {horizon}")
-        spice.command(f"tran {period / run_loop.STEPS_PER_CYCLE} {stop_time}")
-        while True:
-            spice.sync()
-            spice.command(f"wrdata {data.name} " + " ".join(AGREE_VECTORS))
-            spice.sync()
-            errors = step_errors(data, period, vdd)
-            progress(f"transistor step: {len(errors)} cycles, last error {errors[-1] * 1e12 if errors else float('nan'):.1f} ps")
-            if step_done(errors) or horizon >= stop_time:
-                break
-            horizon = min(horizon + AGREE_CHUNK * period, stop_time)
-            spice.command("delete all")
-            spice.command(f"stop when time > {horizon}")
-            spice.command("resume")
+        run_loop.run_chunked(spice, data, AGREE_VECTORS, period, (run_loop.PREAMBLE_CYCLES + AGREE_CHUNK) * period,
+                             stop_time, judge)
     finally:
         spice.close()
     if not step_done(errors):
