@@ -500,22 +500,25 @@ def evaluate(path, period, vdd, settle_limit=SETTLE_LIMIT):
     except measure.MeasureError:
         result["shrink_per_cycle"] = None
 
-    # Power over the quiet cycles
-    end = arrive[first + QUIET_CYCLES - 1]
+    result.update(held_figures(table, period, vdd, arrive[first + QUIET_CYCLES - 1]))
+    return result
+
+
+# Power, spacing of the locked phases and ph[0]'s insertion delay over the held cycles ending at a tap-16 edge
+def held_figures(table, period, vdd, end):
+    time_axis = table["time"]
     begin = end - (QUIET_CYCLES - 1) * period
     current = measure.signal(table, "i(vsupply)")
-    result["power_mw"] = measure.supply_power(time_axis, current, vdd, begin, end) * 1e3
-
-    # Spacing of the locked phases and ph[0]'s insertion delay
-    phases = [measure.crossings(time_axis, measure.signal(table, f"v(ph{k})"), level, "rise")
+    figures = {"power_mw": measure.supply_power(time_axis, current, vdd, begin, end) * 1e3}
+    phases = [measure.crossings(time_axis, measure.signal(table, f"v(ph{k})"), vdd / 2, "rise")
               for k in range(16)]
     phases = [edges[(edges > begin) & (edges <= end + period)] for edges in phases]
     worst, pair = measure.worst_spacing_error(phases, period)
-    result["spacing_error_ps"] = worst * 1e12
-    result["spacing_pair"] = pair
-    reference = measure.crossings(time_axis, measure.signal(table, "v(ref)"), level, "rise")
-    result["insertion_delay_ns"] = measure.insertion_delay(reference, phases[0]) * 1e9
-    return result
+    figures["spacing_error_ps"] = worst * 1e12
+    figures["spacing_pair"] = pair
+    reference = measure.crossings(time_axis, measure.signal(table, "v(ref)"), vdd / 2, "rise")
+    figures["insertion_delay_ns"] = measure.insertion_delay(reference, phases[0]) * 1e9
+    return figures
 
 
 # Transistor run started in lock, run in chunks until its decay has ended and its hold is quiet
@@ -614,18 +617,7 @@ def evaluate_held(path, period, vdd, cycles=HELD_CYCLES):
     # Judge the hold over its last cycles
     result["jitter_pp_ps"] = measure.jitter_pp(window, QUIET_CYCLES) * 1e12
     result["drift_ps_per_cycle"] = drift * 1e12
-    end = arrive[count - 1]
-    begin = end - (QUIET_CYCLES - 1) * period
-    current = measure.signal(table, "i(vsupply)")
-    result["power_mw"] = measure.supply_power(time_axis, current, vdd, begin, end) * 1e3
-    phases = [measure.crossings(time_axis, measure.signal(table, f"v(ph{k})"), level, "rise")
-              for k in range(16)]
-    phases = [edges[(edges > begin) & (edges <= end + period)] for edges in phases]
-    worst, pair = measure.worst_spacing_error(phases, period)
-    result["spacing_error_ps"] = worst * 1e12
-    result["spacing_pair"] = pair
-    reference = measure.crossings(time_axis, measure.signal(table, "v(ref)"), level, "rise")
-    result["insertion_delay_ns"] = measure.insertion_delay(reference, phases[0]) * 1e9
+    result.update(held_figures(table, period, vdd, arrive[count - 1]))
     return result
 
 
