@@ -392,36 +392,47 @@ def run_chunked(spice, data, vectors, period, first, stop_time, judge):
         spice.command("resume")
 
 
-# One start, run in chunks until it has held lock
-def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamble=PREAMBLE_CYCLES,
-              limit=MAX_CYCLES, settle_limit=SETTLE_LIMIT):
-    stop_time = (preamble + limit) * period
+# Whole-loop deck run in chunks, judged after each; gives the last judgement with the run's seconds
+def run_loop_deck(name, workdir, period, vdd, image, plusargs, start_voltage, first, stop_time, evaluate_chunk):
     deck = workdir / f"loop_{name}.sp"
     loop_deck(deck, period, vdd, image, plusargs, start_voltage, stop_time)
-    data = workdir / f"loop_{name}.txt"
     spice = Ngspice(deck, workdir, workdir / f"loop_{name}.log")
     begun = time.monotonic()
     found = {}
 
     def judge(path, horizon):
-        result = found["result"] = evaluate(path, period, vdd, settle_limit)
-        progress(f"{name}: {result['cycles_run']} cycles since reopen, errors so far "
-                 f"{result['last_error_ps']:.1f} ps, settled at {result.get('settle_cycles')}")
-        # A static error outside the limit will not settle, so stop there to save CI time.
-        if result.get("done") or result.get("stuck") or result.get("too_late"):
-            return 0
-        if "settle_cycles" not in result:
-            return CHUNK_CYCLES * period
-        # Run just far enough to see a quiet hold
-        needed = result["fine_start"] + (result["settle_cycles"] + QUIET_CYCLES + 1.5) * period
-        return max(needed - horizon, HOLD_STEP_CYCLES * period)
+        found["result"], step = evaluate_chunk(path, horizon)
+        return step
 
     try:
-        run_chunked(spice, data, probe_names(), period, (preamble + CHUNK_CYCLES) * period, stop_time, judge)
+        run_chunked(spice, workdir / f"loop_{name}.txt", probe_names(), period, first, stop_time, judge)
     finally:
         spice.close()
     result = found["result"]
     result["seconds"] = time.monotonic() - begun
+    return result
+
+
+# One start, run in chunks until it has held lock
+def run_start(name, workdir, period, vdd, image, plusargs, start_voltage, preamble=PREAMBLE_CYCLES,
+              limit=MAX_CYCLES, settle_limit=SETTLE_LIMIT):
+    stop_time = (preamble + limit) * period
+
+    def judge(path, horizon):
+        result = evaluate(path, period, vdd, settle_limit)
+        progress(f"{name}: {result['cycles_run']} cycles since reopen, errors so far "
+                 f"{result['last_error_ps']:.1f} ps, settled at {result.get('settle_cycles')}")
+        # A static error outside the limit will not settle, so stop there to save CI time.
+        if result.get("done") or result.get("stuck") or result.get("too_late"):
+            return result, 0
+        if "settle_cycles" not in result:
+            return result, CHUNK_CYCLES * period
+        # Run just far enough to see a quiet hold
+        needed = result["fine_start"] + (result["settle_cycles"] + QUIET_CYCLES + 1.5) * period
+        return result, max(needed - horizon, HOLD_STEP_CYCLES * period)
+
+    result = run_loop_deck(name, workdir, period, vdd, image, plusargs, start_voltage,
+                           (preamble + CHUNK_CYCLES) * period, stop_time, judge)
     if result.get("stuck"):
         raise BenchError(f"start {name} holds {result['last_error_ps']:.1f} ps for {STUCK_CYCLES} cycles, "
                          f"outside the {LOCK_LIMIT * 1e12:.0f} ps limit, after {result['cycles_run']} cycles")
@@ -524,25 +535,15 @@ def held_figures(table, period, vdd, end):
 # Transistor run started in lock, run in chunks until its decay has ended and its hold is quiet
 def run_held(workdir, period, vdd, image, plusargs, start_voltage, cycles=HELD_CYCLES, limit=HELD_LIMIT):
     stop_time = (PREAMBLE_CYCLES + limit + 1) * period
-    deck = workdir / "loop_held.sp"
-    loop_deck(deck, period, vdd, image, plusargs, start_voltage, stop_time)
-    data = workdir / "loop_held.txt"
-    spice = Ngspice(deck, workdir, workdir / "loop_held.log")
-    begun = time.monotonic()
-    found = {}
 
     def judge(path, horizon):
-        result = found["result"] = evaluate_held(path, period, vdd, cycles)
+        result = evaluate_held(path, period, vdd, cycles)
         progress(f"held: {result['cycles_run']} cycles since reopen, last error "
                  f"{result['last_error_ps']:.1f} ps, {result.get('state', 'running')}")
-        return 0 if result.get("done") or result.get("left_lock") else HELD_STEP * period
+        return result, 0 if result.get("done") or result.get("left_lock") else HELD_STEP * period
 
-    try:
-        run_chunked(spice, data, probe_names(), period, (PREAMBLE_CYCLES + cycles + 1) * period, stop_time, judge)
-    finally:
-        spice.close()
-    result = found["result"]
-    result["seconds"] = time.monotonic() - begun
+    result = run_loop_deck("held", workdir, period, vdd, image, plusargs, start_voltage,
+                           (PREAMBLE_CYCLES + cycles + 1) * period, stop_time, judge)
     if result.get("left_lock"):
         raise BenchError(f"the run started in lock was outside the {LOCK_LIMIT * 1e12:.0f} ps band at cycle "
                          f"{result['left_at']} ({result['left_error_ps']:.1f} ps)")

@@ -72,7 +72,7 @@ reaches only 0.93 periods at a vctrl of 0.49 V, so the model holds at -136 ps an
 80 ps band. Both are listed in `signoff/pending` with the rows they miss.
 
 The full transistor settling from both starts at every point is `make loop-corners`. Its last run, on the circuits
-of commit 89f2890 (the same blocks as above), is below. Static error and jitter there come from the first 6 cycles
+of commit 89f2890 (the same blocks as above, extracted line, on transistors), is below. Static error and jitter there come from the first 6 cycles
 after settling that drift less than 1 ps a cycle, which catches the tail of the loop's ringing (finding P11), so
 the two starts end up to 10 ps apart and the figures differ by a few ps from the fitted decay above.
 

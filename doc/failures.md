@@ -249,6 +249,9 @@ Layout failures come from `signoff run signoff/delay_line.toml` on the drawn lin
 
 ## CI time
 
+Figures in this section come from single benches run with `signoff sim` on the working tree between commits
+89f2890 and 10e2d82 (extracted line, other blocks schematic), unless a CI run is named.
+
 - **Static error and jitter read from a ringing tail.** The full transistor loop took its static error and jitter
   from the first 6 cycles after settling whose error drifted less than 1 ps a cycle. At tt and 400 MHz the two
   starts read 9.6 and 4.3 ps with drifts of +0.92 and -1.00 ps a cycle, moving apart, while the run started in
