@@ -460,28 +460,35 @@ def settles_too_late(errors, limit, settle_limit):
     return settle_limit is not None and any(abs(error) > limit for error in list(errors)[settle_limit:])
 
 
-# Figures of one start
-def evaluate(path, period, vdd, settle_limit=SETTLE_LIMIT):
+# Tap 0 and tap 16 rising edges from fine lock on, which reopens the line after pump_on rises, and the errors
+# of their pairs; no start before pump_on and no errors before two pairs
+def fine_lock_edges(path, period, vdd):
     table = measure.read_wrdata(path)
     time_axis = table["time"]
     level = vdd / 2
-    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.tap0)"), level, "rise")
-    arrive = measure.crossings(time_axis, measure.signal(table, "v(xip.tap16)"), level, "rise")
-    result = {"cycles_run": 0, "last_error_ps": float("nan"), "done": False}
-
-    # Count from fine lock, which reopens the line after pump_on rises
     pump_on = measure.crossings(time_axis, measure.signal(table, "v(b_pump_on)"), level, "rise")
     if len(pump_on) == 0:
-        return result
+        return table, None, [], [], None
     start = pump_on[-1]
-    result["fine_start"] = start
+    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.tap0)"), level, "rise")
+    arrive = measure.crossings(time_axis, measure.signal(table, "v(xip.tap16)"), level, "rise")
     launch = launch[launch > start]
     arrive = arrive[arrive > start]
     count = min(len(launch), len(arrive))
-    result["cycles_run"] = len(launch)
-    if count < 2:
+    errors = measure.phase_errors(launch[:count], arrive[:count], period) if count >= 2 else None
+    return table, start, launch, arrive, errors
+
+
+# Figures of one start
+def evaluate(path, period, vdd, settle_limit=SETTLE_LIMIT):
+    table, start, launch, arrive, errors = fine_lock_edges(path, period, vdd)
+    result = {"cycles_run": 0, "last_error_ps": float("nan"), "done": False}
+    if start is None:
         return result
-    errors = measure.phase_errors(launch[:count], arrive[:count], period)
+    result["fine_start"] = start
+    result["cycles_run"] = len(launch)
+    if errors is None:
+        return result
     result["last_error_ps"] = errors[-1] * 1e12
     if settles_too_late(errors, LOCK_LIMIT, settle_limit):
         result["too_late"] = True
@@ -559,23 +566,14 @@ def evaluate_held(path, period, vdd, cycles=HELD_CYCLES):
     loop's shrink per cycle come from a fit of that decay. The run is done once three quarters of the fitted
     decay lie behind it, or the decay is lost in the ripple, and its last cycles drift less than 1 ps a cycle;
     those cycles give the jitter, the power and the spacing of the locked phases."""
-    table = measure.read_wrdata(path)
-    time_axis = table["time"]
-    level = vdd / 2
-    launch = measure.crossings(time_axis, measure.signal(table, "v(xip.tap0)"), level, "rise")
-    arrive = measure.crossings(time_axis, measure.signal(table, "v(xip.tap16)"), level, "rise")
+    table, start, launch, arrive, errors = fine_lock_edges(path, period, vdd)
     result = {"cycles_run": 0, "last_error_ps": float("nan"), "done": False}
-    pump_on = measure.crossings(time_axis, measure.signal(table, "v(b_pump_on)"), level, "rise")
-    if len(pump_on) == 0:
+    if start is None:
         return result
-    start = pump_on[-1]
-    launch = launch[launch > start]
-    arrive = arrive[arrive > start]
     count = min(len(launch), len(arrive))
     result["cycles_run"] = count
-    if count < 2:
+    if errors is None:
         return result
-    errors = measure.phase_errors(launch[:count], arrive[:count], period)
     result["last_error_ps"] = errors[-1] * 1e12
     result["start_error_ps"] = errors[0] * 1e12
 
@@ -609,7 +607,8 @@ def evaluate_held(path, period, vdd, cycles=HELD_CYCLES):
 
     # A correction of the right sign moves vctrl up when the error falls, since a higher vctrl is faster
     vctrl = measure.signal(table, "v(xip.vctrl)")
-    moved = float(np.interp(launch[count - 1], time_axis, vctrl) - np.interp(launch[FIT_FROM], time_axis, vctrl))
+    moved = float(np.interp(launch[count - 1], table["time"], vctrl)
+                  - np.interp(launch[FIT_FROM], table["time"], vctrl))
     change = fit["final"] - errors[FIT_FROM]
     result["vctrl_moved_mv"] = moved * 1e3
     result["correction_checked"] = abs(change) >= SIGN_FLOOR
@@ -1034,7 +1033,8 @@ if __name__ == "__main__":
     try:
         main(started)
     except (BenchError, ValueError) as error:
-        # A fit or measurement that fails is a ValueError. Print the run time first, so the reason stays the log's last line
+        # A fit or measurement that fails is a ValueError. Print the run time first, so the reason stays the
+        # log's last line
         print(f"run_seconds = {time.monotonic() - started:.0f}", flush=True)
         print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
         print(f"loop: {error}", file=sys.stderr, flush=True)
