@@ -20,7 +20,9 @@ from spicebench import SOLVER, BenchError, Ngspice, cpu_minutes, header_lines, n
 LOCK_ERRORS = (5e-12, -5e-12)
 # Hold the falling-edge chain from tap 0 to tap 16, because the PFD acts on the rising edge of sense.
 LOCK_EDGE = "fall"
-STEPS_PER_CYCLE = 500
+# A step cap of a 250th of the period moved the worst spacing of samples 1 and 6 at ss_hot by 0.13 ps at most
+# from a 500th (55.541 to 55.415 ps, 66.213 to 66.271 ps) and saved 30% of the run's CPU time.
+STEPS_PER_CYCLE = 250
 PHASE_LOAD = "20f"
 SEARCH_TOLERANCE = 0.2e-12
 SEARCH_STEPS = 10
