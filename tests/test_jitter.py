@@ -237,22 +237,81 @@ def test_kick_shifts_fail_on_a_missing_edge():
         run_jitter.kick_shifts(found, plan, PERIOD)
 
 
-def test_kick_plan_gives_each_kick_a_wave_of_its_own():
+def test_kick_plan_spaces_the_kicks_of_a_wave():
     edges = {(wave, node): 1e-9 for wave in "RF" for node in run_jitter.CHAIN}
     widths = {(wave, node): 100e-12 for wave in "RF" for node in run_jitter.CHAIN}
     plan, last = run_jitter.kick_plan(edges, widths, PERIOD)
+    print(f"{len(plan)} kicks over cycles {run_jitter.FIRST_KICK_CYCLE} to {last}")
     assert len(plan) >= 20
-    slots = [(kick["wave"], kick["cycle"]) for kick in plan]
-    assert len(set(slots)) == len(slots)
+    assert last - run_jitter.FIRST_KICK_CYCLE + 1 <= 8
     assert min(kick["cycle"] for kick in plan) == run_jitter.FIRST_KICK_CYCLE
     assert max(kick["cycle"] for kick in plan) == last
     for wave in "RF":
+        for cycle in range(run_jitter.FIRST_KICK_CYCLE, last + 1):
+            positions = sorted(run_jitter.CHAIN.index(kick["node"]) for kick in plan
+                               if (kick["wave"], kick["cycle"]) == (wave, cycle))
+            assert all(later - earlier >= run_jitter.KICK_SPACING for earlier, later in zip(positions, positions[1:]))
         stages = {kick["node"] for kick in plan if kick["wave"] == wave and kick["role"] in ("stage", "vernier")}
         assert stages == {f"tap{k}" for k in range(1, 17)}
+    for kick in plan:
+        if kick["role"] == "vernier":
+            earlier = [other for other in plan if (other["wave"], other["cycle"]) == (kick["wave"], kick["cycle"])
+                       and run_jitter.CHAIN.index(other["node"]) < run_jitter.CHAIN.index(kick["node"])]
+            assert earlier == []
+        last = next(kick for kick in plan if kick["wave"] == wave and kick["node"] == "tap16")
+        mates = [(kick["node"], kick["offset"]) for kick in plan
+                 if (kick["wave"], kick["cycle"]) == (wave, last["cycle"]) and kick is not last]
+        assert mates == [("tap8", pytest.approx(run_jitter.VERNIER_SPAN * 100e-12))]
     assert {kick["node"] for kick in plan if kick["role"] == "input"} == {node for node, _, _ in run_jitter.INPUT_PATH}
     assert {kick["wave"] for kick in plan if kick["role"] == "input"} == {"R"}
     offsets = sorted(kick["offset"] for kick in plan if kick["role"] == "vernier" and kick["wave"] == "R")
     assert offsets == pytest.approx(run_jitter.VERNIER_SPAN * 100e-12 * np.linspace(-1, 1, run_jitter.VERNIER_POINTS))
+
+
+@pytest.mark.parametrize("first, second", [(4e-12, -6e-12), (-6e-12, 4e-12)])
+def test_kick_shifts_separate_two_kicks_of_one_wave(first, second):
+    shifts = [("R", 3, 7, first), ("R", 3, 12, second)]
+    found = run_jitter.cycle_edges(chain_table(shifts), 1.8, PERIOD, PHASE, 5)
+    plan = plan_of(("R", 3, 7, "input"), ("R", 3, 12, "stage"))
+    run_jitter.kick_shifts(found, plan, PERIOD)
+    charge = run_jitter.KICK_CHARGE
+    assert [kick["isf"] for kick in plan] == pytest.approx([first / charge, second / charge], abs=0.05e-12 / charge)
+    assert [kick["reading"] for kick in plan] == [run_jitter.CHAIN[11], run_jitter.CHAIN[-1]]
+    assert [kick["offset"] for kick in plan] == pytest.approx([1e-12, 1e-12 - first], abs=0.05e-12)
+
+
+def test_kick_shifts_refuse_neighbours_in_one_wave():
+    found = run_jitter.cycle_edges(chain_table(), 1.8, PERIOD, PHASE, 5)
+    plan = plan_of(("F", 3, 9, "stage"), ("F", 3, 10, "stage"))
+    with pytest.raises(run_jitter.BenchError, match="share wave F of cycle 3"):
+        run_jitter.kick_shifts(found, plan, PERIOD)
+
+
+def test_reference_isf_follows_the_parabola_of_the_nearest_kicks():
+    offsets = np.array([-2e-10, -1e-10, 0.0, 1e-10, 2e-10])
+    shape = {"offsets": offsets, "isf": -8e3 + 2e3 * (offsets / 1e-10) - 3e3 * (offsets / 1e-10) ** 2,
+             "centre": -8e3}
+    shape["isf"][0] = 40e3
+    assert run_jitter.reference_isf(shape, -1e-11) == pytest.approx(-8.2e3 - 3e1)
+    assert run_jitter.reference_isf(shape, 5e-11) == pytest.approx(-7e3 - 7.5e2)
+    with pytest.raises(run_jitter.BenchError, match="outside"):
+        run_jitter.reference_isf(shape, 3e-10)
+    shape["isf"] = np.array([-2e3, -14e3, -8e3, -1e3, 0.0])
+    with pytest.raises(run_jitter.BenchError, match="too small"):
+        run_jitter.reference_isf(shape, 1.9e-10)
+
+
+def test_stage_kick_off_its_crossing_keeps_its_ratio():
+    figures = quiet_figures(0.02)
+    white = (FREQUENCIES, np.full(FREQUENCIES.size, 1e-23))
+    figures["stage_noise"] = {key: white for key in figures["stage_noise"]}
+    _, centred, _ = run_jitter.densities(figures, 1 / FREF)
+    kick = next(kick for kick in figures["plan"] if kick["node"] == "tap12" and kick["wave"] == "R")
+    kick["offset"] = 12e-12
+    kick["isf"] = -5e3 * math.exp(-(12e-12 / 80e-12) ** 2)
+    _, moved, extra = run_jitter.densities(figures, 1 / FREF)
+    assert extra["ratios"]["R", 12] == pytest.approx(1.0, abs=0.01)
+    assert moved["stages_rising"][0] == pytest.approx(centred["stages_rising"][0], rel=0.002)
 
 
 @pytest.mark.parametrize("fractions, expected", [
@@ -350,6 +409,29 @@ def test_lock_voltage_known_answer(known):
     voltage = run_jitter.lock_voltage(line, 2.5e-9)
     assert voltage == pytest.approx(0.8, abs=0.003)
     assert run_jitter.delay_gain(line, voltage) == pytest.approx(2.5e-9 * math.log(2) / 0.3, rel=0.05)
+
+
+class CurvedLine(ExponentialLine):
+    """A line whose log delay bends with vctrl, with the two probes next to the lock point a picosecond off"""
+
+    @staticmethod
+    def law(voltage):
+        return 2.5e-9 * math.exp(-2.3 * (voltage - 0.8) + 1.5 * (voltage - 0.8) ** 2)
+
+
+@pytest.mark.parametrize("error", [1e-12, -1e-12])
+def test_delay_gain_rides_over_a_picosecond_of_error(error):
+    line = CurvedLine([0.74, 0.8, 0.86])
+    line.cache[0.7965] = line.law(0.7965) + error
+    line.cache[0.8035] = line.law(0.8035) - error
+    print(f"K_DL with {error * 1e12:+.0f} ps on the close probes: {run_jitter.delay_gain(line, 0.8) * 1e9:.3f} ns/V")
+    assert run_jitter.delay_gain(line, 0.8) == pytest.approx(2.3 * 2.5e-9, rel=0.015)
+
+
+def test_delay_gain_probes_an_empty_side():
+    line = CountingLine([0.72, 0.8])
+    run_jitter.delay_gain(line, 0.8)
+    assert line.probed == [round(0.8 + run_jitter.GAIN_STEP, 5)]
 
 
 def test_lock_voltage_needs_a_fast_delay():

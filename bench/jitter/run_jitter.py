@@ -40,7 +40,10 @@ SETTLE_CYCLES = 0.5
 SETTLE_PER_VOLT = 1.0
 SETTLE_LIMIT = 1.0
 STEPS_PER_CYCLE = 200
-GAIN_STEP = 0.02
+KICK_SPACING = 3
+GSHUNT = 1e-10
+GAIN_STEP = 0.05
+GAIN_SPAN = 0.1
 LOCK_TOLERANCE = 0.005
 BRACKET_STEP = 0.1
 LOCK_STEPS = 8
@@ -162,6 +165,11 @@ class JitterDeck:
                           "ad=0.29 as=0.29 pd=2.58 ps=2.58",
                           f"xpfd_p{k} vdd sense{k} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 "
                           "ad=0.29 as=0.29 pd=2.58 ps=2.58"]
+        lines += ["", "* Operating points and transients run on KLU, and every .noise switches to Sparse, because",
+                  "* ngspice 45 has no noise analysis on KLU. A 10 Gohm shunt on every node ends gmin stepping two",
+                  "* decades early, so an operating point takes about a third of the time and moves no node by more",
+                  "* than 0.5 mV.",
+                  f".options klu gshunt={GSHUNT:g}"]
         lines += ["", "* holds for the bias points of .noise, open in every transient"]
         for node in HELD_NODES:
             lines += [f"vh_{safe(node)} h_{safe(node)} 0 0", f"rh_{safe(node)} {node} h_{safe(node)} {OPEN} noisy=0"]
@@ -208,7 +216,9 @@ class JitterDeck:
         path = self.workdir / f"noise_{name}.txt"
         if path.exists():
             path.unlink()
+        self.spice.command("option sparse")
         self.analysis(f"noise {output} {source} {NOISE_SWEEP}")
+        self.spice.command("option klu")
         self.spice.command("setplot noise1")
         self.spice.command(f"wrdata {path.name} " + " ".join(columns))
         self.spice.command("destroy all")
@@ -486,19 +496,26 @@ def lock_voltage(probe, target):
                      f"after {LOCK_STEPS} steps")
 
 
-# Delay gain at the lock point, from measured delays on either side
+# Delay gain at the lock point, from every delay measured near it
 def delay_gain(probe, lock):
-    known = sorted((voltage, delay) for voltage, delay in probe.cache.items() if delay is not None)
-    below = [point for point in known if lock - 3 * GAIN_STEP <= point[0] < lock - 1e-4]
-    above = [point for point in known if lock + 1e-4 < point[0] <= lock + 3 * GAIN_STEP]
-    if not below:
-        below = [(lock - GAIN_STEP, probe.delay(lock - GAIN_STEP))]
-    if not above:
-        above = [(lock + GAIN_STEP, probe.delay(lock + GAIN_STEP))]
-    (v1, d1), (v2, d2) = below[-1], above[0]
-    if d1 is None or d2 is None:
-        raise BenchError(f"no line delay within {GAIN_STEP} V of the lock point {lock:.4f} V")
-    return (d1 - d2) / (v2 - v1)
+    """Slope of a parabola in the log of the delay through the delays within GAIN_SPAN of the lock point. The two
+    closest probes alone lie about 7 mV apart, where a picosecond of error in either moves the slope by 3%."""
+    def nearby():
+        return sorted((voltage, delay) for voltage, delay in probe.cache.items()
+                      if delay is not None and abs(voltage - lock) <= GAIN_SPAN)
+
+    # Probe either side that the search left empty
+    for side in (-1, 1):
+        if not any(side * (voltage - lock) > 1e-4 for voltage, _ in nearby()):
+            if probe.delay(lock + side * GAIN_STEP) is None:
+                raise BenchError(f"no line delay {GAIN_STEP} V from the lock point {lock:.4f} V")
+    points = nearby()
+    if len(points) < 3:
+        raise BenchError(f"{len(points)} line delays within {GAIN_SPAN} V of the lock point, need 3")
+    voltages = np.array([voltage - lock for voltage, _ in points])
+    logs = np.log([delay for _, delay in points])
+    curve = np.polyfit(voltages, logs, 2)
+    return float(-curve[1] * math.exp(curve[2]))
 
 
 # Edge times of the two waves launched by one reference cycle along the chain
@@ -572,31 +589,53 @@ def value_at(table, node, at):
     return float(np.interp(at, table["time"], measure.signal(table, f"v({node})")))
 
 
-# Kicks: where and when, one a wave, each read at tap 16
+# Kicks: where and when, several a wave, each read before the next one lands
 def kick_plan(edges, widths, period):
-    """Each kick takes a wave of its own, because a kick shifts every later edge of its wave and so would move a
-    later kick off its crossing. The reference stage's offsets come first, then every other node's crossing, the
-    rising chain's input path included."""
-    plan = []
+    """Kicks on one wave lie KICK_SPACING chain nodes apart at least, and each is read at the node before the
+    next kick of its wave, or at tap 16. Every reference-stage offset leads a wave of its own, so that no earlier
+    kick moves it, and the other nodes fill the waves in chain order, the rising chain's input path included."""
     reference = f"tap{REFERENCE_STAGE}"
-    cycle = FIRST_KICK_CYCLE
+    first = CHAIN.index(reference) + KICK_SPACING
+    waves = {"R": [], "F": []}
     for fraction in VERNIER_SPAN * np.linspace(-1, 1, VERNIER_POINTS):
         for wave in ("R", "F"):
-            plan.append({"node": reference, "wave": wave, "cycle": cycle, "offset": fraction * widths[wave, reference],
-                         "role": "vernier"})
-        cycle += 1
-    stages = [f"tap{stage}" for stage in range(1, STAGES + 1) if stage != REFERENCE_STAGE]
+            waves[wave].append([(reference, "vernier", fraction * widths[wave, reference])])
+
+    # Tap 16 is read at its own crossing, which moves with any shift that reaches it, so it shares only the wave
+    # of the reference stage's latest kick, whose shift is the smallest.
+    closed = []
+    for wave in ("R", "F"):
+        waves[wave][-1].append((CHAIN[-1], "stage", 0.0))
+        closed.append(waves[wave][-1])
+    stages = [f"tap{stage}" for stage in range(1, STAGES) if stage != REFERENCE_STAGE]
     queues = {"R": [(node, "input") for node, _, _ in INPUT_PATH] + [(node, "stage") for node in stages],
               "F": [(node, "stage") for node in stages]}
-    for index in range(max(len(queue) for queue in queues.values())):
-        for wave, queue in queues.items():
-            if index < len(queue):
-                node, role = queue[index]
-                plan.append({"node": node, "wave": wave, "cycle": cycle, "offset": 0.0, "role": role})
-        cycle += 1
+    for wave, queue in queues.items():
+        for node, role in queue:
+            position = CHAIN.index(node)
+            for kicks in waves[wave]:
+                if any(kicks is wave_kicks for wave_kicks in closed):
+                    continue
+                if kicks[0][1] == "vernier" and position < first:
+                    continue
+                if all(abs(position - CHAIN.index(other)) >= KICK_SPACING for other, _, _ in kicks):
+                    kicks.append((node, role, 0.0))
+                    break
+            else:
+                waves[wave].append([(node, role, 0.0)])
+
+    # Place every wave's kicks in one cycle, both waves of a cycle together
+    plan = []
+    for wave, lists in waves.items():
+        for index, kicks in enumerate(lists):
+            for node, role, offset in kicks:
+                plan.append({"node": node, "wave": wave, "cycle": FIRST_KICK_CYCLE + index, "offset": offset,
+                             "role": role})
+    plan.sort(key=lambda kick: (kick["cycle"], kick["wave"] == "F", CHAIN.index(kick["node"])))
     for kick in plan:
         kick["time"] = edges[kick["wave"], kick["node"]] + (kick["cycle"] - BASE_CYCLE) * period + kick["offset"]
-    return plan, cycle - 1
+    last = max(kick["cycle"] for kick in plan)
+    return plan, last
 
 
 def kick_sources(plan):
@@ -611,19 +650,33 @@ def kick_sources(plan):
 
 
 def kick_shifts(found, plan, period):
-    """Shift of tap 16 per coulomb of every kick against the unkicked base cycle, with each kick's offset counted
-    from its node's own edge in the base cycle"""
+    """Shift per coulomb of every kick against the unkicked base cycle, read at the node before the next kick of
+    its wave or at tap 16, less the shift that earlier kicks of the wave brought to the node before it. Each kick's
+    offset is counted from its node's edge in the base cycle moved by that incoming shift."""
     last = CHAIN[-1]
+
+    def shift(wave, node, cycle):
+        value = found[wave, node][cycle] - found[wave, node][BASE_CYCLE] - (cycle - BASE_CYCLE) * period
+        if not np.isfinite(value):
+            raise BenchError(f"no {chain_edge(node, wave)} edge of {node} in wave {wave} of cycle {cycle}")
+        return value
+
     for kick in plan:
         wave, cycle, node = kick["wave"], kick["cycle"], kick["node"]
-        shift = found[wave, last][cycle] - found[wave, last][BASE_CYCLE] - (cycle - BASE_CYCLE) * period
-        if not np.isfinite(shift):
-            raise BenchError(f"no {chain_edge(last, wave)} edge of {last} in wave {wave} of cycle {cycle}")
+        position = CHAIN.index(node)
+        others = [CHAIN.index(other["node"]) for other in plan
+                  if other["wave"] == wave and other["cycle"] == cycle and other is not kick]
+        later = [other for other in others if other > position]
+        if any(abs(other - position) < 2 for other in others):
+            raise BenchError(f"kicks on {node} and its neighbour share wave {wave} of cycle {cycle}")
+        reading = CHAIN[min(later) - 1] if later else last
+        incoming = shift(wave, CHAIN[position - 1], cycle) if any(other < position for other in others) else 0.0
         edge = found[wave, node][BASE_CYCLE]
         if not np.isfinite(edge):
             raise BenchError(f"no {chain_edge(node, wave)} edge of {node} in wave {wave} of the base cycle")
-        kick["isf"] = shift / KICK_CHARGE
-        kick["offset"] = kick["time"] - edge - (cycle - BASE_CYCLE) * period
+        kick["isf"] = (shift(wave, reading, cycle) - incoming) / KICK_CHARGE
+        kick["reading"] = reading
+        kick["offset"] = kick["time"] - edge - (cycle - BASE_CYCLE) * period - incoming
 
 
 # Noise of one node at a frozen bias point
@@ -725,7 +778,10 @@ def simulate(deck, vdd, period):
     impedance = deck.spice.values(["zlf"])["zlf"]
     deck.spice.command("destroy all")
     capacitance = 1 / (2 * math.pi * 1e6 * impedance)
+    # The shunt would swamp the loop's hold on this node, so its .noise runs without it.
+    deck.spice.command("option gshunt=0")
     figures["control"] = deck.noise("v(vctrl)", "vctrl")
+    deck.spice.command(f"option gshunt={GSHUNT:g}")
     deck.release("vlf")
     deck.spice.command(f"alter rctl = {SHORT}")
     figures["capacitance"] = capacitance
@@ -842,17 +898,20 @@ def densities(figures, period):
         shapes[wave] = {"offsets": offsets, "isf": isf, "centre": centre["isf"], "white": white_part,
                         "flicker": flicker_part, "edge": wave_edge(REFERENCE_STAGE, wave)}
 
-    # every stage scaled by its own crossing sensitivity against the reference stage's of the same edge
+    # every stage scaled by its own crossing sensitivity against the reference stage's of the same edge, taken
+    # at the same offset, since a kick behind another one of its wave lands a few picoseconds off its crossing
     by_edge = {shape["edge"]: shape for shape in shapes.values()}
-    peaks = {(kick["wave"], kick["node"]): kick["isf"] for kick in plan if kick["role"] == "stage"}
-    peaks.update({(wave, reference): shapes[wave]["centre"] for wave in shapes})
+    peaks = {(kick["wave"], kick["node"]): kick["isf"] / reference_isf(by_edge[chain_edge(kick["node"], kick["wave"])],
+                                                                       kick["offset"])
+             for kick in plan if kick["role"] == "stage"}
+    peaks.update({(wave, reference): 1.0 for wave in shapes})
     stage_white = {"R": 0.0, "F": 0.0}
     stage_flicker = {"R": np.zeros(grid.size), "F": np.zeros(grid.size)}
     ratios = {}
     for wave in ("R", "F"):
         for stage in range(1, STAGES + 1):
             shape = by_edge[wave_edge(stage, wave)]
-            ratio = peaks[wave, f"tap{stage}"] / shape["centre"]
+            ratio = peaks[wave, f"tap{stage}"]
             ratios[wave, stage] = ratio
             stage_white[wave] += ratio ** 2 * shape["white"]
             stage_flicker[wave] += ratio ** 2 * shape["flicker"]
@@ -867,9 +926,10 @@ def densities(figures, period):
         white, excess = estimate.split_flicker(frequencies, density, WHITE_FROM)
         excess = on_grid(frequencies, excess, f"noise of {node}")
         count = shape["offsets"].size
+        scale = kick["isf"] / reference_isf(shape, kick["offset"] / stretch)
         white_part, flicker_part = estimate.delay_density(
-            shape["offsets"] * stretch, shape["isf"] * kick["isf"] / shape["centre"], np.full(count, white),
-            np.tile(excess, (count, 1)), period)
+            shape["offsets"] * stretch, shape["isf"] * scale, np.full(count, white), np.tile(excess, (count, 1)),
+            period)
         input_parts[node] = white_part + flicker_part
 
     # loop
@@ -904,6 +964,19 @@ def densities(figures, period):
     extra = {"beta": beta, "current": current, "duty": duty, "ratios": ratios, "shapes": shapes,
              "stages_thermal": thermal * np.ones(grid.size), "stages_flicker": flicker}
     return grid, sources, extra
+
+
+# Reference stage's sensitivity at an offset from its crossing, from a parabola through its three nearest kicks,
+# which keeps the rounded peak that a straight line between kicks would cut
+def reference_isf(shape, offset):
+    offsets = shape["offsets"]
+    if not offsets[0] <= offset <= offsets[-1]:
+        raise BenchError(f"kick offset {offset * 1e12:+.1f} ps lies outside the reference stage's kicks")
+    nearest = np.sort(np.argsort(np.abs(offsets - offset))[:3])
+    value = float(np.polyval(np.polyfit(offsets[nearest], shape["isf"][nearest], 2), offset))
+    if abs(value) < NOISE_SHARE * abs(shape["centre"]):
+        raise BenchError(f"the reference stage's sensitivity at {offset * 1e12:+.1f} ps is too small to scale by")
+    return value
 
 
 def shape_wave(shapes, edge):
