@@ -1,5 +1,6 @@
 """Coarse bench figures"""
 
+import io
 import math
 import sys
 from pathlib import Path
@@ -14,11 +15,12 @@ sys.path.insert(0, str(ROOT / "bench" / "common"))
 
 import run_coarse  # noqa: E402
 import verdicts  # noqa: E402
-from spicebench import BenchError  # noqa: E402
+from spicebench import BenchError, Ngspice  # noqa: E402
 from verdicts import VerdictError  # noqa: E402
 
 HALF = 0.9
 STAGE = 1 / 16
+LEVELS = [0.55 + 0.05 * code for code in range(16)]
 
 
 def load_table(name):
@@ -316,6 +318,111 @@ def test_slowest_settle_rejects_empty():
         verdicts.slowest_settle({})
 
 
+# DAC levels
+
+def test_check_levels_known():
+    assert verdicts.check_levels(LEVELS, 1.8) == pytest.approx(LEVELS)
+
+
+@pytest.mark.parametrize("levels, message", [
+    (LEVELS[:15], "need 16 DAC levels, got 15"),
+    (LEVELS[:7] + ["0.9"] + LEVELS[8:], "code 7 is not a voltage"),
+    (LEVELS[:3] + [math.nan] + LEVELS[4:], "code 3 is not a voltage"),
+    ([-0.1] + LEVELS[1:], "code 0 sits at -0.1000 V"),
+    (LEVELS[:15] + [1.8], "code 15 sits at 1.8000 V"),
+    (LEVELS[:5] + [LEVELS[4]] + LEVELS[6:], "code 5 \\(0.7500 V\\) is not above code 4"),
+    (LEVELS[:9] + [LEVELS[10], LEVELS[9]] + LEVELS[11:], "code 10 \\(1.0000 V\\) is not above code 9"),
+])
+def test_check_levels_rejects(levels, message):
+    with pytest.raises(VerdictError, match=message):
+        verdicts.check_levels(levels, 1.8)
+
+
+class Transcript:
+    def __init__(self, text):
+        self.stdin = io.StringIO()
+        self.stdout = io.StringIO(text)
+
+
+def transcript(tmp_path, name):
+    spice = Ngspice.__new__(Ngspice)
+    spice.process = Transcript((CASES / name).read_text())
+    spice.log = open(tmp_path / "ngspice.log", "w")
+    spice.marker = 0
+    return spice
+
+
+def test_read_levels_from_the_operating_point(tmp_path):
+    spice = transcript(tmp_path, "levels_good.txt")
+    levels = run_coarse.read_levels(spice, 1.8)
+    assert levels[0] == pytest.approx(0.55235) and levels[7] == pytest.approx(0.736683)
+    assert levels[15] == pytest.approx(1.331168)
+    assert spice.process.stdin.getvalue().startswith("op\nprint v(xdac.level00) v(xdac.level01) ")
+
+
+@pytest.mark.parametrize("name, error, message", [
+    ("levels_garbled.txt", BenchError, "garbled value for v\\(xdac.level07\\)"),
+    ("levels_swapped.txt", VerdictError, "code 5 \\(0.6470 V\\) is not above code 4"),
+    ("values_cut.txt", BenchError, "ended unexpectedly"),
+])
+def test_read_levels_rejects(tmp_path, name, error, message):
+    with pytest.raises(error, match=message):
+        run_coarse.read_levels(transcript(tmp_path, name), 1.8)
+
+
+# Decks
+
+PORTS = {
+    "clock_input": ["ref", "rst_n", "line_gate", "ref_line", "clk_q", "ref_ok", "vdd", "vss"],
+    "bias_reference": ["nbias", "pbias", "ibias_line", "vdd", "vss"],
+    "coarse_dac": ["code3", "code2", "code1", "code0", "on", "drive", "charge", "vctrl", "vlf", "nbias", "pbias",
+                   "vdd", "vss"],
+    "loop_filter": ["vlf", "vctrl", "connect", "vdd", "vss"],
+    "delay_line": ["in", "vctrl", "ibias_line", "trim2", "trim1", "trim0"] + [f"tap{tap}" for tap in range(18)]
+                  + ["icp_ref", "vdd", "vss"],
+    "range_detector": [f"sense{tap}" for tap in range(18)] + ["clear", "clk_q", "under", "over", "near", "valid",
+                                                              "vdd", "vss"],
+}
+
+
+@pytest.fixture
+def signoff_env(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def instances(text, cell):
+    return [line for line in text.splitlines() if line.startswith("x") and line.split()[-1] == cell]
+
+
+def test_verdict_deck_drives_vctrl_without_the_dac(signoff_env, tmp_path):
+    saved = run_coarse.coarse_deck(tmp_path / "coarse.sp", PORTS, detector=True)
+    text = (tmp_path / "coarse.sp").read_text()
+    assert instances(text, "coarse_dac") == []
+    assert "vvctrl vctrl 0 pwl(0 0 1 0)" in text.splitlines()
+    assert len(instances(text, "range_detector")) == 1 and len(instances(text, "clock_input")) == 1
+    assert not any(line.startswith("vcode") for line in text.splitlines())
+    assert "vctrl" in saved and "clk_q" in saved and "code0" not in saved
+
+
+def test_span_deck_keeps_the_dac(signoff_env, tmp_path):
+    saved = run_coarse.coarse_deck(tmp_path / "coarse.sp", PORTS, detector=False)
+    text = (tmp_path / "coarse.sp").read_text()
+    assert instances(text, "coarse_dac") == ["xdac code3 code2 code1 code0 vdd vdd 0 vctrl vlf nbias pbias vdd 0 "
+                                             "coarse_dac"]
+    assert not any(line.startswith("vvctrl") for line in text.splitlines())
+    assert instances(text, "range_detector") == []
+    assert saved[-4:] == run_coarse.CODE_PINS
+
+
+def test_level_deck_holds_the_dac_at_code_0(signoff_env, tmp_path):
+    run_coarse.level_deck(tmp_path / "levels.sp", PORTS)
+    text = (tmp_path / "levels.sp").read_text()
+    assert instances(text, "coarse_dac") == ["xdac 0 0 0 0 vdd vdd 0 vctrl vlf nbias pbias vdd 0 coarse_dac"]
+    assert len(instances(text, "bias_reference")) == 1
+    assert instances(text, "delay_line") == []
+
+
 # Block ports from the netlist
 
 def test_port_lists_join_continued_lines():
@@ -362,6 +469,7 @@ class Commands:
 def stub_path(vdd=1.8):
     path = run_coarse.CoarsePath.__new__(run_coarse.CoarsePath)
     path.vdd, path.half, path.waves, path.spice = vdd, vdd / 2, {}, Commands()
+    path.levels = LEVELS
     return path
 
 
@@ -377,29 +485,50 @@ def test_verdict_schedule():
     for code in (15, 14, 13):
         run.plan(code, 0, run_coarse.CODE_PERIODS)
     captures = [read["capture"] for read in run.reads]
-    assert captures == pytest.approx([0.3e-9 + 3 * period, 0.3e-9 + 6 * period, 0.3e-9 + 9 * period])
+    assert run_coarse.CODE_PERIODS == 2
+    assert captures == pytest.approx([0.3e-9 + 2 * period, 0.3e-9 + 4 * period, 0.3e-9 + 6 * period])
     assert run.reads[0]["settled"] == 0
     change = captures[0] + run_coarse.STEP_DELAY
     assert run.reads[0]["end"] == pytest.approx(change)
-    assert run.reads[1]["settled"] == pytest.approx(change + run_coarse.DAC_SETTLE)
+    assert run.reads[1]["settled"] == pytest.approx(change + 0.1e-9 + run_coarse.LINE_SETTLE)
     waves = path.waves
 
-    # code 14 from the first step, code 13 from the second
-    for when, code in ((change - 0.1e-9, 15), (change + 0.2e-9, 14), (captures[1] + 1e-9, 13)):
-        assert [level_at(waves[f"code{index}"], when) > 0.9 for index in range(4)] == \
-            [bool(code >> index & 1) for index in range(4)]
+    # vctrl on code 15's level, then code 14's from the first step and code 13's from the second
+    for when, code in ((change - 0.1e-9, 15), (change + 0.11e-9, 14), (captures[1] + 1e-9, 13)):
+        assert level_at(waves["vctrl"], when) == pytest.approx(LEVELS[code])
+    assert level_at(waves["vctrl"], change + 0.05e-9) == pytest.approx(0.5 * (LEVELS[15] + LEVELS[14]))
 
-    # the divider is held in reset across exactly one falling edge before each release
+    # the divider is held in reset after each capture and released ahead of the falling edge before the next
     for previous, capture in zip(captures, captures[1:]):
-        assert level_at(waves["rst_n"], previous + 0.5e-9) == 1.8
-        assert level_at(waves["rst_n"], previous + period) == 0
-        assert level_at(waves["rst_n"], capture - 1.5 * period) == 1.8
+        assert level_at(waves["rst_n"], previous + 0.3 * period) == 1.8
+        assert level_at(waves["rst_n"], previous + 0.6 * period) == 0
+        assert level_at(waves["rst_n"], capture - period) == 1.8
         assert level_at(waves["rst_n"], capture) == 1.8
 
     # clear rises with each step, after the capture
     assert level_at(waves["clear"], captures[0] + 0.5e-9) == 0
     assert level_at(waves["clear"], change + 0.1e-9) == 1.8
     assert any("alter @vref[pulse]" in text for text in path.spice.sent)
+    assert all(level_at(waves[pin], captures[-1]) == 0 for pin in run_coarse.TRIM_PINS)
+
+
+def test_verdict_schedule_trim_read():
+    period = 5e-9
+    path = stub_path()
+    run = run_coarse.VerdictRun(path, 1 / period)
+    run.plan(15, 0, 2)
+    run.plan(8, 5, run_coarse.REFINE_PERIODS)
+    change = run.reads[0]["capture"] + run_coarse.STEP_DELAY
+    pins = [level_at(path.waves[pin], change + 0.1e-9) for pin in run_coarse.TRIM_PINS]
+    assert pins == [1.8, 0, 1.8]
+    assert level_at(path.waves["vctrl"], change + 0.2e-9) == pytest.approx(LEVELS[8])
+
+
+def test_verdict_schedule_rejects_a_read_too_short_for_the_divider():
+    run = run_coarse.VerdictRun(stub_path(), 4e8)
+    run.plan(15, 0, 2)
+    with pytest.raises(BenchError, match="no reset"):
+        run.plan(14, 0, 1)
 
 
 def test_verdict_schedule_starts_at_the_top_code():

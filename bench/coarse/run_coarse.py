@@ -18,7 +18,7 @@ import verdicts  # noqa: E402
 from spicebench import (SOLVER, BenchError, Ngspice, connect, cpu_minutes, edge_times, header_lines,  # noqa: E402
                         need_env, port_lists, reporter)
 
-CODES = 16
+CODES = verdicts.CODES
 TRIM_FULL = 7
 TAPS = 18
 PHASE_LOAD = "20f"
@@ -31,14 +31,18 @@ PROBE_CHECK = 0.5e-9
 LONGEST_RUN = 80e-9
 DELAY_STEP = 25e-12
 RATIO_STEP = 50e-12
-SETTLE_DWELL = 6e-9
+SETTLE_DWELL = 4e-9
 SETTLE_STEP = RATIO_STEP
 SETTLE_TOLERANCE = 5e-3
-VERDICT_STEPS = 100
-CODE_PERIODS = 3
-REFINE_PERIODS = 4
+VERDICT_STEPS = 70
+CODE_PERIODS = 2
+REFINE_PERIODS = 3
 REFINE_STEPS = 1
 REFINE_TRIMS = 4
+
+# Only the lower edge is refined. Its guard band is under a stage, while a trim read at the upper edge fell on
+# or past the next slower code at every frequency at tt.
+REFINED = ("low",)
 
 # clk_q rises 0.6 ns after the reference's falling edge at ss_hot, and the register outputs settle 0.8 ns later.
 # The code steps, with the detector's clear, 0.2 ns after that clk_q edge, as they would from the logic's flops.
@@ -46,10 +50,16 @@ CAPTURE_WAIT = 1.4e-9
 REGISTER_WAIT = 0.8e-9
 STEP_DELAY = 0.8e-9
 
-# A line delay in the verdict run is taken from flights launched this long after a code step, which is longer
-# than any dac_settle_ns measured. A read whose vctrl still moves by more than the settling tolerance after it
-# is not judged.
-DAC_SETTLE = 3e-9
+# The verdict run drives vctrl from the string's own levels, so a step settles within its edge. Flights count
+# from this long after the edge, which lets the line's bias follow. A read whose vctrl still moves by more than
+# the settling tolerance after that is not judged.
+LINE_SETTLE = 0.5e-9
+
+# The divider is held in reset between captures from this share of a period after the capture, once clk_q has
+# risen at every corner, and released a quarter period ahead of the falling edge that starts its count.
+RESET_START = 0.4
+RESET_LEAD = 1.25
+RESET_WIDTH = 0.25
 
 # Device bypass stays off. It saved a third of the time, but with it the line ran fast at some codes at ff_cold
 # in a sweep of all codes, even with each operating point solved without bypass first.
@@ -77,7 +87,7 @@ for cell in NETS:
 
 CODE_PINS = [f"code{index}" for index in range(4)]
 TRIM_PINS = [f"trim{index}" for index in range(3)]
-SAVED = ["tap0", "tap16", "vctrl"] + CODE_PINS
+LINE_SAVED = ["tap0", "tap16", "vctrl"]
 DETECTOR_SAVED = ["clk_q", "under", "over", "near", "valid", "tap4", "tap8", "tap12"]
 
 # Taps along which an edge is followed in the verdict run; each hop is well under a period at every code
@@ -90,8 +100,8 @@ def bit(value, index):
     return (value >> index) & 1
 
 
-def instance(name, cell, ports):
-    return connect(name, cell, ports, NETS.get(cell, {}))
+def instance(name, cell, ports, **moved):
+    return connect(name, cell, ports, {**NETS.get(cell, {}), **moved})
 
 
 # Gate load on one sense
@@ -129,7 +139,7 @@ def coarse_deck(path, ports, detector):
         "",
         "* logic inputs through kit buffers",
     ]
-    for name in CODE_PINS[::-1] + TRIM_PINS[::-1] + (["rst_n", "clear"] if detector else []):
+    for name in (TRIM_PINS[::-1] + ["rst_n", "clear"] if detector else CODE_PINS[::-1] + TRIM_PINS[::-1]):
         lines.append(f"v{name} {name}_src 0 pwl(0 0 1 0)")
         lines.append(f"xdrive_{name} {name}_src 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2")
     lines += ["", "* coarse path blocks"]
@@ -138,21 +148,29 @@ def coarse_deck(path, ports, detector):
     else:
         lines += ["xref_a ref 0 0 vddb vddb ref_b sky130_fd_sc_hd__inv_2",
                   "xref_b ref_b 0 0 vddb vddb ref_line sky130_fd_sc_hd__inv_2"]
+    lines += [instance("xbias", "bias_reference", ports)]
+    if not detector:
+        lines += [instance("xdac", "coarse_dac", ports)]
     lines += [
-        instance("xbias", "bias_reference", ports),
-        instance("xdac", "coarse_dac", ports),
         instance("xfilter", "loop_filter", ports),
         instance("xline", "delay_line", ports),
     ]
     if detector:
-        lines += [instance("xrange", "range_detector", ports)]
+        lines += [
+            instance("xrange", "range_detector", ports),
+            "",
+            "* vctrl stepped through the DAC's levels",
+            "* A third of the deck's devices are the DAC's, and they would be evaluated at every step with the",
+            "* string static, so the verdict run takes the levels from the DAC's own DC solution instead.",
+            "vvctrl vctrl 0 pwl(0 0 1 0)",
+        ]
     lines += ["", "* a buffer on every tap, each sense loaded as in the IP"]
     for tap in range(TAPS):
         invert = "vdd" if tap % 2 else "0"
         lines += [f"xbuf{tap} tap{tap} ph{tap} sense{tap} {invert} vdd 0 phase_buffer",
                   f"cload{tap} ph{tap} 0 {PHASE_LOAD}"]
         lines += sense_load(tap, detector)
-    saved = SAVED + (DETECTOR_SAVED if detector else [])
+    saved = LINE_SAVED + (DETECTOR_SAVED if detector else CODE_PINS)
     lines += [
         "",
         "* held loop capacitor",
@@ -180,6 +198,45 @@ def coarse_deck(path, ports, detector):
     return saved
 
 
+# Deck of the DAC alone, for its levels at DC
+def level_deck(path, ports):
+    """The string's levels do not depend on the code, since nothing draws DC current from vctrl"""
+    lines = ["* ovalock coarse DAC levels"] + header_lines()
+    lines += [
+        "",
+        "vsupply vdd 0 {vdd}",
+        instance("xbias", "bias_reference", ports),
+        instance("xdac", "coarse_dac", ports, **{pin: "0" for pin in CODE_PINS}),
+        "vhold vlf_hold 0 {vdd/2}",
+        "rhold vlf_hold vlf 100meg",
+        "cw_vctrl vctrl 0 10f",
+        "",
+        f".options {SOLVER}",
+        ".end",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# String levels of every code from one operating point
+def read_levels(spice, vdd):
+    names = [f"v(xdac.level{code:02d})" for code in range(CODES)]
+    spice.command("op")
+    values = spice.values(names)
+    return verdicts.check_levels([values[name] for name in names], vdd)
+
+
+def dac_levels(workdir, ports, vdd):
+    deck = workdir / "levels.sp"
+    level_deck(deck, ports)
+    spice = Ngspice(deck, workdir, workdir / "levels.log")
+    try:
+        levels = read_levels(spice, vdd)
+    finally:
+        spice.close()
+    progress("DAC levels at DC from code 0: " + ", ".join(f"{level:.4f}" for level in levels) + " V")
+    return levels
+
+
 # Level of one source, built forward in time
 class Wave:
     def __init__(self, level):
@@ -202,8 +259,10 @@ class CoarsePath:
         self.workdir = workdir
         self.vdd = vdd
         self.half = vdd / 2
+        ports = port_lists(need_env("SIGNOFF_NETLIST"))
+        self.levels = dac_levels(workdir, ports, vdd) if detector else None
         deck = workdir / "coarse.sp"
-        self.saved = coarse_deck(deck, port_lists(need_env("SIGNOFF_NETLIST")), detector)
+        self.saved = coarse_deck(deck, ports, detector)
         self.spice = Ngspice(deck, workdir, workdir / "coarse.log")
         self.data = workdir / "coarse.txt"
         for command in ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]:
@@ -312,26 +371,39 @@ def span_probe(path, code, trim, guess, expected):
     return delay
 
 
-# Delay at every code and the settling of every one-code step in one transient
+# Probe at full trim in the running sweep, once the line's bias has had a settling dwell
+def trim_probe(path, code, delay, empty, table):
+    change = empty + LOGIC_EDGE
+    path.set_code(code, TRIM_FULL, change)
+    return probe(path, change + SETTLE_DWELL, 3 * delay, 1.3 * delay, table)
+
+
+# Delay at every code, full trim at both ends and the settling of every one-code step in one transient
 def sweep(path):
     """Down from code 15, a probe at each code once vctrl has had its settling dwell, then back up to code 15
-    with the line idle. Each step is timed from the first code pin that moves."""
+    with the line idle. Codes 15 and 0 are probed again at full trim before the sweep leaves them. Each step is
+    timed from the first code pin that moves."""
     top = CODES - 1
     path.reset_waves(["ref"] + CODE_PINS + TRIM_PINS,
                      [path.vdd] + [path.vdd * bit(top, index) for index in range(4)] + [0, 0, 0])
     delays = [None] * CODES
+    trimmed = {}
     steps = []
 
     # probe each code on the way down
     longest = CODES * (2 * SETTLE_DWELL + LONGEST_RUN)
     delays[top], empty, table = probe(path, PROBE_START, 3e-9, 1e-9, step=RATIO_STEP, longest=longest)
     progress(f"code {top:2d}, trim 0: line delay {delays[top] * 1e9:.3f} ns")
+    trimmed[top], empty, table = trim_probe(path, top, delays[top], empty, table)
+    progress(f"code {top:2d}, trim {TRIM_FULL}: line delay {trimmed[top] * 1e9:.3f} ns")
     for code in range(top - 1, -1, -1):
         change = empty + LOGIC_EDGE
         path.set_code(code, 0, change)
         steps.append((code + 1, code, change))
         delays[code], empty, table = probe(path, change + SETTLE_DWELL, delays[code + 1], delays[code + 1], table)
         progress(f"code {code:2d}, trim 0: line delay {delays[code] * 1e9:.3f} ns")
+    trimmed[0], empty, table = trim_probe(path, 0, delays[0], empty, table)
+    progress(f"code  0, trim {TRIM_FULL}: line delay {trimmed[0] * 1e9:.3f} ns")
 
     # step back up with the line idle
     change = empty + LOGIC_EDGE
@@ -361,19 +433,16 @@ def sweep(path):
         settle = verdicts.settle_time(time_axis, vctrl, start, end - 0.1e-9, SETTLE_TOLERANCE)
         progress(f"step {before:2d} to {after:2d}: vctrl settles in {settle * 1e9:.2f} ns")
         settles[(before, after)] = settle
-    return delays, verdicts.slowest_settle(settles)
+    return delays, trimmed, verdicts.slowest_settle(settles)
 
 
 # Span, steps, trim and settling at one corner
 def corner_figures(path):
-    delays, (settle, step) = sweep(path)
+    delays, trimmed, (settle, step) = sweep(path)
     span = {}
-    trimmed = {}
     for code in (CODES - 1, 0):
         span[code] = span_probe(path, code, 0, delays[code], delays[code])
-        trimmed[code] = span_probe(path, code, TRIM_FULL, 3 * delays[code], 1.3 * delays[code])
-        progress(f"code {code:2d}: line delay {span[code] * 1e9:.3f} ns at trim 0, "
-                 f"{trimmed[code] * 1e9:.3f} ns at trim {TRIM_FULL}")
+        progress(f"code {code:2d}: line delay {span[code] * 1e9:.3f} ns from the operating point")
     largest, largest_code = verdicts.largest_step(delays)
     smallest, smallest_code = verdicts.smallest_step(delays)
 
@@ -384,8 +453,8 @@ def corner_figures(path):
     print(f"step_ratio_max = {largest:.4g}")
     print(f"step_ratio_max_code = {largest_code}")
     print(f"step_ratio_min = {smallest:.4g}")
-    print(f"trim_ratio_top = {trimmed[CODES - 1] / span[CODES - 1]:.4g}")
-    print(f"trim_ratio_bottom = {trimmed[0] / span[0]:.4g}")
+    print(f"trim_ratio_top = {trimmed[CODES - 1] / delays[CODES - 1]:.4g}")
+    print(f"trim_ratio_bottom = {trimmed[0] / delays[0]:.4g}")
     print(f"dac_settle_ns = {settle * 1e9:.4g}")
     print(f"dac_settle_from_code = {step[0]}")
     print(f"dac_settle_to_code = {step[1]}")
@@ -395,16 +464,15 @@ def corner_figures(path):
 class VerdictRun:
     """One transient from the operating point at code 15. The reference runs throughout. Each read holds its
     code and trim for a whole number of periods and ends with one clk_q edge on a falling edge of the
-    reference, placed by releasing the divider 1.75 periods before the edge ahead of it. The code then steps,
-    with the detector's clear, as the logic would step it on that clk_q edge."""
+    reference, placed by releasing the divider ahead of the edge before it. vctrl then steps to the next code's
+    level, with the detector's clear, as the logic would step the code on that clk_q edge."""
 
     def __init__(self, path, fref):
         self.path = path
         self.period = 1.0 / fref
         self.reads = []
         vdd = path.vdd
-        path.reset_waves(CODE_PINS + TRIM_PINS + ["rst_n", "clear"],
-                         [vdd * bit(CODES - 1, index) for index in range(4)] + [0, 0, 0, 0, 0])
+        path.reset_waves(["vctrl"] + TRIM_PINS + ["rst_n", "clear"], [path.levels[CODES - 1], 0, 0, 0, 0, 0])
         path.set_clock(PROBE_START, self.period)
         path.waves["clear"].move(PROBE_START / 2, vdd)
         path.waves["clear"].move(PROBE_START / 2 + self.period, 0)
@@ -416,14 +484,20 @@ class VerdictRun:
         waves = self.path.waves
         vdd = self.path.vdd
         capture = self.capture + periods * self.period
-        release = capture - 1.75 * self.period
+        release = capture - RESET_LEAD * self.period
         if self.reads:
             change = max(self.capture + STEP_DELAY, last_time(self.table) + LOGIC_EDGE if self.table else 0)
-            settled = change + DAC_SETTLE + (periods - CODE_PERIODS) * self.period
-            self.path.set_code(code, trim, change)
+            reset = max(self.capture + RESET_START * self.period, change)
+            if release - reset < RESET_WIDTH * self.period:
+                raise BenchError(f"a read of {periods} periods leaves the divider no reset before its release "
+                                 f"at {release * 1e9:.3f} ns")
+            settled = change + EDGE + LINE_SETTLE
+            waves["vctrl"].move(change, self.path.levels[code], EDGE)
+            for index, pin in enumerate(TRIM_PINS):
+                waves[pin].move(change, vdd * bit(trim, index))
             waves["clear"].move(change, vdd)
             waves["clear"].move(change + self.period, 0)
-            waves["rst_n"].move(max(self.capture + 0.75 * self.period, change), 0)
+            waves["rst_n"].move(reset, 0)
             self.reads[-1]["end"] = change
         else:
             if code != CODES - 1 or trim != 0:
@@ -438,7 +512,7 @@ class VerdictRun:
         """Run to the registers' outputs of the last read planned"""
         stop = self.capture + CAPTURE_WAIT
         if self.table is None:
-            longest = stop + 2 * REFINE_STEPS * (REFINE_PERIODS + 1) * self.period + LONGEST_RUN
+            longest = stop + len(REFINED) * REFINE_STEPS * (REFINE_PERIODS + 1) * self.period + LONGEST_RUN
             self.table = self.path.start(stop, self.period / VERDICT_STEPS, longest)
         else:
             self.table = self.path.resume(stop)
@@ -501,8 +575,9 @@ class VerdictRun:
         else:
             shown = f"{periods:.3f} periods"
         code, trim = label.split("/")
-        progress(f"code {int(code):2d}, trim {trim}: {verdict}{' near' if near else ''}, {shown}"
-                 + (f" ({reason})" if reason else ""))
+        level = float(np.interp(read["capture"], self.table["time"], measure.signal(self.table, "v(vctrl)")))
+        progress(f"code {int(code):2d}, trim {trim}: {verdict}{' near' if near else ''}, {shown}, "
+                 f"vctrl {level:.4f} V" + (f" ({reason})" if reason else ""))
         return label, periods, verdict
 
     def drift(self, read):
@@ -545,14 +620,14 @@ def frequency_figures(path, fref):
     run.run()
     points = [run.report(read) for read in run.reads]
 
-    # refine each edge from the code next to it on the faster side
+    # refine the lower edge from the code next to it on the faster side
     low, high = verdicts.window_edges(points)
     if low is None and high is None:
         progress(f"no code reads in within {verdicts.WINDOW[0]} to {verdicts.WINDOW[1]} periods at "
                  f"{fref / 1e6:.0f} MHz, so neither window edge can be located")
     readings = {label: verdict for label, _, verdict in points}
     for name, edge, below in (("low", low, "under"), ("high", high, "in")):
-        if edge is None:
+        if edge is None or name not in REFINED:
             continue
         if readings[edge.faster_label] == below:
             points += refine_edge(run, int(edge.faster_label.split("/")[0]), below)

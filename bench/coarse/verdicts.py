@@ -6,6 +6,7 @@ from collections import namedtuple
 import numpy as np
 
 STAGES = 16
+CODES = 16
 WINDOW = (0.5, 1.5)
 VERDICTS = ("under", "in", "over", "none", "unread")
 
@@ -128,6 +129,25 @@ def ordered_edges(edges, name):
     if np.any(np.diff(array) <= 0):
         raise VerdictError(f"{name} edges must increase")
     return array
+
+
+# DAC levels read at DC
+def check_levels(levels, vdd):
+    """levels[code] in volts; every level must lie between the rails and rise with the code"""
+    if len(levels) != CODES:
+        raise VerdictError(f"need {CODES} DAC levels, got {len(levels)}")
+    values = []
+    for code, level in enumerate(levels):
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not math.isfinite(level):
+            raise VerdictError(f"level of code {code} is not a voltage: {level!r}")
+        if not 0 < level < vdd:
+            raise VerdictError(f"level of code {code} sits at {level:.4f} V, outside the rails")
+        values.append(float(level))
+    for code in range(1, len(values)):
+        if not values[code] > values[code - 1]:
+            raise VerdictError(f"level of code {code} ({values[code]:.4f} V) is not above code {code - 1}'s "
+                               f"({values[code - 1]:.4f} V)")
+    return values
 
 
 # Ratio of every code step
