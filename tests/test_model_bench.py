@@ -206,13 +206,32 @@ def test_charge_tail_of_first_order_step():
     assert figures["tau"] == pytest.approx(2e-9, rel=0.01)
 
 
-# End of the transistor step
-def test_step_done_needs_enough_flat_cycles():
-    decay = [140e-12 * 0.68 ** n - 55e-12 for n in range(run_model.AGREE_MIN_CYCLES + 2)]
-    assert run_model.step_done(decay)
-    assert not run_model.step_done(decay[:run_model.AGREE_MIN_CYCLES - 1])
-    still_moving = [140e-12 * 0.9 ** n for n in range(run_model.AGREE_MIN_CYCLES + 2)]
-    assert not run_model.step_done(still_moving)
+# Length of the transistor step
+def test_agree_cycles_from_the_model_settling():
+    print("model bench: transistor step length")
+    assert run_model.agree_cycles(6) == 6 + run_model.AGREE_MARGIN + run_model.AGREE_TAIL
+    assert run_model.agree_cycles(0) == run_model.AGREE_MARGIN + run_model.AGREE_TAIL
+    for bad in (-1, 2.5, True, None, "6"):
+        with pytest.raises(run_model.BenchError):
+            run_model.agree_cycles(bad)
+
+
+def test_step_done_needs_the_count_and_a_flat_tail():
+    decay = [140e-12 * 0.68 ** n - 55e-12 for n in range(16)]
+    assert run_model.step_done(decay, 13)
+    assert not run_model.step_done(decay[:12], 13)
+    still_moving = [140e-12 * 0.9 ** n for n in range(16)]
+    assert not run_model.step_done(still_moving, 13)
+    assert not run_model.step_done([], 0)
+
+
+def test_next_cycles_runs_to_the_count_then_one_at_a_time():
+    decay = [140e-12 * 0.68 ** n - 55e-12 for n in range(16)]
+    assert run_model.next_cycles(decay[:3], 13) == 10
+    assert run_model.next_cycles(decay, 13) == 0
+    still_moving = [140e-12 * 0.9 ** n for n in range(16)]
+    assert run_model.next_cycles(still_moving, 13) == 1
+    assert run_model.next_cycles(still_moving[:13], 13) == 1
 
 
 # Model run lines
@@ -258,6 +277,108 @@ def test_triangle_mean_cancels_the_capacitive_current():
         blocks.triangle_mean(axis[:2000], current[:2000], grid, settle, span)
     with pytest.raises(blocks.BenchError):
         blocks.triangle_mean(axis, current, grid[::-1], settle, span)
+
+
+def test_cubic_triangle_mean_of_a_coarse_sweep():
+    print("model bench: cubic triangle mean on 30 steps a side")
+    settle, span = 0.2e-6, 4e-6
+    axis = np.concatenate((np.linspace(0, settle, 5)[:-1], np.linspace(settle, settle + 2 * span, 61)))
+    axis[5:-1] += 0.3 * span / 30 * np.sin(np.arange(axis.size - 6))
+    voltage = np.where(axis < settle, 0.0, np.where(axis < settle + span, 1.8 * (axis - settle) / span,
+                                                   1.8 * (settle + 2 * span - axis) / span))
+    current = 1e-6 * np.exp(3 * voltage)
+    grid = [0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8]
+    exact = np.array([1e-6 * math.exp(3 * value) for value in grid])
+    cubic = np.array(blocks.triangle_mean(axis, current, grid, settle, span, order=3))
+    linear = np.array(blocks.triangle_mean(axis, current, grid, settle, span))
+    # the slope turns at both ends, so only the inner points are held to the cubic's error
+    cubic_error = np.max(np.abs(cubic / exact - 1)[1:-1])
+    assert cubic_error < 5e-5
+    assert np.max(np.abs(linear / exact - 1)[1:-1]) > 10 * cubic_error
+    with pytest.raises(blocks.BenchError):
+        blocks.triangle_mean(axis, current, grid, settle, span, order=2)
+    with pytest.raises(blocks.BenchError):
+        blocks.side_cubic(np.array([0.0, 1.0, 2.0]), np.array([1.0, 2.0, 3.0]), [0.5])
+    with pytest.raises(blocks.BenchError):
+        blocks.side_cubic(np.array([0.0, 2.0, 1.0, 3.0]), np.array([1.0, 2.0, 3.0, 4.0]), [0.5])
+
+
+def pulse_level(text, moment):
+    """Level of an ngspice pulse given as an alter vector"""
+    first, second, delay, rise, fall, width, period = [float(field.replace("p", "e-12"))
+                                                      for field in text.strip("[] ").split()]
+    if moment < delay:
+        return first
+    phase = (moment - delay) % period
+    if phase < rise:
+        return first + (second - first) * phase / rise
+    if phase < rise + width:
+        return second
+    if phase < rise + width + fall:
+        return second + (first - second) * (phase - rise - width) / fall
+    return first
+
+
+# Counted sweeps: bits, states and their order
+def test_counter_pulses_count_in_binary():
+    print("model bench: counted sweep bits")
+    settle, span = 0.2e-6, 4e-6
+    slot = settle + 2 * span
+    for counter in (blocks.TRIM_COUNTER, blocks.PUMP_COUNTER):
+        states = blocks.counter_states(counter)
+        assert states == 8
+        for state in range(states):
+            expected = blocks.counter_levels(counter, state)
+            for name, (bit, inverted) in counter.items():
+                pulse = blocks.counter_pulse(bit, inverted, slot, settle, 1.8)
+                # every bit has settled before the sweep and holds through both of its sides
+                for moment in (state * slot + settle * 0.2, state * slot + settle + span,
+                               (state + 1) * slot - 1e-12):
+                    assert pulse_level(pulse, moment) == (1.8 if expected[name] else 0.0), (name, state)
+    # pump states run up then down at each scale, and up drives up and dnb high
+    assert [blocks.pump_state(state) for state in (0, 1, 2, 7)] == [(0, "up"), (0, "dn"), (1, "up"), (3, "dn")]
+    levels = blocks.counter_levels(blocks.PUMP_COUNTER, 5)
+    assert levels == {"up": False, "dnb": False, "upb": True, "dn": True, "scale0": False, "scale1": True}
+    assert blocks.counter_levels(blocks.TRIM_COUNTER, 6) == {"trim0": False, "trim1": True, "trim2": True}
+    with pytest.raises(blocks.BenchError):
+        blocks.counter_states({})
+    with pytest.raises(blocks.BenchError):
+        blocks.counter_states({"trim0": (-1, False)})
+
+
+def test_counted_means_keep_the_states_apart_and_in_order():
+    print("model bench: counted sweep means")
+    settle, span, states = 0.2e-6, 4e-6, 4
+    slot = settle + 2 * span
+    points = blocks.counted_points(states, slot, settle, span, 0.0, 1.8)
+    assert points[:4] == [(0.0, 0.0), (settle, 0.0), (settle + span, 1.8), (slot, 0.0)]
+    assert points[-1] == (states * slot, 0.0)
+    moments, levels = zip(*points)
+    axis = np.linspace(0, states * slot, states * 90 + 1)
+    voltage = np.interp(axis, moments, levels)
+    state = np.minimum((axis // slot).astype(int), states - 1)
+    current = (1 + state) * 10e-6 * voltage ** 2 + 1e-12 * np.gradient(voltage, axis)
+    grid = [0.0, 0.45, 0.9, 1.35, 1.8]
+    means = blocks.counted_means(axis, current, grid, states, settle, span)
+    for number, row in enumerate(means):
+        assert row[1:-1] == pytest.approx([(1 + number) * 10e-6 * value ** 2 for value in grid[1:-1]], rel=2e-3)
+    with pytest.raises(blocks.BenchError):
+        blocks.counted_means(axis[: axis.size // 2], current[: axis.size // 2], grid, states, settle, span)
+    with pytest.raises(blocks.BenchError):
+        blocks.counted_means([], [], grid, states, settle, span)
+
+
+# DAC staircase counted down from code 15
+def test_staircase_levels_in_code_order():
+    print("model bench: DAC staircase")
+    dwell = 8e-9
+    levels = [0.55 + 0.05 * code for code in range(16)]
+    axis = np.linspace(0, 16 * dwell, 16 * 160 + 1)
+    held = np.minimum((axis // dwell).astype(int), 15)
+    wave = np.array([levels[15 - step] for step in held])
+    assert blocks.staircase_levels(axis, wave, dwell) == pytest.approx(levels, abs=1e-9)
+    with pytest.raises(blocks.BenchError):
+        blocks.staircase_levels(axis[:300], wave[:300], dwell)
 
 
 # Start-up figures at every corner of the bench

@@ -39,6 +39,11 @@ SETTLE_CYCLES = 1
 RAMP_SPAN = 4e-6
 DAC_DWELL = 8e-9
 RAMP_STEPS = 100
+COUNTED_STEPS = 80
+COUNTED_SETTLE = 200e-9
+TRIM_COUNTER = {"trim0": (0, False), "trim1": (1, False), "trim2": (2, False)}
+PUMP_COUNTER = {"up": (0, True), "dnb": (0, True), "upb": (0, False), "dn": (0, False), "scale0": (1, False),
+                "scale1": (2, False)}
 
 
 # Port lists as the block files declare them
@@ -149,6 +154,26 @@ class Deck:
         if axis[-1] < end * 0.999:
             raise BenchError(f"{self.name}: the ramp of {source} stopped at {axis[-1]:.3e} s")
         return triangle_mean(axis, values, grid, settle, span)
+
+    # Triangle sweeps of one source in one transient, one a state of bits that count like a binary counter,
+    # so that one operating point and one start serve them all
+    def counted_ramps(self, source, counter, grid, vector, span=RAMP_SPAN, steps=COUNTED_STEPS,
+                      settle=COUNTED_SETTLE):
+        states = counter_states(counter)
+        slot = settle + 2 * span
+        for name, (bit, inverted) in counter.items():
+            self.spice.command(f"alter @vd_{name}[pulse] = {counter_pulse(bit, inverted, slot, settle, self.vdd)}")
+        points = counted_points(states, slot, settle, span, grid[0], grid[-1])
+        self.spice.command(f"alter @{source}[pwl] = [ " + " ".join(f"{moment:.9g} {level:.6g}"
+                                                                    for moment, level in points) + " ]")
+
+        data = self.workdir / f"{self.name}_ramp.txt"
+        data.unlink(missing_ok=True)
+        self.run([f"tran {span / steps} {states * slot}", f"wrdata {data.name} {vector}"], [])
+        for name in counter:
+            self.set_level(name, False)
+        table = measure.read_wrdata(data)
+        return counted_means(table["time"], table[table_key(table, vector)], grid, states, settle, span)
 
     def hold(self, source, voltage):
         self.spice.command(f"alter @{source}[pwl] = [ 0 {voltage} 1 {voltage} ]")
@@ -373,6 +398,23 @@ class ControlDeck(Deck):
             progress(f"code {code:2d}: vctrl {level:.4f} V")
         return levels
 
+    # String levels from one transient that counts the code down from 15, each bit the inverse of a counter's
+    def dac_staircase(self, dwell=DAC_DWELL, resolution=100e-12):
+        self.idle(connect=0, dac_on=1, dac_drive=1)
+        vdd = self.vdd
+        for index, name in enumerate(["code0", "code1", "code2", "code3"]):
+            width = dwell * 2 ** index
+            self.spice.command(f"alter @vd_{name}[pulse] = [ {vdd} 0 {width} 50p 50p {width - 50e-12} {2 * width} ]")
+        table = self.waveform([f"tran {resolution} {CODES * dwell}"], ["v(vctrl)"])
+        for name in ["code0", "code1", "code2", "code3"]:
+            self.set_level(name, 0)
+        axis = table["time"]
+        wave = measure.signal(table, "v(vctrl)")
+        levels = staircase_levels(axis, wave, dwell)
+        for code, level in enumerate(levels):
+            progress(f"code {code:2d}: vctrl {level:.4f} V")
+        return levels
+
     # First search step, code 15 to 14, on vctrl
     def dac_step(self, step_time=2e-9, stop=14e-9):
         self.idle(connect=0, dac_on=1, dac_drive=1)
@@ -384,13 +426,13 @@ class ControlDeck(Deck):
         return table["time"], measure.signal(table, "v(vctrl)"), step_time
 
     # Buffer charge of vlf from 0.4 V to level 15, vlf free
-    def charge(self, step_time=2e-9):
+    def charge(self, step_time=2e-9, resolution=100e-12):
         self.idle(dac_on=1)
         self.set_word(["code3", "code2", "code1", "code0"], 15)
         vdd = self.vdd
         self.spice.command(f"alter @vd_dac_charge[pulse] = [ 0 {vdd} {step_time} 50p 50p 1 2 ]")
         self.spice.command("alter rforce = 1e12")
-        table = self.waveform([f"tran 100p {CHARGE_STOP}"], ["v(vlf)", "v(vctrl)"])
+        table = self.waveform([f"tran {resolution} {CHARGE_STOP}"], ["v(vlf)", "v(vctrl)"])
         self.spice.command("alter rforce = 1")
         self.idle()
         return table["time"], measure.signal(table, "v(vlf)"), step_time
@@ -403,6 +445,25 @@ class ControlDeck(Deck):
         current = self.ramp("vforce", grid, "i(vicp)")
         self.set_word(["trim2", "trim1", "trim0"], 0)
         return [abs(value) for value in current]
+
+    # Replica current of every trim against vctrl, from one transient
+    def replica_currents(self, grid, **options):
+        self.idle()
+        self.set_word(["scale1", "scale0"], 0)
+        sweeps = self.counted_ramps("vforce", TRIM_COUNTER, grid, "i(vicp)", **options)
+        return {trim: [abs(value) for value in sweep] for trim, sweep in enumerate(sweeps)}
+
+    # Pump current of both directions at every scale, from one transient
+    def pump_currents(self, grid, **options):
+        self.idle(pump_en=1)
+        sweeps = self.counted_ramps("vforce", PUMP_COUNTER, grid, "i(vsense)", **options)
+        self.idle()
+        found = {}
+        for state, current in enumerate(sweeps):
+            scale, direction = pump_state(state)
+            # The sense current flows from the source into vlf, so the pump's up current reads negative.
+            found[(scale, direction)] = [-value if direction == "up" else value for value in current]
+        return found
 
     # Current into vlf against vlf = vctrl, both directions, every scale
     def pump_sweeps(self, grid, scales=range(SCALES)):
@@ -547,9 +608,63 @@ class DetectorDeck(Deck):
         return results
 
 
+# Scale and direction of a state of the pump counter, direction in its lowest bit
+def pump_state(state):
+    return state >> 1, ("up", "dn")[state & 1]
+
+
+# Levels of a staircase that counts the code down from 15, read just before each next code starts
+def staircase_levels(axis, wave, dwell):
+    axis = np.asarray(axis, dtype=float)
+    if axis.size < 2 or axis[-1] < CODES * dwell * (1 - 1e-6):
+        raise BenchError(f"the DAC staircase stopped at {axis[-1] if axis.size else 0:.3e} s")
+    return [float(np.interp((CODES - code) * dwell - 100e-12, axis, wave)) for code in range(CODES)]
+
+
+# States of a counter of named bits, each bit given by its weight and whether it is inverted
+def counter_states(counter):
+    if not counter:
+        raise BenchError("no bits to count")
+    bits = [bit for bit, _ in counter.values()]
+    if any(isinstance(bit, bool) or not isinstance(bit, int) or bit < 0 for bit in bits):
+        raise BenchError(f"counter bits must be whole weights, got {bits}")
+    return 2 ** (max(bits) + 1)
+
+
+def counter_levels(counter, state):
+    return {name: bool((state >> bit) & 1) != inverted for name, (bit, inverted) in counter.items()}
+
+
+# Square wave of one counter bit. It switches a tenth into the hold at the low end, so a sweep never
+# starts or ends on a switching edge.
+def counter_pulse(bit, inverted, slot, settle, vdd):
+    half = slot * 2 ** bit
+    first, second = (vdd, 0.0) if inverted else (0.0, vdd)
+    return f"[ {first} {second} {half + settle / 10} 50p 50p {half - 50e-12} {2 * half} ]"
+
+
+# Corners of the swept source, a hold and a triangle a state
+def counted_points(states, slot, settle, span, low, high):
+    points = []
+    for state in range(states):
+        start = state * slot
+        points += [(start, low), (start + settle, low), (start + settle + span, high)]
+    return points + [(states * slot, low)]
+
+
+def counted_means(axis, values, grid, states, settle, span):
+    axis = np.asarray(axis, dtype=float)
+    slot = settle + 2 * span
+    if axis.size == 0 or axis[-1] < states * slot * 0.999:
+        raise BenchError(f"the counted sweeps end at {axis[-1] if axis.size else 0:.3e} s, "
+                         f"before the last of {states}")
+    return [triangle_mean(axis - state * slot, values, grid, settle, span, order=3) for state in range(states)]
+
+
 # Mean of a triangle sweep's rising and falling sides at each grid voltage, after a hold at its low end
-def triangle_mean(axis, values, grid, settle, span):
-    """The two ends, where the slope turns, may keep up to the charging current."""
+def triangle_mean(axis, values, grid, settle, span, order=1):
+    """The two ends, where the slope turns, may keep up to the charging current. Order 3 interpolates each side
+    on its own four nearest points, which lets a sweep take a few times fewer steps for the same error."""
     low, high = grid[0], grid[-1]
     if not high > low:
         raise BenchError("the sweep grid must rise")
@@ -557,9 +672,39 @@ def triangle_mean(axis, values, grid, settle, span):
         raise BenchError(f"the sweep ends at {axis[-1]:.3e} s, before its falling side")
     end = settle + 2 * span
     rising_time = [settle + span * (voltage - low) / (high - low) for voltage in grid]
-    upward = [float(np.interp(moment, axis, values)) for moment in rising_time]
-    downward = [float(np.interp(settle + end - moment, axis, values)) for moment in rising_time]
+    falling_time = [settle + end - moment for moment in rising_time]
+    if order == 1:
+        upward = [float(np.interp(moment, axis, values)) for moment in rising_time]
+        downward = [float(np.interp(moment, axis, values)) for moment in falling_time]
+    elif order == 3:
+        axis = np.asarray(axis, dtype=float)
+        values = np.asarray(values, dtype=float)
+        rising = (axis >= settle) & (axis <= settle + span)
+        falling = (axis >= settle + span) & (axis <= end)
+        upward = side_cubic(axis[rising], values[rising], rising_time)
+        downward = side_cubic(axis[falling], values[falling], falling_time)
+    else:
+        raise BenchError(f"no interpolation of order {order}")
     return [0.5 * (up + down) for up, down in zip(upward, downward)]
+
+
+# Cubic through the four samples nearest each moment, on one side of a sweep
+def side_cubic(axis, values, moments):
+    if axis.size < 4 or np.any(np.diff(axis) <= 0):
+        raise BenchError(f"a sweep side holds {axis.size} samples, too few or out of order for a cubic")
+    found = []
+    for moment in moments:
+        first = int(np.clip(np.searchsorted(axis, moment) - 2, 0, axis.size - 4))
+        times, levels = axis[first:first + 4], values[first:first + 4]
+        total = 0.0
+        for i in range(4):
+            weight = 1.0
+            for j in range(4):
+                if j != i:
+                    weight *= (moment - times[j]) / (times[i] - times[j])
+            total += weight * levels[i]
+        found.append(float(total))
+    return found
 
 
 # Median width of the high pulses that start inside a window

@@ -38,9 +38,14 @@ WINDOW_OVER = 8.0 / 6.0
 VCTRL_MARGIN = 0.4
 BANDWIDTH_TARGET = 0.045
 BANDWIDTH_LIMIT = 0.1
+REPLICA_STEPS = 40
+PUMP_STEPS = 80
+STAIRCASE_RESOLUTION = 200e-12
+DAC_STEP_TIME = 1e-9
+DAC_STEP_STOP = 8e-9
 AGREE_MAX_CYCLES = 40
 AGREE_CHUNK = 5
-AGREE_MIN_CYCLES = 15
+AGREE_MARGIN = 3
 AGREE_TAIL = 4
 AGREE_FLAT = 3.0
 AGREE_VECTORS = ["v(xip.tap0)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "v(xip.vlf)", "v(xip.up)",
@@ -62,7 +67,6 @@ def sweep_grid(vdd):
 # Measure every block the model needs
 def characterise(workdir, vdd):
     grid = model_grid(vdd)
-    sweep = sweep_grid(vdd)
     figures = {"grid": grid}
 
     begun = time.monotonic()
@@ -99,25 +103,24 @@ def characterise(workdir, vdd):
     figures["input_delay"] = float(np.median(input_delays))
     figures["trim_checks"] = checks
     progress(f"line measured in {time.monotonic() - begun:.0f} s")
+    hold = modelfit.lock_voltage(figures["line_points"][0], figures["line_points"][1], 1.0 / MID_FREQUENCY)
 
-    # every trim's replica current, with the pump's diode as its load
+    # every trim's replica current, with the pump's diode as its load, in one counted transient
     control = blocks.ControlDeck(workdir, "control", vdd)
     try:
-        currents = {}
-        for trim in range(blocks.TRIMS):
-            currents[trim] = control.replica_current(sweep, trim)
-            progress(f"trim {trim}: replica current {currents[trim][len(sweep) // 2] * 1e6:.2f} uA "
-                     f"at {sweep[len(sweep) // 2]:.2f} V")
-        figures["replica"] = {trim: list(np.interp(grid, sweep, currents[trim])) for trim in currents}
+        figures["replica"] = control.replica_currents(grid, steps=REPLICA_STEPS)
+        middle = int(np.argmin(np.abs(np.asarray(grid) - vdd / 2)))
+        for trim, row in figures["replica"].items():
+            progress(f"trim {trim}: replica current {row[middle] * 1e6:.2f} uA at {grid[middle]:.2f} V")
 
-        # The sweeps come first, because after the transients each of their points needed gmin stepping.
-        pumps = control.pump_sweeps(sweep)
-        figures["pump"] = {key: list(np.interp(grid, sweep, values)) for key, values in pumps.items()}
-        leak_voltages = [VCTRL_MARGIN, 0.5 * vdd, vdd - VCTRL_MARGIN]
-        leakage = control.leakage(leak_voltages)
-        figures["leakage"] = {name: (leak_voltages, values) for name, values in leakage.items()}
-        figures["levels"] = control.dac_levels_stepped()
-        figures["dac_step"] = control.dac_step()
+        # both directions at every scale in another
+        figures["pump"] = control.pump_currents(grid, steps=PUMP_STEPS)
+        for (scale, direction), row in figures["pump"].items():
+            progress(f"scale {scale} {direction}: {row[middle] * 1e6:.2f} uA at {grid[middle]:.2f} V")
+        leakage = control.leakage([hold])
+        figures["leakage"] = {name: ([hold], values) for name, values in leakage.items()}
+        figures["levels"] = control.dac_staircase(resolution=STAIRCASE_RESOLUTION)
+        figures["dac_step"] = control.dac_step(step_time=DAC_STEP_TIME, stop=DAC_STEP_STOP)
         figures["c_total"] = control.capacitance(connect=1)
         figures["c_filter"] = control.capacitance(connect=0)
         progress(f"capacitance on vlf {figures['c_filter'] * 1e15:.1f} fF, with vctrl {figures['c_total'] * 1e15:.1f} fF")
@@ -127,8 +130,7 @@ def characterise(workdir, vdd):
     progress(f"control node measured in {time.monotonic() - begun:.0f} s")
 
     # phase detector into the pump at the 300 MHz lock point of trim 0
-    hold = modelfit.lock_voltage(figures["line_points"][0], figures["line_points"][1], 1.0 / MID_FREQUENCY)
-    replica = float(np.interp(hold, sweep, currents[0]))
+    replica = float(np.interp(hold, grid, figures["replica"][0]))
     detector = blocks.DetectorDeck(workdir, "detector", vdd, replica, hold, [0.0, PULSE_LAG, -PULSE_LAG])
     try:
         (up_width, down_width, offset), (_, _, late), (_, _, early) = detector.pulses()
@@ -409,7 +411,7 @@ def model_figures(workdir, image, fitted, vdd):
 
 
 # Transistor loop from a phase step, preset at the stepped voltage
-def transistor_step(workdir, vdd, fitted, code, trim, period):
+def transistor_step(workdir, vdd, fitted, code, trim, period, needed):
     grid = fitted["grid"]
     start_voltage = modelfit.lock_voltage(grid, fitted["rows"][trim], period + STEP_PS * 1e-12)
     progress(f"transistor start at code {code}, trim {trim}, vctrl {start_voltage:.4f} V "
@@ -433,14 +435,16 @@ def transistor_step(workdir, vdd, fitted, code, trim, period):
         errors[:] = step_errors(path, period, vdd)
         last = errors[-1] * 1e12 if errors else float("nan")
         progress(f"transistor step: {len(errors)} cycles, last error {last:.1f} ps")
-        return 0 if step_done(errors) else AGREE_CHUNK * period
+        if not errors:
+            return AGREE_CHUNK * period
+        return period * next_cycles(errors, needed)
 
     try:
         run_loop.run_chunked(spice, data, AGREE_VECTORS, period, (run_loop.PREAMBLE_CYCLES + AGREE_CHUNK) * period,
                              stop_time, judge)
     finally:
         spice.close()
-    if not step_done(errors):
+    if not step_done(errors, needed):
         raise BenchError(f"the transistor step had not settled after {len(errors)} cycles")
     return errors
 
@@ -463,12 +467,26 @@ def step_errors(path, period, vdd):
     return list(blocks.measure.phase_errors(launch[:count], arrive[:count], period))[1:]
 
 
-# Settled once the last cycles move by less than a few picoseconds
-def step_done(errors):
-    if len(errors) < AGREE_MIN_CYCLES:
+# Cycles of the transistor step, the model's settling with a margin and the tail that sets the final value
+def agree_cycles(model_cycles):
+    if isinstance(model_cycles, bool) or not isinstance(model_cycles, int) or model_cycles < 0:
+        raise BenchError(f"the model's settling must be a count of cycles, got {model_cycles!r}")
+    return model_cycles + AGREE_MARGIN + AGREE_TAIL
+
+
+# Settled once the run holds the cycles needed and its last ones move by less than a few picoseconds
+def step_done(errors, needed):
+    if len(errors) < max(needed, AGREE_TAIL):
         return False
     tail = errors[-AGREE_TAIL:]
     return max(tail) - min(tail) < AGREE_FLAT * 1e-12
+
+
+# Cycles to run on, up to the count needed and then one at a time until the tail is flat
+def next_cycles(errors, needed):
+    if step_done(errors, needed):
+        return 0
+    return max(needed - len(errors), 1)
 
 
 def agree(workdir, image, fitted, vdd):
@@ -483,7 +501,9 @@ def agree(workdir, image, fitted, vdd):
     model_step = modelfit.step_size(model_errors, AGREE_TAIL)
     model_cycles = modelfit.settle_cycles(model_errors, model_step, tail=AGREE_TAIL)
 
-    errors = transistor_step(workdir, vdd, fitted, code, trim, 1.0 / MID_FREQUENCY)
+    needed = agree_cycles(model_cycles)
+    progress(f"model settles in {model_cycles} cycles, so the transistor step runs at least {needed}")
+    errors = transistor_step(workdir, vdd, fitted, code, trim, 1.0 / MID_FREQUENCY, needed)
     picoseconds = [error * 1e12 for error in errors]
     for cycle, value in enumerate(picoseconds):
         progress(f"cycle {cycle:2d}: transistor {value:8.2f} ps, model "
