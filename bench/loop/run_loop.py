@@ -683,7 +683,7 @@ def characterise_fine(workdir, vdd, period):
     figures = {"grid": grid, "sweep": sweep}
     control = blocks.ControlDeck(workdir, "control", vdd)
     try:
-        figures["levels"] = control.dac_levels_stepped()
+        figures["levels"] = control.dac_staircase(resolution=run_model.STAIRCASE_RESOLUTION)
         figures["replica"] = control.replica_current(sweep, 0)
         figures["c_total"] = control.capacitance(connect=1)
         figures["c_filter"] = control.capacitance(connect=0)
