@@ -434,6 +434,49 @@ def test_delay_gain_probes_an_empty_side():
     assert line.probed == [round(0.8 + run_jitter.GAIN_STEP, 5)]
 
 
+class CountingCurvedLine(CurvedLine):
+    def __init__(self, known=()):
+        super().__init__(known)
+        self.probed = []
+
+    def delay(self, voltage):
+        self.probed.append(round(voltage, 5))
+        return super().delay(voltage)
+
+
+@pytest.mark.parametrize("known", [[0.74, 1.33], [0.74, 1.19, 1.33], [0.5, 1.33]])
+def test_lock_voltage_steps_on_a_parabola(known):
+    line = CountingCurvedLine(known)
+    voltage = run_jitter.lock_voltage(line, 2.5e-9)
+    print(f"lock at {voltage:.4f} V after probes at {line.probed}")
+    assert math.log(line.law(voltage) / 2.5e-9) == pytest.approx(0.0, abs=run_jitter.LOCK_TOLERANCE)
+    assert len(line.probed) <= 3
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(0.7, 2.8e-9), (0.9, 2.0e-9), (1.3, 1.3e-9)], 0.8),
+    ([(0.9, 2.0e-9), (1.3, 1.3e-9), (0.7, 2.8e-9)], 0.8),
+])
+def test_parabola_root_known_answer(points, expected):
+    law = CurvedLine.law
+    points = [(voltage, law(voltage)) for voltage, _ in points]
+    root = run_jitter.parabola_root(points, 2.5e-9, 0.7, 0.9)
+    # The parabola through these three delays is the line's own law, so its root is exact.
+    assert root == pytest.approx(expected, abs=1e-9)
+    assert run_jitter.parabola_root(points, 2.5e-9, 0.9, 0.7) == pytest.approx(expected, abs=1e-9)
+
+
+def test_parabola_root_outside_the_pair_is_refused():
+    points = [(0.7, 2.6e-9), (0.9, 2.55e-9), (1.3, 1.3e-9)]
+    assert run_jitter.parabola_root(points, 2.5e-9, 0.7, 0.9) is None
+
+
+def test_delay_gain_probes_a_side_with_only_a_close_delay():
+    line = CountingLine([0.72, 0.8, 0.8 + run_jitter.GAIN_CLEAR / 2])
+    run_jitter.delay_gain(line, 0.8)
+    assert line.probed == [round(0.8 + run_jitter.GAIN_STEP, 5)]
+
+
 def test_lock_voltage_needs_a_fast_delay():
     with pytest.raises(run_jitter.BenchError, match="no line delay shorter"):
         run_jitter.lock_voltage(ExponentialLine([0.5]), 2.5e-9)
@@ -480,38 +523,71 @@ def test_known_verdict_from_bounding_delays(measured, level, expected):
     assert run_jitter.known_verdict(level, measured, 2.5e-9) == expected
 
 
-class FoundLevels:
-    """DAC levels found one op at a time, as the bench's DacLevels finds them"""
-
-    def __init__(self, known):
-        self.found = {code: LEVELS[code] for code in known}
-        self.asked = []
-
-    def __len__(self):
-        return len(LEVELS)
-
-    def __getitem__(self, code):
-        if code not in self.found:
-            self.asked.append(code)
-            self.found[code] = LEVELS[code]
-        return self.found[code]
-
-
-def test_estimated_level_interpolates_between_found_codes():
-    levels = FoundLevels([7, 15])
-    assert run_jitter.estimated_level(levels, 11) == pytest.approx(LEVELS[11])
-    assert run_jitter.estimated_level(levels, 3) == pytest.approx(LEVELS[3])
-    assert levels.asked == []
-    assert run_jitter.estimated_level(LEVELS, 4) == LEVELS[4]
-
-
 @pytest.mark.parametrize("period", [2.5e-9, 1.9e-9, 3.3e-9])
-def test_landing_finds_levels_only_near_the_window_edge(period):
+def test_landing_probes_only_near_the_window_edge(period):
     expected = run_loop.landing_code(LEVELS, CountingLine(), period)
-    levels = FoundLevels([7, 15])
     line = CountingLine([LEVELS[15], LEVELS[7]])
-    assert run_jitter.landing(levels, line, period) == expected
-    assert len(levels.asked) <= 3
+    assert run_jitter.landing(LEVELS, line, period) == expected
+    print(f"landing code {expected} at {period * 1e9:.1f} ns after {len(line.probed)} probes")
+    assert len(line.probed) <= 2
+
+
+# DAC levels from a dc sweep
+
+def write_sweep(path, rows, header=" v-sweep         v(dac_out)"):
+    path.write_text(header + "\n" + "".join(" ".join(f"{value:.8e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def test_read_sweep_known_table(tmp_path):
+    levels = [0.3 + 0.07 * code for code in range(16)]
+    path = write_sweep(tmp_path / "levels.txt", [(code, level) for code, level in enumerate(levels)])
+    assert run_jitter.read_sweep(path, range(16)) == pytest.approx(levels, abs=1e-9)
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    ([(0, 0.3), (1, 0.4)], " v-sweep         v(dac_out)", "2 rows, expected 3"),
+    ([(0, 0.3), (2, 0.4), (1, 0.5)], " v-sweep         v(dac_out)", "sweep points"),
+    ([(0, 0.3), (1, float("nan")), (2, 0.5)], " v-sweep         v(dac_out)", "finite"),
+    ([(0, 0.3, 1.0), (1, 0.4, 1.0), (2, 0.5, 1.0)], " v-sweep v(a) v(b)", "no header"),
+])
+def test_read_sweep_rejects_a_short_or_garbled_table(tmp_path, rows, header, message):
+    path = write_sweep(tmp_path / "levels.txt", rows, header)
+    with pytest.raises(run_jitter.BenchError, match=message):
+        run_jitter.read_sweep(path, range(3))
+
+
+def test_read_sweep_fails_without_output(tmp_path):
+    with pytest.raises(run_jitter.BenchError, match="cannot read"):
+        run_jitter.read_sweep(tmp_path / "missing.txt", range(3))
+    (tmp_path / "words.txt").write_text(" v-sweep v(dac_out)\n 0 open\n")
+    with pytest.raises(run_jitter.BenchError, match="not numeric"):
+        run_jitter.read_sweep(tmp_path / "words.txt", range(1))
+
+
+# Capacitance of the control node from the transfer of its .noise run
+
+def test_transfer_at_known_capacitance():
+    capacitance = 1.04e-12
+    frequencies = np.logspace(4, 9, 21)
+    impedance = 1 / (2 * math.pi * frequencies * capacitance)
+    referred = np.full(frequencies.size, 1e-26)
+    output = referred * impedance ** 2
+    found = run_jitter.transfer_at(frequencies, output, referred, 1e6)
+    assert 1 / (2 * math.pi * 1e6 * found) == pytest.approx(capacitance, rel=1e-6)
+    assert run_jitter.transfer_at(frequencies, output, referred, 3e6) < found
+
+
+@pytest.mark.parametrize("frequency, scale, message", [
+    (1e10, 1.0, "misses"),
+    (1e6, 0.0, "zero, negative"),
+    (1e6, float("nan"), "zero, negative"),
+])
+def test_transfer_at_rejects_bad_input(frequency, scale, message):
+    frequencies = np.logspace(4, 9, 6)
+    referred = np.full(frequencies.size, 1e-26) * scale
+    with pytest.raises(run_jitter.BenchError, match=message):
+        run_jitter.transfer_at(frequencies, np.full(frequencies.size, 1e-16), referred, frequency)
 
 
 def test_kick_sources_deliver_the_charge_at_the_kick_time():

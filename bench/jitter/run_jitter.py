@@ -35,21 +35,28 @@ VERNIER_SPAN = 0.8
 BASE_CYCLE = 2
 FIRST_KICK_CYCLE = 3
 PROBE_CYCLES = 4
+PROBE_FIRST = 0.5
+PROBE_MARGIN = 0.02
+PROBE_STEP = 0.05
 SESSION_CYCLES = 40
 SETTLE_CYCLES = 0.5
 SETTLE_PER_VOLT = 1.0
 SETTLE_LIMIT = 1.0
-STEPS_PER_CYCLE = 200
+# A 100th of the period moved the kick sensitivities at tap 8 by 5 to 7% from a 200th and the tt estimate by
+# 0.05 ps rms, for about a minute less a corner.
+STEPS_PER_CYCLE = 100
 KICK_SPACING = 3
 GSHUNT = 1e-10
 GAIN_STEP = 0.05
 GAIN_SPAN = 0.1
+GAIN_CLEAR = 0.01
 LOCK_TOLERANCE = 0.005
 BRACKET_STEP = 0.1
 LOCK_STEPS = 8
 NOISE_SWEEP = "dec 4 1e4 3e9"
-NOISE_SHARE = 0.2
+NOISE_SHARE = 0.35
 WHITE_FROM = 1e9
+CAPACITANCE_AT = 1e6
 OPEN = "1e15"
 LOOP_HOLD = "1e12"
 SHORT = "1"
@@ -142,9 +149,14 @@ class JitterDeck:
             "* phase detector on sense0 and sense16, for the pump's on time",
             "xpfd sense0 sense16 high zero zero up upb dn dnb vdd 0 phase_detector",
             "",
-            "* DAC levels for the landing code",
+            "* DAC at the landing code, its bits taken from one code source",
             "von on 0 {vdd}", "vdrive drive 0 {vdd}", "vcharge charge 0 0",
-            "vcode3 code3 0 0", "vcode2 code2 0 0", "vcode1 code1 0 0", "vcode0 code0 0 0",
+            "vcode code 0 0",
+        ]
+        for bit in range(3, -1, -1):
+            lines.append(f"bcode{bit} code{bit} 0 v = {vdd:g} * (floor((v(code) + 0.5) / {2 ** bit}) "
+                         f"- 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
+        lines += [
             "xdac code3 code2 code1 code0 on drive charge dac_out dac_vlf nbias pbias vdd 0 coarse_dac",
             "cline dac_out 0 150f",
             "cfilter dac_vlf 0 1p",
@@ -229,14 +241,11 @@ class JitterDeck:
             return estimate.read_noise(path, columns[0])
         return [estimate.read_noise(path, column) for column in columns]
 
-    def operating_point(self, names):
-        self.analysis("op")
-        values = self.spice.values(names)
-        self.spice.command("destroy all")
-        return values
-
     def operating_current(self, source):
-        return self.operating_point([f"i({source})"])[f"i({source})"]
+        self.analysis("op")
+        value = self.spice.values([f"i({source})"])[f"i({source})"]
+        self.spice.command("destroy all")
+        return value
 
     def write(self, name, vectors):
         path = self.workdir / f"{name}.txt"
@@ -265,20 +274,22 @@ class JitterDeck:
         if key in self.cache:
             return self.cache[key]
         period = self.period
-        full = PROBE_CYCLES * period
         guess = run_loop.delay_guess(self.cache, voltage)
         if self.session is not None and self.session["until"] + 3 * period > self.session["end"]:
             self.session = None
         if self.session is None:
             # A fresh transient from the operating point: the first reference edge only opens the line's gate
-            # and the first wave through the empty line runs slightly fast, so the second wave is measured.
+            # and the first wave through the empty line runs off the others, so the second wave is measured.
+            # Its launch is taken at the reference edge, which tap 0 follows a few hundred picoseconds later.
             self.set("vctl", voltage)
             self.spice.command("delete all")
             self.spice.command("destroy all")
-            stop = full if guess is None else min(full, period / 4 + 2 * period + 0.6e-9 + 1.3 * guess)
+            launch = period / 4 + 2 * period
+            limit = PROBE_CYCLES * period
+            stop = self.first_stop(launch, guess, limit)
             self.spice.command(f"stop when time > {stop:.6e}")
             self.spice.command(f"tran {period / STEPS_PER_CYCLE} {SESSION_CYCLES * period}")
-            self.session = {"until": stop, "wave": 1, "limit": full, "end": SESSION_CYCLES * period}
+            self.session = {"until": stop, "wave": 1, "end": SESSION_CYCLES * period}
         else:
             # The running transient goes on at the new voltage, and the wave that enters the line once its bias
             # has settled is measured. The line's bias follows vctrl with a time constant of about 0.2 ns, so the
@@ -291,12 +302,14 @@ class JitterDeck:
             rises = measure.crossings(table["time"], table["v(tap0)"], self.vdd / 2, "rise")
             wave = rises.size + int(math.ceil((now + settle - rises[-1]) / period)) - 1
             launch = rises[-1] + (wave - rises.size + 1) * period
-            step = (1.3 * guess if guess is not None else full) + 0.6e-9
-            self.session.update(wave=wave, limit=launch + 1.4 * period + 0.6e-9)
-            self.advance(min(launch + step, self.session["limit"]))
+            self.session["wave"] = wave
+            limit = launch + 1.4 * period + 0.6e-9
+            self.advance(self.first_stop(launch, guess, limit))
+
+        # Go on in short steps until tap 16's edge, so that a probe runs little past it
         delay = self.measure_wave()
-        if delay is None and self.session["until"] < self.session["limit"]:
-            self.advance(self.session["limit"])
+        while delay is None and self.session["until"] < limit:
+            self.advance(min(self.session["until"] + PROBE_STEP * period, limit))
             delay = self.measure_wave()
         self.session["voltage"] = key
         if delay is None:
@@ -306,6 +319,11 @@ class JitterDeck:
             progress(f"vctrl {voltage:.4f} V: line delay {delay * 1e9:.4f} ns")
         self.cache[key] = delay
         return delay
+
+    # First stop of a probe, just past the guessed edge
+    def first_stop(self, launch, guess, limit):
+        expected = PROBE_FIRST * self.period if guess is None else guess
+        return min(launch + expected + PROBE_MARGIN * self.period, limit)
 
     def measure_wave(self):
         self.spice.sync()
@@ -327,7 +345,9 @@ class JitterDeck:
     def baseline(self, voltage):
         key = round(voltage, 5)
         if self.session is None or self.session.get("voltage") != key or key not in self.cache:
-            self.delay_fresh(voltage)
+            self.cache.pop(key, None)
+            if self.delay(voltage) is None:
+                raise BenchError(f"no tap 16 edge at the lock point {voltage:.4f} V")
         launch = self.session["launch"]
         self.advance(launch + 0.5 * self.period + 1.05 * self.cache[key] + 0.3e-9)
         self.spice.sync()
@@ -338,31 +358,57 @@ class JitterDeck:
             raise BenchError("no reference edge before the baseline wave")
         return table, earlier[-1]
 
-    def delay_fresh(self, voltage):
-        self.session = None
-        self.cache.pop(round(voltage, 5), None)
-        if self.delay(voltage) is None:
-            raise BenchError(f"no tap 16 edge at the lock point {voltage:.4f} V")
+
+# DAC level of every code, from one dc sweep of a deck that holds only the bias reference and the DAC
+def dac_levels(workdir, vdd):
+    """The DAC loads only gates of the bias reference's outputs, so its levels are the whole deck's, where every
+    operating point, even along a dc sweep, takes gmin stepping of about 3 s. The line's bias output is sunk at
+    1 V."""
+    bits = [f"bcode{bit} code{bit} 0 v = {vdd:g} * (floor((v(code) + 0.5) / {2 ** bit}) "
+            f"- 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))" for bit in range(3, -1, -1)]
+    lines = ["* ovalock DAC levels of every code"] + header_lines() + [
+        "", "vsupply vdd 0 {vdd}", "von on 0 {vdd}", "vdrive drive 0 {vdd}", "vcharge charge 0 0",
+        "vsink ibias_line 0 1", "vcode code 0 0"] + bits + [
+        "xbias nbias pbias ibias_line vdd 0 bias_reference",
+        "xdac code3 code2 code1 code0 on drive charge dac_out dac_vlf nbias pbias vdd 0 coarse_dac",
+        "cline dac_out 0 150f", "cfilter dac_vlf 0 1p", ".end"]
+    deck = workdir / "dac_levels.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    path = workdir / "dac_levels.txt"
+    if path.exists():
+        path.unlink()
+    spice = Ngspice(deck, workdir, workdir / "dac_levels.log")
+    try:
+        for command in ("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                        f"dc vcode 0 {run_loop.CODES - 1} 1", f"wrdata {path.name} v(dac_out)"):
+            spice.command(command)
+        spice.sync()
+    finally:
+        spice.close()
+    levels = [float(level) for level in read_sweep(path, np.arange(run_loop.CODES))]
+    progress("DAC levels from code 0: " + " ".join(f"{level:.4f}" for level in levels) + " V")
+    return levels
 
 
-# DAC levels, each found only when the search asks for it
-class DacLevels:
-    def __init__(self, deck):
-        self.deck = deck
-        self.found = {}
-
-    def __len__(self):
-        return run_loop.CODES
-
-    def __getitem__(self, code):
-        if code < 0 or code >= run_loop.CODES:
-            raise IndexError(code)
-        if code not in self.found:
-            for index in range(4):
-                self.deck.set(f"vcode{index}", self.deck.vdd * run_loop.bit(code, index))
-            self.found[code] = self.deck.operating_point(["v(dac_out)"])["v(dac_out)"]
-            progress(f"code {code:2d}: vctrl {self.found[code]:.4f} V")
-        return self.found[code]
+# Values of a dc sweep's one vector, from its wrdata table, whose scale must be the expected one
+def read_sweep(path, scale):
+    path = Path(path)
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
+    if not rows or len(rows[0]) != 2:
+        raise BenchError(f"{path}: no header of a sweep and one vector")
+    try:
+        table = np.array([[float(field) for field in row] for row in rows[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: a row is not numeric") from None
+    scale = np.asarray(scale, dtype=float)
+    if table.shape != (scale.size, 2) or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: {len(rows) - 1} rows, expected {scale.size} finite pairs")
+    if not np.allclose(table[:, 0], scale, rtol=0, atol=1e-6 * max(1.0, np.max(np.abs(scale)))):
+        raise BenchError(f"{path}: sweep points {table[:, 0]} are not {scale}")
+    return table[:, 1]
 
 
 # Verdict of a code from the delays already measured, where the line's monotonic delay settles it
@@ -384,25 +430,6 @@ def known_verdict(level, measured, period):
     if lower >= low and upper <= high:
         return "in"
     return None
-
-
-# DAC level of a code, interpolated between the codes already found where it has not been
-def estimated_level(levels, code):
-    found = getattr(levels, "found", None)
-    if found is None or code in found:
-        return levels[code]
-    known = sorted(found.items())
-    if len(known) < 2:
-        return levels[code]
-    below = [point for point in known if point[0] < code]
-    above = [point for point in known if point[0] > code]
-    if below and above:
-        (c1, v1), (c2, v2) = below[-1], above[0]
-    elif above:
-        (c1, v1), (c2, v2) = above[0], above[1]
-    else:
-        (c1, v1), (c2, v2) = below[-2], below[-1]
-    return v1 + (v2 - v1) * (code - c1) / (c2 - c1)
 
 
 # Landing code of the search, probing only the codes whose verdict the measured delays leave open
@@ -429,7 +456,7 @@ def landing(levels, probe, period):
     low, high = 0, top - 1
     while low < high:
         middle = (low + high + 1) // 2
-        guess = run_loop.delay_guess(probe.cache, estimated_level(levels, middle))
+        guess = run_loop.delay_guess(probe.cache, levels[middle])
         if guess is not None and guess < run_loop.WINDOW_LOW * period:
             high = middle - 1
         else:
@@ -450,8 +477,14 @@ def landing(levels, probe, period):
 
 # Control voltage for a line delay of one period, from the delays the search has measured
 def lock_voltage(probe, target):
-    """Illinois false position on the log of the delay, from the closest measured pair around the target"""
-    known = [(voltage, delay) for voltage, delay in probe.cache.items() if delay is not None]
+    """Each step probes the root of a parabola in the log of the delay through the closest measured pair around
+    the target and the measured delay next to that pair, or the false-position point of the pair where the
+    parabola has no root between them. Near the lock the log of the delay bends too much for a straight line,
+    which took two steps more at tt."""
+    def measured():
+        return [(voltage, delay) for voltage, delay in probe.cache.items() if delay is not None]
+
+    known = measured()
     slow = [(voltage, delay) for voltage, delay in known if delay > target]
     fast = [(voltage, delay) for voltage, delay in known if delay <= target]
     if not fast:
@@ -470,43 +503,61 @@ def lock_voltage(probe, target):
             slow.append((voltage, delay))
         else:
             fast.append((voltage, delay))
-    low, delay_low = max(slow)
-    high, delay_high = min(fast)
-    slow_error, fast_error = math.log(delay_low / target), math.log(delay_high / target)
-    kept = None
+
     for _ in range(LOCK_STEPS):
-        middle = high - fast_error * (low - high) / (slow_error - fast_error)
-        delay = probe.delay(middle)
-        if delay is None:
+        known = measured()
+        close = min(known, key=lambda point: abs(math.log(point[1] / target)))
+        if abs(math.log(close[1] / target)) <= LOCK_TOLERANCE:
+            return close[0]
+        pair = [max(point for point in known if point[1] > target),
+                min(point for point in known if point[1] <= target)]
+        others = [point for point in known if point not in pair]
+        middle = None
+        if others:
+            third = min(others, key=lambda point: min(abs(point[0] - pair[0][0]), abs(point[0] - pair[1][0])))
+            middle = parabola_root(pair + [third], target, pair[0][0], pair[1][0])
+        if middle is None:
+            (low, delay_low), (high, delay_high) = pair
+            slow_error, fast_error = math.log(delay_low / target), math.log(delay_high / target)
+            middle = high - fast_error * (low - high) / (slow_error - fast_error)
+        if probe.delay(middle) is None:
             raise BenchError(f"no tap 16 edge at {middle:.4f} V, between two measured delays")
-        error = math.log(delay / target)
-        if abs(error) <= LOCK_TOLERANCE:
-            return middle
-        if error > 0:
-            low, slow_error = middle, error
-            if kept == "slow":
-                fast_error /= 2
-            kept = "slow"
-        else:
-            high, fast_error = middle, error
-            if kept == "fast":
-                slow_error /= 2
-            kept = "fast"
+    known = measured()
+    close = min(known, key=lambda point: abs(math.log(point[1] / target)))
+    if abs(math.log(close[1] / target)) <= LOCK_TOLERANCE:
+        return close[0]
     raise BenchError(f"no control voltage within {LOCK_TOLERANCE:.1%} of {target * 1e9:.3f} ns "
                      f"after {LOCK_STEPS} steps")
+
+
+# Voltage between two ends where a parabola through three delays in log reaches the target, or None
+def parabola_root(points, target, low, high):
+    centre = 0.5 * (low + high)
+    voltages = np.array([voltage - centre for voltage, _ in points])
+    logs = np.log([delay / target for _, delay in points])
+    square, slope, offset = np.polyfit(voltages, logs, 2)
+    discriminant = slope ** 2 - 4 * square * offset
+    if discriminant < 0:
+        return None
+    # The stable pair of roots, which keeps the straight line's root when the parabola hardly bends
+    q = -0.5 * (slope + math.copysign(math.sqrt(discriminant), slope))
+    roots = ([offset / q] if q != 0 else []) + ([q / square] if square != 0 else [])
+    inside = [centre + root for root in roots if min(low, high) < centre + root < max(low, high)]
+    return float(inside[0]) if inside else None
 
 
 # Delay gain at the lock point, from every delay measured near it
 def delay_gain(probe, lock):
     """Slope of a parabola in the log of the delay through the delays within GAIN_SPAN of the lock point. The two
-    closest probes alone lie about 7 mV apart, where a picosecond of error in either moves the slope by 3%."""
+    closest probes alone lie about 7 mV apart, where a picosecond of error in either moves the slope by 3%, so
+    either side needs a delay at least GAIN_CLEAR from the lock point."""
     def nearby():
         return sorted((voltage, delay) for voltage, delay in probe.cache.items()
                       if delay is not None and abs(voltage - lock) <= GAIN_SPAN)
 
     # Probe either side that the search left empty
     for side in (-1, 1):
-        if not any(side * (voltage - lock) > 1e-4 for voltage, _ in nearby()):
+        if not any(side * (voltage - lock) >= GAIN_CLEAR for voltage, _ in nearby()):
             if probe.delay(lock + side * GAIN_STEP) is None:
                 raise BenchError(f"no line delay {GAIN_STEP} V from the lock point {lock:.4f} V")
     points = nearby()
@@ -692,6 +743,19 @@ def node_noise(deck, table, node, driver, at, name):
     return frequencies, density
 
 
+# Magnitude of a .noise run's transfer at one frequency, from its output and input-referred densities per Hz
+def transfer_at(frequencies, output, referred, frequency):
+    frequencies, output, referred = (np.asarray(values, dtype=float) for values in (frequencies, output, referred))
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise BenchError(f"the .noise sweep from {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz misses "
+                         f"{frequency:.3g} Hz")
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(referred)) and np.all(output > 0)
+            and np.all(referred > 0)):
+        raise BenchError("a .noise density is zero, negative or not a number")
+    gains = 0.5 * np.log(output / referred)
+    return float(np.exp(np.interp(np.log(frequency), np.log(frequencies), gains)))
+
+
 # Reference-stage offsets whose sensitivity is large enough for their own .noise
 def noise_offsets(plan, wave):
     kicks = [kick for kick in plan if kick["role"] == "vernier" and kick["wave"] == wave]
@@ -724,20 +788,20 @@ def simulate(deck, vdd, period):
     figures = {}
     reference = f"tap{REFERENCE_STAGE}"
 
-    # Lock point, with both waves of one locked cycle as the baseline. The fastest and the middle code's delays
-    # bracket it, and the probes that follow go on in one transient.
-    levels = DacLevels(deck)
+    # Landing code as the loop's search leaves it, for the pump's scale, from the fastest and the middle code's
+    # delays and the probes they leave open
+    levels = dac_levels(deck.workdir, vdd)
     fastest, middle = levels[run_loop.CODES - 1], levels[run_loop.CODES // 2 - 1]
     deck.delay(fastest)
     if known_verdict(fastest, deck.cache.items(), period) == "over":
         raise BenchError("code 15 already reads over: the line cannot reach this frequency")
     deck.delay(middle)
+    code = landing(levels, deck, period)
+
+    # Lock point, with both waves of one locked cycle as the baseline, all in the transient of the probes
     lock = lock_voltage(deck, period)
     base_table, ref_edge = deck.baseline(lock)
     gain = delay_gain(deck, lock)
-
-    # Landing code as the loop's search leaves it, for the pump's scale
-    code = landing(levels, deck, period)
     figures.update(code=code, lock=lock, gain=gain, delay=deck.cache[round(lock, 5)])
     progress(f"landing code {code}, lock at {lock:.4f} V ({figures['delay'] * 1e9:.4f} ns), "
              f"K_DL {gain * 1e9:.3f} ns/V, {len(deck.cache)} line delays measured")
@@ -749,6 +813,7 @@ def simulate(deck, vdd, period):
              f"{widths['F', reference] * 1e12:.1f} ps (10 to 90%)")
 
     # Pump current at the landing code's scale, both switch states
+    deck.set("vcode", code)
     deck.set("vscale1", vdd * ((code >> 3) & 1))
     deck.set("vscale0", vdd * ((code >> 2) & 1))
     deck.set("vctl", lock)
@@ -773,14 +838,13 @@ def simulate(deck, vdd, period):
     deck.set("vconnect", vdd)
     deck.spice.command(f"alter rh_vlf = {LOOP_HOLD}")
     deck.spice.command(f"alter rctl = {OPEN}")
-    deck.analysis("ac lin 1 1e6 1e6")
-    deck.spice.command("let zlf = mag(v(vlf))")
-    impedance = deck.spice.values(["zlf"])["zlf"]
-    deck.spice.command("destroy all")
-    capacitance = 1 / (2 * math.pi * 1e6 * impedance)
-    # The shunt would swamp the loop's hold on this node, so its .noise runs without it.
+    # The shunt would swamp the loop's hold on this node, so its .noise runs without it. Its input is the test
+    # current into vlf, so the ratio of output to input noise is the node's impedance.
     deck.spice.command("option gshunt=0")
-    figures["control"] = deck.noise("v(vctrl)", "vctrl")
+    (frequencies, control), (_, referred) = deck.noise("v(vctrl)", "vctrl", source="iac",
+                                                       columns=("onoise_spectrum", "inoise_spectrum"))
+    figures["control"] = (frequencies, control)
+    capacitance = 1 / (2 * math.pi * CAPACITANCE_AT * transfer_at(frequencies, control, referred, CAPACITANCE_AT))
     deck.spice.command(f"option gshunt={GSHUNT:g}")
     deck.release("vlf")
     deck.spice.command(f"alter rctl = {SHORT}")
