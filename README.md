@@ -108,8 +108,10 @@ At ff_hot and 200 MHz the search runs off code 0 without an in verdict. At 300 M
 | Measured lower window edge at 200, 300, 400 MHz (periods) | 0.560, 0.563, 0.557 | 0.540, 0.574, none | 0.576, 0.557, 0.541 | none, 0.573, 0.584 | 0.571 (design) |
 | Measured upper window edge at 300, 400 MHz (periods) | 1.265, 1.242 | 1.320, 1.269 | 1.302, 1.275 | none, none | 1.333 (design) |
 
-The verdicts of one frequency come from one transient that steps the transistor DAC through all 16 codes, 3
-periods a code, with the line full as the logic reads it, and one clk_q capture a code. At ff_cold and 300 MHz code
+The verdicts of one frequency come from one transient that steps vctrl through the DAC's 16 levels, taken from the
+transistor DAC's DC solution in a deck of its own, 2 periods a code, with the line full as the logic reads it and one
+clk_q capture a code. The lower window edge is narrowed by one read at trim 2. The DAC's own settling after a code
+step, its span and the trim come from the corner run, which sweeps the transistor DAC through every code. At ff_cold and 300 MHz code
 2 reads over at 1.303 periods and the next slower trim reads in at 1.301, so the upper edge lies on the detector's
 own edge there (1.219 periods in the former bench, which read it from an empty line). At ff_hot code 0 reaches only
 2.398 ns, so dac_span_slow is missed there (finding P12).
@@ -188,8 +190,9 @@ low) are in `doc/crossings.md`.
 ### Random jitter
 
 The jitter bench estimates random jitter, since ngspice has no periodic noise analysis and its devices are silent
-in transient. It takes each stage's sensitivity from 46 charge kicks of 1 fC in one transient of the line held at
-its lock voltage (one kick a wave and cycle, read at tap 16), the device noise of each stage, the pump, the bias and
+in transient. It takes each stage's sensitivity from 46 charge kicks of 1 fC in 8 kicked cycles of one transient of the
+line held at its lock voltage (several kicks a wave, at least three nodes apart, each read at the node before the
+next kick), the device noise of each stage, the pump, the bias and
 the clock input from .noise at the cycle's bias points that carry the sensitivity, and the loop's transfer
 L(z) = beta/(z - 1 + beta) with beta measured at the lock point, and integrates from 10 kHz to 200 MHz at 400 MHz.
 
