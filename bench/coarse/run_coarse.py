@@ -371,39 +371,26 @@ def span_probe(path, code, trim, guess, expected):
     return delay
 
 
-# Probe at full trim in the running sweep, once the line's bias has had a settling dwell
-def trim_probe(path, code, delay, empty, table):
-    change = empty + LOGIC_EDGE
-    path.set_code(code, TRIM_FULL, change)
-    return probe(path, change + SETTLE_DWELL, 3 * delay, 1.3 * delay, table)
-
-
-# Delay at every code, full trim at both ends and the settling of every one-code step in one transient
+# Delay at every code and the settling of every one-code step in one transient
 def sweep(path):
     """Down from code 15, a probe at each code once vctrl has had its settling dwell, then back up to code 15
-    with the line idle. Codes 15 and 0 are probed again at full trim before the sweep leaves them. Each step is
-    timed from the first code pin that moves."""
+    with the line idle. Each step is timed from the first code pin that moves."""
     top = CODES - 1
     path.reset_waves(["ref"] + CODE_PINS + TRIM_PINS,
                      [path.vdd] + [path.vdd * bit(top, index) for index in range(4)] + [0, 0, 0])
     delays = [None] * CODES
-    trimmed = {}
     steps = []
 
     # probe each code on the way down
     longest = CODES * (2 * SETTLE_DWELL + LONGEST_RUN)
     delays[top], empty, table = probe(path, PROBE_START, 3e-9, 1e-9, step=RATIO_STEP, longest=longest)
     progress(f"code {top:2d}, trim 0: line delay {delays[top] * 1e9:.3f} ns")
-    trimmed[top], empty, table = trim_probe(path, top, delays[top], empty, table)
-    progress(f"code {top:2d}, trim {TRIM_FULL}: line delay {trimmed[top] * 1e9:.3f} ns")
     for code in range(top - 1, -1, -1):
         change = empty + LOGIC_EDGE
         path.set_code(code, 0, change)
         steps.append((code + 1, code, change))
         delays[code], empty, table = probe(path, change + SETTLE_DWELL, delays[code + 1], delays[code + 1], table)
         progress(f"code {code:2d}, trim 0: line delay {delays[code] * 1e9:.3f} ns")
-    trimmed[0], empty, table = trim_probe(path, 0, delays[0], empty, table)
-    progress(f"code  0, trim {TRIM_FULL}: line delay {trimmed[0] * 1e9:.3f} ns")
 
     # step back up with the line idle
     change = empty + LOGIC_EDGE
@@ -433,16 +420,22 @@ def sweep(path):
         settle = verdicts.settle_time(time_axis, vctrl, start, end - 0.1e-9, SETTLE_TOLERANCE)
         progress(f"step {before:2d} to {after:2d}: vctrl settles in {settle * 1e9:.2f} ns")
         settles[(before, after)] = settle
-    return delays, trimmed, verdicts.slowest_settle(settles)
+    return delays, verdicts.slowest_settle(settles)
 
 
 # Span, steps, trim and settling at one corner
 def corner_figures(path):
-    delays, trimmed, (settle, step) = sweep(path)
+    delays, (settle, step) = sweep(path)
     span = {}
+    trimmed = {}
+
+    # Probe both ends from their operating points at the finer step, because the sweep's 50 ps step reads a short
+    # delay a few percent long and the trim's ratio would take that error at one end only
     for code in (CODES - 1, 0):
         span[code] = span_probe(path, code, 0, delays[code], delays[code])
-        progress(f"code {code:2d}: line delay {span[code] * 1e9:.3f} ns from the operating point")
+        trimmed[code] = span_probe(path, code, TRIM_FULL, 3 * delays[code], 1.3 * delays[code])
+        progress(f"code {code:2d}: line delay {span[code] * 1e9:.3f} ns at trim 0, "
+                 f"{trimmed[code] * 1e9:.3f} ns at trim {TRIM_FULL}")
     largest, largest_code = verdicts.largest_step(delays)
     smallest, smallest_code = verdicts.smallest_step(delays)
 
@@ -453,8 +446,8 @@ def corner_figures(path):
     print(f"step_ratio_max = {largest:.4g}")
     print(f"step_ratio_max_code = {largest_code}")
     print(f"step_ratio_min = {smallest:.4g}")
-    print(f"trim_ratio_top = {trimmed[CODES - 1] / delays[CODES - 1]:.4g}")
-    print(f"trim_ratio_bottom = {trimmed[0] / delays[0]:.4g}")
+    print(f"trim_ratio_top = {trimmed[CODES - 1] / span[CODES - 1]:.4g}")
+    print(f"trim_ratio_bottom = {trimmed[0] / span[0]:.4g}")
     print(f"dac_settle_ns = {settle * 1e9:.4g}")
     print(f"dac_settle_from_code = {step[0]}")
     print(f"dac_settle_to_code = {step[1]}")
