@@ -28,7 +28,7 @@ through a non-inverting buffer for even k and an inverting one for odd k.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 10e2d82 (`.ci/run` on a clean clone with an empty
+Every figure in this section comes from the CI run of commit f2ee11b (`.ci/run` on a clean clone with an empty
 HOME, 8 cores) unless a table names another run. The delay line is extracted from its layout (capacitance only),
 and every other block is a schematic with estimated wire capacitance, all on the kit's models at the corner named,
 with the control logic in the loop through d_cosim. Model figures come from the real-number model fitted in the
@@ -51,18 +51,22 @@ than 1 ps a cycle.
 
 | Loop (extracted line, bench loop) | Landing code | Settling, model (cycles) | Static error, transistors (ps) | beta, transistors | beta, model | Jitter (ps p-p) | Analog power (mW) | Worst locked spacing (ps) | ph[0] insertion delay (ns) | CPU (minutes) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 200 MHz | 6 | 8 | 13.3 | 0.377 | 0.335 | 2.1 | 1.40 | 47.8 | 1.12 | 6.7 |
-| tt 300 MHz | 10 | 10 | 1.6 | 0.321 | 0.286 | 3.8 | 2.07 | 30.3 | 0.87 | 5.4 |
-| tt 400 MHz | 13 | 10 | 6.9 | 0.305 | 0.273 | 2.5 | 2.80 | 23.8 | 0.74 | 4.4 |
-| ss_hot 200 MHz | 7 | 14 | 18.0 | 0.266 | 0.214 | 4.3 | 1.30 | 70.1 | 1.22 | 5.6 |
-| ss_hot 300 MHz | 12 | 13 | 14.5 | not resolved | 0.249 | 0.5 | 1.97 | 29.3 | 0.98 | 5.0 |
-| ss_hot 400 MHz | 15 | 21 | 16.3 | 0.163 | 0.160 | 2.4 | 2.62 | 15.6 | 0.85 | 4.8 |
-| ff_cold 200 MHz | 4 | 7 | 57.1 | 0.422 | 0.375 | 0.7 | 1.53 | 47.5 | 1.03 | 7.4 |
-| ff_cold 300 MHz | 8 | 6 | 26.4 | 0.400 | 0.384 | 4.9 | 2.25 | 35.5 | 0.79 | 6.1 |
-| ff_cold 400 MHz | 11 | 9 | 13.5 | 0.306 | 0.269 | 2.9 | 2.96 | 28.9 | 0.66 | 6.2 |
-| ff_hot 200 MHz | none | - | - | - | - | - | - | - | - | 1.3 |
-| ff_hot 300 MHz | 3 | no lock | - | - | 0.117 | - | - | - | - | 4.8 |
-| ff_hot 400 MHz | 8 | 17 | 25.4 | 0.203 | 0.174 | 4.8 | 3.32 | 77.4 | 0.63 | 5.4 |
+| tt 200 MHz | 6 | 8 | 13.3 | 0.377 | 0.335 | 2.0 | 1.40 | 47.8 | 1.12 | 6.9 |
+| tt 300 MHz | 10 | 10 | 2.0 | 0.304 | 0.286 | 4.3 | 2.07 | 30.3 | 0.87 | 5.7 |
+| tt 400 MHz | 13 | 10 | 6.9 | 0.305 | 0.273 | 2.5 | 2.80 | 23.8 | 0.74 | 4.7 |
+| ss_hot 200 MHz | 7 | 14 | 18.0 | 0.266 | 0.214 | 4.3 | 1.30 | 70.0 | 1.22 | 5.8 |
+| ss_hot 300 MHz | 12 | 13 | 14.5 | not resolved | 0.249 | 0.5 | 1.97 | 29.3 | 0.98 | 5.1 |
+| ss_hot 400 MHz | 15 | 21 | 16.3 | 0.163 | 0.160 | 2.4 | 2.62 | 15.6 | 0.85 | 4.7 |
+| ff_cold 200 MHz | 4 | 7 | 57.1 | 0.422 | 0.375 | 0.7 | 1.53 | 47.5 | 1.02 | 7.8 |
+| ff_cold 300 MHz | 8 | 6 | 26.4 | 0.400 | 0.384 | 4.9 | 2.25 | 35.5 | 0.79 | 6.4 |
+| ff_cold 400 MHz | 11 | 9 | 13.5 | 0.306 | 0.269 | 2.9 | 2.96 | 28.9 | 0.66 | 6.3 |
+| ff_hot 200 MHz | none | - | - | - | - | - | - | - | - | 0.8 |
+| ff_hot 300 MHz | 3 | no lock | - | - | 0.117 | - | - | - | - | 5.0 |
+| ff_hot 400 MHz | 8 | 17 | 25.4 | 0.203 | 0.174 | 4.8 | 3.31 | 77.4 | 0.63 | 5.2 |
+
+Against the CI run of commit 10e2d82 every figure is the same to the printed digit except at tt and 300 MHz, where
+the DAC levels now come from a staircase at a 200 ps step and the transistor run starts 0.1 mV higher: the static
+error moved from 1.6 to 2.0 ps, beta on transistors from 0.321 to 0.304 and the jitter from 3.8 to 4.3 ps.
 
 The limits are 60 cycles of settling, 80 ps of static error, 25 ps of jitter and 3.0 mW of analog power at tt and
 400 MHz; the locked phases are held to 20 ps by the line bench. At ss_hot and 300 MHz the transistor run started
@@ -74,7 +78,9 @@ reaches only 0.93 periods at a vctrl of 0.49 V, so the model holds at -136 ps an
 The full transistor settling from both starts at every point is `make loop-corners`. Its last run, on the circuits
 of commit 89f2890 (the same blocks as above, extracted line, on transistors), is below. Static error and jitter there come from the first 6 cycles
 after settling that drift less than 1 ps a cycle, which catches the tail of the loop's ringing (finding P11), so
-the two starts end up to 10 ps apart and the figures differ by a few ps from the fitted decay above.
+the two starts end up to 10 ps apart and the figures differ by a few ps from the fitted decay above. No circuit
+has changed since that run, and the full-settling code was only refactored (same figures to the printed digit at tt
+and 400 MHz), so it was not repeated.
 
 | Loop, both starts on transistors (make loop-corners) | Landing code | Settling, landing / late (cycles) | Static error, landing / late (ps) | Jitter, worse start (ps p-p) | Analog power (mW) | Worst locked spacing (ps) | CPU (minutes) |
 |---|---|---|---|---|---|---|---|
@@ -101,20 +107,25 @@ At ff_hot and 200 MHz the search runs off code 0 without an in verdict. At 300 M
 |---|---|---|---|---|---|
 | Line delay at code 15, trim 0 (ns) | 1.349 | 1.716 | 1.064 | 1.054 | 2.5 at most |
 | Line delay at code 0, trim 0 (ns) | 6.179 | 5.807 | 5.577 | 2.398 | 5.0 at least |
-| Trim full scale at code 15 and code 0 | 1.371, 1.878 | 1.317, 1.767 | 1.403, 1.863 | 1.306, 1.567 | 1.3 at least |
-| vctrl settling after a one-code step (ns) | 1.99 | 2.31 | 1.59 | 1.29 | about 3 |
+| Trim full scale at code 15 and code 0 (CI run of commit 10e2d82) | 1.371, 1.878 | 1.317, 1.767 | 1.403, 1.863 | 1.306, 1.567 | 1.3 at least |
+| vctrl settling after a one-code step (ns) | 1.97 | 2.24 | 1.58 | 1.29 | about 3 |
 | Misclassified codes at 200, 300, 400 MHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
 | Codes under / in / over at 200 MHz | 8 / 8 / 0 | 6 / 10 / 0 | 10 / 6 / 0 | 16 / 0 / 0 | |
-| Measured lower window edge at 200, 300, 400 MHz (periods) | 0.560, 0.563, 0.557 | 0.540, 0.574, none | 0.576, 0.557, 0.541 | none, 0.573, 0.584 | 0.571 (design) |
-| Measured upper window edge at 300, 400 MHz (periods) | 1.265, 1.242 | 1.320, 1.269 | 1.302, 1.275 | none, none | 1.333 (design) |
+| Measured lower window edge at 200, 300, 400 MHz (periods) | 0.562, 0.566, 0.560 | 0.543, 0.555, none | 0.577, 0.561, 0.544 | none, 0.575, 0.587 | 0.571 (design) |
+| Measured upper window edge at 300, 400 MHz (periods) | 1.264, 1.240 | 1.318, 1.267 | 1.223, 1.275 | none, none | 1.333 (design) |
 
 The verdicts of one frequency come from one transient that steps vctrl through the DAC's 16 levels, taken from the
 transistor DAC's DC solution in a deck of its own, 2 periods a code, with the line full as the logic reads it and one
 clk_q capture a code. The lower window edge is narrowed by one read at trim 2. The DAC's own settling after a code
-step, its span and the trim come from the corner run, which sweeps the transistor DAC through every code. At ff_cold and 300 MHz code
-2 reads over at 1.303 periods and the next slower trim reads in at 1.301, so the upper edge lies on the detector's
-own edge there (1.219 periods in the former bench, which read it from an empty line). At ff_hot code 0 reaches only
-2.398 ns, so dac_span_slow is missed there (finding P12).
+step, its span and the trim come from the corner run, which sweeps the transistor DAC through every code. Against the former verdict run, which
+stepped the transistor DAC 3 periods a code, every verdict count and misclassified figure is the same except at
+ss_hot and 300 MHz, where code 14 reads in at 0.559 periods (under at 0.556 before). The lower edges moved by at
+most 0.019 periods. The upper edge is no longer narrowed by a trim read, so it is the middle of the codes either
+side: at ff_cold and 300 MHz code 3 reads in at 1.143 periods and code 2 over at 1.302, which gives 1.223 (the
+former run's trim read put it at 1.302). The trim's full scale is probed from each end's own operating point; the CI run of commit
+f2ee11b probed it inside the sweep, which read it 0.5 to 1.6% low (1.285 at ff_hot, doc/failures.md), so the row
+above gives the former run, whose probes are the ones used now (rechecked at ff_hot: 1.306 and 1.567). At ff_hot
+code 0 reaches only 2.398 ns, so dac_span_slow is missed there (finding P12).
 
 ### Model and agreement
 
@@ -124,27 +135,35 @@ own edge there (1.219 periods in the former bench, which read it from an empty l
 | Relock from the kept code, worst case (cycles) | 87 | 95 | 83 | no figure | 120 (stretch 40) |
 | Loop bandwidth over fref, worst of 200 to 400 MHz | 0.057 | 0.040 | 0.069 | no figure | 0.1 |
 | Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.061 | 0.017 | 0.035 to 0.065 at tt |
-| Settling of a phase step, model against transistors (%) | 14.3 | 12.5 | 0.0 | no lock point | 20 |
+| Settling of a phase step, model against transistors (%) | 14.3 | 0.0 | 0.0 | no lock point | 20 |
 
 At ff_hot the model's cold start locks only at 400 MHz (141 cycles). The model and agree benches print every figure
 they have there and exit non-zero, and the rows are listed in `signoff/pending`.
+
+The agree bench's transistor step now runs the model's settling, a margin of 3 cycles and a tail of 4 that sets the
+final value, and then one cycle at a time until that tail is flat within 3 ps, instead of at least 15 cycles. At
+ss_hot it ended after 7 settled cycles instead of 8, so the agreement there moved from 12.5 to 0.0%; the other
+corners are unchanged. The model bench's figures are the same as in the CI run of commit 10e2d82 to the printed
+digit, except the bandwidth at ff_cold and 200 MHz (0.0694 to 0.0693), since the trim and pump sweeps now run as
+counted ramps in one transient each.
 
 ### Phase spacing
 
 | Line bench (extracted line, ss_hot, 400 MHz, 20 mismatch samples) | Figure | Limit |
 |---|---|---|
-| Worst adjacent spacing error over the samples, line at T + 5 ps and T - 5 ps (ps) | 22.8 to 90.8 | 20 |
+| Worst adjacent spacing error over the samples, line at T + 5 ps and T - 5 ps (ps) | 22.9 to 90.6 | 20 |
 | Samples whose worst pair is ph[0] to ph[1] | 9 of 20 | |
-| Stage rise minus fall, per sample (ps) | -8.2 to +1.6 | 5 (budget) |
-| Buffer forms' difference, per sample (ps) | -18.1 to +4.5 | 3 (budget) |
+| Stage rise minus fall, per sample (ps) | -8.2 to +1.7 | 5 (budget) |
+| Buffer forms' difference, per sample (ps) | -18.2 to +4.3 | 3 (budget) |
 
 The phase-spacing row is not met. The worst pair is often ph[0] to ph[1], because the PFD holds the chain of the
 taps' falling edges while ph[0] rises with tap 16's rising edge, and with mismatch the two chains differ. The buffer
 forms carry different mixes of nmos and pmos transitions, so their difference moves between samples and across
 corners. Both are in `signoff/pending` with the three recorded attempts.
 
-The line bench's 20 samples read the same figures as in the CI run of commit a0afedb, now from one paused
-transient for each point of the delay search, ended as soon as it has answered (to the digits of this table).
+The line bench's step cap is now a 250th of the period instead of a 500th, which moved each sample's worst
+spacing by at most 0.21 ps, its rise minus fall by 0.06 ps and its buffer forms by 0.16 ps against the CI run of
+commit 10e2d82, for 40% less CPU time.
 
 ### Logic bench
 
@@ -198,13 +217,16 @@ L(z) = beta/(z - 1 + beta) with beta measured at the lock point, and integrates 
 
 | Random jitter of tap 16 at 400 MHz (estimate, extracted line) | tt | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Total (ps rms) | 4.01 | 3.41 | 4.22 | 5.00 | 6 |
-| Line bias, high-passed (ps rms) | 3.55 | 2.92 | 3.84 | 4.50 | |
-| Line stages (ps rms) | 1.58 | 1.57 | 1.47 | 1.95 | |
+| Total (ps rms) | 3.89 | 3.44 | 4.26 | 4.87 | 6 |
+| Line bias, high-passed (ps rms) | 3.42 | 2.95 | 3.91 | 4.37 | |
+| Line stages (ps rms) | 1.54 | 1.56 | 1.40 | 1.88 | |
 
-The former bench, with 50 kicks over 37 cycles and .noise at every kick's bias point, gave 3.97, 3.40 and 4.20 ps
-at tt, ss_hot and ff_cold (CI run of commit 83d006d), so the estimate moved by at most 0.04 ps. The phase-noise
-plot was drawn by `make phase-noise-plot` on commit 9ccad43, with the former bench.
+The estimate of the CI run of commit 10e2d82, with one kick a wave over 26 cycles, a step of a 200th of the period
+and the delay gain from the two probes nearest lock, was 4.01, 3.41, 4.22 and 5.00 ps at tt, ss_hot, ff_cold and
+ff_hot. At tt the kicks packed into 8 cycles and the delay gain, now a parabola in log(delay) through every probe
+within 0.1 V of lock (5.92 to 5.77 ns/V), moved the estimate by 0.09 ps, most of it through the delay gain, and the
+coarser step by 0.05 ps, while it moved the kick sensitivities at tap 8 by 5 to 7%. The phase-noise plot was drawn by `make phase-noise-plot` on commit 9ccad43, with
+an earlier bench.
 
 ![Phase noise by source at tt](doc/img/phase_noise.png)
 
@@ -235,38 +257,51 @@ CI is budgeted in CPU time, because it runs on the developer's machine, which ha
 on 8 busy cores, which is about 100 minutes of wall time on 2 cores, where a simulation spends about a fifth more
 CPU time than on 8. Every bench's time-out is at least twice its slowest run, and no bench stops on elapsed time.
 
-The CI run of commit 10e2d82 (four corners, clean clone, empty HOME, 8 cores) took 50.5 minutes and 313
-CPU-minutes (user and system, as `.ci/run` prints them), ended SIGNOFF OPEN for `signoff/ovalock.toml` and SIGNOFF
-PASS for `signoff/delay_line.toml`, and exited 0. It is about twice the budget, so CI would not finish within 120
-minutes on 2 cores. This is listed in `signoff/pending` as ci_time.
+The CI run of commit f2ee11b (four corners, clean clone, empty HOME, 8 cores) took 37.4 minutes and 207.5
+CPU-minutes (user 205.0 and system 2.4, as `.ci/run` prints them), ended SIGNOFF OPEN for `signoff/ovalock.toml`
+and SIGNOFF PASS for `signoff/delay_line.toml`, and exited 0. It is still 30% over the budget, so CI would take
+about 125 minutes on 2 cores against 120. This is listed in `signoff/pending` as ci_time.
 
-| Bench (CI run of commit 10e2d82) | Runs | CPU minutes | Budget | Slowest run (s) | Time-out (min) |
-|---|---|---|---|---|---|
-| loop | 12 | 63.0 | 60 | 448 | 30 |
-| coarse | 16 | 79.9 | 16 | 509 | 30 |
-| jitter | 4 | 62.8 | 12 | 1038 | 40 |
-| agree | 4 | 32.6 | 12 | 638 | 30 |
-| line | 20 | 23.9 | 24 | 87 | 10 |
-| model | 4 | 19.3 | 8 | 316 | 20 |
-| flow | 1 | 9.0 | 8 | 541 | 20 |
-| logic | 1 | 1.0 | 3 | 62 | 10 |
-| delay_line configuration | 3 | 4.5 | 5 | 94 | 30 |
-| faults, pytest, logic check, layout (the rest of the total) | | about 17 | 12 | | |
-| Total | | 313 | 160 | | |
+| Bench (CI run of commit f2ee11b) | Runs | CPU minutes | Before (commit 10e2d82) | Budget | Slowest run (s) | Time-out (min) |
+|---|---|---|---|---|---|---|
+| loop | 12 | 64.3 | 63.0 | 60 | 474 | 30 |
+| coarse | 16 | 39.6 | 79.9 | 16 | 283 | 30 |
+| jitter | 4 | 20.1 | 62.8 | 12 | 327 | 40 |
+| agree | 4 | 25.6 | 32.6 | 12 | 477 | 30 |
+| line | 20 | 14.3 | 23.9 | 24 | 53 | 10 |
+| model | 4 | 13.8 | 19.3 | 8 | 235 | 20 |
+| flow | 1 | 8.3 | 9.0 | 8 | 500 | 20 |
+| logic | 1 | 1.1 | 1.0 | 3 | 65 | 10 |
+| delay_line configuration | 3 | 4.3 | 4.5 | 5 | 93 | 30 |
+| faults, pytest, logic check, layout (the rest of the total) | | about 16 | about 17 | 12 | | |
+| Total | | 207.5 | 313 | 160 | | |
 
-The former CI of commit 89f2890 took 311 CPU-minutes with three corners and failed on the jitter bench's time-out.
-The same three corners now take about 260 of the 313, and ff_hot the other 53. The loop point fell from 11.4
-CPU-minutes to 4.4 to 7.4 (the fine-lock model and 10 to 14 transistor cycles in place of both starts settled on
-transistors), the jitter corner from about 19 to 14 to 17, and the line sample from 2.4 to 1.0 to 1.4, while the
-model corner stayed near 5 (4.7 in the former run). The coarse bench's verdict runs stay near 5 CPU-minutes each: a
-frequency needs about 57 simulated periods of a 1250-device deck. The agree bench spends most of its 8 to 10
-CPU-minutes a corner on the whole model's block fit and a transistor phase step of up to 40 cycles.
+The coarse bench's verdict runs fell from about 5 to about 2.2 CPU-minutes: the verdict deck drives vctrl through
+the DAC's levels from the DAC's own DC solution, which leaves the DAC's 386 devices out of it, and reads each code
+in 2 periods instead of 3. The jitter bench fell from about 16 to 5 a corner: its 46 kicks share 8 cycles, its
+operating points solve with a light node shunt, it probes the line 5 times instead of 7, and its step is a 100th of
+the period. The line sample fell from about 1.2 to 0.7 with a step cap of a 250th of the period. The model and
+agree benches sweep the trims and the pump scales as counted ramps in one transient each and read the DAC levels
+from a staircase, and the agree step ends once its tail is flat.
+
+What is left is mostly whole-IP transients. A cycle of the loop deck, about 1300 kit devices, costs 10 to 13
+CPU-seconds at 400 MHz with the line open, and 758 of those devices (the DAC and the range detector) are idle in fine lock but
+evaluated at every step, because device bypass moved the jitter by 4 ps. The loop point's 18 cycles (7 of start-up
+through the logic and the empty-line start, 11 with the line open) take about 3 of its 5 CPU-minutes, and the agree
+step's 23 cycles about 4 of its 7. A coarser step in the loop's held run moved the static error by 3 ps and saved 5%.
+
+signoff starts every ngspice of a command bench with its own start-up file (SPICE_USERINIT_DIR), in HSPICE
+compatibility. In that mode ngspice keeps only the model bin that each kit device uses, so a whole-loop deck loads
+in about 4 s instead of 48 s, but each time point costs 15 to 35% more device evaluation than in ngspice's own
+mode, with the same figures (an 18-cycle held run at tt and 400 MHz: 171 against 175 CPU-seconds), so neither mode
+is cheaper over a whole bench.
 
 CPU time on this machine grows with the number of simulations that share it. One 6 ns transient of the coarse
 deck took 26.0 CPU-seconds alone, 32.6 to 38.9 with eight copies at once and 38.4 to 40.6 with sixteen, so every
-figure above is on busy cores. Every transistor command bench runs KLU at a relative tolerance of 2e-3, except the
-jitter bench, whose .noise needs the default solver. `.ci/run` prints each bench run's time and CPU minutes, each
-bench against its budget and half its time-out, and its own CPU time at the end.
+figure above is on busy cores, and one run's CPU time varies by about 15% between identical runs. Every transistor
+command bench runs KLU at a relative tolerance of 2e-3, except for the jitter bench's .noise, which needs the
+default solver. `.ci/run` prints each bench run's time and CPU minutes, each bench against its budget and half its
+time-out, and its own CPU time at the end.
 
 ## How it locks
 

@@ -312,3 +312,6 @@ Figures in this section come from single benches run with `signoff sim` on the w
   stays 2 ns wide.
 - **A step cap of a 50th of the period in the coarse verdict run.** It moved code 15's delay by 0.015 periods,
   enough to move a verdict at a window edge, so the verdict run takes a 70th.
+- **Trim probes inside the coarse sweep.** Probing full trim inside the span run's sweep, at its 50 ps step,
+  read a short delay 1.8 to 3.6% long, more at trim 0 than at full trim, so the trim ratio at code 15 fell from
+  1.306 to 1.285 at ff_hot (CI run of commit f2ee11b). Both trims are probed again from their own operating points.
