@@ -1,6 +1,5 @@
 """Coarse bench figures"""
 
-import io
 import math
 import sys
 from pathlib import Path
@@ -15,7 +14,8 @@ sys.path.insert(0, str(ROOT / "bench" / "common"))
 
 import run_coarse  # noqa: E402
 import verdicts  # noqa: E402
-from spicebench import BenchError, Ngspice  # noqa: E402
+from spicebench import BenchError  # noqa: E402
+from transcripts import replay  # noqa: E402
 from verdicts import VerdictError  # noqa: E402
 
 HALF = 0.9
@@ -338,18 +338,8 @@ def test_check_levels_rejects(levels, message):
         verdicts.check_levels(levels, 1.8)
 
 
-class Transcript:
-    def __init__(self, text):
-        self.stdin = io.StringIO()
-        self.stdout = io.StringIO(text)
-
-
 def transcript(tmp_path, name):
-    spice = Ngspice.__new__(Ngspice)
-    spice.process = Transcript((CASES / name).read_text())
-    spice.log = open(tmp_path / "ngspice.log", "w")
-    spice.marker = 0
-    return spice
+    return replay(CASES / name, tmp_path / "ngspice.log")
 
 
 def test_read_levels_from_the_operating_point(tmp_path):

@@ -411,6 +411,17 @@ def test_lock_voltage_known_answer(known):
     assert run_jitter.delay_gain(line, voltage) == pytest.approx(2.5e-9 * math.log(2) / 0.3, rel=0.05)
 
 
+# Line that records every voltage it is probed at
+class Counting:
+    def __init__(self, known=()):
+        super().__init__(known)
+        self.probed = []
+
+    def delay(self, voltage):
+        self.probed.append(round(voltage, 5))
+        return super().delay(voltage)
+
+
 class CurvedLine(ExponentialLine):
     """A line whose log delay bends with vctrl, with the two probes next to the lock point a picosecond off"""
 
@@ -434,14 +445,8 @@ def test_delay_gain_probes_an_empty_side():
     assert line.probed == [round(0.8 + run_jitter.GAIN_STEP, 5)]
 
 
-class CountingCurvedLine(CurvedLine):
-    def __init__(self, known=()):
-        super().__init__(known)
-        self.probed = []
-
-    def delay(self, voltage):
-        self.probed.append(round(voltage, 5))
-        return super().delay(voltage)
+class CountingCurvedLine(Counting, CurvedLine):
+    pass
 
 
 @pytest.mark.parametrize("known", [[0.74, 1.33], [0.74, 1.19, 1.33], [0.5, 1.33]])
@@ -484,14 +489,8 @@ def test_lock_voltage_needs_a_fast_delay():
 
 # Landing code from as few probes as the measured delays allow
 
-class CountingLine(ExponentialLine):
-    def __init__(self, known=()):
-        super().__init__(known)
-        self.probed = []
-
-    def delay(self, voltage):
-        self.probed.append(round(voltage, 5))
-        return super().delay(voltage)
+class CountingLine(Counting, ExponentialLine):
+    pass
 
 
 LEVELS = [0.5 + 0.055 * code for code in range(16)]

@@ -1,6 +1,5 @@
 """Shared ngspice pipe and edge times"""
 
-import io
 import os
 import sys
 from pathlib import Path
@@ -14,22 +13,11 @@ sys.path.insert(0, str(ROOT / "bench" / "common"))
 
 import spicebench  # noqa: E402
 from spicebench import BenchError, Ngspice  # noqa: E402
-
-
-class Transcript:
-    """A process whose output is a recorded ngspice transcript"""
-
-    def __init__(self, text):
-        self.stdin = io.StringIO()
-        self.stdout = io.StringIO(text)
+from transcripts import replay  # noqa: E402
 
 
 def pipe(tmp_path, name):
-    spice = Ngspice.__new__(Ngspice)
-    spice.process = Transcript((CASES / name).read_text())
-    spice.log = open(tmp_path / "ngspice.log", "w")
-    spice.marker = 0
-    return spice
+    return replay(CASES / name, tmp_path / "ngspice.log")
 
 
 # Printed values

@@ -365,39 +365,6 @@ class ControlDeck(Deck):
         state.update(levels)
         self.set_levels(**state)
 
-    # String levels on vctrl with S_lf open
-    def dac_levels(self):
-        self.idle(connect=0, dac_on=1, dac_drive=1)
-        levels = []
-        for code in range(CODES):
-            self.set_word(["code3", "code2", "code1", "code0"], code)
-            found = self.run(["op"], ["v(vctrl)"])
-            if "v(vctrl)" not in found:
-                raise BenchError(f"no DAC level printed for code {code}")
-            levels.append(found["v(vctrl)"])
-            progress(f"code {code:2d}: vctrl {levels[-1]:.4f} V")
-        return levels
-
-    # String levels from one transient that counts the code up, the bits driven as a binary counter
-    def dac_levels_stepped(self, dwell=DAC_DWELL):
-        self.idle(connect=0, dac_on=1, dac_drive=1)
-        vdd = self.vdd
-        for index, name in enumerate(["code0", "code1", "code2", "code3"]):
-            width = dwell * 2 ** index
-            self.spice.command(f"alter @vd_{name}[pulse] = [ 0 {vdd} {width} 50p 50p {width - 50e-12} {2 * width} ]")
-        table = self.waveform([f"tran 50p {CODES * dwell}"], ["v(vctrl)"])
-        for name in ["code0", "code1", "code2", "code3"]:
-            self.set_level(name, 0)
-        axis = table["time"]
-        if axis[-1] < CODES * dwell * (1 - 1e-6):
-            raise BenchError(f"the stepped DAC run stopped at {axis[-1]:.3e} s")
-        # Read each level just before the next code starts
-        levels = [float(np.interp((code + 1) * dwell - 100e-12, axis, measure.signal(table, "v(vctrl)")))
-                  for code in range(CODES)]
-        for code, level in enumerate(levels):
-            progress(f"code {code:2d}: vctrl {level:.4f} V")
-        return levels
-
     # String levels from one transient that counts the code down from 15, each bit the inverse of a counter's
     def dac_staircase(self, dwell=DAC_DWELL, resolution=100e-12):
         self.idle(connect=0, dac_on=1, dac_drive=1)
