@@ -276,7 +276,7 @@ about 125 minutes on 2 cores against 120. This is listed in `signoff/pending` as
 | faults, pytest, logic check, layout (the rest of the total) | | about 16 | about 17 | 12 | | |
 | Total | | 207.5 | 313 | 160 | | |
 
-The coarse bench's verdict runs fell from about 5 to about 2.2 CPU-minutes: the verdict deck drives vctrl through
+The coarse bench's verdict runs fell from about 5 to about 2.5 CPU-minutes: the verdict deck drives vctrl through
 the DAC's levels from the DAC's own DC solution, which leaves the DAC's 386 devices out of it, and reads each code
 in 2 periods instead of 3. The jitter bench fell from about 16 to 5 a corner: its 46 kicks share 8 cycles, its
 operating points solve with a light node shunt, it probes the line 5 times instead of 7, and its step is a 100th of
