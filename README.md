@@ -114,17 +114,18 @@ At ff_hot and 200 MHz the search runs off code 0 without an in verdict. At 300 M
 | Measured upper window edge at 300, 400 MHz (periods) | 1.264, 1.240 | 1.318, 1.267 | 1.223, 1.275 | none, none | 1.333 (design) |
 
 The verdicts of one frequency come from one transient that steps vctrl through the DAC's 16 levels, taken from the
-transistor DAC's DC solution in a deck of its own, 2 periods a code, with the line full as the logic reads it and one
-clk_q capture a code. The lower window edge is narrowed by one read at trim 2. The DAC's own settling after a code
-step, its span and the trim come from the corner run, which sweeps the transistor DAC through every code. Against the former verdict run, which
-stepped the transistor DAC 3 periods a code, every verdict count and misclassified figure is the same except at
-ss_hot and 300 MHz, where code 14 reads in at 0.559 periods (under at 0.556 before). The lower edges moved by at
-most 0.019 periods. The upper edge is no longer narrowed by a trim read, so it is the middle of the codes either
-side: at ff_cold and 300 MHz code 3 reads in at 1.143 periods and code 2 over at 1.302, which gives 1.223 (the
-former run's trim read put it at 1.302). The trim's full scale is probed from each end's own operating point; the CI run of commit
-f2ee11b probed it inside the sweep, which read it 0.5 to 1.6% low (1.285 at ff_hot, doc/failures.md), so the row
-above gives the former run, whose probes are the ones used now (rechecked at ff_hot: 1.306 and 1.567). At ff_hot
-code 0 reaches only 2.398 ns, so dac_span_slow is missed there (finding P12).
+transistor DAC's DC solution in a deck of its own, 2 periods a code, with the line full as the logic reads it and
+one clk_q capture a code. The lower window edge is narrowed by one read at trim 2. The DAC's own settling after a
+code step, its span and the trim come from the corner run, which sweeps the transistor DAC through every code.
+Against the former verdict run, which stepped the transistor DAC 3 periods a code, every verdict count and
+misclassified figure is the same except at ss_hot and 300 MHz, where code 14 reads in at 0.559 periods (under at
+0.556 before). The lower edges moved by at most 0.019 periods. The upper edge is no longer narrowed by a trim read,
+so it is the middle of the codes either side: at ff_cold and 300 MHz code 3 reads in at 1.143 periods and code 2
+over at 1.302, which gives 1.223 (the former run's trim read put it at 1.302). The trim's full scale is probed from
+each end's own operating point; the CI run of commit f2ee11b probed it inside the sweep, which read it 0.5 to 1.6%
+low (1.285 at ff_hot, doc/failures.md), so the row above gives the former run, whose probes are the ones used now
+(rechecked at ff_hot: 1.306 and 1.567). At ff_hot code 0 reaches only 2.398 ns, so dac_span_slow is missed there
+(finding P12).
 
 ### Model and agreement
 
