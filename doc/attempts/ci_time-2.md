@@ -30,5 +30,11 @@ What remains is mostly whole-IP transients, at 10 to 13 CPU-seconds a cycle at 4
 devices, 758 of which (the DAC and the range detector) are idle in fine lock: the loop bench's 12 held runs of 18
 cycles, the agree bench's 4 steps of about 23 cycles after a block fit of about 3 CPU-minutes, and the coarse
 bench's 12 verdict runs of 34 periods. Reaching 160 needs about 48 CPU-minutes more, which these benches' cycle
-counts cannot give without dropping what their rows judge. A cheaper evaluation of the idle blocks (device bypass
-moved the jitter by 4 ps) or fewer whole-IP runs are the two routes left.
+counts cannot give without dropping what their rows judge. A cheaper evaluation of the idle blocks or fewer
+whole-IP runs are the two routes left.
+
+Three solver settings were tried on the held run at tt and 400 MHz (18 cycles, deck of the loop bench's run on this
+commit, replayed alone in ngspice with signoff's start-up file, three runs at once). Device bypass saved 16% of the
+CPU time and moved the per-cycle error from tap 0 to tap 16 by up to 3.0 ps; bypass at a relative tolerance of
+1e-3 saved 10% and moved it by 2.8 ps; the Gear method took 10% more time and moved it by 3.0 ps. Each would move
+the static error by more than its 5 ps budget allows, so none is used.
