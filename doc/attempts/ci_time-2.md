@@ -37,4 +37,5 @@ Three solver settings were tried on the held run at tt and 400 MHz (18 cycles, d
 commit, replayed alone in ngspice with signoff's start-up file, three runs at once). Device bypass saved 16% of the
 CPU time and moved the per-cycle error from tap 0 to tap 16 by up to 3.0 ps; bypass at a relative tolerance of
 1e-3 saved 10% and moved it by 2.8 ps; the Gear method took 10% more time and moved it by 3.0 ps. Each would move
-the static error by more than its 5 ps budget allows, so none is used.
+the figures by more than the 2 ps that the architecture allows the bench's time step in the jitter budget, on a
+static error budgeted at 5 ps, so none is used.
