@@ -33,8 +33,9 @@ bench's 12 verdict runs of 34 periods. Reaching 160 needs about 48 CPU-minutes m
 counts cannot give without dropping what their rows judge. A cheaper evaluation of the idle blocks or fewer
 whole-IP runs are the two routes left.
 
-Three solver settings were tried on the held run at tt and 400 MHz (18 cycles, deck of the loop bench's run on this
-commit, replayed alone in ngspice with signoff's start-up file, three runs at once). Device bypass saved 16% of the
+Three solver settings were tried on the held run at tt and 400 MHz (18 cycles of the loop bench's held deck of
+commit 9cc767c, replayed in ngspice with signoff's start-up file, the first two beside the unchanged deck and Gear
+alone). Device bypass saved 16% of the
 CPU time and moved the per-cycle error from tap 0 to tap 16 by up to 3.0 ps; bypass at a relative tolerance of
 1e-3 saved 10% and moved it by 2.8 ps; the Gear method took 10% more time and moved it by 3.0 ps. Each would move
 the figures by more than the 2 ps that the architecture allows the bench's time step in the jitter budget, on a
