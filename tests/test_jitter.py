@@ -531,39 +531,6 @@ def test_landing_probes_only_near_the_window_edge(period):
     assert len(line.probed) <= 2
 
 
-# DAC levels from a dc sweep
-
-def write_sweep(path, rows, header=" v-sweep         v(dac_out)"):
-    path.write_text(header + "\n" + "".join(" ".join(f"{value:.8e}" for value in row) + "\n" for row in rows))
-    return path
-
-
-def test_read_sweep_known_table(tmp_path):
-    levels = [0.3 + 0.07 * code for code in range(16)]
-    path = write_sweep(tmp_path / "levels.txt", [(code, level) for code, level in enumerate(levels)])
-    assert run_jitter.read_sweep(path, range(16)) == pytest.approx(levels, abs=1e-9)
-
-
-@pytest.mark.parametrize("rows, header, message", [
-    ([(0, 0.3), (1, 0.4)], " v-sweep         v(dac_out)", "2 rows, expected 3"),
-    ([(0, 0.3), (2, 0.4), (1, 0.5)], " v-sweep         v(dac_out)", "sweep points"),
-    ([(0, 0.3), (1, float("nan")), (2, 0.5)], " v-sweep         v(dac_out)", "finite"),
-    ([(0, 0.3, 1.0), (1, 0.4, 1.0), (2, 0.5, 1.0)], " v-sweep v(a) v(b)", "no header"),
-])
-def test_read_sweep_rejects_a_short_or_garbled_table(tmp_path, rows, header, message):
-    path = write_sweep(tmp_path / "levels.txt", rows, header)
-    with pytest.raises(run_jitter.BenchError, match=message):
-        run_jitter.read_sweep(path, range(3))
-
-
-def test_read_sweep_fails_without_output(tmp_path):
-    with pytest.raises(run_jitter.BenchError, match="cannot read"):
-        run_jitter.read_sweep(tmp_path / "missing.txt", range(3))
-    (tmp_path / "words.txt").write_text(" v-sweep v(dac_out)\n 0 open\n")
-    with pytest.raises(run_jitter.BenchError, match="not numeric"):
-        run_jitter.read_sweep(tmp_path / "words.txt", range(1))
-
-
 # Capacitance of the control node from the transfer of its .noise run
 
 def test_transfer_at_known_capacitance():

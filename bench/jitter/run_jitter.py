@@ -15,13 +15,15 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "bench" / "common"))
 sys.path.insert(0, str(ROOT / "bench" / "loop"))
+sys.path.insert(0, str(ROOT / "bench" / "coarse"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import estimate  # noqa: E402
 import measure  # noqa: E402
+import run_coarse  # noqa: E402
 import run_loop  # noqa: E402
 from estimate import EstimateError  # noqa: E402
-from spicebench import BenchError, Ngspice, cpu_minutes, header_lines, need_env, reporter  # noqa: E402
+from spicebench import BenchError, Ngspice, cpu_minutes, header_lines, need_env, port_lists, reporter  # noqa: E402
 
 FREF = 4e8
 STAGES = 16
@@ -357,58 +359,6 @@ class JitterDeck:
         if earlier.size == 0:
             raise BenchError("no reference edge before the baseline wave")
         return table, earlier[-1]
-
-
-# DAC level of every code, from one dc sweep of a deck that holds only the bias reference and the DAC
-def dac_levels(workdir, vdd):
-    """The DAC loads only gates of the bias reference's outputs, so its levels are the whole deck's, where every
-    operating point, even along a dc sweep, takes gmin stepping of about 3 s. The line's bias output is sunk at
-    1 V."""
-    bits = [f"bcode{bit} code{bit} 0 v = {vdd:g} * (floor((v(code) + 0.5) / {2 ** bit}) "
-            f"- 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))" for bit in range(3, -1, -1)]
-    lines = ["* ovalock DAC levels of every code"] + header_lines() + [
-        "", "vsupply vdd 0 {vdd}", "von on 0 {vdd}", "vdrive drive 0 {vdd}", "vcharge charge 0 0",
-        "vsink ibias_line 0 1", "vcode code 0 0"] + bits + [
-        "xbias nbias pbias ibias_line vdd 0 bias_reference",
-        "xdac code3 code2 code1 code0 on drive charge dac_out dac_vlf nbias pbias vdd 0 coarse_dac",
-        "cline dac_out 0 150f", "cfilter dac_vlf 0 1p", ".end"]
-    deck = workdir / "dac_levels.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    path = workdir / "dac_levels.txt"
-    if path.exists():
-        path.unlink()
-    spice = Ngspice(deck, workdir, workdir / "dac_levels.log")
-    try:
-        for command in ("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                        f"dc vcode 0 {run_loop.CODES - 1} 1", f"wrdata {path.name} v(dac_out)"):
-            spice.command(command)
-        spice.sync()
-    finally:
-        spice.close()
-    levels = [float(level) for level in read_sweep(path, np.arange(run_loop.CODES))]
-    progress("DAC levels from code 0: " + " ".join(f"{level:.4f}" for level in levels) + " V")
-    return levels
-
-
-# Values of a dc sweep's one vector, from its wrdata table, whose scale must be the expected one
-def read_sweep(path, scale):
-    path = Path(path)
-    try:
-        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
-    if not rows or len(rows[0]) != 2:
-        raise BenchError(f"{path}: no header of a sweep and one vector")
-    try:
-        table = np.array([[float(field) for field in row] for row in rows[1:]])
-    except ValueError:
-        raise BenchError(f"{path}: a row is not numeric") from None
-    scale = np.asarray(scale, dtype=float)
-    if table.shape != (scale.size, 2) or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: {len(rows) - 1} rows, expected {scale.size} finite pairs")
-    if not np.allclose(table[:, 0], scale, rtol=0, atol=1e-6 * max(1.0, np.max(np.abs(scale)))):
-        raise BenchError(f"{path}: sweep points {table[:, 0]} are not {scale}")
-    return table[:, 1]
 
 
 # Verdict of a code from the delays already measured, where the line's monotonic delay settles it
@@ -790,7 +740,8 @@ def simulate(deck, vdd, period):
 
     # Landing code as the loop's search leaves it, for the pump's scale, from the fastest and the middle code's
     # delays and the probes they leave open
-    levels = dac_levels(deck.workdir, vdd)
+    # The coarse bench's DC solution of the DAC alone gives the string's levels
+    levels = run_coarse.dac_levels(deck.workdir, port_lists(need_env("SIGNOFF_NETLIST")), vdd)
     fastest, middle = levels[run_loop.CODES - 1], levels[run_loop.CODES // 2 - 1]
     deck.delay(fastest)
     if known_verdict(fastest, deck.cache.items(), period) == "over":

@@ -295,9 +295,11 @@ Figures in this section come from single benches run with `signoff sim` on the w
   600 ps/fC, because each kick moves every later edge of its wave. The jitter bench placed one kick per wave and
   cycle for a while; it now places kicks at least three nodes apart and reads each at the node before the next
   kick, less the shift of the earlier ones. Tap 16 shares a wave only with the latest reference kick, because
-  read behind other kicks its ratio came out 0.75 instead of about 0.26.
+  read behind other kicks its ratio came out 0.75 instead of about 0.26 (jitter bench at tt, signoff sim while
+  building commit c5c6c8b, extracted line).
 - **A node shunt against the loop's hold.** A 10 Gohm shunt on every node cut each operating point of the jitter
-  deck from about 10 s to 4 s, but it swamps the hold on vctrl and dropped the filter's share from 0.64 to 0.19 ps.
+  deck from about 10 s to 4 s, but it swamps the hold on vctrl and dropped the filter's share from 0.64 to 0.19 ps
+  (jitter bench at tt, signoff sim while building commit c5c6c8b, extracted line).
   It is switched off for the vctrl .noise run. ngspice 45 also refuses .noise on KLU, so each .noise switches to
   the default solver and back.
 - **Stop conditions outlive their transient.** A probe's `stop when` stayed active in the next analysis, which
@@ -305,13 +307,14 @@ Figures in this section come from single benches run with `signoff sim` on the w
   is paused keeps its old values in ngspice 45, so every kick time is set before the transient starts.
 - **A coarser step in the loop's held run.** A cap of a 100th of the period instead of a 200th moved the static
   error at tt and 400 MHz from -6.9 to -3.8 ps and the locked spacing by 2 ps, and saved only 5% of the run, so the
-  cap stays. The line bench's cap of a 250th instead of a 500th moved the worst spacing by 0.13 ps at most and is
-  used.
+  cap stays (loop bench, signoff sim on a copy of commit cf0e534, extracted line). The line bench's cap of a 250th
+  instead of a 500th moved the worst spacing of samples 1 and 6 at ss_hot by 0.13 ps at most and is used.
 - **A narrower probe pulse in the coarse span run.** A pulse shorter than 2 ns shortened the slow codes' delays by
-  up to 93 ps, because the line's slow stages had not finished the first edge when the second arrived. The pulse
-  stays 2 ns wide.
+  up to 93 ps (coarse bench at tt, signoff sim, extracted line). The cause was not traced, so the pulse stays 2 ns
+  wide.
 - **A step cap of a 50th of the period in the coarse verdict run.** It moved code 15's delay by 0.015 periods,
-  enough to move a verdict at a window edge, so the verdict run takes a 70th.
+  enough to move a verdict at a window edge, so the verdict run takes a 70th (coarse bench at tt, signoff sim,
+  extracted line).
 - **Trim probes inside the coarse sweep.** Probing full trim inside the span run's sweep, at its 50 ps step,
   read a short delay 1.8 to 3.6% long, more at trim 0 than at full trim, so the trim ratio at code 15 fell from
   1.306 to 1.285 at ff_hot (CI run of commit f2ee11b). Both trims are probed again from their own operating points.
