@@ -1,6 +1,7 @@
 # Model bench fitting and figures
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -418,3 +419,190 @@ def test_ports_from_block_file():
         blocks.subckt_ports("no_such_block")
     with pytest.raises(blocks.BenchError):
         blocks.instance("xpump", "charge_pump", {"up": "up"})
+
+
+# Row from measured points, exact where measured
+def test_log_row_of_an_exponential_line():
+    print("model bench: delay row from a few measured points")
+    grid = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+    voltages = [0.55, 0.6, 0.7]
+    delays = [10e-9 * math.exp(-(voltage - 0.4) / 0.2) for voltage in voltages]
+    row = modelfit.log_row(grid, voltages, delays)
+    for voltage, delay in zip(grid, row):
+        assert delay == pytest.approx(10e-9 * math.exp(-(voltage - 0.4) / 0.2), rel=1e-9)
+    # a slower end point bends the extrapolation below the measured span only
+    bent = modelfit.log_row(grid, voltages, [2 * delays[0]] + delays[1:])
+    assert bent[grid.index(0.7)] == pytest.approx(row[grid.index(0.7)], rel=1e-12)
+    assert bent[grid.index(0.5)] > 2 * row[grid.index(0.5)]
+
+
+def test_log_row_caps_a_stalled_line_and_refuses_bad_points():
+    row = modelfit.log_row([0.0, 0.5, 1.0], [0.5, 0.6], [5e-9, 1e-9])
+    assert row[0] == modelfit.STALLED
+    assert row[2] == pytest.approx(1e-9 / 5 ** 4)
+    for voltages, delays in (([0.6, 0.5], [2.5e-9, 5e-9]), ([0.5, 0.6], [5e-9]), ([0.5, 0.6], [5e-9, 0.0]),
+                             ([0.5], [5e-9]), ([0.5, "x"], [5e-9, 2e-9])):
+        with pytest.raises(FitError):
+            modelfit.log_row([0.0, 0.5, 1.0], voltages, delays)
+
+
+def test_bounding_points_around_a_stretch():
+    grid = [0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8]
+    assert modelfit.bounding_points(grid, 0.672, 0.696) == [0.65, 0.7, 0.75]
+    assert modelfit.bounding_points(grid, 0.672, 0.685) == [0.65, 0.7]
+    assert modelfit.bounding_points(grid, 0.672, 0.685, margin=0.0) == [0.65, 0.7]
+    with pytest.raises(FitError):
+        modelfit.bounding_points(grid, 0.696, 0.672)
+    with pytest.raises(FitError):
+        modelfit.bounding_points(grid, 0.405, 0.5)
+    with pytest.raises(FitError):
+        modelfit.bounding_points(grid, 0.6, 0.795)
+
+
+class ExponentialLine:
+    """Line deck stand-in, 10 ns at 0.4 V falling by e every 0.2 V, stalled below a floor"""
+
+    def __init__(self, floor=0.0):
+        self.floor = floor
+        self.runs = []
+
+    def delay(self, voltage, trim, longest):
+        self.runs.append((voltage, trim, longest))
+        if voltage < self.floor:
+            return None, None
+        return 10e-9 * math.exp(-(voltage - 0.4) / 0.2), 150e-12
+
+
+def test_line_probe_runs_each_voltage_once():
+    print("model bench: line probe caches its runs")
+    line = ExponentialLine(floor=0.45)
+    probe = run_model.LineProbe(line, 3e-9)
+    assert probe.delay(0.6) == pytest.approx(10e-9 * math.exp(-1.0))
+    assert probe.delay(0.600001) == probe.delay(0.6)
+    assert probe.delay(0.4) is None
+    assert len(line.runs) == 2
+    assert all(trim == 0 for _, trim, _ in line.runs)
+    # the stall bound follows the slowest delay measured so far
+    assert line.runs[1][2] == pytest.approx(blocks.STALL_FACTOR * 10e-9 * math.exp(-1.0))
+    assert probe.measured() == ([0.6], [pytest.approx(10e-9 * math.exp(-1.0))])
+
+
+def test_step_points_measure_the_grid_around_the_lock_point():
+    print("model bench: lock point and stepped start on the grid")
+    grid = run_model.model_grid(1.8)
+    line = ExponentialLine()
+    probe = run_model.LineProbe(line, 1 / 3e8)
+    for voltage in (0.5, 1.0):
+        probe.delay(voltage)
+    row, hold, start = run_model.step_points(probe, grid, 1 / 3e8)
+    assert hold == pytest.approx(0.4 + 0.2 * math.log(10e-9 * 3e8), abs=1e-6)
+    assert start == pytest.approx(0.4 + 0.2 * math.log(10e-9 / (1 / 3e8 + 200e-12)), abs=1e-6)
+    assert start < hold
+    for point in modelfit.bounding_points(grid, start, hold):
+        assert round(point, 5) in probe.points
+    stalled = run_model.LineProbe(ExponentialLine(floor=0.62), 1 / 3e8)
+    for voltage in (0.65, 1.0):
+        stalled.delay(voltage)
+    with pytest.raises(run_model.BenchError):
+        run_model.step_points(stalled, grid, 1 / 3e8)
+
+
+class Finished:
+    def __init__(self, stdout, returncode=0):
+        self.stdout = stdout
+        self.stderr = ""
+        self.returncode = returncode
+
+
+def test_model_step_reads_the_fine_lock_run(tmp_path, monkeypatch):
+    print("model bench: phase step on the fine-lock model")
+    text = (CASES / "fine_step_run.txt").read_text()
+    monkeypatch.setattr(run_model.subprocess, "run", lambda *args, **kwargs: Finished(text))
+    errors = run_model.model_step(tmp_path, tmp_path / "fine_lock.vvp", 10, 3e8)
+    assert len(errors) == run_model.AGREE_MODEL_CYCLES
+    assert errors[0] == pytest.approx(199.978)
+    removed = modelfit.step_size(errors, run_model.AGREE_TAIL)
+    assert modelfit.settle_cycles(errors, removed, tail=run_model.AGREE_TAIL) == 6
+
+
+def test_model_step_refuses_a_run_off_lock_short_or_failed(tmp_path, monkeypatch):
+    lines = (CASES / "fine_step_run.txt").read_text().splitlines()
+    shifted = [re.sub(r"value=(\S+)", lambda match: f"value={float(match.group(1)) - 100.0:.3f}", line)
+               for line in lines]
+    short = [line for line in lines if not line.startswith("error_ps cycle=119 ")]
+    failed = [line.replace("result = pass", "result = fail") for line in lines]
+    for output, code in (("\n".join(shifted), 0), ("\n".join(short), 0), ("\n".join(failed), 0),
+                         ("\n".join(lines), 1)):
+        monkeypatch.setattr(run_model.subprocess, "run", lambda *args, output=output, code=code, **kwargs:
+                            Finished(output, code))
+        with pytest.raises(run_model.BenchError):
+            run_model.model_step(tmp_path, tmp_path / "fine_lock.vvp", 10, 3e8)
+
+
+def control_stand_in(monkeypatch, printed):
+    deck = blocks.ControlDeck.__new__(blocks.ControlDeck)
+    deck.vdd = 1.8
+    commands = []
+    monkeypatch.setattr(deck, "set_level", lambda name, high: commands.append((name, bool(high))))
+    monkeypatch.setattr(deck, "hold", lambda source, voltage: commands.append((source, voltage)))
+    answers = iter(printed)
+    monkeypatch.setattr(deck, "run", lambda steps, names: next(answers))
+    return deck, commands
+
+
+def test_hold_currents_take_the_replica_with_the_pump_off(monkeypatch):
+    print("model bench: currents at the lock point")
+    deck, commands = control_stand_in(monkeypatch, [{"i(vsense)": -2e-9, "i(vicp)": -9.9e-6},
+                                                    {"i(vsense)": -1e-9, "i(vicp)": -9.8e-6}])
+    found = deck.hold_currents(0.7)
+    assert found == {"idle": -2e-9, "off": -1e-9, "replica": pytest.approx(9.8e-6)}
+    assert ("vforce", 0.7) in commands
+    assert ("pump_en", True) in commands and ("pump_en", False) in commands
+    deck, _ = control_stand_in(monkeypatch, [{"i(vsense)": -2e-9}, {"i(vsense)": -1e-9, "i(vicp)": -9.8e-6}])
+    with pytest.raises(run_model.BenchError):
+        deck.hold_currents(0.7)
+
+
+def test_pump_currents_at_one_scale_keep_direction_and_sign(monkeypatch):
+    deck, commands = control_stand_in(monkeypatch, [])
+    seen = {}
+
+    def sweeps(source, counter, grid, vector, **options):
+        seen["counter"] = counter
+        return [[-30e-6, -31e-6], [29e-6, 28e-6]]
+
+    monkeypatch.setattr(deck, "counted_ramps", sweeps)
+    found = deck.pump_currents_at([0.5, 0.9], 2)
+    assert found == {(2, "up"): [30e-6, 31e-6], (2, "dn"): [29e-6, 28e-6]}
+    assert set(seen["counter"]) == {"up", "dnb", "upb", "dn"}
+    assert blocks.counter_states(seen["counter"]) == 2
+    assert ("scale1", True) in commands and ("scale0", False) in commands
+
+
+def step_figures():
+    grid = run_model.model_grid(1.8)
+    row = [10e-9 * math.exp(-(voltage - 0.4) / 0.2) for voltage in grid]
+    pump = {(2, "up"): [40e-6] * len(grid), (2, "dn"): [50e-6] * len(grid)}
+    return {"grid": grid, "row": row, "code": 10, "hold": 0.6, "levels": [0.5 + 0.05 * code for code in range(16)],
+            "input_delay": 150e-12, "pump": pump, "pulse_gain": (32e-6, 55e-6), "pfd_reset": 270e-12,
+            "pump_offset": -3e-16, "c_total": 1.1e-12, "c_filter": 1.0e-12,
+            "held": {"idle": -1e-9, "off": 3e-9, "replica": 9e-6}}
+
+
+def test_fit_step_scales_the_pump_by_the_mean_pulse_ratio():
+    print("model bench: fine-lock parameters for the step")
+    values = run_model.fit_step(step_figures(), "tt", 1.8)
+    # ratios 0.8 and 1.1, so every row takes 0.95 of its dc current
+    assert "3.8e-05" in values["PUMP_UP"] and "4.75e-05" in values["PUMP_DN"]
+    assert float(values["PUMP_LEAK"]) == pytest.approx(3e-9)
+    assert float(values["C_VCTRL"]) == pytest.approx(0.1e-12)
+    assert values["LINE_DELAY"].count("{") == blocks.TRIMS + 1
+
+
+def test_fit_step_refuses_an_untrusted_pulse_ratio():
+    figures = step_figures()
+    figures["pulse_gain"] = (5e-6, 55e-6)
+    with pytest.raises(run_model.BenchError):
+        run_model.fit_step(figures, "tt", 1.8)
+    with pytest.raises(run_model.BenchError):
+        run_model.fit_step(step_figures(), "nocorner", 1.8)

@@ -432,6 +432,43 @@ class ControlDeck(Deck):
             found[(scale, direction)] = [-value if direction == "up" else value for value in current]
         return found
 
+    # Pump current of both directions at one scale, from one transient
+    def pump_currents_at(self, grid, scale, **options):
+        self.idle(pump_en=1)
+        self.set_word(["scale1", "scale0"], scale)
+        counter = {name: PUMP_COUNTER[name] for name in ("up", "dnb", "upb", "dn")}
+        sweeps = self.counted_ramps("vforce", counter, grid, "i(vsense)", **options)
+        self.set_word(["scale1", "scale0"], 0)
+        self.idle()
+        found = {}
+        for state, current in enumerate(sweeps):
+            _, direction = pump_state(state)
+            found[(scale, direction)] = [-value if direction == "up" else value for value in current]
+            progress(f"scale {scale} {direction}: {found[(scale, direction)][len(grid) // 2] * 1e6:.2f} uA "
+                     f"at {grid[len(grid) // 2]:.2f} V")
+        return found
+
+    # Pump leakage in both states and the trim-0 replica current into the pump's diode at scale 0, by
+    # operating point at one voltage
+    def hold_currents(self, voltage):
+        self.set_word(["scale1", "scale0"], 0)
+        self.set_word(["trim2", "trim1", "trim0"], 0)
+        self.hold("vforce", voltage)
+        found = {}
+        for name, enabled in (("idle", 1), ("off", 0)):
+            self.idle(pump_en=enabled)
+            value = self.run(["op"], ["i(vsense)", "i(vicp)"])
+            if "i(vsense)" not in value or "i(vicp)" not in value:
+                raise BenchError(f"no currents printed at {voltage} V, pump {name}")
+            found[name] = value["i(vsense)"]
+            # the replica as the sweeps take it, with the pump off
+            if name == "off":
+                found["replica"] = abs(value["i(vicp)"])
+        self.idle()
+        progress(f"at {voltage:.3f} V: leakage {found['idle'] * 1e9:.1f} nA idle, {found['off'] * 1e9:.1f} nA off, "
+                 f"replica current {found['replica'] * 1e6:.2f} uA")
+        return found
+
     # Current into vlf against vlf = vctrl, both directions, every scale
     def pump_sweeps(self, grid, scales=range(SCALES)):
         sweeps = {}

@@ -81,6 +81,42 @@ def line_rows(grid, voltages, delays, currents):
     return table
 
 
+# Delay row on a grid from measured points, log-linear between them and on the end slopes beyond
+def log_row(grid, voltages, delays):
+    grid = as_array(grid, "grid")
+    voltages = rising(as_array(voltages, "measured voltages"), "measured voltages")
+    delays = as_array(delays, "measured delays")
+    if delays.size != voltages.size:
+        raise FitError(f"{voltages.size} voltages but {delays.size} delays")
+    if np.any(delays <= 0):
+        raise FitError("a measured delay is not positive")
+    logs = np.log(delays)
+    low_slope = (logs[1] - logs[0]) / (voltages[1] - voltages[0])
+    high_slope = (logs[-1] - logs[-2]) / (voltages[-1] - voltages[-2])
+    row = []
+    for voltage in grid:
+        if voltage < voltages[0]:
+            value = logs[0] + low_slope * (voltage - voltages[0])
+        elif voltage > voltages[-1]:
+            value = logs[-1] + high_slope * (voltage - voltages[-1])
+        else:
+            value = float(np.interp(voltage, voltages, logs))
+        row.append(STALLED if value >= math.log(STALLED) else math.exp(value))
+    return row
+
+
+# Grid points that bound a stretch of control voltage, with a margin on either side
+def bounding_points(grid, low, high, margin=0.01):
+    grid = rising(as_array(grid, "grid"), "grid")
+    if not low <= high:
+        raise FitError(f"stretch from {low} to {high} V does not rise")
+    below = grid[grid <= low - margin]
+    above = grid[grid >= high + margin]
+    if below.size == 0 or above.size == 0:
+        raise FitError(f"the grid does not reach past {low:.3f} to {high:.3f} V")
+    return [float(point) for point in grid if below[-1] <= point <= above[0]]
+
+
 def line_delay_at(grid, row, voltage):
     """Delay at one voltage, interpolated on the log of the delay"""
     grid = as_array(grid, "grid")

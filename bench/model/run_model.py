@@ -32,7 +32,9 @@ STEP_PS = 200.0
 PULSE_LAG = 100e-12
 SEED = 1
 SWEEP_STEP = 0.05
-LINE_POINTS = [1.4, 1.2, 1.0] + [round(0.9 - 0.05 * k, 3) for k in range(11)]
+# Every 100 mV down to 0.6 V and every 50 mV below, where the line bends toward its stall. At tt the fitted
+# loop gains moved by 1.1 % at most against a 50 mV spacing throughout, and no lock or relock count moved.
+LINE_POINTS = [1.4, 1.2, 1.0, 0.9, 0.8, 0.7, 0.6, 0.55, 0.5, 0.45, 0.4]
 WINDOW_UNDER = 8.0 / 14.0
 WINDOW_OVER = 8.0 / 6.0
 VCTRL_MARGIN = 0.4
@@ -41,6 +43,8 @@ BANDWIDTH_LIMIT = 0.1
 REPLICA_STEPS = 40
 PUMP_STEPS = 80
 STAIRCASE_RESOLUTION = 200e-12
+# Levels read 4 ns after each code are within 0.1 mV of those read after 8 ns at tt and 0.5 mV at ss_hot
+STAIRCASE_DWELL = 4e-9
 DAC_STEP_TIME = 1e-9
 DAC_STEP_STOP = 8e-9
 AGREE_MAX_CYCLES = 40
@@ -50,8 +54,13 @@ AGREE_TAIL = 4
 AGREE_FLAT = 3.0
 AGREE_VECTORS = ["v(xip.tap0)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "v(xip.vlf)", "v(xip.up)",
                  "v(xip.dn)"]
+AGREE_MODEL_CYCLES = 120
+AGREE_STEPS_PER_CYCLE = 200
+# Lock band of the loop bench, which a model that holds further off after the step has no lock point within
+AGREE_LOCK_PS = 80.0
 TEMPLATE = ROOT / "model" / "params_template.svh"
 COMPILE = ROOT / "model" / "compile.sh"
+FINE_TOP = ROOT / "model" / "fine_lock_tb.sv"
 
 
 def model_grid(vdd):
@@ -119,7 +128,7 @@ def characterise(workdir, vdd):
             progress(f"scale {scale} {direction}: {row[middle] * 1e6:.2f} uA at {grid[middle]:.2f} V")
         leakage = control.leakage([hold])
         figures["leakage"] = {name: ([hold], values) for name, values in leakage.items()}
-        figures["levels"] = control.dac_staircase(resolution=STAIRCASE_RESOLUTION)
+        figures["levels"] = control.dac_staircase(dwell=STAIRCASE_DWELL, resolution=STAIRCASE_RESOLUTION)
         figures["dac_step"] = control.dac_step(step_time=DAC_STEP_TIME, stop=DAC_STEP_STOP)
         figures["c_total"] = control.capacitance(connect=1)
         figures["c_filter"] = control.capacitance(connect=0)
@@ -410,6 +419,198 @@ def model_figures(workdir, image, fitted, vdd):
     return failures
 
 
+# Line delays at trim 0, each voltage run once
+class LineProbe:
+    def __init__(self, line, period):
+        self.line = line
+        self.period = period
+        self.points = {}
+        self.input_delays = []
+
+    def delay(self, voltage):
+        key = round(voltage, 5)
+        if key not in self.points:
+            known = [delay for delay in self.points.values() if delay is not None]
+            longest = min(blocks.STALL_FACTOR * max(known + [self.period]), blocks.LONGEST_DELAY)
+            delay, input_delay = self.line.delay(key, 0, longest)
+            self.points[key] = delay
+            if delay is None:
+                progress(f"vctrl {key:.4f} V: no edge through the line within {longest * 1e9:.1f} ns, line stalled")
+            else:
+                self.input_delays.append(input_delay)
+                progress(f"vctrl {key:.4f} V: tap 0 to tap 16 {delay * 1e9:.4f} ns")
+        return self.points[key]
+
+    def measured(self):
+        found = sorted((voltage, delay) for voltage, delay in self.points.items() if delay is not None)
+        return [voltage for voltage, _ in found], [delay for _, delay in found]
+
+
+# Lock point and stepped start on the grid, with the grid points around them measured
+def step_points(probe, grid, period, rounds=4):
+    """The model reads the line only at its grid points, so the grid points that bound the stretch from the
+    stepped start to the lock point are run, and the row there is exactly what the full fit would give."""
+    for _ in range(rounds):
+        voltages, delays = probe.measured()
+        if len(voltages) < 2:
+            raise BenchError(f"only {len(voltages)} line delays measured")
+        row = modelfit.log_row(grid, voltages, delays)
+        hold = modelfit.lock_voltage(grid, row, period)
+        start = modelfit.lock_voltage(grid, row, period + STEP_PS * 1e-12)
+        missing = [point for point in modelfit.bounding_points(grid, start, hold)
+                   if round(point, 5) not in probe.points]
+        if not missing:
+            return row, hold, start
+        for point in missing:
+            if probe.delay(point) is None:
+                raise BenchError(f"the line stalls at {point} V, beside the lock point")
+    raise BenchError(f"the grid points around the lock point were still moving after {rounds} rounds")
+
+
+# Blocks that a phase step from the 300 MHz lock point reads, at the search's landing code and trim 0
+def characterise_step(workdir, vdd, period):
+    grid = model_grid(vdd)
+    figures = {"grid": grid}
+    begun = time.monotonic()
+
+    control = blocks.ControlDeck(workdir, "control", vdd)
+    try:
+        figures["levels"] = control.dac_staircase(dwell=STAIRCASE_DWELL, resolution=STAIRCASE_RESOLUTION)
+
+        # landing by the search rule, then the grid points around the lock point
+        line = blocks.LineDeck(workdir, "line", vdd)
+        try:
+            probe = LineProbe(line, period)
+            code = run_loop.landing_code(figures["levels"], probe, period)
+            progress(f"search lands on code {code}")
+            row, hold, start = step_points(probe, grid, period)
+        finally:
+            line.close()
+        progress(f"line measured in {time.monotonic() - begun:.0f} s")
+        figures.update(code=code, row=row, hold=hold, start=start, line_points=probe.measured(),
+                       input_delay=float(np.median(probe.input_delays)))
+
+        # pump at the landing scale, leakage and replica current at the lock point, capacitance
+        figures["held"] = control.hold_currents(hold)
+        figures["pump"] = control.pump_currents_at(grid, code >> 2, steps=PUMP_STEPS)
+        figures["c_total"] = control.capacitance(connect=1)
+        figures["c_filter"] = control.capacitance(connect=0)
+        progress(f"capacitance on vlf {figures['c_filter'] * 1e15:.1f} fF, "
+                 f"with vctrl {figures['c_total'] * 1e15:.1f} fF")
+    finally:
+        control.close()
+    progress(f"control node measured in {time.monotonic() - begun:.0f} s")
+
+    # phase detector into the pump at the lock point and the landing scale
+    replica = figures["held"]["replica"]
+    detector = blocks.DetectorDeck(workdir, "detector", vdd, replica, hold, [0.0, PULSE_LAG, -PULSE_LAG])
+    try:
+        (up_width, down_width, offset), (_, _, late), (_, _, early) = detector.pulses(code >> 2)
+    finally:
+        detector.close()
+    figures["pulse_gain"] = ((late - offset) / PULSE_LAG, (offset - early) / PULSE_LAG)
+    figures["pfd_reset"] = 0.5 * (up_width + down_width)
+    figures["pump_offset"] = offset
+    progress(f"detector measured in {time.monotonic() - begun:.0f} s")
+    progress(f"coincident edges at {hold:.3f} V and {replica * 1e6:.2f} uA: up {up_width * 1e12:.1f} ps, "
+             f"down {down_width * 1e12:.1f} ps, net {offset * 1e15:.3f} fC a pair")
+    return figures
+
+
+# Parameters of the fine-lock part of the model for the step
+def fit_step(figures, corner, vdd):
+    """Rows of other trims and scales repeat the measured one, and the search, charge and DAC settling are
+    left at zero, because the fine-lock top has no DAC, range detector or logic."""
+    grid = figures["grid"]
+    scale = figures["code"] >> 2
+    hold = figures["hold"]
+    dc = {direction: float(np.interp(hold, grid, figures["pump"][(scale, direction)])) for direction in ("up", "dn")}
+    ratios = {"up": figures["pulse_gain"][0] / dc["up"], "dn": figures["pulse_gain"][1] / dc["dn"]}
+    for direction, value in ratios.items():
+        if not 0.3 < value < 3:
+            raise BenchError(f"the {direction} charge of a longer pulse is {value:.2f} times the dc current, "
+                             "so the pulse measurement is not trusted")
+        print(f"fit_pulse_ratio_{direction} = {value:.4f}")
+    ratio = 0.5 * (ratios["up"] + ratios["dn"])
+    pump = {direction: [ratio * value for value in figures["pump"][(scale, direction)]] for direction in ("up", "dn")}
+
+    # the larger droop of either pump state, as the full fit takes it
+    leak = max((figures["held"]["idle"], figures["held"]["off"]), key=abs)
+    hand = startup(corner)
+    if hand is None:
+        raise BenchError(f"no hand-set start-up figures for corner {corner}")
+    values = {
+        "PARAMS_CORNER": f'"{corner}"',
+        "PARAMS_SOURCE": f'"fitted by bench agree from block simulations at this corner for a phase step at trim 0 '
+                         f'and pump scale {scale}; the rows of other trims and scales repeat the measured one and '
+                         'the coarse path is not measured (zero), because the fine-lock top has no DAC, range '
+                         'detector or logic; bias start-up and reference timeout hand-set"',
+        "VDD": f"{vdd}",
+        "VCTRL_POINTS": f"{len(grid)}",
+        "VCTRL_GRID": pattern(list(grid)),
+        "LINE_DELAY": pattern([list(figures["row"])] * blocks.TRIMS),
+        "INPUT_DELAY": f"{figures['input_delay']:.6g}",
+        "DAC_LEVEL": pattern(list(figures["levels"])),
+        "DAC_TAU": "0", "CHARGE_TAU": "0", "CHARGE_CURRENT": "0", "CHARGE_DELAY": "0", "CHARGE_OFFSET": "0",
+        "PUMP_UP": pattern([list(pump["up"])] * blocks.SCALES),
+        "PUMP_DN": pattern([list(pump["dn"])] * blocks.SCALES),
+        "PUMP_LEAK": f"{leak:.6g}",
+        "PUMP_OFFSET": f"{figures['pump_offset']:.6g}",
+        "PFD_RESET": f"{figures['pfd_reset']:.6g}",
+        "C_FILTER": f"{figures['c_filter']:.6g}",
+        "C_VCTRL": f"{figures['c_total'] - figures['c_filter']:.6g}",
+        "WINDOW_UNDER": f"{WINDOW_UNDER:.6g}",
+        "WINDOW_OVER": f"{WINDOW_OVER:.6g}",
+        "NEAR_STAGES": "1.0",
+        "VCTRL_MIN": f"{VCTRL_MARGIN}",
+        "VCTRL_MAX": f"{vdd - VCTRL_MARGIN:.6g}",
+        "BIAS_STARTUP": f"{hand['bias']:.6g}",
+        "REF_TIMEOUT": f"{hand['timeout']:.6g}",
+    }
+    for name in ("PUMP_LEAK", "PUMP_OFFSET", "PFD_RESET", "C_FILTER", "C_VCTRL", "INPUT_DELAY"):
+        print(f"fit_{name.lower()} = {float(values[name]):.4g}")
+    current = 0.5 * (np.interp(hold, grid, pump["up"]) + np.interp(hold, grid, pump["dn"]))
+    gain = modelfit.delay_gain(grid, figures["row"], hold)
+    print(f"fit_pump_offset_ps = {figures['pump_offset'] / current * 1e12:.2f}")
+    print(f"fit_delay_gain_ns_per_v = {gain * 1e9:.4g}")
+    print(f"fit_pump_current_ua = {current * 1e6:.4g}")
+    print(f"beta_fit = {modelfit.beta(gain, float(current), figures['c_total']):.4f}")
+    return values
+
+
+def compile_step_model(workdir, corner, values):
+    params = Path(workdir) / f"params_step_{corner}.svh"
+    params.write_text(f"// ovalock fine-lock model parameters for the phase step, {corner}\n"
+                      "// Generated by bench/model/run_model.py --agree from the block simulations of this run.\n"
+                      + fill(TEMPLATE.read_text(), values).split("\n", 1)[1])
+    progress(f"wrote {params.name}")
+    image = Path(workdir) / "fine_lock.vvp"
+    result = subprocess.run(["bash", str(COMPILE), str(params), str(image), str(FINE_TOP)], capture_output=True,
+                            text=True)
+    if result.returncode != 0:
+        raise BenchError("the fine-lock model did not compile:\n" + result.stderr + result.stdout)
+    return image
+
+
+# Phase step on the fine-lock model: an empty-line start at the stepped delay, as the transistor step starts
+def model_step(workdir, image, code, fref):
+    command = ["vvp", "-n", str(image), f"+fref={fref:.6g}", f"+start_delay={1.0 / fref + STEP_PS * 1e-12:.6g}",
+               f"+code={code}", "+trim=0", f"+cycles={AGREE_MODEL_CYCLES}"]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    (Path(workdir) / f"model_step_{fref / 1e6:.0f}.log").write_text(result.stdout + result.stderr)
+    figures, errors = parse_run(result.stdout)
+    if figures["result"] != "pass" or result.returncode != 0:
+        raise BenchError(f"the fine-lock model's phase step at {fref / 1e6:.0f} MHz failed; see its log")
+    if len(errors) < AGREE_MODEL_CYCLES:
+        raise BenchError(f"the fine-lock model printed {len(errors)} of {AGREE_MODEL_CYCLES} cycles")
+    final = float(np.mean(errors[-AGREE_TAIL:]))
+    progress(f"model step at {fref / 1e6:.0f} MHz: first error {errors[0]:.1f} ps, final {final:.1f} ps")
+    if abs(final) > AGREE_LOCK_PS:
+        raise BenchError(f"the model holds {final:.1f} ps from lock after the step at {fref / 1e6:.0f} MHz, so "
+                         "there is no lock point to step from")
+    return errors
+
+
 # Transistor loop from a phase step, preset at the stepped voltage
 def transistor_step(workdir, vdd, fitted, code, trim, period, needed):
     grid = fitted["grid"]
@@ -440,13 +641,34 @@ def transistor_step(workdir, vdd, fitted, code, trim, period, needed):
         return period * next_cycles(errors, needed)
 
     try:
-        run_loop.run_chunked(spice, data, AGREE_VECTORS, period, (run_loop.PREAMBLE_CYCLES + AGREE_CHUNK) * period,
-                             stop_time, judge)
+        run_chunked(spice, data, AGREE_VECTORS, period, (run_loop.PREAMBLE_CYCLES + AGREE_CHUNK) * period,
+                    stop_time, judge)
     finally:
         spice.close()
     if not step_done(errors, needed):
         raise BenchError(f"the transistor step had not settled after {len(errors)} cycles")
     return errors
+
+
+# Transient in chunks, written out after each, until the judge asks for no more or the stop time
+def run_chunked(spice, data, vectors, period, first, stop_time, judge):
+    spice.command("set num_threads=1")
+    spice.command("set wr_singlescale")
+    spice.command("set wr_vecnames")
+    horizon = first
+    spice.command(f"stop when time > {horizon}")
+    spice.command(f"tran {period / AGREE_STEPS_PER_CYCLE} {stop_time}")
+    while True:
+        spice.sync()
+        spice.command(f"wrdata {data.name} " + " ".join(vectors))
+        spice.sync()
+        step = judge(data, horizon)
+        if not step or horizon >= stop_time * (1 - 1e-9):
+            return
+        horizon = min(horizon + step, stop_time)
+        spice.command("delete all")
+        spice.command(f"stop when time > {horizon}")
+        spice.command("resume")
 
 
 def step_errors(path, period, vdd):
@@ -489,17 +711,16 @@ def next_cycles(errors, needed):
     return max(needed - len(errors), 1)
 
 
-def agree(workdir, image, fitted, vdd):
-    passed, figures, _ = run_model(workdir, image, "cold", MID_FREQUENCY)
-    if not passed:
-        raise BenchError("the model did not lock at 300 MHz, so there is no lock point to step from")
-    code, trim = int(number(figures, "code")), int(number(figures, "trim"))
-    passed, _, model_errors = run_model(workdir, image, "step", MID_FREQUENCY, [f"+step_ps={STEP_PS:g}"])
-    if not passed or not model_errors:
-        raise BenchError("the model's phase step at 300 MHz did not settle")
+def agree(workdir, corner, vdd):
+    figures = characterise_step(workdir, vdd, 1.0 / MID_FREQUENCY)
+    print(f"characterise_cpu_minutes = {cpu_minutes():.2f}", flush=True)
+    image = compile_step_model(workdir, corner, fit_step(figures, corner, vdd))
+    code, trim = figures["code"], 0
+    model_errors = model_step(workdir, image, code, MID_FREQUENCY)
+    fitted = {"grid": figures["grid"], "rows": [figures["row"]] * blocks.TRIMS}
     # Both counts take the band from the step each loop removes, because a static error moves the final value.
-    model_step = modelfit.step_size(model_errors, AGREE_TAIL)
-    model_cycles = modelfit.settle_cycles(model_errors, model_step, tail=AGREE_TAIL)
+    model_removed = modelfit.step_size(model_errors, AGREE_TAIL)
+    model_cycles = modelfit.settle_cycles(model_errors, model_removed, tail=AGREE_TAIL)
 
     needed = agree_cycles(model_cycles)
     progress(f"model settles in {model_cycles} cycles, so the transistor step runs at least {needed}")
@@ -512,7 +733,7 @@ def agree(workdir, image, fitted, vdd):
     transistor_cycles = modelfit.settle_cycles(picoseconds, removed, tail=AGREE_TAIL)
     print(f"model_settle_cycles = {model_cycles}")
     print(f"transistor_settle_cycles = {transistor_cycles}")
-    print(f"model_step_ps = {model_step:.1f}")
+    print(f"model_step_ps = {model_removed:.1f}")
     print(f"transistor_step_ps = {removed:.1f}")
     print(f"transistor_beta = {modelfit.beta_from_decay(picoseconds):.4f}")
     print(f"model_beta = {modelfit.beta_from_decay(model_errors):.4f}")
@@ -526,21 +747,21 @@ def main(arguments):
     if startup(corner) is None:
         raise BenchError(f"no hand-set start-up figures for corner {corner}")
     progress(f"corner {corner}, vdd {vdd} V")
+    if arguments.agree:
+        agree(workdir, corner, vdd)
+        return []
 
     figures = characterise(workdir, vdd)
     print(f"characterise_cpu_minutes = {cpu_minutes():.2f}", flush=True)
     values, fitted = fit(figures, corner, vdd)
     image = compile_model(workdir, write_params(workdir, corner, values))
-    if arguments.agree:
-        agree(workdir, image, fitted, vdd)
-        return []
     return model_figures(workdir, image, fitted, vdd)
 
 
 if __name__ == "__main__":
     started = time.monotonic()
     parser = argparse.ArgumentParser(description="ovalock model bench")
-    parser.add_argument("--agree", action="store_true", help="go on to a phase step of the transistor loop")
+    parser.add_argument("--agree", action="store_true", help="a phase step on the fine-lock model and the transistor loop")
     try:
         failures = main(parser.parse_args())
     except (BenchError, modelfit.FitError, blocks.measure.MeasureError) as error:
