@@ -564,3 +564,113 @@ def test_kick_sources_deliver_the_charge_at_the_kick_time():
     assert timed[:4, 0].mean() == pytest.approx(4e-9, abs=1e-15)
     assert timed[4:, 0].mean() == pytest.approx(5e-9, abs=1e-15)
     assert np.array(points["tap3"])[:, 0].mean() == pytest.approx(6e-9, abs=1e-15)
+
+
+# Kicks on the paused probe transient
+
+class PausedDeck(run_jitter.JitterDeck):
+    """The deck's kick logic on a transient that keeps the given time points"""
+
+    def __init__(self, times, end=40e-9):
+        self.session = {"until": 10e-9, "end": end}
+        self.times = np.asarray(times)
+        self.commands = []
+        self.spice = self
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def sync(self):
+        return []
+
+    def write(self, name, vectors):
+        return {"time": self.times, **{vector: np.zeros(self.times.size) for vector in vectors}}
+
+
+def kick_times(plan):
+    corners = [moment for points in run_jitter.kick_sources(plan).values() for moment, _ in points]
+    return np.sort(np.concatenate([np.linspace(0, 40e-9, 4001), corners]))
+
+
+def test_kicks_start_each_source_at_its_first_kick():
+    plan = [{"node": "tap8", "time": 15e-9}, {"node": "tap3", "time": 16e-9}, {"node": "tap8", "time": 14e-9}]
+    deck = PausedDeck(kick_times(plan))
+    deck.kicks(plan, 20e-9, ["v(tap8)"])
+    altered = [text for text in deck.commands if text.startswith("alter @ik_tap8[pwl] = [ 1.3")]
+    assert len(altered) == 1
+    start = float(altered[0].split("[")[2].split()[0])
+    print(f"tap8 source starts at {start * 1e9:.6f} ns")
+    assert start == pytest.approx(14e-9 - run_jitter.KICK_WIDTH / 2 - run_jitter.KICK_EDGE, abs=1e-15)
+    assert "stop when time > 2.000000e-08" in deck.commands
+    assert deck.commands[-1] == "alter @ik_tap16[pwl] = [ 0 0 1 0 ]"
+
+
+def test_kicks_fail_where_the_transient_stepped_over_one():
+    plan = [{"node": "tap8", "time": 15e-9}, {"node": "tap3", "time": 16e-9}]
+    deck = PausedDeck(np.linspace(0, 40e-9, 4001) + 1e-13)
+    with pytest.raises(run_jitter.BenchError, match="stepped over the kicks on tap3, tap8"):
+        deck.kicks(plan, 20e-9, ["v(tap8)"])
+
+
+def test_kicks_need_the_probe_transient_and_room_in_it():
+    plan = [{"node": "tap8", "time": 15e-9}]
+    deck = PausedDeck(kick_times(plan), end=18e-9)
+    with pytest.raises(run_jitter.BenchError, match="past the probe transient's 18.00 ns"):
+        deck.kicks(plan, 20e-9, ["v(tap8)"])
+    deck.session = None
+    with pytest.raises(run_jitter.BenchError, match="need the probe transient"):
+        deck.kicks(plan, 20e-9, ["v(tap8)"])
+
+
+def test_kick_plan_starts_at_the_given_cycle():
+    edges = {(wave, node): 1e-9 for wave in "RF" for node in run_jitter.CHAIN}
+    widths = {(wave, node): 100e-12 for wave in "RF" for node in run_jitter.CHAIN}
+    plan, last = run_jitter.kick_plan(edges, widths, PERIOD, 6)
+    default, default_last = run_jitter.kick_plan(edges, widths, PERIOD)
+    assert min(kick["cycle"] for kick in plan) == 6
+    assert last - 6 == default_last - run_jitter.FIRST_KICK_CYCLE
+    shift = 6 - run_jitter.FIRST_KICK_CYCLE
+    for kick, other in zip(plan, default):
+        assert kick["time"] == pytest.approx(other["time"] + shift * PERIOD, abs=1e-18)
+
+
+class SettlingDeck(run_jitter.JitterDeck):
+    """Delays of the waves after the lock probe, one a wave"""
+
+    def __init__(self, delays):
+        self.period = PERIOD
+        self.delays = list(delays)
+        self.measured = []
+        self.cache = {0.8: 2.5e-9}
+        self.session = {"launch": 10e-9, "wave": 4, "until": 12.5e-9}
+
+    def advance(self, until):
+        self.session["until"] = until
+
+    def measure_wave(self):
+        delay = self.delays.pop(0)
+        self.measured.append((self.session["wave"], delay))
+        self.session["launch"] += PERIOD
+        return delay
+
+
+@pytest.mark.parametrize("steps, waves", [((-3.7e-12, -0.9e-12, -0.15e-12), 3), ((0.1e-12,), 1), ((-0.5e-12, 0.5e-12, -0.1e-12), 3)])
+def test_steady_measures_waves_until_the_delay_stops_moving(steps, waves):
+    delays = 2.5e-9 + np.cumsum(steps)
+    deck = SettlingDeck(list(delays) + [0.0] * 3)
+    deck.steady(0.8)
+    assert [wave for wave, _ in deck.measured] == list(range(5, 5 + waves))
+    assert deck.cache[0.8] == pytest.approx(delays[waves - 1], abs=1e-18)
+
+
+def test_steady_gives_up_after_its_waves():
+    deck = SettlingDeck(2.5e-9 + 1e-12 * np.arange(1, 10))
+    deck.steady(0.8)
+    assert len(deck.measured) == run_jitter.STEADY_WAVES
+    assert deck.cache[0.8] == pytest.approx(2.5e-9 + run_jitter.STEADY_WAVES * 1e-12, abs=1e-18)
+
+
+def test_steady_fails_on_a_wave_that_never_arrives():
+    deck = SettlingDeck([None] * 60)
+    with pytest.raises(run_jitter.BenchError, match="no tap 16 edge in the wave after 12.500 ns"):
+        deck.steady(0.8)

@@ -34,21 +34,29 @@ KICK_WIDTH = 3e-12
 KICK_EDGE = 1e-12
 VERNIER_POINTS = 5
 VERNIER_SPAN = 0.8
+# The kicks run on in the probe transient, where the base cycle is the locked wave of the search and the cycle
+# after it has already begun, so the kicks start one cycle later.
 BASE_CYCLE = 2
-FIRST_KICK_CYCLE = 3
+FIRST_KICK_CYCLE = 4
 PROBE_CYCLES = 4
 PROBE_FIRST = 0.5
 PROBE_MARGIN = 0.02
 PROBE_STEP = 0.05
-SESSION_CYCLES = 40
+SESSION_CYCLES = 48
 SETTLE_CYCLES = 0.5
 SETTLE_PER_VOLT = 1.0
 SETTLE_LIMIT = 1.0
+# The kicks are read against the locked wave, so the waves after the lock probe are measured until the delay
+# steps by less than STEADY_STEP. After the lock probe's step of 88 mV at ff_cold the next wave was still 3.7 ps
+# shorter on average along the chain.
+STEADY_STEP = 0.2e-12
+STEADY_WAVES = 6
 # A 100th of the period moved the kick sensitivities at tap 8 by 5 to 7% from a 200th and the tt estimate by
 # 0.05 ps rms, for about a minute less a corner.
 STEPS_PER_CYCLE = 100
 KICK_SPACING = 3
 GSHUNT = 1e-10
+GMIN_FACTOR = 2
 GAIN_STEP = 0.05
 GAIN_SPAN = 0.1
 GAIN_CLEAR = 0.01
@@ -182,8 +190,9 @@ class JitterDeck:
         lines += ["", "* Operating points and transients run on KLU, and every .noise switches to Sparse, because",
                   "* ngspice 45 has no noise analysis on KLU. A 10 Gohm shunt on every node ends gmin stepping two",
                   "* decades early, so an operating point takes about a third of the time and moves no node by more",
-                  "* than 0.5 mV.",
-                  f".options klu gshunt={GSHUNT:g}"]
+                  "* than 0.5 mV. Gmin steps of 2 instead of 10 reach the same solution within 0.1 uV in about half",
+                  "* the time.",
+                  f".options klu gshunt={GSHUNT:g} gminfactor={GMIN_FACTOR}"]
         lines += ["", "* holds for the bias points of .noise, open in every transient"]
         for node in HELD_NODES:
             lines += [f"vh_{safe(node)} h_{safe(node)} 0 0", f"rh_{safe(node)} {node} h_{safe(node)} {OPEN} noisy=0"]
@@ -256,12 +265,6 @@ class JitterDeck:
         self.spice.command(f"wrdata {path.name} " + " ".join(vectors))
         self.spice.sync()
         return measure.read_wrdata(path)
-
-    def transient(self, stop, name, vectors):
-        self.analysis(f"tran {self.period / STEPS_PER_CYCLE} {stop}")
-        table = self.write(name, vectors)
-        self.spice.command("destroy all")
-        return table
 
     # Run the paused probe transient on to the given time
     def advance(self, until):
@@ -343,6 +346,50 @@ class JitterDeck:
         self.session["launch"] = tin[wave]
         return delay
 
+    # Kicks on the running probe transient, read from its start to the given time
+    def kicks(self, plan, stop, vectors):
+        if self.session is None:
+            raise BenchError("the kicks need the probe transient running at the lock point")
+        if stop > self.session["end"]:
+            raise BenchError(f"the kicks end at {stop * 1e9:.2f} ns, past the probe transient's "
+                             f"{self.session['end'] * 1e9:.2f} ns")
+        # A source changed in a paused transient sets a breakpoint only at a corner that lies ahead, so each table
+        # starts at its first kick instead of at time 0.
+        for node, points in kick_sources(plan).items():
+            values = " ".join(f"{moment:.6e} {current:.6e}" for moment, current in points)
+            self.spice.command(f"alter @ik_{safe(node)}[pwl] = [ {values} ]")
+        self.advance(stop)
+        self.spice.sync()
+        table = self.write("kicks", vectors)
+        for node in KICKED_NODES:
+            self.spice.command(f"alter @ik_{safe(node)}[pwl] = [ 0 0 1 0 ]")
+        missed = [kick["node"] for kick in plan
+                  if not np.any(np.abs(table["time"] - (kick["time"] - KICK_WIDTH / 2)) < 5e-14)]
+        if missed:
+            raise BenchError(f"the transient stepped over the kicks on {', '.join(sorted(set(missed)))}")
+        return table
+
+    # Measure the next waves at the lock voltage until the delay steps by less than STEADY_STEP
+    def steady(self, key):
+        period = self.period
+        for _ in range(STEADY_WAVES):
+            previous = self.cache[key]
+            launch = self.session["launch"] + period
+            self.session["wave"] += 1
+            limit = launch + 1.4 * period + 0.6e-9
+            self.advance(min(launch + previous + PROBE_MARGIN * period, limit))
+            delay = self.measure_wave()
+            while delay is None and self.session["until"] < limit:
+                self.advance(min(self.session["until"] + PROBE_STEP * period, limit))
+                delay = self.measure_wave()
+            if delay is None:
+                raise BenchError(f"no tap 16 edge in the wave after {launch * 1e9:.3f} ns at the lock point")
+            self.cache[key] = delay
+            progress(f"vctrl {key:.4f} V: next wave {delay * 1e9:.4f} ns ({(delay - previous) * 1e12:+.2f} ps)")
+            if abs(delay - previous) < STEADY_STEP:
+                return
+        progress(f"the line delay still moves {(delay - previous) * 1e12:+.2f} ps a cycle after {STEADY_WAVES} waves")
+
     # Both waves of one cycle at the lock voltage, every node of the chain
     def baseline(self, voltage):
         key = round(voltage, 5)
@@ -350,6 +397,7 @@ class JitterDeck:
             self.cache.pop(key, None)
             if self.delay(voltage) is None:
                 raise BenchError(f"no tap 16 edge at the lock point {voltage:.4f} V")
+        self.steady(key)
         launch = self.session["launch"]
         self.advance(launch + 0.5 * self.period + 1.05 * self.cache[key] + 0.3e-9)
         self.spice.sync()
@@ -591,7 +639,7 @@ def value_at(table, node, at):
 
 
 # Kicks: where and when, several a wave, each read before the next one lands
-def kick_plan(edges, widths, period):
+def kick_plan(edges, widths, period, first_cycle=FIRST_KICK_CYCLE):
     """Kicks on one wave lie KICK_SPACING chain nodes apart at least, and each is read at the node before the
     next kick of its wave, or at tap 16. Every reference-stage offset leads a wave of its own, so that no earlier
     kick moves it, and the other nodes fill the waves in chain order, the rising chain's input path included."""
@@ -630,7 +678,7 @@ def kick_plan(edges, widths, period):
     for wave, lists in waves.items():
         for index, kicks in enumerate(lists):
             for node, role, offset in kicks:
-                plan.append({"node": node, "wave": wave, "cycle": FIRST_KICK_CYCLE + index, "offset": offset,
+                plan.append({"node": node, "wave": wave, "cycle": first_cycle + index, "offset": offset,
                              "role": role})
     plan.sort(key=lambda kick: (kick["cycle"], kick["wave"] == "F", CHAIN.index(kick["node"])))
     for kick in plan:
@@ -749,24 +797,73 @@ def simulate(deck, vdd, period):
     deck.delay(middle)
     code = landing(levels, deck, period)
 
-    # Lock point, with both waves of one locked cycle as the baseline, all in the transient of the probes
-    lock = lock_voltage(deck, period)
-    base_table, ref_edge = deck.baseline(lock)
-    gain = delay_gain(deck, lock)
-    figures.update(code=code, lock=lock, gain=gain, delay=deck.cache[round(lock, 5)])
-    progress(f"landing code {code}, lock at {lock:.4f} V ({figures['delay'] * 1e9:.4f} ns), "
-             f"K_DL {gain * 1e9:.3f} ns/V, {len(deck.cache)} line delays measured")
-    measured = wave_edges(base_table, vdd, ref_edge - period / 4)
-    widths = {(wave, node): transition_time(base_table, node, measured[wave, node], vdd, period)
-              for wave in ("R", "F") for node in [reference] + [node for node, _, _ in INPUT_PATH]}
-    relative = {key: value - ref_edge for key, value in measured.items()}
-    progress(f"tap {REFERENCE_STAGE} rises in {widths['R', reference] * 1e12:.1f} ps and falls in "
-             f"{widths['F', reference] * 1e12:.1f} ps (10 to 90%)")
-
-    # Pump current at the landing code's scale, both switch states
+    # Set the landing code's DAC and pump scale before the lock search, so that the lock point and the kicks that
+    # follow it in the same transient both see them.
     deck.set("vcode", code)
     deck.set("vscale1", vdd * ((code >> 3) & 1))
     deck.set("vscale0", vdd * ((code >> 2) & 1))
+
+    # Lock point and delay gain, then both waves of one steady locked cycle as the baseline, all in the transient
+    # of the probes. The gain's probes come first because a kick can leave an extra crossing that a later probe
+    # would pair with the wrong wave.
+    lock = lock_voltage(deck, period)
+    gain = delay_gain(deck, lock)
+    base_table, ref_edge = deck.baseline(lock)
+    delay = deck.cache[round(lock, 5)]
+    measured = wave_edges(base_table, vdd, ref_edge - period / 4)
+    widths = {(wave, node): transition_time(base_table, node, measured[wave, node], vdd, period)
+              for wave in ("R", "F") for node in [reference] + [node for node, _, _ in INPUT_PATH]}
+    progress(f"lock at {lock:.4f} V ({delay * 1e9:.4f} ns); tap {REFERENCE_STAGE} rises in "
+             f"{widths['R', reference] * 1e12:.1f} ps and falls in {widths['F', reference] * 1e12:.1f} ps (10 to 90%)")
+
+    # Kicks in the probe transient, the locked wave as the base cycle
+    phase = ref_edge - BASE_CYCLE * period
+    first = FIRST_KICK_CYCLE
+    while True:
+        plan, last = kick_plan(measured, widths, period, first)
+        earliest = min(kick["time"] for kick in plan) - KICK_WIDTH / 2 - KICK_EDGE
+        if earliest > deck.session["until"] + period / 2:
+            break
+        first += 1
+    stop = measured["F", "tap16"] + (last - BASE_CYCLE + 0.1) * period
+    begun = time.monotonic()
+    kicked = deck.kicks(plan, stop, RECORDED + ["v(up)", "v(dn)"])
+    progress(f"{len(plan)} kicks over cycles {first} to {last} in {time.monotonic() - begun:.0f} s")
+    found = cycle_edges(kicked, vdd, period, phase, last)
+    kick_shifts(found, plan, period)
+    for kick in plan:
+        progress(f"kick on {kick['node']}, wave {kick['wave']}, cycle {kick['cycle']}, "
+                 f"{kick['offset'] * 1e12:+.1f} ps: {kick['isf'] * 1e-3:+.3f} ps/fC")
+
+    # Drift of the unkicked cycle after the base cycle, which every kick's shift is read against
+    baseline = {}
+    for wave in ("R", "F"):
+        offsets = [found[wave, node][BASE_CYCLE + 1] - found[wave, node][BASE_CYCLE] - period for node in CHAIN]
+        if not np.all(np.isfinite(offsets)):
+            raise BenchError(f"the cycle after the base cycle misses an edge of wave {wave}")
+        baseline[wave] = (float(np.mean(offsets)), float(np.ptp(offsets)))
+    figures.update(plan=plan, baseline=baseline, widths=widths)
+
+    # Pump on time from the detector's pulses in the unkicked cycle after the base cycle
+    level = vdd / 2
+    opening = found["R", "tap0"][BASE_CYCLE + 1] - period / 4
+    widths_on = []
+    for name in ("up", "dn"):
+        wave = measure.signal(kicked, f"v({name})")
+        rises = measure.crossings(kicked["time"], wave, level, "rise")
+        falls = measure.crossings(kicked["time"], wave, level, "fall")
+        pulses = [falls[falls > rise][0] - rise for rise in rises
+                  if opening <= rise < opening + period and np.any(falls > rise)]
+        if not pulses:
+            raise BenchError(f"the phase detector's {name} output did not pulse in cycle {BASE_CYCLE + 1}")
+        widths_on.append(float(np.mean(pulses)))
+    figures["on_time"] = float(np.mean(widths_on))
+    progress(f"detector pulses: up {widths_on[0] * 1e12:.1f} ps, down {widths_on[1] * 1e12:.1f} ps")
+
+    figures.update(code=code, lock=lock, gain=gain, delay=delay)
+    progress(f"landing code {code}, K_DL {gain * 1e9:.3f} ns/V, {len(deck.cache)} line delays measured")
+
+    # Pump current at the landing code's scale, both switch states
     deck.set("vctl", lock)
     deck.set("vconnect", 0)
     deck.hold("vlf", lock)
@@ -809,50 +906,6 @@ def simulate(deck, vdd, period):
                                                          columns=("onoise_spectrum", "inoise_spectrum"))
         # Refer each node's own noise to vctrl at the low-frequency gain, so that it keeps the node's roll-off.
         figures["bias"][node] = (frequencies, output * referred[0] / output[0])
-
-    # Kick transient from the operating point, its base cycle unkicked
-    phase = ref_edge - round((ref_edge - period / 4) / period) * period
-    edges = {key: phase + BASE_CYCLE * period + value for key, value in relative.items()}
-    plan, last = kick_plan(edges, widths, period)
-    for node, points in kick_sources(plan).items():
-        values = " ".join(f"{moment:.6e} {current:.6e}" for moment, current in points)
-        deck.spice.command(f"alter @ik_{safe(node)}[pwl] = [ 0 0 {values} ]")
-    stop = edges["F", "tap16"] + (last - BASE_CYCLE + 0.1) * period
-    begun = time.monotonic()
-    kicked = deck.transient(stop, "kicks", RECORDED + ["v(up)", "v(dn)"])
-    progress(f"{len(plan)} kicks over cycles {FIRST_KICK_CYCLE} to {last} in {time.monotonic() - begun:.0f} s")
-    for node in KICKED_NODES:
-        deck.spice.command(f"alter @ik_{safe(node)}[pwl] = [ 0 0 1 0 ]")
-    found = cycle_edges(kicked, vdd, period, phase, last)
-    kick_shifts(found, plan, period)
-    for kick in plan:
-        progress(f"kick on {kick['node']}, wave {kick['wave']}, cycle {kick['cycle']}, "
-                 f"{kick['offset'] * 1e12:+.1f} ps: {kick['isf'] * 1e-3:+.3f} ps/fC")
-
-    # Base cycle of the kick transient against the locked cycle of the search
-    baseline = {}
-    for wave in ("R", "F"):
-        offsets = [found[wave, node][BASE_CYCLE] - edges[wave, node] for node in CHAIN]
-        if not np.all(np.isfinite(offsets)):
-            raise BenchError(f"the kick transient's base cycle misses an edge of wave {wave}")
-        baseline[wave] = (float(np.mean(offsets)), float(np.ptp(offsets)))
-    figures.update(plan=plan, baseline=baseline, widths=widths)
-
-    # Pump on time from the detector's pulses in the first kicked cycle, which compares two unkicked edges
-    level = vdd / 2
-    opening = found["R", "tap0"][FIRST_KICK_CYCLE] - period / 4
-    widths_on = []
-    for name in ("up", "dn"):
-        wave = measure.signal(kicked, f"v({name})")
-        rises = measure.crossings(kicked["time"], wave, level, "rise")
-        falls = measure.crossings(kicked["time"], wave, level, "fall")
-        pulses = [falls[falls > rise][0] - rise for rise in rises
-                  if opening <= rise < opening + period and np.any(falls > rise)]
-        if not pulses:
-            raise BenchError(f"the phase detector's {name} output did not pulse in cycle {FIRST_KICK_CYCLE}")
-        widths_on.append(float(np.mean(pulses)))
-    figures["on_time"] = float(np.mean(widths_on))
-    progress(f"detector pulses: up {widths_on[0] * 1e12:.1f} ps, down {widths_on[1] * 1e12:.1f} ps")
 
     # Stage noise at the bias points of the reference stage's kicks, with the line's bias held
     base_at = {key: found[key][BASE_CYCLE] for key in found}
