@@ -284,6 +284,9 @@ class CurveLine:
         self.voltages = []
         self.learned = None
 
+    def follows(self, voltage):
+        return False
+
     def run(self, voltage, target):
         self.voltages.append(voltage)
         settled = self.delay(voltage)
@@ -355,6 +358,7 @@ class SyntheticLine(run_line.Line):
         self.cycles = 0.0
         self.reached = 0.0
         self.first_edge_offset = None
+        self.last = None
         self.delay = delay
         self.first_offset = first_offset
         self.length = cycles
@@ -369,6 +373,10 @@ class SyntheticLine(run_line.Line):
         for tap in range(line_figures.TAPS):
             self.nodes[f"tap{tap}"] = (rises[tap], falls[tap])
             self.nodes[f"out{tap}"] = (outputs[tap], outputs[tap] + PERIOD / 2)
+
+    def table(self, names):
+        time = np.arange(0.0, self.reached + GRID / 2, GRID)
+        return {"time": time, **{name: wave(*self.nodes[name], time) for name in names}}
 
     def advance(self, stop, names, first=False):
         self.stops.append(stop)
@@ -441,3 +449,63 @@ def test_run_needs_its_nodes():
     line = SyntheticLine(lambda voltage: voltage * 1e-9)
     with pytest.raises(MeasureError, match="unknown signal"):
         line.edges({"time": np.arange(3.0), "tap0": np.zeros(3)}, "tap16", "fall")
+
+
+# points that run on in the paused transient
+
+def test_follow_needs_a_settled_point_close_by():
+    target = PERIOD + 5 * PS
+    line = SyntheticLine(lambda voltage: voltage * 1e-9)
+    line.run(2.7, target)
+    assert not line.follows(2.7)
+    line.run(2.5061, target)
+    assert line.follows(2.5061 + run_line.FOLLOW_SPAN * 0.9)
+    assert not line.follows(2.5061 + run_line.FOLLOW_SPAN * 1.1)
+
+
+@pytest.mark.parametrize("error", [5 * PS, -5 * PS])
+def test_follow_on_the_target_keeps_a_settled_phase_cycle(error):
+    target = PERIOD + error
+    line = SyntheticLine(lambda voltage: voltage * 1e-9, cycles=run_line.FOLLOW_CYCLES)
+    line.run(2.5061, PERIOD + 5 * PS)
+    paused = line.reached
+    point = line.follow(target * 1e9, target)
+    print(f"follow from {paused / PERIOD:.2f} to {line.reached / PERIOD:.2f} periods")
+    assert point.run is not None and not point.coarse
+    assert point.delay == pytest.approx(target, abs=0.01 * PS)
+    assert line.reached - paused < 4 * PERIOD
+    edges, start = point.run
+    assert start > paused + run_line.FOLLOW_SETTLE * PERIOD
+    result = run_line.figures(point.run, PERIOD)
+    assert result["pair"] == 0
+    assert result["signed"] == pytest.approx(-15 * error / 16, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("miss, coarse", [(0.3 * PS, False), (-0.3 * PS, False), (0.8 * PS, True), (-0.8 * PS, True)])
+def test_follow_off_the_target_steers_as_a_new_transient_would(miss, coarse):
+    target = PERIOD + 5 * PS
+    line = SyntheticLine(lambda voltage: voltage * 1e-9, cycles=run_line.FOLLOW_CYCLES)
+    line.run(2.5061, target)
+    paused = line.reached
+    point = line.follow((target + miss) * 1e9, target)
+    assert point.run is None and point.coarse == coarse
+    assert point.delay == pytest.approx(target + miss, abs=0.01 * PS)
+    assert line.reached - paused < 2.5 * PERIOD
+
+
+def test_follow_past_the_transient_fails(monkeypatch):
+    monkeypatch.setattr(run_line, "FOLLOW_CYCLES", 4)
+    target = PERIOD + 5 * PS
+    line = SyntheticLine(lambda voltage: voltage * 1e-9, cycles=run_line.FOLLOW_CYCLES)
+    line.run(2.5061, target)
+    with pytest.raises(BenchError, match="ran past its 4 cycles"):
+        line.follow(target * 1e9, target)
+
+
+def test_follow_needs_a_falling_edge_to_follow():
+    line = SyntheticLine(lambda voltage: voltage * 1e-9)
+    line.alter(2.5)
+    line.last = run_line.Point(2.5, 2.5e-9)
+    line.reached = 0.2e-9
+    with pytest.raises(BenchError, match="no falling edge at tap 0 to follow"):
+        line.follow(2.5, PERIOD + 5 * PS)

@@ -8,6 +8,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "bench" / "common"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -45,6 +47,19 @@ STEER_SPAN = 0.5e-12
 LOCAL_SPAN = 50e-12
 CLOCK_DELAY = 100e-12
 LONGEST_CYCLES = 10
+# The figures' run ends 0.15 periods after the rise at tap 16 that closes the phase cycle, which leaves room for
+# its buffer's edge. A quarter period gave the same figures within 0.005 ps in samples 1 to 4 at ss_hot.
+FIGURES_MARGIN = 0.15
+# A point within FOLLOW_SPAN of the last settled one runs on in the same transient, where the line is no longer
+# empty, so its first falling edge launched FOLLOW_SETTLE after the step is already settled. Such a point counts
+# as coarse where a new transient's first edge would have, more than STEER_SPAN off the target, so the search
+# steers as it would on new transients. The line's bias settles slowly after a step of vctrl: at ss_hot an edge
+# launched 0.35 periods after a step of 2.5 mV was 0.35 ps off, while edges launched a period after the step gave
+# the figures of new transients within 0.03 ps in samples 1 to 4.
+FOLLOW_SPAN = 0.01
+FOLLOW_SETTLE = 0.9
+FOLLOW_CYCLES = 18
+FOLLOW_ROOM = 4.5
 
 progress = reporter("line")
 
@@ -153,6 +168,7 @@ class Line:
         self.cycles = 0.0
         self.reached = 0.0
         self.first_edge_offset = None
+        self.last = None
         self.data = workdir / "line.txt"
         deck = workdir / "line.sp"
         line_deck(deck, period, vdd)
@@ -179,7 +195,7 @@ class Line:
         self.spice.command("delete all")
         self.spice.command(f"stop when time > {stop:.6e}")
         if first:
-            self.spice.command(f"tran {self.period / STEPS_PER_CYCLE} {LONGEST_CYCLES * self.period}")
+            self.spice.command(f"tran {self.period / STEPS_PER_CYCLE} {FOLLOW_CYCLES * self.period}")
         else:
             self.spice.command("resume")
         return self.table(names)
@@ -225,10 +241,74 @@ class Line:
                 raise BenchError(f"the transient at vctrl {voltage:.4f} V stopped at {before * 1e9:.3f} ns")
 
         self.cycles += self.reached / self.period
+        self.last = None if point.coarse else point
         kind = "from the first edge" if point.coarse else "figures" if point.run else "second edge"
         progress(f"vctrl {voltage:.5f} V: line delay {point.delay * 1e12:.2f} ps ({kind}, first edge "
                  f"{delays[0] * 1e12:.2f} ps, {self.reached / self.period:.2f} cycles, "
                  f"{time.monotonic() - begun:.1f} s)")
+        return point
+
+    def follows(self, voltage):
+        """Whether a point at voltage can run on in the paused transient of the last settled point"""
+        return (self.last is not None and abs(voltage - self.last.voltage) <= FOLLOW_SPAN
+                and self.reached + FOLLOW_ROOM * self.period <= FOLLOW_CYCLES * self.period)
+
+    def follow(self, voltage, target):
+        """One point of the search on the paused transient, from the first falling edge launched once vctrl has
+        settled, with the figures from the two rising waves after it where its delay is within the tolerance"""
+        self.runs += 1
+        begun = time.monotonic()
+        before = self.reached
+        period = self.period
+        table = self.table(["tap0", "tap16"])
+        self.alter(voltage)
+
+        # Falling edge launched after the settling time, and the next stop where it should arrive
+        launched = self.edges(table, "tap0", LOCK_EDGE)
+        if launched.size == 0:
+            raise BenchError("the paused transient has no falling edge at tap 0 to follow")
+        steps = max(np.ceil((self.reached + FOLLOW_SETTLE * period - launched[-1]) / period), 1)
+        launch = launched[-1] + steps * period
+        stop = launch + target + 2 * COARSE_SPAN
+        names = ["tap0", "tap16"]
+        while True:
+            if stop > FOLLOW_CYCLES * period:
+                raise BenchError(f"the transient at vctrl {voltage:.4f} V ran past its {FOLLOW_CYCLES} cycles")
+            table = self.advance(stop, names)
+            launches = self.edges(table, "tap0", LOCK_EDGE)
+            index = int(np.argmin(np.abs(launches - launch)))
+            if abs(launches[index] - launch) > period / 4:
+                raise BenchError(f"no falling edge at tap 0 near {launch * 1e9:.3f} ns")
+            delays = chain_delays(launches, self.edges(table, "tap16", LOCK_EDGE))
+            if len(delays) > index:
+                break
+            stop = self.reached + period / 8
+        point = Point(voltage, delays[index], coarse=abs(delays[index] - target) > STEER_SPAN)
+
+        # Figures from the rising waves launched after that edge, up to the third rise at tap 16 after it
+        if abs(point.delay - target) < SEARCH_TOLERANCE:
+            rises = self.edges(table, "tap0", "rise")
+            wave = int(np.searchsorted(rises, launches[index]))
+            rising = chain_delays(rises, self.edges(table, "tap16", "rise"))
+            if wave >= rises.size or not rising:
+                raise MeasureError(f"no rising edge at tap 0 after {launches[index] * 1e9:.3f} ns")
+            stop = rises[wave] + period + rising[-1] + FIGURES_MARGIN * period
+            table = self.advance(stop, tap_names() + output_names())
+            edges = {}
+            for name in tap_names() + output_names():
+                for edge in measure.EDGES:
+                    edges[name, edge] = self.edges(table, name, edge)
+            arrivals = chain_delays(edges["tap0", "rise"], edges["tap16", "rise"])
+            if len(arrivals) <= wave + 1:
+                raise MeasureError(f"tap 16 rose {len(arrivals)} times, the figures need {wave + 2}")
+            start = float(edges["tap16", "rise"][wave]) - period / 2
+            point = Point(voltage, point.delay, run=(edges, start))
+
+        self.cycles += (self.reached - before) / period
+        self.last = point
+        kind = "figures" if point.run else "settled edge"
+        progress(f"vctrl {voltage:.5f} V: line delay {point.delay * 1e12:.2f} ps ({kind} in the same transient, "
+                 f"{(self.reached - before) / period:.2f} cycles, {time.monotonic() - begun:.1f} s)")
         return point
 
     def figures_run(self, point, table, target):
@@ -236,7 +316,7 @@ class Line:
         rises = self.edges(table, "tap16", "rise")
         if len(rises) <= 1:
             raise MeasureError("tap 16 has not risen twice by its second falling edge")
-        stop = rises[1] + FIRST_PHASE_EDGE * self.period + self.period / 4
+        stop = rises[1] + FIRST_PHASE_EDGE * self.period + FIGURES_MARGIN * self.period
         table = self.advance(stop, tap_names() + output_names())
         edges = {}
         for name in tap_names() + output_names():
@@ -319,7 +399,7 @@ def search(line, target, points):
             side = "slower" if same[0].delay > target else "faster"
             raise BenchError(f"the line is {side} than {target * 1e12:.1f} ps even at vctrl {voltage:.3f} V "
                              f"({same[0].delay * 1e12:.1f} ps)")
-        point = line.run(voltage, target)
+        point = line.follow(voltage, target) if line.follows(voltage) else line.run(voltage, target)
         points.append(point)
         if point.run is not None:
             return point, points
