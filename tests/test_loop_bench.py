@@ -529,3 +529,31 @@ def test_run_chunked_ends_at_the_stop_time(tmp_path):
     run_loop.run_chunked(spice, tmp_path / "data.txt", ["v(a)"], PERIOD, 5 * PERIOD, 8 * PERIOD,
                          lambda path, horizon: seen.append(horizon) or 2 * PERIOD)
     assert seen == pytest.approx([5 * PERIOD, 7 * PERIOD, 8 * PERIOD])
+
+
+# Idle leakage at the lock voltage
+class FakeControl:
+    def __init__(self, printed):
+        self.printed = printed
+        self.calls = []
+
+    def idle(self, **levels):
+        self.calls.append(("idle", levels))
+
+    def hold(self, source, voltage):
+        self.calls.append(("hold", source, voltage))
+
+    def run(self, commands, names):
+        self.calls.append(("run", commands))
+        return self.printed
+
+
+def test_idle_leakage_reads_the_operating_point():
+    control = FakeControl({"i(vsense)": -2.5e-9})
+    assert run_loop.idle_leakage(control, 0.8) == pytest.approx(-2.5e-9)
+    assert control.calls == [("idle", {"pump_en": 1}), ("hold", "vforce", 0.8), ("run", ["op"])]
+
+
+def test_idle_leakage_without_a_value_fails():
+    with pytest.raises(run_loop.BenchError, match="no leakage printed"):
+        run_loop.idle_leakage(FakeControl({}), 0.8)

@@ -672,6 +672,17 @@ def delay_row(grid, voltages, delays):
     return row
 
 
+# Current drawn from vlf at one voltage while the pump idles, by operating point
+def idle_leakage(control, voltage):
+    control.idle(pump_en=1)
+    control.hold("vforce", voltage)
+    found = control.run(["op"], ["i(vsense)"])
+    if "i(vsense)" not in found:
+        raise BenchError(f"no leakage printed at {voltage:.4f} V with the pump idle")
+    progress(f"leakage, pump idle: {found['i(vsense)'] * 1e9:.1f} nA")
+    return found["i(vsense)"]
+
+
 # Block runs at this corner for the fine-lock model, at one pump scale and trim 0
 def characterise_fine(workdir, vdd, period):
     import blocks
@@ -683,7 +694,8 @@ def characterise_fine(workdir, vdd, period):
     figures = {"grid": grid, "sweep": sweep}
     control = blocks.ControlDeck(workdir, "control", vdd)
     try:
-        figures["levels"] = control.dac_staircase(resolution=run_model.STAIRCASE_RESOLUTION)
+        figures["levels"] = control.dac_staircase(dwell=run_model.STAIRCASE_DWELL,
+                                                  resolution=run_model.STAIRCASE_RESOLUTION)
         figures["replica"] = control.replica_current(sweep, 0)
         figures["c_total"] = control.capacitance(connect=1)
         figures["c_filter"] = control.capacitance(connect=0)
@@ -729,7 +741,7 @@ def characterise_fine(workdir, vdd, period):
 
         # Pump at the landing code's scale and its idle leakage, at the lock voltage
         figures["pump"] = control.pump_sweeps(sweep, [figures["scale"]])
-        figures["leakage"] = control.leakage([hold])
+        figures["leakage"] = idle_leakage(control, hold)
     finally:
         control.close()
 
@@ -768,7 +780,7 @@ def fit_fine(figures, corner, vdd):
     up = [ratio * value for value in up]
     down = [ratio * value for value in down]
 
-    leak = figures["leakage"]["idle"][0]
+    leak = figures["leakage"]
     hand = startup(corner)
     if hand is None:
         raise BenchError(f"no hand-set start-up figures for corner {corner}")
