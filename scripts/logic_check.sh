@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# ovalock_control logic bench and synthesis check
+# ovalock_control synthesis check
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -8,15 +8,11 @@ build=build/logic
 mkdir -p "$build"
 
 # Check the tools
-for tool in iverilog vvp yosys; do
+for tool in yosys python3; do
   command -v "$tool" >/dev/null || { echo "logic_check: missing tool $tool" >&2; exit 1; }
 done
 
-# Run the logic bench and its reset check outside signoff
-echo "logic_check: running the logic bench"
-SIGNOFF_DIR="$build" python3 bench/logic/run_logic.py | tee "$build/logic_bench.log"
-grep -q '^failures = 0$' "$build/logic_bench.log" || { echo "logic_check: the logic bench has failing cases" >&2; exit 1; }
-grep -q '^reset_unknown = 0$' "$build/logic_bench.log" || { echo "logic_check: unknown outputs after reset" >&2; exit 1; }
+# The logic bench and its reset check run in signoff only
 
 # Synthesise with read_slang
 echo "logic_check: synthesising $rtl"

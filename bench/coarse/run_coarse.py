@@ -318,6 +318,9 @@ class CoarsePath:
         return measure.read_wrdata(self.data)
 
     def close(self):
+        # log the solver's statistics
+        self.spice.command("rusage all")
+        self.spice.sync()
         self.spice.close()
 
 
