@@ -423,8 +423,9 @@ waveforms were read. The three findings below concern CI's cost and the fourth c
        least twice its slowest run in CI. No bench stops on elapsed time: the logic and flow benches lost their own
        time-outs, and every limit inside a bench counts cycles, steps or samples.
      - The time table that ``.ci/run`` prints (CPU minutes and the half-time-out check of every bench). The CI run
-       of commit 10e2d82 passed with every run under half its time-out in 313 CPU-minutes, and that of commit
-       f2ee11b in 207.5, against the budget of 160 (``ci_time`` in ``signoff/pending``)
+       of commit 10e2d82 passed with every run under half its time-out in 313 CPU-minutes, that of commit
+       f2ee11b in 207.5 and that of commit b5a56a0 in 148.0 and 25.8 minutes, against the budget of 160, with
+       four benches still over their lines (``ci_time`` in ``signoff/pending``)
    * - P12
      - At ff, 1.89 V and 125 C the line's slowest setting is too fast: code 0 at trim 0 gives 2.398 ns (coarse
        bench, CI run of commit 10e2d82), so 200 MHz finds no landing and 300 MHz reaches only 0.93 periods at a
@@ -445,9 +446,9 @@ waveforms were read. The three findings below concern CI's cost and the fourth c
        spacing from the held cycles. The full transistor settling from both starts is ``make loop-corners``. The
        coarse bench reads every code's verdict of one frequency in one transient that steps vctrl through the
        DAC's levels from the DAC's DC solution, 2 periods a code, and the corner run keeps the DAC's own settling.
-     - ``loop`` (4.7 to 7.8 CPU-minutes a point in the CI run of commit f2ee11b, 0.8 at ff_hot and 200 MHz, which
+     - ``loop`` (3.5 to 6.0 CPU-minutes a point in the CI run of commit b5a56a0, 0.4 at ff_hot and 200 MHz, which
        stops in the search); ``make loop-corners`` (README);
-       ``coarse`` (1.8 to 4.7 CPU-minutes a run in the same CI run)
+       ``coarse`` (1.3 to 3.7 CPU-minutes a run in the same CI run)
 
 Planted faults
 --------------

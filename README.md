@@ -28,7 +28,7 @@ through a non-inverting buffer for even k and an inverting one for odd k.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit f2ee11b (`.ci/run` on a clean clone with an empty
+Every figure in this section comes from the CI run of commit b5a56a0 (`.ci/run` on a clean clone with an empty
 HOME, 8 cores) unless a table names another run. The delay line is extracted from its layout (capacitance only),
 and every other block is a schematic with estimated wire capacitance, all on the kit's models at the corner named,
 with the control logic in the loop through d_cosim. Model figures come from the real-number model fitted in the
@@ -51,22 +51,22 @@ than 1 ps a cycle.
 
 | Loop (extracted line, bench loop) | Landing code | Settling, model (cycles) | Static error, transistors (ps) | beta, transistors | beta, model | Jitter (ps p-p) | Analog power (mW) | Worst locked spacing (ps) | ph[0] insertion delay (ns) | CPU (minutes) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 200 MHz | 6 | 8 | 13.3 | 0.377 | 0.335 | 2.0 | 1.40 | 47.8 | 1.12 | 6.9 |
-| tt 300 MHz | 10 | 10 | 2.0 | 0.304 | 0.286 | 4.3 | 2.07 | 30.3 | 0.87 | 5.7 |
-| tt 400 MHz | 13 | 10 | 6.9 | 0.305 | 0.273 | 2.5 | 2.80 | 23.8 | 0.74 | 4.7 |
-| ss_hot 200 MHz | 7 | 14 | 18.0 | 0.266 | 0.214 | 4.3 | 1.30 | 70.0 | 1.22 | 5.8 |
-| ss_hot 300 MHz | 12 | 13 | 14.5 | not resolved | 0.249 | 0.5 | 1.97 | 29.3 | 0.98 | 5.1 |
-| ss_hot 400 MHz | 15 | 21 | 16.3 | 0.163 | 0.160 | 2.4 | 2.62 | 15.6 | 0.85 | 4.7 |
-| ff_cold 200 MHz | 4 | 7 | 57.1 | 0.422 | 0.375 | 0.7 | 1.53 | 47.5 | 1.02 | 7.8 |
-| ff_cold 300 MHz | 8 | 6 | 26.4 | 0.400 | 0.384 | 4.9 | 2.25 | 35.5 | 0.79 | 6.4 |
-| ff_cold 400 MHz | 11 | 9 | 13.5 | 0.306 | 0.269 | 2.9 | 2.96 | 28.9 | 0.66 | 6.3 |
-| ff_hot 200 MHz | none | - | - | - | - | - | - | - | - | 0.8 |
-| ff_hot 300 MHz | 3 | no lock | - | - | 0.117 | - | - | - | - | 5.0 |
-| ff_hot 400 MHz | 8 | 17 | 25.4 | 0.203 | 0.174 | 4.8 | 3.31 | 77.4 | 0.63 | 5.2 |
+| tt 200 MHz | 6 | 8 | 13.3 | 0.377 | 0.335 | 2.0 | 1.40 | 47.8 | 1.12 | 5.4 |
+| tt 300 MHz | 10 | 10 | 2.0 | 0.304 | 0.286 | 4.3 | 2.07 | 30.3 | 0.87 | 4.4 |
+| tt 400 MHz | 13 | 10 | 6.9 | 0.305 | 0.273 | 2.5 | 2.80 | 23.8 | 0.74 | 3.8 |
+| ss_hot 200 MHz | 7 | 14 | 18.0 | 0.266 | 0.214 | 4.3 | 1.30 | 70.0 | 1.22 | 4.5 |
+| ss_hot 300 MHz | 12 | 13 | 14.5 | not resolved | 0.249 | 0.5 | 1.97 | 29.3 | 0.98 | 4.1 |
+| ss_hot 400 MHz | 15 | 21 | 16.3 | 0.163 | 0.160 | 2.4 | 2.62 | 15.6 | 0.85 | 3.8 |
+| ff_cold 200 MHz | 4 | 7 | 57.1 | 0.422 | 0.375 | 0.7 | 1.53 | 47.5 | 1.02 | 6.0 |
+| ff_cold 300 MHz | 8 | 6 | 26.4 | 0.400 | 0.384 | 4.9 | 2.25 | 35.5 | 0.79 | 5.1 |
+| ff_cold 400 MHz | 11 | 9 | 13.5 | 0.306 | 0.269 | 2.9 | 2.96 | 28.9 | 0.66 | 4.5 |
+| ff_hot 200 MHz | none | - | - | - | - | - | - | - | - | 0.4 |
+| ff_hot 300 MHz | 3 | no lock | - | - | 0.117 | - | - | - | - | 3.5 |
+| ff_hot 400 MHz | 8 | 17 | 25.4 | 0.203 | 0.174 | 4.8 | 3.31 | 77.4 | 0.63 | 3.9 |
 
-Against the CI run of commit 10e2d82 every figure is the same to the printed digit except at tt and 300 MHz, where
-the DAC levels now come from a staircase at a 200 ps step and the transistor run starts 0.1 mV higher: the static
-error moved from 1.6 to 2.0 ps, beta on transistors from 0.321 to 0.304 and the jitter from 3.8 to 4.3 ps.
+Against the CI run of commit f2ee11b every figure in the table is the same to the printed digit. The DAC staircase
+is now read 4 ns after each code instead of 8 ns, which moved the model's landing start by at most 0.0002 periods
+and its final error by at most 0.01 ps.
 
 The limits are 60 cycles of settling, 80 ps of static error, 25 ps of jitter and 3.0 mW of analog power at tt and
 400 MHz; the locked phases are held to 20 ps by the line bench. At ss_hot and 300 MHz the transistor run started
@@ -106,7 +106,7 @@ At ff_hot and 200 MHz the search runs off code 0 without an in verdict. At 300 M
 |---|---|---|---|---|---|
 | Line delay at code 15, trim 0 (ns) | 1.349 | 1.716 | 1.064 | 1.054 | 2.5 at most |
 | Line delay at code 0, trim 0 (ns) | 6.179 | 5.807 | 5.577 | 2.398 | 5.0 at least |
-| Trim full scale at code 15 and code 0 (CI run of commit 10e2d82) | 1.371, 1.878 | 1.317, 1.767 | 1.403, 1.863 | 1.306, 1.567 | 1.3 at least |
+| Trim full scale at code 15 and code 0 | 1.371, 1.878 | 1.317, 1.767 | 1.403, 1.863 | 1.306, 1.567 | 1.3 at least |
 | vctrl settling after a one-code step (ns) | 1.97 | 2.24 | 1.58 | 1.29 | about 3 |
 | Misclassified codes at 200, 300, 400 MHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
 | Codes under / in / over at 200 MHz | 8 / 8 / 0 | 6 / 10 / 0 | 10 / 6 / 0 | 16 / 0 / 0 | |
@@ -122,10 +122,8 @@ misclassified figure is the same except at ss_hot and 300 MHz, where code 14 rea
 0.556 before). The lower edges moved by at most 0.019 periods. The upper edge is no longer narrowed by a trim read,
 so it is the middle of the codes either side: at ff_cold and 300 MHz code 3 reads in at 1.143 periods and code 2
 over at 1.302, which gives 1.223 (the former run's trim read put it at 1.302). The trim's full scale is probed from
-each end's own operating point; the CI run of commit f2ee11b probed it inside the sweep, which read it 0.5 to 1.6%
-low (1.285 at ff_hot, doc/failures.md), so the row above gives the former run, whose probes are the ones used now
-(rechecked at ff_hot: 1.306 and 1.567). At ff_hot code 0 reaches only 2.398 ns, so dac_span_slow is missed there
-(finding P12).
+each end's own operating point, because a probe inside the sweep read it 0.5 to 1.6% low (doc/failures.md). At
+ff_hot code 0 reaches only 2.398 ns, so dac_span_slow is missed there (finding P12).
 
 ### Model and agreement
 
@@ -134,24 +132,27 @@ low (1.285 at ff_hot, doc/failures.md), so the row above gives the former run, w
 | Initial lock from enable, worst of 200 to 400 MHz (cycles) | 141 | 138 | 154 | no lock below 400 MHz | 300 |
 | Relock from the kept code, worst case (cycles) | 87 | 95 | 83 | no figure | 120 (stretch 40) |
 | Loop bandwidth over fref, worst of 200 to 400 MHz | 0.057 | 0.040 | 0.069 | no figure | 0.1 |
-| Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.061 | 0.017 | 0.035 to 0.065 at tt |
+| Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.062 | 0.017 | 0.035 to 0.065 at tt |
 | Settling of a phase step, model against transistors (%) | 14.3 | 0.0 | 0.0 | no lock point | 20 |
 
 At ff_hot the model's cold start locks only at 400 MHz (141 cycles). The model and agree benches print every figure
 they have there and exit non-zero, and the rows are listed in `signoff/pending`.
 
-The agree bench's transistor step now runs the model's settling, a margin of 3 cycles and a tail of 4 that sets the
-final value, and then one cycle at a time until that tail is flat within 3 ps, instead of at least 15 cycles. At
-ss_hot it ended after 7 settled cycles instead of 8, so the agreement there moved from 12.5 to 0.0%; the other
-corners are unchanged. The model bench's figures are the same as in the CI run of commit 10e2d82 to the printed
-digit, except the bandwidth at ff_cold and 200 MHz (0.0694 to 0.0693), since the trim and pump sweeps now run as
-counted ramps in one transient each.
+The agree bench fits only the fine-lock part of the model, because its phase step at 300 MHz reads nothing else:
+the DAC staircase for the search's landing code, the line at the grid points that bound the stretch from the
+stepped start to the lock point, the replica current and leakage at the lock point, the pump at the landing
+code's scale, the control node's capacitance and the detector's pulses. It runs the fine-lock model from an
+empty-line start at one period plus 200 ps, as the transistor step starts, and then the transistor step, which
+runs the model's settling, a margin of 3 cycles and a tail of 4 that sets the final value, and then one cycle at a
+time until that tail is flat within 3 ps. The settling errors are the same as in the CI run of commit f2ee11b.
+The model bench reads the line at 11 points instead of 14, which moved the bandwidth figures by up to 2.3% (ff_cold at
+300 MHz, 0.0610 to 0.0624) and no lock or relock count.
 
 ### Phase spacing
 
 | Line bench (extracted line, ss_hot, 400 MHz, 20 mismatch samples) | Figure | Limit |
 |---|---|---|
-| Worst adjacent spacing error over the samples, line at T + 5 ps and T - 5 ps (ps) | 22.9 to 90.6 | 20 |
+| Worst adjacent spacing error over the samples, line at T + 5 ps and T - 5 ps (ps) | 22.9 to 90.5 | 20 |
 | Samples whose worst pair is ph[0] to ph[1] | 9 of 20 | |
 | Stage rise minus fall, per sample (ps) | -8.2 to +1.7 | 5 (budget) |
 | Buffer forms' difference, per sample (ps) | -18.2 to +4.3 | 3 (budget) |
@@ -161,9 +162,10 @@ taps' falling edges while ph[0] rises with tap 16's rising edge, and with mismat
 forms carry different mixes of nmos and pmos transitions, so their difference moves between samples and across
 corners. Both are in `signoff/pending` with the three recorded attempts.
 
-The line bench's step cap is now a 250th of the period instead of a 500th, which moved each sample's worst
-spacing by at most 0.21 ps, its rise minus fall by 0.06 ps and its buffer forms by 0.16 ps against the CI run of
-commit 10e2d82, for 40% less CPU time.
+A search point within 10 mV of the last settled one runs on in the same transient, from the first falling edge
+launched 0.9 periods after the step of vctrl, and the figures' run ends 0.15 periods after the closing rise at
+tap 16. Against the CI run of commit f2ee11b each sample's worst spacing moved by at most 0.18 ps and its rise
+minus fall and buffer forms by under 0.01 ps.
 
 ### Logic bench
 
@@ -209,23 +211,26 @@ low) are in `doc/crossings.md`.
 ### Random jitter
 
 The jitter bench estimates random jitter, since ngspice has no periodic noise analysis and its devices are silent
-in transient. It takes each stage's sensitivity from 46 charge kicks of 1 fC in 8 kicked cycles of one transient of the
-line held at its lock voltage (several kicks a wave, at least three nodes apart, each read at the node before the
+in transient. It takes each stage's sensitivity from 46 charge kicks of 1 fC in 8 kicked cycles of the
+transient that found the lock voltage, once the line's delay moves by less than 0.2 ps a wave (several kicks a wave, at least three nodes apart, each read at the node before the
 next kick), the device noise of each stage, the pump, the bias and
 the clock input from .noise at the cycle's bias points that carry the sensitivity, and the loop's transfer
 L(z) = beta/(z - 1 + beta) with beta measured at the lock point, and integrates from 10 kHz to 200 MHz at 400 MHz.
 
 | Random jitter of tap 16 at 400 MHz (estimate, extracted line) | tt | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Total (ps rms) | 3.89 | 3.44 | 4.26 | 4.87 | 6 |
-| Line bias, high-passed (ps rms) | 3.42 | 2.95 | 3.91 | 4.37 | |
-| Line stages (ps rms) | 1.54 | 1.56 | 1.40 | 1.88 | |
+| Total (ps rms) | 3.87 | 3.44 | 4.29 | 4.88 | 6 |
+| Line bias, high-passed (ps rms) | 3.40 | 2.94 | 3.91 | 4.36 | |
+| Line stages (ps rms) | 1.55 | 1.56 | 1.46 | 1.93 | |
 
 The estimate of the CI run of commit 10e2d82, with one kick a wave over 26 cycles, a step of a 200th of the period
 and the delay gain from the two probes nearest lock, was 4.01, 3.41, 4.22 and 5.00 ps at tt, ss_hot, ff_cold and
 ff_hot. At tt the kicks packed into 8 cycles and the delay gain, now a parabola in log(delay) through every probe
 within 0.1 V of lock (5.92 to 5.77 ns/V), moved the estimate by 0.09 ps, most of it through the delay gain, and the
-coarser step by 0.05 ps, while it moved the kick sensitivities at tap 8 by 5 to 7%. The phase-noise plot was drawn by `make phase-noise-plot` on commit 9ccad43, with
+coarser step by 0.05 ps, while it moved the kick sensitivities at tap 8 by 5 to 7%. Kicking the steady locked
+wave of the probe transient instead of a new transient moved the estimate by at most 0.022 ps (ff_cold) against
+the CI run of commit f2ee11b, and the drift from the base cycle to the unkicked cycle after it fell from up to
+9.3 ps to 0.36 ps. The phase-noise plot was drawn by `make phase-noise-plot` on commit 9ccad43, with
 an earlier bench.
 
 ![Phase noise by source at tt](doc/img/phase_noise.png)
@@ -257,38 +262,50 @@ CI is budgeted in CPU time, because it runs on the developer's machine, which ha
 on 8 busy cores, which is about 100 minutes of wall time on 2 cores, where a simulation spends about a fifth more
 CPU time than on 8. Every bench's time-out is at least twice its slowest run, and no bench stops on elapsed time.
 
-The CI run of commit f2ee11b (four corners, clean clone, empty HOME, 8 cores) took 37.4 minutes and 207.5
-CPU-minutes (user 205.0 and system 2.4, as `.ci/run` prints them), ended SIGNOFF OPEN for `signoff/ovalock.toml`
-and SIGNOFF PASS for `signoff/delay_line.toml`, and exited 0. It is still 30% over the budget, so CI would take
-about 125 minutes on 2 cores against 120. This is listed in `signoff/pending` as ci_time.
+The CI run of commit b5a56a0 (four corners, clean clone, empty HOME, 8 cores, nothing else running on the machine)
+took 25.8 minutes and 148.0 CPU-minutes (user 145.95 and system 2.06, as `.ci/run` prints them), ended SIGNOFF
+OPEN for `signoff/ovalock.toml` and SIGNOFF PASS for `signoff/delay_line.toml`, and passed. Four benches are still
+over their lines of the budget table (agree, coarse, jitter and model), and `signoff/pending` lists them as
+ci_time.
 
-| Bench (CI run of commit f2ee11b) | Runs | CPU minutes | Before (commit 10e2d82) | Budget | Slowest run (s) | Time-out (min) |
+| Bench (CI run of commit b5a56a0) | Runs | CPU minutes | Before (commit f2ee11b) | Budget | Slowest run (s) | Time-out (min) |
 |---|---|---|---|---|---|---|
-| loop | 12 | 64.3 | 63.0 | 60 | 474 | 30 |
-| coarse | 16 | 39.6 | 79.9 | 16 | 283 | 30 |
-| jitter | 4 | 20.1 | 62.8 | 12 | 327 | 40 |
-| agree | 4 | 25.6 | 32.6 | 12 | 477 | 30 |
-| line | 20 | 14.3 | 23.9 | 24 | 53 | 10 |
-| model | 4 | 13.8 | 19.3 | 8 | 235 | 20 |
-| flow | 1 | 8.3 | 9.0 | 8 | 500 | 20 |
-| logic | 1 | 1.1 | 1.0 | 3 | 65 | 10 |
-| delay_line configuration | 3 | 4.3 | 4.5 | 5 | 93 | 30 |
-| faults, pytest, logic check, layout (the rest of the total) | | about 16 | about 17 | 12 | | |
-| Total | | 207.5 | 313 | 160 | | |
+| loop | 12 | 49.1 | 64.3 | 60 | 361 | 30 |
+| coarse | 16 | 30.9 | 39.6 | 16 | 224 | 30 |
+| agree | 4 | 14.7 | 25.6 | 12 | 287 | 30 |
+| jitter | 4 | 13.6 | 20.1 | 12 | 242 | 40 |
+| model | 4 | 10.2 | 13.8 | 8 | 166 | 20 |
+| line | 20 | 8.7 | 14.3 | 24 | 29 | 10 |
+| flow | 1 | 6.0 | 8.3 | 8 | 360 | 20 |
+| logic | 1 | 0.7 | 1.1 | 3 | 44 | 10 |
+| faults (coarse span at 4 corners, model at tt, logic) | 6 | 9.3 | about 13 | 12 | 108 | |
+| delay_line configuration | 3 | 3.1 | 4.3 | 5 | 67 | 30 |
+| pytest, synthesis check, layout, set-up (the rest of the total) | | about 1.5 | about 3 | | | |
+| Total | | 148.0 | 207.5 | 160 | | |
 
-The coarse bench's verdict runs fell from about 5 to about 2.5 CPU-minutes: the verdict deck drives vctrl through
-the DAC's levels from the DAC's own DC solution, which leaves the DAC's 386 devices out of it, and reads each code
-in 2 periods instead of 3. The jitter bench fell from about 16 to 5 a corner: its 46 kicks share 8 cycles, its
-operating points solve with a light node shunt, it probes the line 5 times instead of 7, and its step is a 100th of
-the period. The line sample fell from about 1.2 to 0.7 with a step cap of a 250th of the period. The model and
-agree benches sweep the trims and the pump scales as counted ramps in one transient each and read the DAC levels
-from a staircase, and the agree step ends once its tail is flat.
+The two runs also differ in the machine's state. The loop and flow benches, whose work did not change between the
+two commits (the loop's by under 1%), fell by 24% and 28%, and no other simulation wrote files on the machine during
+either run, so the same commit can take about a quarter more CPU time on another day, and the margin of 12 CPU-minutes under
+the budget lies within that spread. Measured on equal load, the changes below saved 12 to 21% of the agree bench
+(45% of its block runs), 44% of the jitter bench at tt and 17% at ff_hot, about 15% of the model bench, 20 to 30%
+of the line bench and 1 CPU-minute of the logic check.
 
-What is left is mostly whole-IP transients. A cycle of the loop deck, about 1300 kit devices, costs 10 to 13
-CPU-seconds at 400 MHz with the line open, and 758 of those devices (the DAC and the range detector) are idle in fine lock but
-evaluated at every step, because device bypass moved the jitter by 4 ps. The loop point's 18 cycles (7 of start-up
-through the logic and the empty-line start, 11 with the line open) take about 3 of its 5 CPU-minutes, and the agree
-step's 23 cycles about 4 of its 7. A coarser step in the loop's held run moved the static error by 3 ps and saved 5%.
+- The agree bench fits only the fine-lock part of the model from the blocks that its phase step reads (Model and
+  agreement), which halves its block runs.
+- The jitter bench kicks the steady locked wave of the transient that found the lock point instead of starting a
+  new transient, and its operating points take gmin steps of 2.
+- The model bench reads the line at 11 points and the DAC staircase with a 4 ns dwell.
+- The line bench runs search points near the last settled one on in the same transient.
+- The logic check no longer repeats the logic bench, which signoff runs.
+
+What is left is mostly whole-IP transients and the coarse verdict runs. A cycle of the loop deck, about 1300 kit
+devices, costs 8 to 13 CPU-seconds at 400 MHz with the line open, and 758 of those devices (the DAC and the range
+detector) are idle in fine lock but evaluated at every step, because device bypass moved the jitter by 4 ps. The
+coarse verdict run is 34 periods, 2 a code and one refine read, which is the least that reads every code, and the
+range detector's kit flip-flops take about 60% of its device evaluation. In these decks the line's own edges set
+the time points, at about 8 Newton iterations a point; step caps from 35 to 100 ps, looser tolerances, gmin
+shunts and Gear changed the cost by less than the run-to-run spread. doc/attempts/ci_time-3.md records what was
+tried and not taken.
 
 signoff starts every ngspice of a command bench with its own start-up file (SPICE_USERINIT_DIR), in HSPICE
 compatibility. In that mode ngspice keeps only the model bin that each kit device uses, so a whole-loop deck loads
@@ -349,7 +366,7 @@ On a fresh machine with the EDA tools and the SKY130 PDK under `PDK_ROOT`:
 | Command | What it does |
 |---|---|
 | `make` | Runs the closed loop at the typical corner and 400 MHz (`CORNER=` and `FREF=` choose another point) |
-| `make test` | Runs the Python tests, the logic checks, and `signoff run` on `signoff/ovalock.toml` and on `signoff/delay_line.toml` |
+| `make test` | Runs the Python tests, the synthesis check, and `signoff run` on `signoff/ovalock.toml` and on `signoff/delay_line.toml` |
 | `make layout` | Draws the delay line into `build/layout/delay_line.gds` with KLayout |
 | `make flow` | Runs the logic through the OpenROAD flow and prints slack, violations and power |
 | `make phase-noise-plot` | Draws the phase noise by source at tt from the jitter bench |

@@ -61,19 +61,19 @@ real-number model fitted in the same run to block simulations at each corner. Li
 | Lock at 200, 300 and 400 MHz, settling (cycles) | 8, 9, 9 | 12, 11, 20 | 9, 6, 8 | 60 | extracted, bench loop |
 | Static phase error, worst of 200 to 400 MHz (ps) | 17.0 | 21.4 | 58.0 | 80 | extracted, bench loop |
 | Deterministic jitter, worst of 200 to 400 MHz (ps p-p) | 5.2 | 4.8 | 4.6 | 25 | extracted, bench loop |
-| Random jitter at 400 MHz, 10 kHz to 200 MHz (ps rms) | 3.89 | 3.44 | 4.26 | 6 | estimate, bench jitter (CI run of commit f2ee11b) |
+| Random jitter at 400 MHz, 10 kHz to 200 MHz (ps rms) | 3.87 | 3.44 | 4.29 | 6 | estimate, bench jitter (CI run of commit b5a56a0) |
 | Analog power at 400 MHz, 16 x 20 fF (mW) | 2.80 | 2.62 | 2.97 | 3.0 at tt | extracted, bench loop |
 | Logic power at 100 MHz, 0.1 transitions a clock (mW) | 0.69 | | | | routed logic, bench flow (CI run of commit 83d006d) |
 | Total power at 400 MHz (mW) | 3.49 | | | 3.0 (goal) | analog plus logic |
-| Adjacent phase spacing error, 20 mismatch samples at 400 MHz (ps) | | 22.9 to 90.6 | | 20 at ss_hot | extracted, bench line (CI run of commit f2ee11b) |
+| Adjacent phase spacing error, 20 mismatch samples at 400 MHz (ps) | | 22.9 to 90.5 | | 20 at ss_hot | extracted, bench line (CI run of commit b5a56a0) |
 | Line delay at the fastest code (ns) | 1.349 | 1.716 | 1.064 | 2.5 at most | extracted, bench coarse |
 | Line delay at the slowest code (ns) | 6.179 | 5.807 | 5.577 | 5.0 at least | extracted, bench coarse |
 | Misclassified codes at 200, 300, 400 MHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | extracted, bench coarse |
 | Initial lock from enable, worst of 200 to 400 MHz (cycles) | 141 | 138 | 154 | 300 | model |
 | Relock from the kept code, worst case (cycles) | 87 | 95 | 83 | 120 (stretch 40) | model |
-| Loop bandwidth over fref, worst of 200 to 400 MHz | 0.057 | 0.040 | 0.069 | 0.1 | model |
-| Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.061 | 0.035 to 0.065 at tt | model |
-| Phase-step settling, model against transistors (%) | 14.3 | 0.0 | 0.0 | 20 | model and extracted, bench agree (CI run of commit f2ee11b) |
+| Loop bandwidth over fref, worst of 200 to 400 MHz | 0.057 | 0.040 | 0.069 | 0.1 | model (CI run of commit b5a56a0) |
+| Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.062 | 0.035 to 0.065 at tt | model (CI run of commit b5a56a0) |
+| Phase-step settling, model against transistors (%) | 14.3 | 0.0 | 0.0 | 20 | model and extracted, bench agree (CI run of commit b5a56a0) |
 | ph[0] insertion delay from ref, 200 to 400 MHz (ns) | 0.74 to 1.13 | 0.85 to 1.23 | 0.67 to 1.03 | | extracted, bench loop |
 
 The total power is over its goal of 3.0 mW, because the routed logic draws 0.69 mW at 100 MHz, most of it in the

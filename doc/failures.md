@@ -318,3 +318,19 @@ Figures in this section come from single benches run with `signoff sim` on the w
 - **Trim probes inside the coarse sweep.** Probing full trim inside the span run's sweep, at its 50 ps step,
   read a short delay 1.8 to 3.6% long, more at trim 0 than at full trim, so the trim ratio at code 15 fell from
   1.306 to 1.285 at ff_hot (CI run of commit f2ee11b). Both trims are probed again from their own operating points.
+- **A kick that leaves an extra edge.** A 1 fC kick on tap 16 during its falling edge left an extra rising
+  crossing at ff_hot, and the delay-gain probe that followed the kicks in the same transient paired tap 16 with
+  the wrong wave ("tap 16 edge precedes its tap 0 edge"). The gain probes now run before the baseline and the
+  kicks (jitter bench at ff_hot, signoff sim while building commit b345df6, extracted line).
+- **A search point read before the line's bias settled.** In the line bench, a point that runs on in the paused
+  transient read an edge launched 0.35 periods after a 2.5 mV step of vctrl, which was still 0.35 ps off while
+  the bias settled, so the search circled and repeated a voltage (sample 2 at ss_hot). The edge is now launched
+  0.9 periods after the step. The same runs placed the figures' stop from the falling-edge target, but the rising
+  chain is about 75 ps slower at ss_hot, so no complete phase cycle was seen (sample 1); the stop now follows the
+  measured rising delay (line bench, signoff sim while building commit 3f9f937, extracted line).
+- **A shorter start of the loop's held run.** Placing the sequencer one state later, where the line gate opens,
+  let an edge that had passed the gate reach tap 16 at the divider's first clock, and the PFD's long down pulse
+  took vctrl from 0.80 to 0.47 V (outside the band at cycle 4, tt and 400 MHz). With reset released 1.75 periods
+  later the run held, but vctrl and the range detector had not settled, and at ss_hot and 400 MHz the static
+  error moved by 1.5 ps, the jitter by 1.6 ps and the spacing by 1.3 ps, with 18 held cycles instead of 10. The
+  held run keeps its 7-cycle start (loop bench, signoff sim on a working copy of commit 126af28, extracted line).

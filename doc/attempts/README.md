@@ -10,4 +10,4 @@ out of reach is printed as unmet with its best figure and stays in `signoff/pend
 | static_phase_error | 4 | met against the 80 ps limit at every point (2.9 to 58.0 ps), over the 5 ps budget at the slow and fast corners |
 | model_agreement | 3 | met, 0.0 to 14.3 % |
 | relock_stretch | 1 | stretch row, 83 to 95 cycles against 40 |
-| ci_time (architecture's CI budget) | 2 | unmet, 207.5 CPU-minutes against 160 (CI run of commit f2ee11b) |
+| ci_time (architecture's CI budget) | 3 | 148.0 CPU-minutes against 160 (CI run of commit b5a56a0), with coarse, agree, jitter and model over their lines and a spread of about a quarter between runs of one commit |
