@@ -76,29 +76,29 @@ reaches only 0.93 periods at a vctrl of 0.49 V, so the model holds at -136 ps an
 80 ps band. Both are listed in `signoff/pending` with the rows they miss.
 
 The full transistor settling from both starts at every point is `make loop-corners`. Its last run, on commit
-1478680 (the same blocks as above, extracted line, on transistors), is below; it gave the same figures to the printed
-digit as its run on commit 89f2890. Static error and jitter there come from the first 6 cycles after settling that
-drift less than 1 ps a cycle, which catches the tail of the loop's ringing (finding P11), so the two starts end up to
-10 ps apart and the figures differ by a few ps from the fitted decay above.
+b5a56a0 (the same blocks as above, extracted line, on transistors), is below; it gave the same figures to the
+printed digit as its runs on commits 1478680 and 89f2890. Static error and jitter there come from the first 6
+cycles after settling that drift less than 1 ps a cycle, which catches the tail of the loop's ringing (finding
+P11), so the two starts end up to 10 ps apart and the figures differ by a few ps from the fitted decay above.
 
 | Loop, both starts on transistors (make loop-corners) | Landing code | Settling, landing / late (cycles) | Static error, landing / late (ps) | Jitter, worse start (ps p-p) | Analog power (mW) | Worst locked spacing (ps) | CPU (minutes) |
 |---|---|---|---|---|---|---|---|
-| tt 200 MHz | 6 | 6 / 8 | 11.4 / 17.0 | 4.6 | 1.41 | 48.1 | 11.9 |
-| tt 300 MHz | 10 | 9 / 8 | 0.9 / 2.9 | 5.0 | 2.07 | 30.4 | 11.0 |
-| tt 400 MHz | 13 | 9 / 7 | 9.6 / 4.3 | 5.2 | 2.80 | 26.4 | 9.1 |
-| ss_hot 200 MHz | 7 | 12 / 12 | 21.4 / 16.4 | 4.8 | 1.31 | 70.8 | 12.8 |
-| ss_hot 300 MHz | 12 | 11 / 8 | 15.3 / 9.8 | 4.8 | 1.97 | 35.2 | 10.5 |
-| ss_hot 400 MHz | 15 | 20 / 11 | 21.0 / 11.8 | 4.8 | 2.62 | 24.7 | 12.3 |
-| ff_cold 200 MHz | 4 | 5 / 9 | 55.2 / 58.0 | 3.9 | 1.53 | 47.6 | 13.5 |
-| ff_cold 300 MHz | 8 | 5 / 6 | 23.2 / 28.0 | 4.1 | 2.26 | 35.9 | 11.6 |
-| ff_cold 400 MHz | 11 | 8 / 8 | 11.0 / 14.9 | 4.6 | 2.97 | 29.0 | 11.5 |
-| ff_hot 200 MHz | none | - | - | - | - | - | 1.0 |
-| ff_hot 300 MHz | 3 | holds -107 ps / no start | - | - | - | - | 10.2 |
-| ff_hot 400 MHz | 8 | 13 / 13 | 31.7 / 21.2 | 5.1 | 3.32 | 78.3 | 11.8 |
+| tt 200 MHz | 6 | 6 / 8 | 11.4 / 17.0 | 4.6 | 1.41 | 48.1 | 12.4 |
+| tt 300 MHz | 10 | 9 / 8 | 0.9 / 2.9 | 5.0 | 2.07 | 30.4 | 11.6 |
+| tt 400 MHz | 13 | 9 / 7 | 9.6 / 4.3 | 5.2 | 2.80 | 26.4 | 9.2 |
+| ss_hot 200 MHz | 7 | 12 / 12 | 21.4 / 16.4 | 4.8 | 1.31 | 70.8 | 13.6 |
+| ss_hot 300 MHz | 12 | 11 / 8 | 15.3 / 9.8 | 4.8 | 1.97 | 35.2 | 10.8 |
+| ss_hot 400 MHz | 15 | 20 / 11 | 21.0 / 11.8 | 4.8 | 2.62 | 24.7 | 12.8 |
+| ff_cold 200 MHz | 4 | 5 / 9 | 55.2 / 58.0 | 3.9 | 1.53 | 47.6 | 14.5 |
+| ff_cold 300 MHz | 8 | 5 / 6 | 23.2 / 28.0 | 4.1 | 2.26 | 35.9 | 12.2 |
+| ff_cold 400 MHz | 11 | 8 / 8 | 11.0 / 14.9 | 4.6 | 2.97 | 29.0 | 12.0 |
+| ff_hot 200 MHz | none | - | - | - | - | - | 1.1 |
+| ff_hot 300 MHz | 3 | holds -107 ps / no start | - | - | - | - | 10.7 |
+| ff_hot 400 MHz | 8 | 13 / 13 | 31.7 / 21.2 | 5.1 | 3.32 | 78.3 | 13.0 |
 
 At ff_hot and 200 MHz the search runs off code 0 without an in verdict. At 300 MHz no vctrl above 0.4 V gives
-1.3 periods, and the landing start holds 107 ps short at the pump's lower compliance. That run took 27 minutes on
-8 cores with six points at a time (`make loop-corners LOOP_CORNERS_JOBS=6`), 127 CPU-minutes in all.
+1.3 periods, and the landing start holds 107 ps short at the pump's lower compliance. That run took 29 minutes on
+8 cores with six points at a time (`make loop-corners LOOP_CORNERS_JOBS=6`), 134 CPU-minutes in all.
 
 ### Coarse path
 
