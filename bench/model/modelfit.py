@@ -30,6 +30,17 @@ def rising(array, name):
     return array
 
 
+# Measured line delays against rising control voltages
+def measured_delays(voltages, delays):
+    voltages = rising(as_array(voltages, "measured voltages"), "measured voltages")
+    delays = as_array(delays, "measured delays")
+    if delays.size != voltages.size:
+        raise FitError(f"{voltages.size} voltages but {delays.size} delays")
+    if np.any(delays <= 0):
+        raise FitError("a measured delay is not positive")
+    return voltages, delays
+
+
 # Line delay of every trim from the trim-0 curve and the replica current
 def line_rows(grid, voltages, delays, currents):
     """Map each trim's replica current onto the trim-0 curve.
@@ -38,12 +49,7 @@ def line_rows(grid, voltages, delays, currents):
     have the same delay. Currents below the measured range are extrapolated on the last log-log slope down to
     a quarter of the lowest, and a line slower than that is given as stalled."""
     grid = rising(as_array(grid, "grid"), "grid")
-    voltages = rising(as_array(voltages, "measured voltages"), "measured voltages")
-    delays = as_array(delays, "measured delays")
-    if delays.size != voltages.size:
-        raise FitError(f"{voltages.size} voltages but {delays.size} delays")
-    if np.any(delays <= 0):
-        raise FitError("a measured delay is not positive")
+    voltages, delays = measured_delays(voltages, delays)
     if set(currents) != set(range(8)):
         raise FitError(f"need the replica current of trims 0 to 7, got {sorted(currents)}")
     rows = {trim: as_array(currents[trim], f"replica current of trim {trim}") for trim in currents}
@@ -84,12 +90,7 @@ def line_rows(grid, voltages, delays, currents):
 # Delay row on a grid from measured points, log-linear between them and on the end slopes beyond
 def log_row(grid, voltages, delays):
     grid = as_array(grid, "grid")
-    voltages = rising(as_array(voltages, "measured voltages"), "measured voltages")
-    delays = as_array(delays, "measured delays")
-    if delays.size != voltages.size:
-        raise FitError(f"{voltages.size} voltages but {delays.size} delays")
-    if np.any(delays <= 0):
-        raise FitError("a measured delay is not positive")
+    voltages, delays = measured_delays(voltages, delays)
     logs = np.log(delays)
     low_slope = (logs[1] - logs[0]) / (voltages[1] - voltages[0])
     high_slope = (logs[-1] - logs[-2]) / (voltages[-1] - voltages[-2])

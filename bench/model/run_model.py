@@ -55,7 +55,6 @@ AGREE_FLAT = 3.0
 AGREE_VECTORS = ["v(xip.tap0)", "v(xip.tap16)", "v(b_pump_on)", "v(xip.vctrl)", "v(xip.vlf)", "v(xip.up)",
                  "v(xip.dn)"]
 AGREE_MODEL_CYCLES = 120
-AGREE_STEPS_PER_CYCLE = 200
 # Lock band of the loop bench, which a model that holds further off after the step has no lock point within
 AGREE_LOCK_PS = 80.0
 TEMPLATE = ROOT / "model" / "params_template.svh"
@@ -156,6 +155,24 @@ def characterise(workdir, vdd):
     return figures
 
 
+# Parameters of the control node, the detector and the hand-set start-up, alike in both fits
+def control_values(figures, leak, vdd, hand):
+    return {
+        "PUMP_LEAK": f"{leak:.6g}",
+        "PUMP_OFFSET": f"{figures['pump_offset']:.6g}",
+        "PFD_RESET": f"{figures['pfd_reset']:.6g}",
+        "C_FILTER": f"{figures['c_filter']:.6g}",
+        "C_VCTRL": f"{figures['c_total'] - figures['c_filter']:.6g}",
+        "WINDOW_UNDER": f"{WINDOW_UNDER:.6g}",
+        "WINDOW_OVER": f"{WINDOW_OVER:.6g}",
+        "NEAR_STAGES": "1.0",
+        "VCTRL_MIN": f"{VCTRL_MARGIN}",
+        "VCTRL_MAX": f"{vdd - VCTRL_MARGIN:.6g}",
+        "BIAS_STARTUP": f"{hand['bias']:.6g}",
+        "REF_TIMEOUT": f"{hand['timeout']:.6g}",
+    }
+
+
 # Parameter values for the template
 def fit(figures, corner, vdd):
     grid = figures["grid"]
@@ -218,18 +235,7 @@ def fit(figures, corner, vdd):
         "CHARGE_OFFSET": f"{charge['offset']:.6g}",
         "PUMP_UP": pattern([list(pump[(scale, "up")]) for scale in range(blocks.SCALES)]),
         "PUMP_DN": pattern([list(pump[(scale, "dn")]) for scale in range(blocks.SCALES)]),
-        "PUMP_LEAK": f"{leak:.6g}",
-        "PUMP_OFFSET": f"{figures['pump_offset']:.6g}",
-        "PFD_RESET": f"{figures['pfd_reset']:.6g}",
-        "C_FILTER": f"{figures['c_filter']:.6g}",
-        "C_VCTRL": f"{figures['c_total'] - figures['c_filter']:.6g}",
-        "WINDOW_UNDER": f"{WINDOW_UNDER:.6g}",
-        "WINDOW_OVER": f"{WINDOW_OVER:.6g}",
-        "NEAR_STAGES": "1.0",
-        "VCTRL_MIN": f"{VCTRL_MARGIN}",
-        "VCTRL_MAX": f"{vdd - VCTRL_MARGIN:.6g}",
-        "BIAS_STARTUP": f"{hand['bias']:.6g}",
-        "REF_TIMEOUT": f"{hand['timeout']:.6g}",
+        **control_values(figures, leak, vdd, hand),
     }
     fitted = {"grid": grid, "rows": rows, "pump": pump, "c_total": figures["c_total"], "levels": figures["levels"],
               "trim_check": worst_check}
@@ -554,18 +560,7 @@ def fit_step(figures, corner, vdd):
         "DAC_TAU": "0", "CHARGE_TAU": "0", "CHARGE_CURRENT": "0", "CHARGE_DELAY": "0", "CHARGE_OFFSET": "0",
         "PUMP_UP": pattern([list(pump["up"])] * blocks.SCALES),
         "PUMP_DN": pattern([list(pump["dn"])] * blocks.SCALES),
-        "PUMP_LEAK": f"{leak:.6g}",
-        "PUMP_OFFSET": f"{figures['pump_offset']:.6g}",
-        "PFD_RESET": f"{figures['pfd_reset']:.6g}",
-        "C_FILTER": f"{figures['c_filter']:.6g}",
-        "C_VCTRL": f"{figures['c_total'] - figures['c_filter']:.6g}",
-        "WINDOW_UNDER": f"{WINDOW_UNDER:.6g}",
-        "WINDOW_OVER": f"{WINDOW_OVER:.6g}",
-        "NEAR_STAGES": "1.0",
-        "VCTRL_MIN": f"{VCTRL_MARGIN}",
-        "VCTRL_MAX": f"{vdd - VCTRL_MARGIN:.6g}",
-        "BIAS_STARTUP": f"{hand['bias']:.6g}",
-        "REF_TIMEOUT": f"{hand['timeout']:.6g}",
+        **control_values(figures, leak, vdd, hand),
     }
     for name in ("PUMP_LEAK", "PUMP_OFFSET", "PFD_RESET", "C_FILTER", "C_VCTRL", "INPUT_DELAY"):
         print(f"fit_{name.lower()} = {float(values[name]):.4g}")
@@ -641,34 +636,13 @@ def transistor_step(workdir, vdd, fitted, code, trim, period, needed):
         return period * next_cycles(errors, needed)
 
     try:
-        run_chunked(spice, data, AGREE_VECTORS, period, (run_loop.PREAMBLE_CYCLES + AGREE_CHUNK) * period,
-                    stop_time, judge)
+        run_loop.run_chunked(spice, data, AGREE_VECTORS, period,
+                             (run_loop.PREAMBLE_CYCLES + AGREE_CHUNK) * period, stop_time, judge)
     finally:
         spice.close()
     if not step_done(errors, needed):
         raise BenchError(f"the transistor step had not settled after {len(errors)} cycles")
     return errors
-
-
-# Transient in chunks, written out after each, until the judge asks for no more or the stop time
-def run_chunked(spice, data, vectors, period, first, stop_time, judge):
-    spice.command("set num_threads=1")
-    spice.command("set wr_singlescale")
-    spice.command("set wr_vecnames")
-    horizon = first
-    spice.command(f"stop when time > {horizon}")
-    spice.command(f"tran {period / AGREE_STEPS_PER_CYCLE} {stop_time}")
-    while True:
-        spice.sync()
-        spice.command(f"wrdata {data.name} " + " ".join(vectors))
-        spice.sync()
-        step = judge(data, horizon)
-        if not step or horizon >= stop_time * (1 - 1e-9):
-            return
-        horizon = min(horizon + step, stop_time)
-        spice.command("delete all")
-        spice.command(f"stop when time > {horizon}")
-        spice.command("resume")
 
 
 def step_errors(path, period, vdd):
