@@ -474,9 +474,9 @@ class ExponentialLine:
 
 
 def test_line_probe_runs_each_voltage_once():
-    print("model bench: line probe caches its runs")
+    print("model bench: the loop bench's line probe caches its runs")
     line = ExponentialLine(floor=0.45)
-    probe = run_model.LineProbe(line, 3e-9)
+    probe = run_model.run_loop.LevelProbe(line, 3e-9)
     assert probe.delay(0.6) == pytest.approx(10e-9 * math.exp(-1.0))
     assert probe.delay(0.600001) == probe.delay(0.6)
     assert probe.delay(0.4) is None
@@ -491,7 +491,7 @@ def test_step_points_measure_the_grid_around_the_lock_point():
     print("model bench: lock point and stepped start on the grid")
     grid = run_model.model_grid(1.8)
     line = ExponentialLine()
-    probe = run_model.LineProbe(line, 1 / 3e8)
+    probe = run_model.run_loop.LevelProbe(line, 1 / 3e8)
     for voltage in (0.5, 1.0):
         probe.delay(voltage)
     row, hold, start = run_model.step_points(probe, grid, 1 / 3e8)
@@ -500,7 +500,7 @@ def test_step_points_measure_the_grid_around_the_lock_point():
     assert start < hold
     for point in modelfit.bounding_points(grid, start, hold):
         assert round(point, 5) in probe.points
-    stalled = run_model.LineProbe(ExponentialLine(floor=0.62), 1 / 3e8)
+    stalled = run_model.run_loop.LevelProbe(ExponentialLine(floor=0.62), 1 / 3e8)
     for voltage in (0.65, 1.0):
         stalled.delay(voltage)
     with pytest.raises(run_model.BenchError):

@@ -155,6 +155,17 @@ def characterise(workdir, vdd):
     return figures
 
 
+# Charge of a longer pulse over the dc current, both directions, and their mean
+def pulse_ratio(pulse_gain, dc):
+    ratios = {"up": pulse_gain[0] / dc["up"], "dn": pulse_gain[1] / dc["dn"]}
+    for direction, value in ratios.items():
+        if not 0.3 < value < 3:
+            raise BenchError(f"the {direction} charge of a longer pulse is {value:.2f} times the dc current, "
+                             "so the pulse measurement is not trusted")
+        print(f"fit_pulse_ratio_{direction} = {value:.4f}")
+    return 0.5 * (ratios["up"] + ratios["dn"])
+
+
 # Parameters of the control node, the detector and the hand-set start-up, alike in both fits
 def control_values(figures, leak, vdd, hand):
     return {
@@ -206,13 +217,7 @@ def fit(figures, corner, vdd):
     # ratios would count it again over the reset overlap.
     hold = figures["offset_hold"]
     dc = {direction: float(np.interp(hold, grid, figures["pump"][(2, direction)])) for direction in ("up", "dn")}
-    ratios = {"up": figures["pulse_gain"][0] / dc["up"], "dn": figures["pulse_gain"][1] / dc["dn"]}
-    for direction, value in ratios.items():
-        if not 0.3 < value < 3:
-            raise BenchError(f"the {direction} charge of a longer pulse is {value:.2f} times the dc current, "
-                             "so the pulse measurement is not trusted")
-        print(f"fit_pulse_ratio_{direction} = {value:.4f}")
-    ratio = 0.5 * (ratios["up"] + ratios["dn"])
+    ratio = pulse_ratio(figures["pulse_gain"], dc)
     pump = {key: [ratio * value for value in row] for key, row in figures["pump"].items()}
 
     hand = startup(corner)
@@ -425,33 +430,6 @@ def model_figures(workdir, image, fitted, vdd):
     return failures
 
 
-# Line delays at trim 0, each voltage run once
-class LineProbe:
-    def __init__(self, line, period):
-        self.line = line
-        self.period = period
-        self.points = {}
-        self.input_delays = []
-
-    def delay(self, voltage):
-        key = round(voltage, 5)
-        if key not in self.points:
-            known = [delay for delay in self.points.values() if delay is not None]
-            longest = min(blocks.STALL_FACTOR * max(known + [self.period]), blocks.LONGEST_DELAY)
-            delay, input_delay = self.line.delay(key, 0, longest)
-            self.points[key] = delay
-            if delay is None:
-                progress(f"vctrl {key:.4f} V: no edge through the line within {longest * 1e9:.1f} ns, line stalled")
-            else:
-                self.input_delays.append(input_delay)
-                progress(f"vctrl {key:.4f} V: tap 0 to tap 16 {delay * 1e9:.4f} ns")
-        return self.points[key]
-
-    def measured(self):
-        found = sorted((voltage, delay) for voltage, delay in self.points.items() if delay is not None)
-        return [voltage for voltage, _ in found], [delay for _, delay in found]
-
-
 # Lock point and stepped start on the grid, with the grid points around them measured
 def step_points(probe, grid, period, rounds=4):
     """The model reads the line only at its grid points, so the grid points that bound the stretch from the
@@ -486,7 +464,7 @@ def characterise_step(workdir, vdd, period):
         # landing by the search rule, then the grid points around the lock point
         line = blocks.LineDeck(workdir, "line", vdd)
         try:
-            probe = LineProbe(line, period)
+            probe = run_loop.LevelProbe(line, period)
             code = run_loop.landing_code(figures["levels"], probe, period)
             progress(f"search lands on code {code}")
             row, hold, start = step_points(probe, grid, period)
@@ -531,13 +509,7 @@ def fit_step(figures, corner, vdd):
     scale = figures["code"] >> 2
     hold = figures["hold"]
     dc = {direction: float(np.interp(hold, grid, figures["pump"][(scale, direction)])) for direction in ("up", "dn")}
-    ratios = {"up": figures["pulse_gain"][0] / dc["up"], "dn": figures["pulse_gain"][1] / dc["dn"]}
-    for direction, value in ratios.items():
-        if not 0.3 < value < 3:
-            raise BenchError(f"the {direction} charge of a longer pulse is {value:.2f} times the dc current, "
-                             "so the pulse measurement is not trusted")
-        print(f"fit_pulse_ratio_{direction} = {value:.4f}")
-    ratio = 0.5 * (ratios["up"] + ratios["dn"])
+    ratio = pulse_ratio(figures["pulse_gain"], dc)
     pump = {direction: [ratio * value for value in figures["pump"][(scale, direction)]] for direction in ("up", "dn")}
 
     # the larger droop of either pump state, as the full fit takes it
