@@ -402,8 +402,8 @@ Findings of the built specification
 -----------------------------------
 
 The whole of CI was run on a clean clone of commit 89f2890 with an empty HOME, and its netlists and loop
-waveforms were read. The three findings below concern CI's cost and the fourth corner; the others of that review
-(P2 to P11, P13 to P15 and P17) are open in ``signoff/pending`` and are taken up with the circuits.
+waveforms were read. The findings below concern CI's cost, the fourth corner and the documents; the others of that
+review (P2 to P11, P13 to P15 and P17) are open in ``signoff/pending`` and are taken up with the circuits.
 
 .. list-table::
    :header-rows: 1
@@ -449,6 +449,12 @@ waveforms were read. The three findings below concern CI's cost and the fourth c
      - ``loop`` (3.5 to 6.0 CPU-minutes a point in the CI run of commit b5a56a0, 0.4 at ff_hot and 200 MHz, which
        stops in the search); ``make loop-corners`` (README);
        ``coarse`` (1.3 to 3.7 CPU-minutes a run in the same CI run)
+   * - P18
+     - The documents put the slow-end shortfall at ff_hot alone, took the missing-edge timeout from tt and the
+       crossings only, and did not say that lock counts end 30 cycles before ``locked``.
+     - minor
+     - Narrowed in the datasheet, README and pending list.
+     - ``clock_input``, ``logic``
 
 Planted faults
 --------------

@@ -105,7 +105,7 @@ At ff_hot and 200 MHz the search runs off code 0 without an in verdict. At 300 M
 | Coarse path (extracted line, bench coarse) | tt | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | Line delay at code 15, trim 0 (ns) | 1.349 | 1.716 | 1.064 | 1.054 | 2.5 at most |
-| Line delay at code 0, trim 0 (ns) | 6.179 | 5.807 | 5.577 | 2.398 | 5.0 at least |
+| Line delay at code 0, trim 0, at the corners named (ns) | 6.179 | 5.807 | 5.577 | 2.398 | 5.0 at least; below 5 ns at 125 °C at tt and ff, and at ss with 1.89 V (finding P12) |
 | Trim full scale at code 15 and code 0 | 1.371, 1.878 | 1.317, 1.767 | 1.403, 1.863 | 1.306, 1.567 | 1.3 at least |
 | vctrl settling after a one-code step (ns) | 1.97 | 2.24 | 1.58 | 1.29 | about 3 |
 | Misclassified codes at 200, 300, 400 MHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
@@ -129,8 +129,8 @@ ff_hot code 0 reaches only 2.398 ns, so dac_span_slow is missed there (finding P
 
 | Model (fitted in the run, bench model) and agreement (bench agree) | tt | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Initial lock from enable, worst of 200 to 400 MHz (cycles) | 141 | 138 | 154 | no lock below 400 MHz | 300 |
-| Relock from the kept code, worst case (cycles) | 87 | 95 | 83 | no figure | 120 (stretch 40) |
+| Initial lock from enable, worst of 200 to 400 MHz, to within 80 ps (cycles) | 141 | 138 | 154 | no lock below 400 MHz | 300 |
+| Relock from the kept code, worst case, to within 80 ps (cycles) | 87 | 95 | 83 | no figure | 120 (stretch 40) |
 | Loop bandwidth over fref, worst of 200 to 400 MHz | 0.057 | 0.040 | 0.069 | no figure | 0.1 |
 | Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.062 | 0.017 | 0.035 to 0.065 at tt |
 | Settling of a phase step, model against transistors (%) | 14.3 | 0.0 | 0.0 | no lock point | 20 |
@@ -331,7 +331,9 @@ above), and one step of drift in standby cannot leave it under. The buffer then 
 level, a check backs the code off on over, and a 3-step trim search of the line current answers an under. Fine lock
 starts from an empty line: the line input is gated for one logic clock and reopened, and a flop inside the PFD hides
 the first tap-0 edge, so the first fed-back edge is paired with the next reference edge for any delay up to two
-periods. The pump then closes the loop, and the lock detector asserts `locked` after 8 consecutive near samples.
+periods. The pump then closes the loop, and the lock detector asserts `locked` after 8 consecutive near samples,
+about 30 reference cycles after the last tap's error has settled within 80 ps, the point at which the lock and
+relock counts of this README end.
 
 A relock from standby checks the voltage held on the capacitor first and goes straight to fine lock when it still
 reads in. Otherwise the kept code is precharged, charged, checked and moved by at most one step.

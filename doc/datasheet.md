@@ -3,7 +3,7 @@
 ovalock is a 16-phase analog delay-locked loop for SKY130 at 1.8 V. It locks a line of 16 current-starved stages to
 one period of a 200 to 400 MHz reference, so its 16 phases are a sixteenth of the period apart (156 ps at 400 MHz,
 312 ps at 200 MHz). It is meant to clock the pulse-width modulators of an accelerator that sleeps between bursts,
-so it locks from cold in a few hundred reference cycles and relocks from standby in under a hundred.
+so it locks from cold in a few hundred reference cycles and settles again after standby in under a hundred.
 
 A 4-bit resistor-string DAC places the line's delay in the window of 0.57 to 1.33 periods by a linear search, read
 by a phase range detector on the taps. A 3-bit trim of the line current absorbs the residual step, and a charge
@@ -44,11 +44,17 @@ are not for the user.
 The corners below are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, passives high) and ff_cold (ff, 1.89 V,
 -40 °C, passives low). The crossings of these ranges are in the crossings note (`doc/crossings.md`).
 
-At ff, 1.89 V and 125 °C (the corner ff_hot) the line's slowest setting is too fast: code 0 at trim 0 gives
-2.398 ns against the 5 ns that 200 MHz needs (coarse bench, CI run of commit 10e2d82, extracted line), so the IP
-does not lock at 200 or 300 MHz there, and locks at 400 MHz in 17 cycles (model) with a static error of 25.4 ps
-(transistors). Until the line's slow end is extended, the reference range at fast process and high temperature is
-limited to the upper end of the band; the README gives the figures.
+At 125 °C the line's slowest setting is shorter than one 200 MHz period at typical and fast process at every
+supply and at slow process with 1.89 V, and most at ff_hot, where code 0 at trim 0 gives 2.398 ns against 5 ns
+(coarse bench, CI run of commit 10e2d82, extracted line). Where it falls short at typical and slow process, the
+fine loop holds vctrl below the DAC's lowest level at 200 MHz, with a larger static error and phase-spacing error
+than the tables give. At fast process and 125 °C the IP fails to lock at 200 MHz at either end of the supply
+range. Apart from ff_hot these cases come from a review measurement on the whole macro with the extracted line
+(finding P12): the benches run 125 °C only at ss with 1.71 V (ss_hot) and at ff with 1.89 V (ff_hot), so the
+tables give no figure for tt at 125 °C, for ss at 125 °C and 1.89 V or for ff at 125 °C and 1.71 V. At ff_hot the IP
+does not lock at 200 or 300 MHz, and at 400 MHz it settles within 80 ps in 17 cycles (model) with a static error
+of 25.4 ps (transistors). Until the line's slow end is extended, the reference range at 125 °C is limited at the
+low end of the band; the README gives the figures.
 
 ## Performance
 
@@ -67,10 +73,10 @@ real-number model fitted in the same run to block simulations at each corner. Li
 | Total power at 400 MHz (mW) | 3.49 | | | 3.0 (goal) | analog plus logic |
 | Adjacent phase spacing error, 20 mismatch samples at 400 MHz (ps) | | 22.9 to 90.5 | | 20 at ss_hot | extracted, bench line (CI run of commit b5a56a0) |
 | Line delay at the fastest code (ns) | 1.349 | 1.716 | 1.064 | 2.5 at most | extracted, bench coarse |
-| Line delay at the slowest code (ns) | 6.179 | 5.807 | 5.577 | 5.0 at least | extracted, bench coarse |
+| Line delay at the slowest code, at the corners named (ns) | 6.179 | 5.807 | 5.577 | 5.0 at least; below 5 ns at 125 °C at tt and ff, and at ss with 1.89 V (finding P12) | extracted, bench coarse |
 | Misclassified codes at 200, 300, 400 MHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | extracted, bench coarse |
-| Initial lock from enable, worst of 200 to 400 MHz (cycles) | 141 | 138 | 154 | 300 | model |
-| Relock from the kept code, worst case (cycles) | 87 | 95 | 83 | 120 (stretch 40) | model |
+| Initial lock from enable, worst of 200 to 400 MHz, to within 80 ps (cycles) | 141 | 138 | 154 | 300 | model |
+| Relock from the kept code, worst case, to within 80 ps (cycles) | 87 | 95 | 83 | 120 (stretch 40) | model |
 | Loop bandwidth over fref, worst of 200 to 400 MHz | 0.057 | 0.040 | 0.069 | 0.1 | model (CI run of commit b5a56a0) |
 | Loop bandwidth over fref at 300 MHz | 0.046 | 0.040 | 0.062 | 0.035 to 0.065 at tt | model (CI run of commit b5a56a0) |
 | Phase-step settling, model against transistors (%) | 14.3 | 0.0 | 0.0 | 20 | model and extracted, bench agree (CI run of commit b5a56a0) |
@@ -93,7 +99,14 @@ cannot leave the line under the window. The DAC buffer then charges the loop cap
 the code off on over, and a trim search answers an under. Fine lock starts from an empty line, and `locked` is
 asserted after 8 consecutive near samples.
 
-| Event | Cycles of the reference | Source |
+Lock and relock times run from enable to the point after which the last tap's phase error stays within 80 ps.
+`locked` is asserted after 8 further near samples, about 30 reference cycles later. In the logic bench (58 cases
+on the hand-set parameter sets of tt, ss_hot and ff_cold, `signoff sim signoff/ovalock.toml logic` on commit
+9791d53) `locked` rises 27 to 34 cycles after that point with the reset settings: 63 cycles after enable on the
+held voltage (settled at 30), 91 to 125 on the kept code (settled at 60 to 94) and 114 to 170 from a cold start
+at 200 to 400 MHz (settled at 82 to 141).
+
+| Event | Cycles of the reference, to within 80 ps | Source |
 |---|---|---|
 | Initial lock from enable, worst corner and frequency | 154 | model |
 | Relock on the held voltage | 30 | logic bench, model parameter sets of all three corners |
@@ -101,8 +114,11 @@ asserted after 8 consecutive near samples.
 | Fine lock from the landing code, to within 80 ps | 6 to 20 | extracted, bench loop |
 
 A reference outside the range ends calibration with `cal_fail` asserted and the cause in STATUS[7:6]. A reference
-that stops is seen by the missing-edge detector within 24 to 38 ns. The logic then drops `locked` and the pump, and
-relocks from the kept code once the reference returns (61 cycles at tt in the logic bench).
+that stops is seen by the missing-edge detector within about 16 ns (ff_cold) to 44 ns (ss_hot) of its last edge
+(16.4, 27.3, 44.3 and 17.8 ns at ff_cold, tt, ss_hot and ff_hot in the clock_input block bench at 400 MHz,
+schematic, `signoff sim signoff/ovalock.toml clock_input` on commit 9791d53). The logic then drops `locked` and
+the pump, and relocks from the kept code once the reference returns (settled in 61 cycles and `locked` at 91, at
+tt in the logic bench).
 
 ## Registers
 
