@@ -123,7 +123,9 @@ misclassified figure is the same except at ss_hot and 300 MHz, where code 14 rea
 so it is the middle of the codes either side: at ff_cold and 300 MHz code 3 reads in at 1.143 periods and code 2
 over at 1.302, which gives 1.223 (the former run's trim read put it at 1.302). The trim's full scale is probed from
 each end's own operating point, because a probe inside the sweep read it 0.5 to 1.6% low (doc/failures.md). At
-ff_hot code 0 reaches only 2.398 ns, so dac_span_slow is missed there (finding P12).
+ff_hot code 0 reaches only 2.398 ns, so dac_span_slow is missed there (finding P12). At 125 °C code 0 is also
+under 5 ns at tt and at ss with 1.89 V, corners that no bench of the project runs, so the table gives no figure
+there (a review measurement on the whole macro).
 
 ### Model and agreement
 
@@ -332,8 +334,8 @@ level, a check backs the code off on over, and a 3-step trim search of the line 
 starts from an empty line: the line input is gated for one logic clock and reopened, and a flop inside the PFD hides
 the first tap-0 edge, so the first fed-back edge is paired with the next reference edge for any delay up to two
 periods. The pump then closes the loop, and the lock detector asserts `locked` after 8 consecutive near samples,
-about 30 reference cycles after the last tap's error has settled within 80 ps, the point at which the lock and
-relock counts of this README end.
+about 30 reference cycles after the last tap's error has settled within 80 ps (27 to 34 in the logic bench, model),
+the point at which the lock and relock counts of this README end.
 
 A relock from standby checks the voltage held on the capacitor first and goes straight to fine lock when it still
 reads in. Otherwise the kept code is precharged, charged, checked and moved by at most one step.

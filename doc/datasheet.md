@@ -53,7 +53,7 @@ range. Apart from ff_hot these cases come from a review measurement on the whole
 (finding P12): the benches run 125 °C only at ss with 1.71 V (ss_hot) and at ff with 1.89 V (ff_hot), so the
 tables give no figure for tt at 125 °C, for ss at 125 °C and 1.89 V or for ff at 125 °C and 1.71 V. At ff_hot the IP
 does not lock at 200 or 300 MHz, and at 400 MHz it settles within 80 ps in 17 cycles (model) with a static error
-of 25.4 ps (transistors). Until the line's slow end is extended, the reference range at 125 °C is limited at the
+of 25.4 ps (transistors, extracted line; loop bench, CI run of commit b5a56a0). Until the line's slow end is extended, the reference range at 125 °C is limited at the
 low end of the band; the README gives the figures.
 
 ## Performance
@@ -100,11 +100,11 @@ the code off on over, and a trim search answers an under. Fine lock starts from 
 asserted after 8 consecutive near samples.
 
 Lock and relock times run from enable to the point after which the last tap's phase error stays within 80 ps.
-`locked` is asserted after 8 further near samples, about 30 reference cycles later. In the logic bench (58 cases
-on the hand-set parameter sets of tt, ss_hot and ff_cold, `signoff sim signoff/ovalock.toml logic` on commit
-9791d53) `locked` rises 27 to 34 cycles after that point with the reset settings: 63 cycles after enable on the
-held voltage (settled at 30), 91 to 125 on the kept code (settled at 60 to 94) and 114 to 170 from a cold start
-at 200 to 400 MHz (settled at 82 to 141).
+`locked` is asserted after 8 further near samples, about 30 reference cycles later. In the logic bench (the RTL
+around the real-number model, 58 cases on the hand-set parameter sets of tt, ss_hot and ff_cold, `signoff sim
+signoff/ovalock.toml logic` on commit 9791d53) `locked` rises 27 to 34 cycles after that point with the reset
+settings: 63 cycles after enable on the held voltage (settled at 30), 91 to 125 on the kept code (settled at 60 to
+94) and 114 to 170 from a cold start at 200 to 400 MHz (settled at 82 to 141).
 
 | Event | Cycles of the reference, to within 80 ps | Source |
 |---|---|---|
