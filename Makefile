@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 # Put the project's Python first, so the command benches run with its packages too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all loop loop-corners test pytest logic-check signoff blocks crossings cold-start behavioural plots clean
+.PHONY: all loop loop-corners test pytest logic-check layout-rules signoff blocks crossings cold-start behavioural plots clean
 
 all: loop
 
@@ -33,7 +33,7 @@ loop-corners: $(VENV)/ready layout
 	$(PYTHON) scripts/loop_corners.py $(LOOP_CORNERS)
 
 # Everything CI runs
-test: pytest logic-check signoff
+test: pytest logic-check layout-rules signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -87,6 +87,11 @@ cold-start: $(VENV)/ready layout
 .PHONY: layout
 layout:
 	klayout -b -r layout/delay_line.py
+
+# Implant enclosures of the drawn line, which the kit's KLayout deck does not check (layout/implants.drc)
+layout-rules: layout
+	python3 scripts/layout_rules.py build/layout/delay_line.gds --deck layout/implants.drc \
+	  --report build/layout/implants.lyrdb --top delay_line --rules nsd.5a nsd.5b psd.5a psd.5b
 
 # Picture of the drawn line for the documents
 .PHONY: layout-png

@@ -104,10 +104,10 @@ stage = layout.create_cell("delay_stage")
 tap_row(stage, "p", 0, STAGE, 0.10)
 rect(stage, "met1", 0, 0.05, STAGE, 1.55)
 rect(stage, "li", 0, 0.75, STAGE, 0.92)
-rect(stage, "nsdm", 0, 1.025, STAGE, 2.775)
+rect(stage, "nsdm", -0.125, 1.025, STAGE, 2.775)  # 0.125 past the starving nmos at the stage's left edge
 rect(stage, "lvtn", 0, 0.97, STAGE, 2.83)
 rect(stage, "nwell", 0, 3.0, STAGE, 7.5)
-rect(stage, "psdm", 0, 3.125, STAGE, 6.375)
+rect(stage, "psdm", -0.125, 3.125, STAGE, 6.375)  # 0.125 past the starving pmos at the stage's left edge
 rect(stage, "li", 0, 6.485, STAGE, 6.655)
 tap_row(stage, "n", 0, STAGE, 6.87)
 rect(stage, "met1", 0, 5.795, STAGE, 7.5)
