@@ -459,8 +459,9 @@ review (P2 to P11, P13 to P15 and P17) are open in ``signoff/pending`` and are t
 Planted faults
 --------------
 
-Four faults are planted as patches in ``tests/faults/``, each applied by ``signoff run`` to a copy of the project.
-All four were caught in the CI run of commit 83d006d.
+Five faults are planted as patches in ``tests/faults/``, each applied by ``signoff run`` to a copy of the project.
+The first four were caught in the CI run of commit 83d006d, the fifth by ``signoff run signoff/delay_line.toml``
+on a clean clone of commit 927a818.
 
 .. list-table::
    :header-rows: 1
@@ -482,6 +483,9 @@ All four were caught in the CI run of commit 83d006d.
    * - ``layout_tap_strap.patch``
      - The tap labels of the drawn line are placed one stage early.
      - LVS of ``signoff/delay_line.toml``
+   * - ``layout_psdm_edge.patch``
+     - The stage's psdm starts on its left edge, where the pre-stage's pfet diffusion starts.
+     - ``make layout-rules`` (psd.5a, 1 marker at (-0.0625, 4.75)), run by the fault in ``signoff/delay_line.toml``
 
 Two candidates were tried and left out. Two range detector samplers with crossed sense inputs (14 and 15) made the
 block bench ``prd_window`` misread 5 delays at every corner, but a row on that bench costs about 12 CPU-minutes a

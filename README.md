@@ -200,9 +200,14 @@ under the supply rails, away from the taps. `signoff/delay_line.toml` checks it 
 | Extracted wiring | 116.4 fF | | | |
 | DRC (KLayout deck and Magic), LVS (92 devices, 27 ports) | pass | | | |
 | Planted fault (tap labels one stage early) | caught by LVS | | | |
+| Implant enclosure nsd.5a, nsd.5b, psd.5a, psd.5b (`make layout-rules` on commit 927a818) | pass, 0 markers | | | |
+| Planted fault (the stage's psdm ends on the pre-stage's diffusion edge; `signoff run` on commit 927a818) | caught by the implant rules (psd.5a, 1 marker) | | | |
 
 At ss_hot the drawn line is within 0.2% of the schematic with its former wire estimates (1.7149 ns), and it runs at
-0.82 of the bare schematic's speed. Antenna and density rules are not run on the block.
+0.82 of the bare schematic's speed. Antenna and density rules are not run on the block. The kit's KLayout deck
+has no enclosure rule for nsdm and psdm, so `layout/implants.drc` checks the enclosure of each diffusion and tap by
+its implant (0.125 um, butted edges excepted), counting an implant edge that lies on the diffusion's edge; `make
+layout-rules` runs it in `make test`, outside signoff.
 
 ![Delay line layout](doc/img/delay_line_layout.png)
 
@@ -353,13 +358,15 @@ The project needs the `signoff` command of this machine. It judges every row of 
 project's benches at the four corners (tt, ss_hot, ff_cold and ff_hot), in two configurations: `signoff/ovalock.toml` holds every
 row of the specification with the drawn delay line extracted and the other blocks as schematics, and
 `signoff/delay_line.toml` checks the drawn line alone (DRC in KLayout and Magic, LVS, extraction and its fast
-end). Only a run whose last line is SIGNOFF PASS is signed off.
+end); the line's implant enclosure rules run outside signoff, in `make layout-rules`. Only a run whose last line
+is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
 
-Four planted faults in `tests/faults/` check that the benches catch a designer's slip: the pump built at half its
+Five planted faults in `tests/faults/` check that the benches catch a designer's slip: the pump built at half its
 current (caught by bandwidth_typical), the DAC string's bottom resistor mistyped (dac_span_slow), the relock's code
-step reversed (logic_bench) and the drawn line's tap labels one stage early (LVS of the line). The design review
-lists them with the figures that catch them. The DAC fault is open in `signoff/pending`: dac_span_slow now fails at
+step reversed (logic_bench), the drawn line's tap labels one stage early (LVS of the line) and the stage's psdm
+ending on the pre-stage's diffusion edge (the implant rules, run by the fault as `make layout-rules`). The design
+review lists them with the figures that catch them. The DAC fault is open in `signoff/pending`: dac_span_slow now fails at
 ff_hot without it, so signoff finds no item that the fault turns from pass to fail, although with the fault the
 line reads 3.165 ns at code 0 at tt against 6.179 ns.
 
@@ -370,8 +377,9 @@ On a fresh machine with the EDA tools and the SKY130 PDK under `PDK_ROOT`:
 | Command | What it does |
 |---|---|
 | `make` | Runs the closed loop at the typical corner and 400 MHz (`CORNER=` and `FREF=` choose another point) |
-| `make test` | Runs the Python tests, the synthesis check, and `signoff run` on `signoff/ovalock.toml` and on `signoff/delay_line.toml` |
+| `make test` | Runs the Python tests, the synthesis check, the implant rules of the drawn line, and `signoff run` on `signoff/ovalock.toml` and on `signoff/delay_line.toml` |
 | `make layout` | Draws the delay line into `build/layout/delay_line.gds` with KLayout |
+| `make layout-rules` | Checks the drawn line's implant enclosures with `layout/implants.drc` and prints each marker; fails on a marker or when the check can't run |
 | `make flow` | Runs the logic through the OpenROAD flow and prints slack, violations and power |
 | `make phase-noise-plot` | Draws the phase noise by source at tt from the jitter bench |
 | `make blocks` | Runs every block bench at one corner |

@@ -53,6 +53,10 @@ Layout failures come from `signoff run signoff/delay_line.toml` on the drawn lin
 - **licon.9 and psdm.5a in Magic only.** A poly contact needs 0.235 um to P+ diffusion, which the KLayout deck
   does not check. The starving pfet's gate contact and the vbn contacts were 0.19 um away, so the vbp line and
   ntap moved up and the ptap row moved down by 0.05 um.
+- **psd.5a in neither deck.** The starving pfet's diffusion starts on the stage's left edge, and so did the
+  stage's psdm, so the pre-stage's diffusion had no psdm beyond it. The kit's KLayout deck has no implant
+  enclosure rule and Magic did not report it; a review's KLayout check did. The stage's psdm and nsdm now start
+  0.125 um left of the stage, and `layout/implants.drc` checks the implant enclosures (`make layout-rules`).
 - **Wire estimates against LVS.** The schematic's estimated wire capacitors are ideal elements, which fail LVS.
   They were removed from the schematic once the drawn line matched, and the extracted capacitance replaces them.
 - **No resistor generator import.** Magic's generator for res_high_po has no import routine. The resistor is drawn
