@@ -1,9 +1,9 @@
 # ovalock implant enclosure rules for a drawn block, in KLayout's DRC language
 #
-# The kit's KLayout deck has no enclosure rule for nsdm and psdm, and an enclosure check that measures
-# edge pairs misses an implant edge that lies on the diffusion's edge. Here each diffusion or tap under an
-# implant is grown by the rule's 0.125 um, and whatever of that grown shape lies outside the implant is a
-# marker, so an enclosure of zero is caught as surely as one of 0.1 um. Rules after the kit's periphery rules:
+# The kit's KLayout deck has no enclosure rule for nsdm and psdm. Here each diffusion or tap under an implant
+# is grown by the rule's 0.125 um, and whatever of that grown shape lies outside the implant is a marker, so an
+# implant edge on the diffusion's edge is caught as well as one 0.1 um out. Rules after the kit's periphery
+# rules:
 #   nsd.5a, psd.5a: diffusion enclosed by its implant by 0.125 um, except across an edge butted onto a tap
 #   nsd.5b, psd.5b: tap enclosed by its implant by 0.125 um, except across an edge butted onto a diffusion
 #
