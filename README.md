@@ -366,9 +366,9 @@ Five planted faults in `tests/faults/` check that the benches catch a designer's
 current (caught by bandwidth_typical), the DAC string's bottom resistor mistyped (dac_span_slow), the relock's code
 step reversed (logic_bench), the drawn line's tap labels one stage early (LVS of the line) and the stage's psdm
 ending on the pre-stage's diffusion edge (the implant rules, run by the fault as `make layout-rules`). The design
-review lists them with the figures that catch them. The DAC fault is open in `signoff/pending`: dac_span_slow now fails at
-ff_hot without it, so signoff finds no item that the fault turns from pass to fail, although with the fault the
-line reads 3.165 ns at code 0 at tt against 6.179 ns.
+review lists them with the figures that catch them. The DAC fault is open in `signoff/pending`: dac_span_slow now
+fails at ff_hot without it, so signoff finds no item that the fault turns from pass to fail, although with the
+fault the line reads 3.165 ns at code 0 at tt against 6.179 ns.
 
 ## Using the project
 

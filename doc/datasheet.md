@@ -135,10 +135,11 @@ The register block is in the clk_q domain (`doc/registers.md` gives every field)
 
 ## Layout
 
-The delay line is drawn (`layout/delay_line.py`, 63.08 x 16.91 um, 1066.7 um2) and passes DRC in KLayout and
-Magic and LVS in its own configuration, and the project's implant enclosure rules (`make layout-rules` on commit
-927a818), which the kit's KLayout deck does not have. Its extracted delay at the fastest code is 1.343, 1.713 and 1.056 ns at
-tt, ss_hot and ff_cold (limit 2.5 ns). The other blocks are not drawn.
+The delay line is drawn (`layout/delay_line.py`, 63.08 x 16.91 um, 1066.7 um2). In the CI run of commit 45b9db6 it
+passes DRC in KLayout and Magic and LVS in its own configuration, and the project's implant enclosure rules (`make
+layout-rules`), which the kit's KLayout deck does not have. Its extracted delay at the fastest code, every tap
+loaded, is 1.343, 1.713 and 1.056 ns at tt, ss_hot and ff_cold (limit 2.5 ns; line_fast bench, CI run of commit
+a0afedb, extracted line). The other blocks are not drawn.
 
 ![Delay line layout](img/delay_line_layout.png)
 
