@@ -403,7 +403,8 @@ Findings of the built specification
 
 The whole of CI was run on a clean clone of commit 89f2890 with an empty HOME, and its netlists and loop
 waveforms were read. The findings below concern CI's cost, the fourth corner and the documents; the others of that
-review (P2 to P11, P13 to P15 and P17) are open in ``signoff/pending`` and are taken up with the circuits.
+review (P2 to P11, P13 to P15 and P17) are open in ``signoff/pending`` and are taken up with the circuits. P19 comes
+from a KLayout DRC of the drawn line on a clean checkout of commit 8939742.
 
 .. list-table::
    :header-rows: 1
@@ -455,6 +456,15 @@ review (P2 to P11, P13 to P15 and P17) are open in ``signoff/pending`` and are t
      - minor
      - Narrowed in the datasheet, README and pending list.
      - ``clock_input``, ``logic``
+   * - P19
+     - The pre-stage's starving pfet diffusion starts on the stage's left edge, and so did the stage's psdm, so it
+       had no psdm beyond that edge (psd.5a, 0.125 um, at (0, 4.75)). The kit's KLayout deck that signoff runs has
+       no implant enclosure rule, and Magic did not report it.
+     - serious
+     - The stage's psdm and nsdm start 0.125 um left of the stage. ``layout/implants.drc`` checks nsd.5a, nsd.5b,
+       psd.5a and psd.5b, counting an implant edge on the diffusion's edge.
+     - ``make layout-rules`` (0 markers on the line in the CI run of commit 45b9db6, 1 on the layout of commit
+       8939742); the planted fault ``layout_psdm_edge.patch``
 
 Planted faults
 --------------
